@@ -1,0 +1,29 @@
+* IM2 generator and injection mirror
+.subckt im2_injector SP SN DP DN VBA VBB VDD VSS
+* SENSE COUPLING
+* 0.5 pF into the aux gate keeps the SP load small; 10 kohm from VBA gives a 5 ns bias settling
+xccp SP GAP cap_cmim w=18u l=18u
+xccn SN GAN cap_cmim w=18u l=18u
+xrbp VBA GAP VSS rppd w=0.5u l=19u
+xrbn VBA GAN VSS rppd w=0.5u l=19u
+
+* AUX PAIR
+* drains tied, so only even-order current reaches the mirror; 0.4 mA each sets the injection ratio with a 1:1 mirror
+xauxp MD GAP TAIL VSS sg13_lv_nmos w=20u l=0.13u ng=4
+xauxn MD GAN TAIL VSS sg13_lv_nmos w=20u l=0.13u ng=4
+
+* TAIL
+* the sink degenerates the even-order current at 20 MHz as SP does for the input pair; the cap passes 4.8 GHz
+xtail TAIL VBB VSS VSS sg13_lv_nmos w=64u l=0.3u ng=16
+xctail TAIL VSS cap_cmim w=26u l=26u
+
+* MIRROR
+* 1:1 at 40 uA/um keeps the mirror pole high; each output carries the 0.8 mA bleed into its drain node
+xdiode MD MD VDD VDD sg13_lv_pmos w=20u l=0.13u ng=4
+xoutp DP MD VDD VDD sg13_lv_pmos w=20u l=0.13u ng=4
+xoutn DN MD VDD VDD sg13_lv_pmos w=20u l=0.13u ng=4
+
+* WIRE ESTIMATES
+cwmd MD 0 10f
+cwt TAIL 0 5f
+.ends

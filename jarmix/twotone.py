@@ -1,0 +1,84 @@
+import math
+from dataclasses import dataclass, fields
+
+import numpy as np
+
+from jarmix.spectrum import RecordError, WindowError, db20, phasor, window_mean
+
+LO = 2.4e9
+TONE1 = LO + 10e6
+TONE2 = LO + 30e6
+IF1 = 10e6
+IF2 = 30e6
+IM2 = 20e6  # f2 - f1, shares its bin with 2f1 - 2LO
+IM3 = 50e6  # 2f2 - f1, shares its bin with 2f1 + f2 - 3LO
+WINDOW = 100e-9
+PIN_DBM = -25.0
+
+
+@dataclass
+class TwoTone:
+    cg_db: float
+    iip2_dbm: float
+    iip3_dbm: float
+    cg_p0_db: float
+    cg_p180_db: float
+    if10_dbv: float
+    if30_dbv: float
+    im2_part_dbv: float
+    lo2_part_dbv: float
+    im3_part_dbv: float
+    lo3_part_dbv: float
+    offset_p0_mv: float
+    offset_p180_mv: float
+
+    def report(self):
+        return "\n".join(f"{field.name} = {getattr(self, field.name):.4f}" for field in fields(self))
+
+
+def run_bins(record):
+    time, vif, vrf = record.time, record["vif"], record["vrf"]
+    start = time[-1] - WINDOW
+    bins = {frequency: phasor(time, vif, frequency, start, WINDOW) for frequency in (IF1, IF2, IM2, IM3)}
+    bins["rf"] = phasor(time, vrf, TONE1, start, WINDOW)
+    bins["offset"] = window_mean(time, vif, start, WINDOW)
+    if abs(bins["rf"]) == 0 or abs(bins[IF1]) == 0 or abs(bins[IF2]) == 0:
+        raise WindowError(f"{record.source}: no tone at 2.41 GHz on vrf or no fundamental on vif")
+    return bins
+
+
+def measure(record_p0, record_p180, pin_dbm=PIN_DBM):
+    # Both runs must share the time origin, or the phasors of the two runs cannot be combined.
+    step = record_p0.time[1] - record_p0.time[0]
+    if abs(record_p0.time[0] - record_p180.time[0]) > 1e-3 * step:
+        raise RecordError(f"{record_p0.source} and {record_p180.source} start at different times")
+    p0, p180 = run_bins(record_p0), run_bins(record_p180)
+
+    cg_runs = [db20(abs(run[IF1]) / abs(run["rf"])) for run in (p0, p180)]
+    if10 = (abs(p0[IF1]) + abs(p180[IF1])) / 2
+    if30 = (abs(p0[IF2]) + abs(p180[IF2])) / 2
+    fundamental = math.sqrt(if10 * if30)
+
+    # Splitting by tone 2 phase
+    im2 = abs(p0[IM2] - p180[IM2]) / 2
+    lo2 = abs(p0[IM2] + p180[IM2]) / 2
+    im3 = abs(p0[IM3] + p180[IM3]) / 2
+    lo3 = abs(p0[IM3] - p180[IM3]) / 2
+    if im2 + lo2 == 0 or im3 + lo3 == 0:
+        raise WindowError(f"{record_p0.source}: no product at 20 MHz or 50 MHz")
+
+    return TwoTone(
+        cg_db=float(np.mean(cg_runs)),
+        iip2_dbm=pin_dbm + db20(fundamental / (im2 + lo2)),
+        iip3_dbm=pin_dbm + db20(fundamental / (im3 + lo3)) / 2,
+        cg_p0_db=cg_runs[0],
+        cg_p180_db=cg_runs[1],
+        if10_dbv=db20(if10),
+        if30_dbv=db20(if30),
+        im2_part_dbv=db20(im2),
+        lo2_part_dbv=db20(lo2),
+        im3_part_dbv=db20(im3),
+        lo3_part_dbv=db20(lo3),
+        offset_p0_mv=p0["offset"] * 1e3,
+        offset_p180_mv=p180["offset"] * 1e3,
+    )

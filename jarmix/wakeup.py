@@ -1,0 +1,93 @@
+import math
+from dataclasses import dataclass, fields
+
+import numpy as np
+
+from jarmix.spectrum import WindowError, db20, phasor
+
+LO = 2.4e9
+IF = 50e6
+RF = LO + IF
+IF_PERIOD = 1 / IF  # 20 ns, 49 periods of RF
+FINAL_WINDOW = 100e-9
+SLIDE = 1e-9
+SETTLE_DB = 0.5
+MIN_EN_SWING = 0.1  # V
+
+
+class WakeupError(ValueError):
+    pass
+
+
+@dataclass
+class Wakeup:
+    wake_ns: float
+    final_gain_db: float
+    end_gain_db: float
+    edge_ns: float
+
+    def report(self):
+        return "\n".join(f"{field.name} = {getattr(self, field.name):.4f}" for field in fields(self))
+
+
+def window_gain_db(record, start, duration):
+    time = record.time
+    rf = abs(phasor(time, record["vrf"], RF, start, duration))
+    if rf == 0:
+        raise WindowError(f"{record.source}: no RF at {RF / 1e9:.4g} GHz in the window at {start * 1e9:.4g} ns")
+    return db20(abs(phasor(time, record["vif"], IF, start, duration)) / rf)
+
+
+def gain_track(record, slide=SLIDE):
+    time = record.time
+    count = math.floor((time[-1] - time[0] - IF_PERIOD) / slide + 1e-6) + 1
+    if count < 1:
+        raise WindowError(f"{record.source}: shorter than one IF period")
+    ends = time[0] + IF_PERIOD + slide * np.arange(count)
+    if ends[-1] < time[-1] - 1e-3 * slide:
+        ends = np.append(ends, time[-1])
+    gains = np.array([window_gain_db(record, end - IF_PERIOD, IF_PERIOD) for end in ends])
+    return ends, gains
+
+
+def en_edge(record, name="ven"):
+    time, ven = record.time, record[name]
+    low, high = ven.min(), ven.max()
+    if high - low < MIN_EN_SWING:
+        raise WakeupError(f"{record.source}: no EN edge ({name} swings {high - low:.3g} V)")
+
+    middle = (low + high) / 2
+    above = ven >= middle
+    falls = np.flatnonzero(above[:-1] & ~above[1:])
+    rises = np.flatnonzero(~above[:-1] & above[1:])
+    if falls.size:
+        raise WakeupError(f"{record.source}: {name} falls at {time[falls[0]] * 1e9:.4g} ns")
+    if rises.size != 1:
+        raise WakeupError(f"{record.source}: {rises.size} rising EN edges")
+
+    index = rises[0]
+    fraction = (middle - ven[index]) / (ven[index + 1] - ven[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def measure(reference, wake, slide=SLIDE):
+    # The final gain comes from the reference run, because a slow bias tail in the wake run
+    # would shift its own last value and hide that tail.
+    end = reference.time[-1]
+    final = window_gain_db(reference, end - FINAL_WINDOW, FINAL_WINDOW)
+
+    edge = en_edge(wake)
+    ends, gains = gain_track(wake, slide)
+    settled = np.abs(gains - final) <= SETTLE_DB
+    if not settled[-1]:
+        raise WakeupError(f"{wake.source}: gain {gains[-1]:.3f} dB at the record end is more than "
+                          f"{SETTLE_DB} dB from the final {final:.3f} dB, wake-up undecided")
+
+    unsettled = np.flatnonzero(~settled)
+    first = unsettled[-1] + 1 if unsettled.size else 0
+    return Wakeup(
+        wake_ns=max(0.0, float(ends[first] - edge)) * 1e9,
+        final_gain_db=final,
+        end_gain_db=float(gains[-1]),
+        edge_ns=float(edge) * 1e9,
+    )

@@ -1,0 +1,43 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from jarmix.spectrum import write_record
+from test_wakeup import FINAL_DB, expected_wake_ns, reference_record, wake_record
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def run(script, folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    done = subprocess.run([sys.executable, str(ROOT / "bench" / script)], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+    values = dict(line.split(" = ") for line in done.stdout.splitlines())
+    return done.returncode, {name: float(value) for name, value in values.items()}, done.stderr
+
+
+def test_twotone_post():
+    code, values, _ = run("twotone_post.py", ROOT / "tests" / "cases")
+    assert code == 0
+    assert values["cg_db"] == pytest.approx(21.022, abs=1e-3)
+    assert {"iip2_dbm", "iip3_dbm", "im2_part_dbv", "offset_p180_mv"} <= values.keys()
+
+
+def test_wakeup_post(tmp_path):
+    write_record(tmp_path / "wakeup_ref.txt", reference_record(step=20e-12))
+    write_record(tmp_path / "wakeup_run.txt", wake_record(step=20e-12, stop=400e-9))
+    code, values, _ = run("wakeup_post.py", tmp_path)
+    assert code == 0
+    assert values["wake_ns"] == pytest.approx(expected_wake_ns(0.5), abs=1.0)
+    assert values["final_gain_db"] == pytest.approx(FINAL_DB, abs=1e-4)
+
+
+@pytest.mark.parametrize("script, missing", [("twotone_post.py", "twotone_p0.txt"),
+                                             ("wakeup_post.py", "wakeup_ref.txt")])
+def test_missing_records_fail(tmp_path, script, missing):
+    code, values, message = run(script, tmp_path)
+    assert code != 0 and not values
+    assert missing in message

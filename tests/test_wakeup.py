@@ -1,0 +1,87 @@
+import math
+
+import numpy as np
+import pytest
+
+from jarmix.spectrum import Record
+from jarmix.wakeup import WakeupError, en_edge, measure
+
+EDGE = 100e-9
+WINDOW = 20e-9
+IF_AMPLITUDE = 0.1
+RF_AMPLITUDE = 0.02
+FINAL_DB = 20 * math.log10(IF_AMPLITUDE / RF_AMPLITUDE)
+
+
+def wake_record(excess=1.0, tau=40e-9, if_gain_db=0.0, if_tail=0.0, falling=False, step=10e-12, stop=600e-9):
+    # Settling is put on the RF amplitude: a one-period window leaks the IF image, which would
+    # blur the expected wake time by about a nanosecond.
+    time = np.arange(round(stop / step) + 1) * step
+    after = np.clip(time - EDGE, 0.0, None)
+    enabled = time >= EDGE
+    ven = 1.2 * np.clip((time - EDGE) / 1e-9 + 0.5, 0.0, 1.0)
+    if_amplitude = IF_AMPLITUDE * 10 ** (if_gain_db / 20) * (1 - if_tail * np.exp(-after / 2e-6))
+    rf_amplitude = RF_AMPLITUDE * (1 + excess * np.exp(-after / tau))
+    return Record({
+        "time": time,
+        "vif": np.where(enabled, if_amplitude, 1e-4) * np.cos(2 * np.pi * 50e6 * time + 0.3),
+        "vrf": rf_amplitude * np.cos(2 * np.pi * 2.45e9 * time),
+        "ven": 1.2 - ven if falling else ven,
+    }, "wake")
+
+
+def reference_record(step=10e-12, stop=200e-9):
+    time = np.arange(round(stop / step) + 1) * step
+    return Record({
+        "time": time,
+        "vif": IF_AMPLITUDE * np.cos(2 * np.pi * 50e6 * time + 0.3),
+        "vrf": RF_AMPLITUDE * np.cos(2 * np.pi * 2.45e9 * time),
+    }, "reference")
+
+
+def expected_wake_ns(limit_db, excess=1.0, tau=40e-9):
+    # Window end at which the window mean of the RF excess falls to the limit
+    mean_excess = excess * tau / WINDOW * (1 - math.exp(-WINDOW / tau))
+    return (WINDOW + tau * math.log(mean_excess / (10 ** (limit_db / 20) - 1))) * 1e9
+
+
+def test_edge_at_half_swing():
+    assert en_edge(wake_record()) == pytest.approx(EDGE, abs=1e-12)
+
+
+def test_exponential_settling():
+    result = measure(reference_record(), wake_record())
+    assert result.wake_ns == pytest.approx(expected_wake_ns(0.5), abs=1.0)
+    assert result.final_gain_db == pytest.approx(FINAL_DB, abs=1e-6)
+    assert result.edge_ns == pytest.approx(100.0, abs=1e-3)
+    assert "wake_ns = " in result.report()
+
+
+def test_reference_gain_is_used():
+    result = measure(reference_record(), wake_record(if_gain_db=0.4))
+    assert result.final_gain_db == pytest.approx(FINAL_DB, abs=1e-6)
+    assert result.end_gain_db == pytest.approx(FINAL_DB + 0.4, abs=1e-3)
+    assert result.wake_ns == pytest.approx(expected_wake_ns(0.9), abs=1.0)
+    assert expected_wake_ns(0.5) - result.wake_ns > 20
+
+
+def test_wake_run_far_from_reference_raises():
+    with pytest.raises(WakeupError, match="undecided"):
+        measure(reference_record(), wake_record(if_gain_db=0.7))
+
+
+def test_slow_tail_raises():
+    with pytest.raises(WakeupError, match="undecided"):
+        measure(reference_record(), wake_record(if_tail=0.3))
+
+
+def test_falling_enable_raises():
+    with pytest.raises(WakeupError, match="falls"):
+        measure(reference_record(), wake_record(falling=True))
+
+
+def test_missing_edge_raises():
+    record = wake_record(stop=300e-9)
+    record.columns["ven"] = np.full_like(record.time, 1.2)
+    with pytest.raises(WakeupError, match="no EN edge"):
+        en_edge(record)
