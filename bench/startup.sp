@@ -1,0 +1,32 @@
+jarmix start-up, 10 us supply ramp with EN high, every node from zero
+.include ip/jarmix.sp
+
+* SUPPLY RAMP, EN TIED TO IT
+vdd VDD 0 pwl(0 0 10u {vdd})
+ren VDD EN 50
+
+* RF PORT, NO SIGNAL
+rsp RFP 0 50
+rsn RFN 0 50
+
+* LO PORT, NO SIGNAL
+rlop LOP 0 50
+rlon LON 0 50
+
+* BASEBAND FILTER INPUT
+vcm vcm 0 0.6
+rifp IFP vcm 5k
+rifn IFN vcm 5k
+cifp IFP 0 2p
+cifn IFN 0 2p
+
+xdut VDD 0 EN RFP RFN LOP LON IFP IFN jarmix
+
+.control
+save i(vdd)
+tran 10n 20u 0 20n uic
+meas tran idd_end avg i(vdd) from=19u to=20u
+let idd_ma = -1000 * idd_end
+print idd_ma
+.endc
+.end

@@ -1,0 +1,60 @@
+jarmix wake-up from power-down, one tone at LO+50 MHz
+.include ip/jarmix.sp
+
+.param en0={vdd} arf=25.1m alo=0.2
+
+* SUPPLY AND ENABLE
+* en0 = vdd is the reference run, enabled from its operating point; en0 = 0 wakes at 20 ns
+vdd VDD 0 {vdd}
+ven ens 0 pwl(0 {en0} 20n {en0} 20.1n {vdd})
+ren ens EN 50
+
+* RF SOURCE
+vrfp rfsp 0 sin(0 {arf} 2.45g 0 0 0)
+vrfn rfsn 0 sin(0 {-arf} 2.45g 0 0 0)
+rsp rfsp RFP 50
+rsn rfsn RFN 50
+
+* LO SOURCE
+vlop losp 0 sin(0 {alo} 2.4g 0 0 0)
+vlon losn 0 sin(0 {-alo} 2.4g 0 0 0)
+rlop losp LOP 50
+rlon losn LON 50
+
+* BASEBAND FILTER INPUT
+vcm vcm 0 0.6
+rifp IFP vcm 5k
+rifn IFN vcm 5k
+cifp IFP 0 2p
+cifn IFN 0 2p
+
+xdut VDD 0 EN RFP RFN LOP LON IFP IFN jarmix
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(IFP) v(IFN) v(RFP) v(RFN) v(EN) v(xdut.lgp) v(xdut.vblo) v(xdut.dp)
+
+tran 2p 150n 0 5p
+linearize
+let vif = v(IFP) - v(IFN)
+let vrf = v(RFP) - v(RFN)
+let ven = v(EN)
+wrdata wakeup_ref.txt vif vrf ven
+
+alterparam en0=0
+reset
+tran 2p 420n 0 5p
+meas tran lgp_at_120n avg v(xdut.lgp) from=110n to=130n
+meas tran lgp_end avg v(xdut.lgp) from=400n to=420n
+meas tran vblo_at_120n avg v(xdut.vblo) from=110n to=130n
+meas tran vblo_end avg v(xdut.vblo) from=400n to=420n
+meas tran dp_at_120n avg v(xdut.dp) from=110n to=130n
+meas tran dp_end avg v(xdut.dp) from=400n to=420n
+linearize
+let vif = v(IFP) - v(IFN)
+let vrf = v(RFP) - v(RFN)
+let ven = v(EN)
+wrdata wakeup_run.txt vif vrf ven
+.endc
+.end
