@@ -8,14 +8,15 @@ xrbp VBA GAP VSS rppd w=0.5u l=19u
 xrbn VBA GAN VSS rppd w=0.5u l=19u
 
 * AUX PAIR
-* drains tied, so only even-order current reaches the mirror; 0.4 mA each sets the injection ratio with a 1:1 mirror
-xauxp MD GAP TAIL VSS sg13_lv_nmos w=20u l=0.13u ng=4
-xauxn MD GAN TAIL VSS sg13_lv_nmos w=20u l=0.13u ng=4
+* drains tied, so only even-order current reaches the mirror; 0.4 mA at 10 uA/um sits near the peak of gm'
+xauxp MD GAP TAIL VSS sg13_lv_nmos w=40u l=0.13u ng=8
+xauxn MD GAN TAIL VSS sg13_lv_nmos w=40u l=0.13u ng=8
 
 * TAIL
-* the sink degenerates the even-order current at 20 MHz as SP does for the input pair; the cap passes 4.8 GHz
+* the sink degenerates the even-order current at 20 MHz as SP does for the input pair
 xtail TAIL VBB VSS VSS sg13_lv_nmos w=64u l=0.3u ng=16
-xctail TAIL VSS cap_cmim w=26u l=26u
+* 0.15 pF, not a full bypass: at 4.82 GHz its partial degeneration gives the phase lead that the mirror pole takes back
+xctail TAIL VSS cap_cmim w=10u l=10u
 
 * MIRROR
 * 1:1 at 40 uA/um keeps the mirror pole high; each output carries the 0.8 mA bleed into its drain node

@@ -1,0 +1,57 @@
+jarmix IM2 block bench, common-mode current into the quad at 20 MHz and 4.82 GHz
+.include ip/rf_dcblock.sp
+.include ip/cg_pair.sp
+.include ip/im2_injector.sp
+.include ip/quad.sp
+.include ip/if_load.sp
+.include ip/bias.sp
+
+.param inj=1 arf=25.1m
+
+* SUPPLY AND BIAS
+vdd VDD 0 {vdd}
+ven ens 0 {vdd}
+ren ens EN 50
+xbias EN PD VG VBN VBA VBB VBLO VDD 0 bias
+
+* RF SOURCE, TONES AT LO+10 AND LO+30 MHZ
+v1p s1p 0 sin(0 {arf} 2.41g 0 0 0)
+v2p rfsp s1p sin(0 {arf} 2.43g 0 0 0)
+rsp rfsp RFP 50
+v1n s1n 0 sin(0 {-arf} 2.41g 0 0 0)
+v2n rfsn s1n sin(0 {-arf} 2.43g 0 0 0)
+rsn rfsn RFN 50
+
+* INPUT STAGE AND INJECTOR
+* inj = 0 hands the aux pair VSS in place of SP and SN, which keeps its DC
+xdcblock RFP RFN SP SN rf_dcblock
+xcg SP SN DP DN VG VBN 0 cg_pair
+.if (inj == 1)
+xinj SP SN DP DN VBA VBB VDD 0 im2_injector
+.else
+xinj 0 0 DP DN VBA VBB VDD 0 im2_injector
+.endif
+
+* QUAD AT THE CROSSING WITH ITS LOAD
+vmp DP DPQ 0
+vmn DN DNQ 0
+rgp VBLO LGP 2k
+rgn VBLO LGN 2k
+xquad DPQ DNQ LGP LGN IFP IFN 0 quad
+xload IFP IFN PD VDD 0 if_load
+vcm vcm 0 0.6
+rifp IFP vcm 5k
+rifn IFN vcm 5k
+cifp IFP 0 2p
+cifn IFN 0 2p
+
+.control
+set wr_singlescale
+set wr_vecnames
+save i(vmp) i(vmn)
+tran 2p 150n 0 5p
+linearize
+let icm = (i(vmp) + i(vmn)) / 2
+wrdata im2_block.txt icm
+.endc
+.end
