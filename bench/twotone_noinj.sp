@@ -46,7 +46,8 @@ let idd_ma = -1000 * i(vdd)
 print vds_sink vds_input vds_switch vblo idd_ma
 
 tran 2p 150n 0 5p
-meas tran lo_gate_pp pp par('v(xdut.lgp)-v(xdut.lgn)') from=50n to=150n
+let lo_gate = v(xdut.lgp) - v(xdut.lgn)
+meas tran lo_gate_pp pp lo_gate from=50n to=150n
 let lo_gate_amp = lo_gate_pp / 2
 print lo_gate_amp
 linearize

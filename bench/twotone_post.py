@@ -10,9 +10,11 @@ from jarmix.twotone import measure  # noqa: E402
 
 
 def main():
+    # An optional argument names another pair, such as twotone_noinj_p0.txt and twotone_noinj_p180.txt
+    prefix = sys.argv[1] if len(sys.argv) > 1 else "twotone"
     folder = Path(os.environ.get("SIGNOFF_DIR") or ".")
     try:
-        result = measure(read_record(folder / "twotone_p0.txt"), read_record(folder / "twotone_p180.txt"))
+        result = measure(read_record(folder / f"{prefix}_p0.txt"), read_record(folder / f"{prefix}_p180.txt"))
     except ValueError as error:
         print(f"twotone_post: {error}", file=sys.stderr)
         return 1
