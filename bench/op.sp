@@ -1,0 +1,53 @@
+jarmix operating point, LO at rest so the quad sits at the crossing
+.include ip/jarmix.sp
+
+* SUPPLY AND ENABLE
+vdd VDD 0 {vdd}
+ven ens 0 {vdd}
+ren ens EN 50
+
+* PORTS AT REST
+rsp RFP 0 50
+rsn RFN 0 50
+rlop LOP 0 50
+rlon LON 0 50
+
+* BASEBAND FILTER INPUT
+vcm vcm 0 0.6
+rifp IFP vcm 5k
+rifn IFN vcm 5k
+cifp IFP 0 2p
+cifn IFN 0 2p
+
+xdut VDD 0 EN RFP RFN LOP LON IFP IFN jarmix
+
+.control
+op
+let idd_ma = -1000 * i(vdd)
+let v_sp = v(xdut.sp)
+let v_dp = v(xdut.dp)
+let v_if = v(IFP)
+let v_vg = v(xdut.vg)
+let v_vbn = v(xdut.vbn)
+let v_vblo = v(xdut.vblo)
+let v_vba = v(xdut.vba)
+let v_vbb = v(xdut.vbb)
+let v_tail = v(xdut.xinj.tail)
+let v_md = v(xdut.xinj.md)
+let v_ng = v(xdut.xbias.ng)
+let v_pg = v(xdut.xbias.pg)
+let v_su = v(xdut.xbias.su)
+let v_pd = v(xdut.pd)
+let i_in = 1000 * @n.xdut.xcg.xinp.nsg13_lv_nmos[ids]
+let i_sink = 1000 * @n.xdut.xcg.xsinkp.nsg13_lv_nmos[ids]
+let i_aux = 1000 * @n.xdut.xinj.xauxp.nsg13_lv_nmos[ids]
+let i_sw = 1000 * @n.xdut.xquad.xs1.nsg13_lv_nmos[ids]
+let i_core = 1000 * @n.xdut.xbias.xcn1.nsg13_lv_nmos[ids]
+let gm_in = 1000 * (@n.xdut.xcg.xinp.nsg13_lv_nmos[gm] + @n.xdut.xcg.xinp.nsg13_lv_nmos[gmb])
+let vdsat_in = @n.xdut.xcg.xinp.nsg13_lv_nmos[vdss]
+let vdsat_sink = @n.xdut.xcg.xsinkp.nsg13_lv_nmos[vdss]
+let vdsat_sw = @n.xdut.xquad.xs1.nsg13_lv_nmos[vdss]
+print i_in i_sink i_aux i_sw i_core gm_in vdsat_in vdsat_sink vdsat_sw
+print idd_ma v_sp v_dp v_if v_vg v_vbn v_vblo v_vba v_vbb v_tail v_md v_ng v_pg v_su v_pd
+.endc
+.end

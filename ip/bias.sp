@@ -1,0 +1,79 @@
+* Constant-gm bias with start-up, power-down and EN inverters
+.subckt bias EN PD VG VBN VBA VBB VBLO VDD VSS
+* EN INVERTERS
+* PD drives the if_load header gate, about 0.6 pF, so its inverter is the stronger one
+xpdn PD EN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xpdp PD EN VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
+xenn ENI PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xenp ENI PD VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+
+* CORE
+* 100 uA a branch at 25 uA/um and L 0.18 um, the input pair's density, so its gm is a fixed fraction of the input pair's
+xcp1 NG PG VDD VDD sg13_lv_pmos w=10u l=0.5u ng=2
+xcp2 PG PG VDD VDD sg13_lv_pmos w=10u l=0.5u ng=2
+xcn1 NG NG VSS VSS sg13_lv_nmos w=4u l=0.18u ng=1
+* four times the width of xcn1, as four copies for matching, so gm of xcn1 is near 1/Rs
+xcn2a PG NG NS VSS sg13_lv_nmos w=4u l=0.18u ng=1
+xcn2b PG NG NS VSS sg13_lv_nmos w=4u l=0.18u ng=1
+xcn2c PG NG NS VSS sg13_lv_nmos w=4u l=0.18u ng=1
+xcn2d PG NG NS VSS sg13_lv_nmos w=4u l=0.18u ng=1
+* on-chip rppd, so the input match tracks the sheet resistance and not an external part
+xrs NS VSS VSS rppd w=2u l=7.0u
+
+* START-UP
+* the long PMOS leaks a few uA, and xsun holds SU low once NG is up, so xsu injects only from the zero-current state
+xsup SU PD VDD VDD sg13_lv_pmos w=0.3u l=8u ng=1
+xsun SU NG VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xsu PG SU NG VSS sg13_lv_nmos w=1u l=0.13u ng=1
+
+* SINK AND TAIL GATES
+* 12.5 uA/um at L 0.3 um, the density of the sinks in cg_pair and of the injector tail
+xpbn VBN PG VDD VDD sg13_lv_pmos w=10u l=0.5u ng=2
+xdbn VBN VBN VSS VSS sg13_lv_nmos w=8u l=0.3u ng=2
+xpbb VBB PG VDD VDD sg13_lv_pmos w=10u l=0.5u ng=2
+xdbb VBB VBB VSS VSS sg13_lv_nmos w=8u l=0.3u ng=2
+
+* COMMON-GATE BIAS
+* an input-pair replica at the pair's density stands on SR, which carries the VG and VBLO branches;
+* I times an rppd tracks Vdsat under a constant-gm bias, so SP follows the sink's Vdsat
+xpvg VG PG VDD VDD sg13_lv_pmos w=10u l=0.5u ng=2
+xrvg VG VG SR VSS sg13_lv_nmos w=4u l=0.18u ng=1
+* 200 uA through 1 kohm puts SR, and so SP, at 0.2 V
+xrsr SR VSS VSS rppd w=2u l=10.6u
+
+* LO GATE BIAS
+* a switch replica at the crossing density (10 uA/um) on DR, 0.18 V above SR for the input pair's Vds
+xpbl VBLO PG VDD VDD sg13_lv_pmos w=10u l=0.5u ng=2
+xrsw VBLO VBLO DR VSS sg13_lv_nmos w=10u l=0.13u ng=2
+xrdr DR SR VSS rppd w=2u l=19u
+
+* AUX GATE BIAS
+* an aux-pair replica at 10 uA/um standing on 0.2 V, so the injector tail keeps its Vdsat
+xpba VBA PG VDD VDD sg13_lv_pmos w=10u l=0.5u ng=2
+xrax VBA VBA SA VSS sg13_lv_nmos w=10u l=0.13u ng=2
+xrsa SA VSS VSS rppd w=2u l=17.4u
+
+* POWER-DOWN
+* EN low turns the PMOS sources off and grounds every NMOS gate line, so no DC path is left
+xoffpg PG ENI VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+xoffng NG PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xoffsu SU PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xoffbn VBN PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xoffbb VBB PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xoffvg VG PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xoffbl VBLO PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xoffba VBA PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+
+* DECOUPLING
+* VG is the input pair's RF ground, 4 pF is 8 ohm at 4.82 GHz
+xcvg VG VSS cap_cmim w=52u l=52u
+xcbn VBN VSS cap_cmim w=36u l=36u
+xcbl VBLO VSS cap_cmim w=36u l=36u
+xcba VBA VSS cap_cmim w=26u l=26u
+xcbb VBB VSS cap_cmim w=26u l=26u
+
+* WIRE ESTIMATES
+cwpg PG 0 20f
+cwng NG 0 10f
+cwpd PD 0 30f
+.ends
