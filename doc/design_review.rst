@@ -1,0 +1,155 @@
+Design review
+=============
+
+Before any design work the mixer's plan (jarmix architecture) was read by reviewers who had no part in it and were given only the specification and the plan. Each finding is a fault they could show with a worked case. Three independent reads came first, each hunting one kind of failure (ordinary operation, limits and mode changes, and the budgets), and found R1 to R10. A second reading of the plan found R11 to R15. R16 and R17 are measurements on the first cut of the leaves at typical on eight mismatch seeds, simulated as schematic with an ideal replica bias in place of the bias leaf, so they are design data and not sign-off figures. R18 to R22 come from a review of the revised injection plan by hand estimates at typical, with nothing simulated. The fixes are in jarmix architecture, sections "Budgets", "Corners and signoff" and "Planted faults", and no limit of the specification was relaxed. In the last column, pending means that the bench, row or test is not built yet or its figure is not met yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 30 8 25 18
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Injection sized for the wrong current
+     - At 20 MHz the sinks and the DC block leave only about 0.056 (58 degrees) of the input pair's IM2 at DP. Injecting the full square-law IM2 was 18 times too much, giving iip2 near +36 dBm and an improvement near -20 dB.
+     - high
+     - Ratio, polarity and bandwidth of the injection are set from a block bench that prints the common-mode current into DP with phase. The bleed gets its own reference (VBB), and the model carries the SP admittance.
+     - ``im2_block`` bench. Rows ``iip2`` and ``iip2_no_injection`` on 8 seeds. Goal ``iip2_improvement_db`` pending, separate bleed pending (R19), model pending.
+   * - R2
+     - 2f1 - 2LO shares the IM2 bin
+     - A switch offset gives the switching function a 2LO term, so the second harmonic of tone 1 lands at 20 MHz about 14 dB above the true IM2. With a 300 MHz mirror pole the injection improved that bin by only 1.6 to 4 dB.
+     - high
+     - Mirror pole aimed at 5 GHz (later reworked by R18 and R19). Every two-tone run is made with tone 2 at 0 and 180 degrees in one ngspice run, and the intercept uses both parts as in R13.
+     - ``test_parts_in_both_orders``. The ``twotone`` bench runs both phases and prints ``im2_part_dbv`` and ``lo2_part_dbv``.
+   * - R3
+     - No switch headroom at the crossing
+     - VBLO - DP was 0.45 V against a switch Vth of 0.50 V plus body effect, and a minimum-length switch needs about 0.72 V at slow_cold, which puts VBLO above VDD. At slow_hot the bias carries 1.2 to 1.4 times the current and leaves 20 mV across the switches.
+     - high
+     - Stack table over four corners with SP at 0.20 V and DP at 0.35 V. VBLO from a switch replica, at most VDD - 0.1 V. Lengths chosen from a Vth(L) sweep under 0.7 pF of gate load per LO pin. The bleed lowers the load drop.
+     - ``vth`` bench (``make vth``, four corners). Margins at typical from the ``op`` bench and the stack voltages printed by ``twotone``. Four-corner stack and crossing runs pending.
+   * - R4
+     - Model misses the passive losses
+     - The ideal formula gives 8.9 dB, but the DC block against the SP capacitance, the DP node and soft switching cost 0.8 to 1.05 dB, which gm, gm' and gm'' cannot show. The agreement row allows 1 dB.
+     - high
+     - The model reads the SP and DP admittances from an .ac run and the switching factor from a sweep of a switch pair, both at its own corner. The DC block grows to 12 pF.
+     - Row ``model_cg`` and a pytest of the divider term (0.44 dB for 8 pF, 300 fF and 20 mS at 2.41 GHz), both pending with the model.
+   * - R5
+     - DC path through the IF loads in power-down
+     - With EN low, VDD still feeds the loads and the 5 kohm baseband input returned to 0.6 V. That draws 229 uA at typical and 277 uA at fast_hot against 2 uA.
+     - medium
+     - PMOS header in ``if_load``, cut by PD, dropping at most 20 mV at the slow_hot current.
+     - ``powerdown`` bench, row ``pd_current``.
+   * - R6
+     - Injection fault would pass
+     - A mirror ratio twice too large leaves a residual of 1, so iip2 only falls back to its value without injection (+38 to +41 dBm) and can still pass. A fault cannot be aimed at a goal.
+     - medium
+     - The planted injection slip leaves at least three times the uncancelled IM2 and is shown to fail ``iip2`` before its entry is written.
+     - Fault check of ``signoff run`` on ``iip2``, pending (fault not written).
+   * - R7
+     - Bias couplings too slow for wake-up
+     - The 20 ns LO-bias RC becomes 24 ns at slow_cold, needs 70 ns to come within 50 mV and starts only when VBLO settles at 180 ns. Wake-up is then 270 to 287 ns.
+     - medium
+     - Every bias-path RC at most 8 ns at slow_cold, budgeted as four time constants after its source. Power-down levels near the operating values.
+     - ``wakeup`` bench and row ``wakeup`` at typical, with LGP, VBLO and DP printed. Run at slow_cold pending.
+   * - R8
+     - Load mismatch sets the IIP2 budget
+     - A 230 ohm rppd 2 um wide (2 x 1.5 um) has a pair sigma of 1.27 % and 2.2 % worst of 8, 6.4 dB above the switch-offset term.
+     - medium
+     - Loads at least 4 um wide and 20 um2, placed as a pair, with a load term in the model.
+     - Row ``iip2`` on 8 seeds. Pytest of the model's load term against the kit's mismatch formula pending with the model.
+   * - R9
+     - 2f1 + f2 - 3LO shares the IM3 bin
+     - 2(LO + 10 MHz) + (LO + 30 MHz) - 3LO falls at 50 MHz, and the quad's third LO harmonic needs no mismatch. Depending on phase the IM3 bin reads +2.3 or -3.1 dB off.
+     - medium
+     - The same 180 degree flip of tone 2, with both 50 MHz parts added in magnitude.
+     - ``test_parts_in_both_orders``, ``test_quadrature_parts_add_in_magnitude``. ``twotone`` prints ``im3_part_dbv`` and ``lo3_part_dbv`` at typical.
+   * - R10
+     - CPU estimate left runs out
+     - The first estimate of one CPU-hour omitted the model bench, the fault reruns, and DRC, LVS and extraction. Counted in full, the first per-step guess came to 2.5 to 3 hours.
+     - medium
+     - Estimate redone from a speed probe (0.4 ms a timestep for 24 PSP devices and 16 rppd), about 10 minutes on 8 cores. Benches print their CPU time. A run that grows is cut by settling time and saved nodes, not by corners or seeds.
+     - Pending. The benches do not print their CPU time yet, and no timed CI run is recorded.
+   * - R11
+     - One ratio cannot cancel both IM2 parts
+     - With the square-law current at 1 (f2 - f1) and 0.5 (2f1), degeneration leaves 0.056 at DP at 20 MHz while 2f1 keeps 0.5. An aux pair with grounded sources makes 1 and 0.5, so the best ratio still leaves 0.47 of 0.56 (1.4 dB).
+     - high
+     - Aux sources on a tail sink bypassed by a cap_cmim, which degenerates the 20 MHz part with the phase of the DC block and passes 4.82 GHz.
+     - ``im2_block`` bench. Rows ``iip2`` and ``iip2_no_injection`` on 8 seeds. Goal ``iip2_improvement_db`` pending.
+   * - R12
+     - Mirror lag limits the 4.82 GHz cancellation
+     - A 5 GHz mirror pole lags 44 degrees at 4.82 GHz, so the best real ratio leaves sin 44 degrees, or 0.69 (3.2 dB).
+     - high
+     - At most 18 degrees of net phase error at both frequencies against the diagnostic's target phasor, from a fast mirror and a gate lead where needed (R18).
+     - ``im2_block`` bench prints the phase of the injected and uncancelled currents. Target phasor pending with the diagnostic.
+   * - R13
+     - Larger of two runs overstates IIP2
+     - The 20 MHz bin holds A (f2 - f1) and B (2f1 - 2LO). If they are equal and in quadrature, both runs read 1.41 times A while tone 2 turned by 90 degrees reads twice A, 3 dB worse.
+     - high
+     - ``A = (X0 - X180)/2`` and ``B = (X0 + X180)/2``, the reverse at 50 MHz, and the intercept from the sum of their magnitudes.
+     - ``test_quadrature_parts_add_in_magnitude``, ``test_parts_in_both_orders``.
+   * - R14
+     - Final gain from the same record hides a slow tail
+     - A gain error of 1.2 dB times exp(-t/1 us) is 0.98 dB at 200 ns and still 0.77 dB at the end of a 450 ns record. Judged against its own end, the record gives 200 ns against a true 875 ns.
+     - high
+     - The final gain is taken from a reference run of the same deck that starts enabled from its operating point. A record that ends more than 0.5 dB away from it fails as undecided.
+     - ``wakeup`` bench. ``test_slow_tail_raises``, ``test_reference_gain_is_used``.
+   * - R15
+     - Model blind to the injector
+     - A model built from DC derivatives sees an in-phase injection and predicts nearly full cancellation, and its only agreement row is on conversion gain.
+     - high
+     - At each corner the model is fed the injector's response measured at 20 MHz and 4.82 GHz, and a recorded run compares its IIP2 with the 8 transistor samples.
+     - Pending with the model.
+   * - R16
+     - The quad's own IM2 defeats exact cancellation
+     - With the quad's mismatch off IIP2 was about +70 dBm with or without injection, so the IF IM2 comes through the switch offset. An ideal source removing k times the DP common-mode current gave +2.4 to +3.2 dB on four seeds at k = 1 and +5.6 and +6.5 dB on the worst seed at k = 2 and 3.
+     - high
+     - The injection target is set on 8 seeds by a diagnostic that behaves like an injector (R21) before the injector is sized.
+     - ``im2_target`` bench and its table in the design notes, pending. Goal ``iip2_improvement_db`` pending.
+   * - R17
+     - First-cut injector 32 dB short
+     - The first cut put 0.11 uA at 20 MHz and 0.12 uA at 4.82 GHz into DP, against targets of 5.0 uA and 4.2 uA that it met in phase within 16 and 1 degrees. IIP2 worst of 8 was +42.5 dBm with injection and +41.1 dBm without, an improvement of 1.3 dB against 6 dB.
+     - high
+     - The injector's even-order gain is raised by about 32 dB at both frequencies with its phase kept (R18, R19, R22). The fit is refined around its checked point until the ideal null passes the R20 gate.
+     - ``im2_block`` bench against the diagnostic's phasors, rows ``iip2`` and ``iip2_no_injection``. Pending, the injector is still the first cut.
+   * - R18
+     - Tail lead too small at 4.82 GHz
+     - A tail capacitor from the first formula gives 12 pF / 20 mS = 0.6 ns whatever the aux size, a lead of only 3 degrees at 4.82 GHz. Because the input's 2f1 current reaches DP 12 degrees ahead, a 5 GHz mirror pole leaves 53 degrees of error and a residual of 0.80 (1.9 dB).
+     - high
+     - The lead is taken at the aux gates, a cap_cmim into an rppd with its corner near 1 GHz (2f1 gains 40 to 60 degrees, f2 - f1 under 1 degree). The block bench also measures the phase of the target.
+     - ``im2_block`` bench, pending with the retargeted injector.
+   * - R19
+     - Mirror cannot carry the bleed
+     - With the bleed on the mirror outputs, k_hf of 2 to 3 needs an AC to DC ratio of 0.011 to 0.017, which forces a wide pair in weak or moderate inversion. The diode node pole then falls to 3 to 5 GHz (45 to 58 degrees of lag), and the quad keeps 0.62 mA a side at slow_cold against a 0.5 mA two-tone peak.
+     - high
+     - Only the aux current passes the mirror, at a ratio no higher than 1. Separate PMOS sources supply the bleed, so the aux size and bias alone set the gains.
+     - ``im2_block`` bench and the stack voltages printed by ``twotone``. Pending, the bleed still passes through the mirror.
+   * - R20
+     - 18 degree allowance too loose for a 6.5 dB null
+     - The ideal null at k = 3 left 0.47 of the worst seed's bin (+6.5 dB). Since the injection moved the bin by at least 0.53, an 18 degree error adds up to 0.17, leaving 6.0 dB in quadrature and 3.9 dB if adverse.
+     - high
+     - No device is sized before the diagnostic reaches 11 dB of ideal improvement on the worst seed (14 dB is the aim). Failing that, the quad's own IM2 is reduced first. The injector's allowances follow from the null.
+     - Diagnostic table in the design notes, pending.
+   * - R21
+     - Diagnostic sensing DP current cancels the 2LO ripple
+     - The common source of each switch pair ripples by about 50 mV at 2LO, which drives about 50 uA at 4.80 GHz through the input pair's drain, 11 times the 4.5 uA target. A high-pass path on DP current cannot tell it from 4.82 GHz.
+     - medium
+     - An ideal squarer of the SP and SN voltages drives the diagnostic, each path with a set gain and phase. A run with both gains at zero is compared with ``twotone_noinj`` on DP ripple and IF offset.
+     - ``im2_target`` run at zero gains against ``twotone_noinj``, pending.
+   * - R22
+     - First tail-capacitor formula off in ratio and phase
+     - The input delivers 0.079 at 64 degrees at 20 MHz and 0.55 at 4.82 GHz, while the formula's tail gives 0.075 and 0.998. So k_lf/k_hf is 0.53 and an ideal tail sink sits 22 degrees off. Equal ratios need about 10.8 pF (7,200 um2) as drawn.
+     - medium
+     - The tail capacitor is sized from the measured ratio, with a sink conductance near 0.4 wC_t at 20 MHz, and its area is budgeted in the injector layout.
+     - ``im2_block`` bench, pending with the retargeted injector.
+
+Findings R11 to R15 stand in the project as follows:
+
+- R11 is answered by the tail sink and its bypass capacitor in ``im2_injector``. The IIP2 improvement is still open.
+- R12 is answered by a phase allowance held against the diagnostic's phasor, which waits for the diagnostic. The improvement is still open.
+- R13 is handled in ``jarmix.twotone`` and tested by ``test_quadrature_parts_add_in_magnitude`` and ``test_parts_in_both_orders``.
+- R14 is handled in ``jarmix.wakeup`` and tested by ``test_slow_tail_raises`` and ``test_reference_gain_is_used``.
+- R15 waits for the model.
