@@ -9,6 +9,7 @@ endif
 CONFIG := signoff/jarmix.toml
 OTHER_CONFIGS = $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 SIM_LOG := build/sim/twotone_typical.log
+CORNERS = $(shell $(PYTHON) -c 'import tomllib; print(*(c["name"] for c in tomllib.load(open("signoff/jarmix.limits.toml", "rb"))["corner"]))')
 
 .PHONY: test sim vth clean
 
@@ -28,8 +29,12 @@ sim:
 	if [ $$status -ne 0 ]; then grep -v '^row ' $(SIM_LOG); fi; \
 	exit $$status
 
+# One corner a call, because the sweep takes no {vdd} and signoff sim asks for it when the supplies differ
 vth:
-	$(PYTHON) tools/vth_sweep.py
+	@test -n "$(CORNERS)" || { echo "no corners read from the limits" >&2; exit 1; }
+	@status=0; for corner in $(CORNERS); do \
+	    $(SIGNOFF) sim $(CONFIG) vth --corner $$corner -j 1 --out build/sim/vth/$$corner || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build
