@@ -11,7 +11,7 @@ OTHER_CONFIGS = $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 SIM_LOG := build/sim/twotone_typical.log
 CORNERS = $(shell $(PYTHON) -c 'import tomllib; print(*(c["name"] for c in tomllib.load(open("signoff/jarmix.limits.toml", "rb"))["corner"]))')
 
-.PHONY: test sim vth clean
+.PHONY: test sim vth im2 clean
 
 test:
 	@status=0; $(PYTHON) -m pytest -q tests || status=$$?; \
@@ -35,6 +35,9 @@ vth:
 	@status=0; for corner in $(CORNERS); do \
 	    $(SIGNOFF) sim $(CONFIG) vth --corner $$corner -j 1 --out build/sim/vth/$$corner || status=1; \
 	done; exit $$status
+
+im2:
+	$(SIGNOFF) sim $(CONFIG) im2_block -j 2 --out build/sim/im2
 
 clean:
 	rm -rf build

@@ -23,14 +23,15 @@ v2n rfsn s1n sin(0 {-arf} 2.43g 0 0 0)
 rsn rfsn RFN 50
 
 * INPUT STAGE AND INJECTOR
-* inj = 0 hands the aux pair VSS in place of SP and SN, which keeps its DC
+* inj = 0 hands the aux pair VSS in place of SP and SN, which keeps its DC.
+* Ideal switches do this and not .if, because a subcircuit under .if draws other mismatch after reset.
 xdcblock RFP RFN SP SN rf_dcblock
 xcg SP SN DP DN VG VBN 0 cg_pair
-.if (inj == 1)
-xinj SP SN DP DN VBA VBB VDD 0 im2_injector
-.else
-xinj 0 0 DP DN VBA VBB VDD 0 im2_injector
-.endif
+rsap SP AP {inj ? 1m : 1e12}
+rsan SN AN {inj ? 1m : 1e12}
+rgap AP 0 {inj ? 1e12 : 1m}
+rgan AN 0 {inj ? 1e12 : 1m}
+xinj AP AN DP DN VBA VBB VDD 0 im2_injector
 
 * QUAD AT THE CROSSING WITH ITS LOAD
 vmp DP DPQ 0
@@ -52,6 +53,13 @@ save i(vmp) i(vmn)
 tran 2p 150n 0 5p
 linearize
 let icm = (i(vmp) + i(vmn)) / 2
-wrdata im2_block.txt icm
+wrdata im2_block_inj.txt icm
+
+alterparam inj=0
+reset
+tran 2p 150n 0 5p
+linearize
+let icm = (i(vmp) + i(vmn)) / 2
+wrdata im2_block_plain.txt icm
 .endc
 .end

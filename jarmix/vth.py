@@ -60,7 +60,8 @@ def read_sweep(path):
 def vgs_at(vgs, current, target):
     """Vgs where the drain current reaches target, linear between samples; nan above the sweep."""
     if target <= current[0]:
-        raise SweepError(f"{target:.4g} A is already exceeded at the sweep start ({current[0]:.4g} A at {vgs[0]:.4g} V)")
+        raise SweepError(f"{target:.4g} A is already exceeded at the sweep start "
+                         f"({current[0]:.4g} A at {vgs[0]:.4g} V)")
     if target > current[-1]:
         return math.nan
     above = int(np.argmax(current >= target))

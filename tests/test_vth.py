@@ -67,7 +67,9 @@ def test_folder_names_every_length(tmp_path):
     assert figures["vgs20_l130n"] == pytest.approx(expected_vgs(200e-6), abs=5e-4)
 
 
-@pytest.mark.parametrize("name", ["missing.txt", "vth_garbled.txt", "vth_no_id.txt", "vth_falling.txt", "header_only.txt"])
+@pytest.mark.parametrize("name", [
+    "missing.txt", "vth_garbled.txt", "vth_no_id.txt", "vth_falling.txt", "header_only.txt",
+])
 def test_broken_record_raises(name):
     with pytest.raises(SweepError):
         read_sweep(CASES / name)
