@@ -23,10 +23,18 @@ cifn IFN 0 2p
 xdut VDD 0 EN RFP RFN LOP LON IFP IFN jarmix
 
 .control
-save i(vdd)
+save i(vdd) @n.xdut.xbias.xcn1.nsg13_lv_nmos[ids]
 tran 10n 20u 0 20n uic
 meas tran idd_end avg i(vdd) from=19u to=20u
 let idd_ma = -1000 * idd_end
-print idd_ma
+
+* CORE START
+let core = @n.xdut.xbias.xcn1.nsg13_lv_nmos[ids]
+meas tran core_end avg core from=19u to=20u
+let core_half = core_end / 2
+meas tran core_start_s when core=core_half rise=1
+let core_ua = 1e6 * core_end
+let core_start_us = 1e6 * core_start_s
+print idd_ma core_ua core_start_us
 .endc
 .end

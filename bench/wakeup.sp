@@ -40,21 +40,21 @@ linearize
 let vif = v(IFP) - v(IFN)
 let vrf = v(RFP) - v(RFN)
 let ven = v(EN)
-wrdata wakeup_ref.txt vif vrf ven
+let lgp = v(xdut.lgp)
+let vblo = v(xdut.vblo)
+let dp = v(xdut.dp)
+wrdata wakeup_ref.txt vif vrf ven lgp vblo dp
 
 alterparam en0=0
 reset
 tran 2p 420n 0 5p
-meas tran lgp_at_120n avg v(xdut.lgp) from=110n to=130n
-meas tran lgp_end avg v(xdut.lgp) from=400n to=420n
-meas tran vblo_at_120n avg v(xdut.vblo) from=110n to=130n
-meas tran vblo_end avg v(xdut.vblo) from=400n to=420n
-meas tran dp_at_120n avg v(xdut.dp) from=110n to=130n
-meas tran dp_end avg v(xdut.dp) from=400n to=420n
 linearize
 let vif = v(IFP) - v(IFN)
 let vrf = v(RFP) - v(RFN)
 let ven = v(EN)
-wrdata wakeup_run.txt vif vrf ven
+let lgp = v(xdut.lgp)
+let vblo = v(xdut.vblo)
+let dp = v(xdut.dp)
+wrdata wakeup_run.txt vif vrf ven lgp vblo dp
 .endc
 .end

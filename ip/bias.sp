@@ -18,7 +18,7 @@ xcn2b PG NG NS VSS sg13_lv_nmos w=4u l=0.18u ng=1
 xcn2c PG NG NS VSS sg13_lv_nmos w=4u l=0.18u ng=1
 xcn2d PG NG NS VSS sg13_lv_nmos w=4u l=0.18u ng=1
 * on-chip rppd, so the input match tracks the sheet resistance and not an external part
-xrs NS VSS VSS rppd w=2u l=7.0u
+xrs NS VSS VSS rppd w=2u l=6.5u
 
 * START-UP
 * the long PMOS leaks a few uA, and xsun holds SU low once NG is up, so xsu injects only from the zero-current state
@@ -39,13 +39,15 @@ xdbb VBB VBB VSS VSS sg13_lv_nmos w=8u l=0.3u ng=2
 xpvg VG PG VDD VDD sg13_lv_pmos w=10u l=0.5u ng=2
 xrvg VG VG SR VSS sg13_lv_nmos w=4u l=0.18u ng=1
 * 200 uA through 1 kohm puts SR, and so SP, at 0.2 V
-xrsr SR VSS VSS rppd w=2u l=10.6u
+xrsr SR SRX VSS rppd w=2u l=11.6u
+* cuts the replica stack in power-down, so VBLO can rest at VDD; about 3 mV at 220 uA
+xonsr SRX ENI VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4
 
 * LO GATE BIAS
 * a switch replica at the crossing density (10 uA/um) on DR, 0.18 V above SR for the input pair's Vds
 xpbl VBLO PG VDD VDD sg13_lv_pmos w=10u l=0.5u ng=2
-xrsw VBLO VBLO DR VSS sg13_lv_nmos w=10u l=0.13u ng=2
-xrdr DR SR VSS rppd w=2u l=19u
+xrsw VBLO VBLO DR VSS sg13_lv_nmos w=15u l=0.2u ng=3
+xrdr DR SR VSS rppd w=2u l=27u
 
 * AUX GATE BIAS
 * an aux-pair replica at 10 uA/um standing on 0.2 V, so the injector tail keeps its Vdsat
@@ -61,7 +63,9 @@ xoffsu SU PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xoffbn VBN PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xoffbb VBB PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xoffvg VG PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xoffbl VBLO PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+* VBLO and the LO gates rest at VDD, 0.16 V above their level, because the replica diode
+* pulls them down in a few ns while 100 uA would take about 80 ns to charge them from VSS
+xoffbl VBLO ENI VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 xoffba VBA PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 * DECOUPLING

@@ -3,7 +3,7 @@ from dataclasses import dataclass, fields
 
 import numpy as np
 
-from jarmix.spectrum import WindowError, db20, phasor
+from jarmix.spectrum import WindowError, db20, phasor, window_mean
 
 LO = 2.4e9
 IF = 50e6
@@ -13,6 +13,7 @@ FINAL_WINDOW = 100e-9
 SLIDE = 1e-9
 SETTLE_DB = 0.5
 MIN_EN_SWING = 0.1  # V
+NODE_TOLERANCE = 0.01  # V
 
 
 class WakeupError(ValueError):
@@ -91,3 +92,36 @@ def measure(reference, wake, slide=SLIDE):
         end_gain_db=float(gains[-1]),
         edge_ns=float(edge) * 1e9,
     )
+
+
+# BIAS NODES
+
+@dataclass
+class NodeSettling:
+    name: str
+    settle_ns: float
+    final_v: float
+
+    def report(self):
+        return f"{self.name}_settle_ns = {self.settle_ns:.4f}\n{self.name}_final_v = {self.final_v:.4f}"
+
+
+def node_settling(reference, wake, name, edge, tolerance=NODE_TOLERANCE, slide=SLIDE):
+    # One IF period is 48 LO and 49 RF periods, so the window mean carries no LO or RF ripple.
+    end = reference.time[-1]
+    final = window_mean(reference.time, reference[name], end - FINAL_WINDOW, FINAL_WINDOW)
+
+    time, values = wake.time, wake[name]
+    count = math.floor((time[-1] - time[0] - IF_PERIOD) / slide + 1e-6) + 1
+    if count < 1:
+        raise WindowError(f"{wake.source}: shorter than one IF period")
+    ends = time[0] + IF_PERIOD + slide * np.arange(count)
+    means = np.array([window_mean(time, values, stop - IF_PERIOD, IF_PERIOD) for stop in ends])
+    off = np.abs(means - final) > tolerance
+    if off[-1]:
+        raise WakeupError(f"{wake.source}: {name} ends {means[-1] - final:+.4f} V from its final "
+                          f"{final:.4f} V, settling undecided")
+
+    outside = np.flatnonzero(off)
+    first = outside[-1] + 1 if outside.size else 0
+    return NodeSettling(name, max(0.0, float(ends[first] - edge)) * 1e9, final)
