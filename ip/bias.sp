@@ -9,8 +9,8 @@ xenp ENI PD VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 
 * CORE
 * 100 uA a branch at 25 uA/um and L 0.18 um, the input pair's density, so its gm is a fixed fraction of the input pair's
-xcp1 NG PG VDD VDD sg13_lv_pmos w=10u l=0.5u ng=2
-xcp2 PG PG VDD VDD sg13_lv_pmos w=10u l=0.5u ng=2
+xcp1 NG PG VDD VDD sg13_lv_pmos w=40u l=0.5u ng=8
+xcp2 PG PG VDD VDD sg13_lv_pmos w=40u l=0.5u ng=8
 xcn1 NG NG VSS VSS sg13_lv_nmos w=4u l=0.18u ng=1
 * four times the width of xcn1, as four copies for matching, so gm of xcn1 is near 1/Rs
 xcn2a PG NG NS VSS sg13_lv_nmos w=4u l=0.18u ng=1
@@ -18,7 +18,7 @@ xcn2b PG NG NS VSS sg13_lv_nmos w=4u l=0.18u ng=1
 xcn2c PG NG NS VSS sg13_lv_nmos w=4u l=0.18u ng=1
 xcn2d PG NG NS VSS sg13_lv_nmos w=4u l=0.18u ng=1
 * on-chip rppd, so the input match tracks the sheet resistance and not an external part
-xrs NS VSS VSS rppd w=2u l=6.5u
+xrs NS VSS VSS rppd w=2u l=6.6u
 
 * START-UP
 * the long PMOS leaks a few uA, and xsun holds SU low once NG is up, so xsu injects only from the zero-current state
@@ -28,30 +28,30 @@ xsu PG SU NG VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 * SINK AND TAIL GATES
 * 12.5 uA/um at L 0.3 um, the density of the sinks in cg_pair and of the injector tail
-xpbn VBN PG VDD VDD sg13_lv_pmos w=10u l=0.5u ng=2
-xdbn VBN VBN VSS VSS sg13_lv_nmos w=8u l=0.3u ng=2
-xpbb VBB PG VDD VDD sg13_lv_pmos w=10u l=0.5u ng=2
-xdbb VBB VBB VSS VSS sg13_lv_nmos w=8u l=0.3u ng=2
+xpbn VBN PG VDD VDD sg13_lv_pmos w=40u l=0.5u ng=8
+xdbn VBN VBN VSS VSS sg13_lv_nmos w=12u l=0.3u ng=2
+xpbb VBB PG VDD VDD sg13_lv_pmos w=40u l=0.5u ng=8
+xdbb VBB VBB VSS VSS sg13_lv_nmos w=9u l=0.3u ng=2
 
 * COMMON-GATE BIAS
 * an input-pair replica at the pair's density stands on SR, which carries the VG and VBLO branches;
 * I times an rppd tracks Vdsat under a constant-gm bias, so SP follows the sink's Vdsat
-xpvg VG PG VDD VDD sg13_lv_pmos w=10u l=0.5u ng=2
-xrvg VG VG SR VSS sg13_lv_nmos w=4u l=0.18u ng=1
+xpvg VG PG VDD VDD sg13_lv_pmos w=40u l=0.5u ng=8
+xrvg VG VG SR VSS sg13_lv_nmos w=6u l=0.18u ng=1
 * 200 uA through 1 kohm puts SR, and so SP, at 0.2 V
-xrsr SR SRX VSS rppd w=2u l=11.6u
+xrsr SR SRX VSS rppd w=2u l=7.0u
 * cuts the replica stack in power-down, so VBLO can rest at VDD; about 3 mV at 220 uA
 xonsr SRX ENI VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4
 
 * LO GATE BIAS
 * a switch replica at the crossing density (10 uA/um) on DR, 0.18 V above SR for the input pair's Vds
-xpbl VBLO PG VDD VDD sg13_lv_pmos w=10u l=0.5u ng=2
-xrsw VBLO VBLO DR VSS sg13_lv_nmos w=15u l=0.2u ng=3
-xrdr DR SR VSS rppd w=2u l=27u
+xpbl VBLO PG VDD VDD sg13_lv_pmos w=40u l=0.5u ng=8
+xrsw VBLO VBLO DR VSS sg13_lv_nmos w=10u l=0.13u ng=2
+xrdr DR SR VSS rppd w=2u l=15u
 
 * AUX GATE BIAS
 * an aux-pair replica at 10 uA/um standing on 0.2 V, so the injector tail keeps its Vdsat
-xpba VBA PG VDD VDD sg13_lv_pmos w=10u l=0.5u ng=2
+xpba VBA PG VDD VDD sg13_lv_pmos w=40u l=0.5u ng=8
 xrax VBA VBA SA VSS sg13_lv_nmos w=10u l=0.13u ng=2
 xrsa SA VSS VSS rppd w=2u l=17.4u
 

@@ -3,8 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from jarmix.spectrum import Record
-from jarmix.wakeup import WakeupError, en_edge, measure
+from jarmix.spectrum import Record, RecordError
+from jarmix.wakeup import WakeupError, en_edge, measure, node_settling
 
 EDGE = 100e-9
 WINDOW = 20e-9
@@ -85,3 +85,52 @@ def test_missing_edge_raises():
     record.columns["ven"] = np.full_like(record.time, 1.2)
     with pytest.raises(WakeupError, match="no EN edge"):
         en_edge(record)
+
+
+# BIAS NODES
+
+NODE_FINAL = 0.95
+NODE_TAU = 30e-9
+
+
+def node_records(step_v=0.3, tau=NODE_TAU, tail=0.0, step=10e-12, stop=500e-9):
+    time = np.arange(round(stop / step) + 1) * step
+    after = np.clip(time - EDGE, 0.0, None)
+    ripple = 0.3 * np.cos(2 * np.pi * 2.4e9 * time) + 0.02 * np.cos(2 * np.pi * 2.45e9 * time)
+    level = np.where(time >= EDGE, NODE_FINAL - step_v * np.exp(-after / tau) + tail * np.exp(-after / 5e-6), 0.0)
+    wake = Record({"time": time, "vblo": level + ripple}, "wake")
+    reference_time = time[time <= 200e-9]
+    reference = Record({"time": reference_time,
+                        "vblo": NODE_FINAL + 0.3 * np.cos(2 * np.pi * 2.4e9 * reference_time)}, "reference")
+    return reference, wake
+
+
+def expected_node_ns(step_v, tau=NODE_TAU, tolerance=0.01):
+    # Window end at which the mean over one 20 ns IF period of step_v*exp(-t/tau) falls to the tolerance
+    return tau * math.log(step_v * tau * (math.exp(WINDOW / tau) - 1) / (WINDOW * tolerance)) * 1e9
+
+
+@pytest.mark.parametrize("step_v", [0.3, -0.3, 0.05])
+def test_node_settles_from_either_side(step_v):
+    result = node_settling(*node_records(step_v=step_v), "vblo", EDGE)
+    assert result.settle_ns == pytest.approx(expected_node_ns(abs(step_v)), abs=1.0)
+    assert result.final_v == pytest.approx(NODE_FINAL, abs=1e-4)
+    assert "vblo_settle_ns = " in result.report() and "vblo_final_v = " in result.report()
+
+
+def test_slower_node_takes_longer():
+    fast = node_settling(*node_records(tau=20e-9), "vblo", EDGE)
+    slow = node_settling(*node_records(tau=40e-9), "vblo", EDGE)
+    assert slow.settle_ns - fast.settle_ns == pytest.approx(
+        expected_node_ns(0.3, 40e-9) - expected_node_ns(0.3, 20e-9), abs=1.5)
+
+
+def test_node_with_slow_tail_raises():
+    with pytest.raises(WakeupError, match="undecided"):
+        node_settling(*node_records(tail=0.05), "vblo", EDGE)
+
+
+def test_missing_node_raises():
+    reference, wake = node_records()
+    with pytest.raises(RecordError, match="lgp"):
+        node_settling(reference, wake, "lgp", EDGE)
