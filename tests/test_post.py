@@ -19,8 +19,8 @@ def run(script, folder):
     return done.returncode, {name: float(value) for name, value in values.items()}, done.stderr
 
 
-def test_twotone_post():
-    code, values, _ = run("twotone_post.py", ROOT / "tests" / "cases")
+def test_twotone_post(twotone_cases):
+    code, values, _ = run("twotone_post.py", twotone_cases)
     assert code == 0
     assert values["cg_db"] == pytest.approx(21.022, abs=1e-3)
     assert {"iip2_dbm", "iip3_dbm", "im2_part_dbv", "offset_p180_mv"} <= values.keys()

@@ -57,8 +57,8 @@ def test_bad_window_raises(frequency, start, duration):
 
 # READER
 
-def test_reads_generated_pair():
-    record = read_record(CASES / "twotone_p0.txt")
+def test_reads_generated_pair(twotone_cases):
+    record = read_record(twotone_cases / "twotone_p0.txt")
     assert list(record.columns) == ["time", "vif", "vrf"]
     assert len(record.time) == 6001
     assert record.time[-1] == pytest.approx(120e-9)
@@ -85,8 +85,8 @@ def test_empty_file_raises(tmp_path):
         read_record(tmp_path / "empty.txt")
 
 
-def test_missing_column_raises():
-    record = read_record(CASES / "twotone_p0.txt")
+def test_missing_column_raises(twotone_cases):
+    record = read_record(twotone_cases / "twotone_p0.txt")
     with pytest.raises(RecordError, match="ven"):
         record["ven"]
 

@@ -1,5 +1,4 @@
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -8,7 +7,6 @@ from cases.make_cases import IF10, IF30, RF_AMPLITUDE, twotone_pair
 from jarmix.spectrum import Record, RecordError, phasor, read_record
 from jarmix.twotone import measure
 
-CASES = Path(__file__).parent / "cases"
 FUNDAMENTAL = math.sqrt(IF10[0] * IF30[0])
 
 
@@ -25,8 +23,8 @@ def expected_iip3(im3, lo3):
     return -25 + 10 * math.log10(FUNDAMENTAL / (im3 + lo3))
 
 
-def test_generated_pair():
-    result = measure(read_record(CASES / "twotone_p0.txt"), read_record(CASES / "twotone_p180.txt"))
+def test_generated_pair(twotone_cases):
+    result = measure(read_record(twotone_cases / "twotone_p0.txt"), read_record(twotone_cases / "twotone_p180.txt"))
     assert result.cg_db == pytest.approx(20 * math.log10(IF10[0] / RF_AMPLITUDE), abs=1e-4)
     assert result.cg_p0_db == pytest.approx(result.cg_p180_db, abs=1e-4)
     assert result.iip2_dbm == pytest.approx(expected_iip2(2e-4, 5e-5), abs=1e-3)

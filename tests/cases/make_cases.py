@@ -44,12 +44,8 @@ def short_record():
 
 
 def main(folder):
+    # The two-tone pair is large, so the tests write it into a temporary folder of their own
     folder.mkdir(parents=True, exist_ok=True)
-    p0, p180 = twotone_pair()
-    write_record(folder / "twotone_p0.txt", p0, NOTE)
-    write_record(folder / "twotone_p180.txt", p180, NOTE)
-
-    # Broken records
     good = short_record()
     broken = {
         "header_only.txt": good[:2],
