@@ -26,11 +26,13 @@ cifn IFN 0 2p
 xdut VDD 0 EN RFP RFN LOP LON IFP IFN jarmix
 
 .control
-save i(vdd)
+save v(VDD) i(vdd)
 tran 2p 30n 0 5p
+* the supply comes from v(VDD), since {vdd} is not expanded inside .control
+let supply_power = -v(VDD) * i(vdd)
 * 48 whole LO periods after 10 ns of settling
-meas tran idd_avg avg i(vdd) from=10n to=30n
-let power_mw = -1000 * {vdd} * idd_avg
+meas tran power_avg avg supply_power from=10n to=30n
+let power_mw = 1000 * power_avg
 print power_mw
 .endc
 .end
