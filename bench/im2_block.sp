@@ -61,5 +61,6 @@ tran 2p 150n 0 5p
 linearize
 let icm = (i(vmp) + i(vmn)) / 2
 wrdata im2_block_plain.txt icm
+shell sh $ROOT/bench/cpu_time.sh $$
 .endc
 .end

@@ -34,5 +34,6 @@ let supply_power = -v(VDD) * i(vdd)
 meas tran power_avg avg supply_power from=10n to=30n
 let power_mw = 1000 * power_avg
 print power_mw
+shell sh $ROOT/bench/cpu_time.sh $$
 .endc
 .end

@@ -32,5 +32,6 @@ tran 5p 100n 0 10p
 meas tran idd_avg avg i(vdd) from=60n to=100n
 let idd_ua = -1e6 * idd_avg
 print idd_ua
+shell sh $ROOT/bench/cpu_time.sh $$
 .endc
 .end

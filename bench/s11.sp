@@ -33,5 +33,6 @@ let s11_db = db(s11)
 meas ac s11_max_db max s11_db
 meas ac s11_at_800m_db find s11_db at=0.8g
 meas ac s11_at_3g_db find s11_db at=3g
+shell sh $ROOT/bench/cpu_time.sh $$
 .endc
 .end

@@ -36,5 +36,6 @@ meas tran core_start_s when core=core_half rise=1
 let core_ua = 1e6 * core_end
 let core_start_us = 1e6 * core_start_s
 print idd_ma core_ua core_start_us
+shell sh $ROOT/bench/cpu_time.sh $$
 .endc
 .end

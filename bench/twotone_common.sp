@@ -57,4 +57,5 @@ linearize
 let vif = v(IFP) - v(IFN)
 let vrf = v(RFP) - v(RFN)
 wrdata twotone_p180.txt vif vrf
+shell sh $ROOT/bench/cpu_time.sh $$
 .endc

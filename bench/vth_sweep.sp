@@ -18,5 +18,6 @@ foreach len 0.13u 0.18u 0.25u 0.35u 0.5u 1u
   let id = -i(vds)
   wrdata vth_l{$len}.txt vgs id
 end
+shell sh $ROOT/bench/cpu_time.sh $$
 .endc
 .end

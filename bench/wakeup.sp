@@ -56,5 +56,6 @@ let lgp = v(xdut.lgp)
 let vblo = v(xdut.vblo)
 let dp = v(xdut.dp)
 wrdata wakeup_run.txt vif vrf ven lgp vblo dp
+shell sh $ROOT/bench/cpu_time.sh $$
 .endc
 .end

@@ -8,9 +8,10 @@ xenn ENI PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xenp ENI PD VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 
 * CORE
-* 100 uA a branch at 25 uA/um and L 0.18 um, the input pair's density, so its gm is a fixed fraction of the input pair's
+* wide PMOS at low overdrive, so the VBLO source still has headroom 0.17 V below VDD
 xcp1 NG PG VDD VDD sg13_lv_pmos w=40u l=0.5u ng=8
 xcp2 PG PG VDD VDD sg13_lv_pmos w=40u l=0.5u ng=8
+* L 0.18 um as in the input pair; 130 uA a branch at typical
 xcn1 NG NG VSS VSS sg13_lv_nmos w=4u l=0.18u ng=1
 * four times the width of xcn1, as four copies for matching, so gm of xcn1 is near 1/Rs
 xcn2a PG NG NS VSS sg13_lv_nmos w=4u l=0.18u ng=1
@@ -27,30 +28,30 @@ xsun SU NG VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xsu PG SU NG VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 * SINK AND TAIL GATES
-* 12.5 uA/um at L 0.3 um, the density of the sinks in cg_pair and of the injector tail
+* L 0.3 um as in the sinks and the injector tail; 1:20 to the sinks, 1:7 to the tail (0.8 mA)
 xpbn VBN PG VDD VDD sg13_lv_pmos w=40u l=0.5u ng=8
 xdbn VBN VBN VSS VSS sg13_lv_nmos w=12u l=0.3u ng=2
 xpbb VBB PG VDD VDD sg13_lv_pmos w=40u l=0.5u ng=8
 xdbb VBB VBB VSS VSS sg13_lv_nmos w=9u l=0.3u ng=2
 
 * COMMON-GATE BIAS
-* an input-pair replica at the pair's density stands on SR, which carries the VG and VBLO branches;
-* I times an rppd tracks Vdsat under a constant-gm bias, so SP follows the sink's Vdsat
+* an input-pair replica stands on SR, which carries the VG and VBLO branches; I times an rppd
+* tracks Vdsat under a constant-gm bias, so SP follows the sink's Vdsat
 xpvg VG PG VDD VDD sg13_lv_pmos w=40u l=0.5u ng=8
 xrvg VG VG SR VSS sg13_lv_nmos w=6u l=0.18u ng=1
-* 200 uA through 1 kohm puts SR, and so SP, at 0.2 V
+* 240 uA through 0.95 kohm puts SR, and so SP, near 0.22 V, 50 mV above the sink's Vdsat
 xrsr SR SRX VSS rppd w=2u l=7.0u
-* cuts the replica stack in power-down, so VBLO can rest at VDD; about 3 mV at 220 uA
+* cuts the replica stack in power-down, so VBLO can rest at VDD; about 3 mV at 240 uA
 xonsr SRX ENI VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4
 
 * LO GATE BIAS
-* a switch replica at the crossing density (10 uA/um) on DR, 0.18 V above SR for the input pair's Vds
+* a switch replica near the crossing density (11 uA/um) on DR, 0.22 V above SR for the input pair's Vds
 xpbl VBLO PG VDD VDD sg13_lv_pmos w=40u l=0.5u ng=8
 xrsw VBLO VBLO DR VSS sg13_lv_nmos w=10u l=0.13u ng=2
 xrdr DR SR VSS rppd w=2u l=15u
 
 * AUX GATE BIAS
-* an aux-pair replica at 10 uA/um standing on 0.2 V, so the injector tail keeps its Vdsat
+* an aux-pair replica standing on 0.3 V, so the injector tail keeps its Vdsat
 xpba VBA PG VDD VDD sg13_lv_pmos w=40u l=0.5u ng=8
 xrax VBA VBA SA VSS sg13_lv_nmos w=10u l=0.13u ng=2
 xrsa SA VSS VSS rppd w=2u l=17.4u
@@ -63,8 +64,8 @@ xoffsu SU PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xoffbn VBN PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xoffbb VBB PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xoffvg VG PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-* VBLO and the LO gates rest at VDD, 0.16 V above their level, because the replica diode
-* pulls them down in a few ns while 100 uA would take about 80 ns to charge them from VSS
+* VBLO and the LO gates rest at VDD, 0.17 V above their level, because the replica diode
+* pulls them down in a few ns while 110 uA would take about 80 ns to charge them from VSS
 xoffbl VBLO ENI VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 xoffba VBA PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 

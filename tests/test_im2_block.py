@@ -104,8 +104,8 @@ def test_other_time_grids_raise():
         measure(total, shorter)
 
 
-def test_record_without_icm_raises():
-    record = read_record(CASES / "twotone_p0.txt")
+def test_record_without_icm_raises(twotone_cases):
+    record = read_record(twotone_cases / "twotone_p0.txt")
     with pytest.raises(RecordError, match="icm"):
         measure(record, record)
 

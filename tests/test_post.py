@@ -5,8 +5,11 @@ from pathlib import Path
 
 import pytest
 
-from jarmix.spectrum import write_record
-from test_wakeup import FINAL_DB, expected_wake_ns, reference_record, wake_record
+import numpy as np
+
+from jarmix.spectrum import Record, write_record
+from test_wakeup import (EDGE, FINAL_DB, NODE_FINAL, NODE_TAU, expected_node_ns, expected_wake_ns,
+                         reference_record, wake_record)
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -26,13 +29,30 @@ def test_twotone_post(twotone_cases):
     assert {"iip2_dbm", "iip3_dbm", "im2_part_dbv", "offset_p180_mv"} <= values.keys()
 
 
+def with_nodes(record, step_v=0.0, names=("lgp", "vblo", "dp")):
+    after = np.clip(record.time - EDGE, 0.0, None)
+    level = NODE_FINAL - step_v * np.exp(-after / NODE_TAU)
+    return Record(dict(record.columns, **{name: level for name in names}), record.source)
+
+
 def test_wakeup_post(tmp_path):
-    write_record(tmp_path / "wakeup_ref.txt", reference_record(step=20e-12))
-    write_record(tmp_path / "wakeup_run.txt", wake_record(step=20e-12, stop=400e-9))
+    write_record(tmp_path / "wakeup_ref.txt", with_nodes(reference_record(step=20e-12)))
+    write_record(tmp_path / "wakeup_run.txt", with_nodes(wake_record(step=20e-12, stop=400e-9), step_v=0.3))
     code, values, _ = run("wakeup_post.py", tmp_path)
     assert code == 0
     assert values["wake_ns"] == pytest.approx(expected_wake_ns(0.5), abs=1.0)
     assert values["final_gain_db"] == pytest.approx(FINAL_DB, abs=1e-4)
+    for name in ("lgp", "vblo", "dp"):
+        assert values[f"{name}_settle_ns"] == pytest.approx(expected_node_ns(0.3), abs=1.0)
+        assert values[f"{name}_final_v"] == pytest.approx(NODE_FINAL, abs=1e-4)
+
+
+def test_wakeup_post_without_a_node_fails(tmp_path):
+    write_record(tmp_path / "wakeup_ref.txt", with_nodes(reference_record(step=20e-12), names=("lgp", "vblo")))
+    write_record(tmp_path / "wakeup_run.txt", with_nodes(wake_record(step=20e-12, stop=400e-9), names=("lgp", "vblo")))
+    code, values, message = run("wakeup_post.py", tmp_path)
+    assert code != 0 and not values
+    assert "dp" in message
 
 
 @pytest.mark.parametrize("script, missing", [("twotone_post.py", "twotone_p0.txt"),
