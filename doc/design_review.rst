@@ -30,7 +30,7 @@ Before any design work the mixer's plan (jarmix architecture) was read by review
      - VBLO - DP was 0.45 V against a switch Vth of 0.50 V plus body effect, and a minimum-length switch needs about 0.72 V at slow_cold, which puts VBLO above VDD. At slow_hot the bias carries 1.2 to 1.4 times the current and leaves 20 mV across the switches.
      - high
      - Stack table over four corners with SP at 0.20 V and DP at 0.35 V. VBLO from a switch replica, at most VDD - 0.1 V. Lengths chosen from a Vth(L) sweep under 0.7 pF of gate load per LO pin. The bleed lowers the load drop.
-     - ``vth`` bench (``make vth``, four corners). Margins at typical from the ``op`` bench and the stack voltages printed by ``twotone``. Four-corner stack and crossing runs pending.
+     - ``vth`` bench (``make vth``, four corners). The ``op`` bench prints Vds and vdss of sink, input pair and switch, and VBLO, at every corner (table in the design notes). Margins of 50 mV at every corner and the crossing runs are pending: the input pair misses at slow_hot and the switches at fast_hot.
    * - R4
      - Model misses the passive losses
      - The ideal formula gives 8.9 dB, but the DC block against the SP capacitance, the DP node and soft switching cost 0.8 to 1.05 dB, which gm, gm' and gm'' cannot show. The agreement row allows 1 dB.
@@ -42,7 +42,7 @@ Before any design work the mixer's plan (jarmix architecture) was read by review
      - With EN low, VDD still feeds the loads and the 5 kohm baseband input returned to 0.6 V. That draws 229 uA at typical and 277 uA at fast_hot against 2 uA.
      - medium
      - PMOS header in ``if_load``, cut by PD, dropping at most 20 mV at the slow_hot current.
-     - ``powerdown`` bench, row ``pd_current``.
+     - ``powerdown`` bench, row ``pd_current`` at every corner (1.7 uA at fast_hot, schematic).
    * - R6
      - Injection fault would pass
      - A mirror ratio twice too large leaves a residual of 1, so iip2 only falls back to its value without injection (+38 to +41 dBm) and can still pass. A fault cannot be aimed at a goal.
@@ -54,7 +54,7 @@ Before any design work the mixer's plan (jarmix architecture) was read by review
      - The 20 ns LO-bias RC becomes 24 ns at slow_cold, needs 70 ns to come within 50 mV and starts only when VBLO settles at 180 ns. Wake-up is then 270 to 287 ns.
      - medium
      - Every bias-path RC at most 8 ns at slow_cold, budgeted as four time constants after its source. Power-down levels near the operating values.
-     - ``wakeup`` bench and row ``wakeup`` at typical, with LGP, VBLO and DP printed. Run at slow_cold pending.
+     - ``wakeup`` bench and row ``wakeup`` at every corner, with the settling of LGP, VBLO and DP printed (``test_node_settles_from_either_side``). VBLO takes 186 ns at slow_cold, inside the row but over the plan's 100 ns for bias outputs.
    * - R8
      - Load mismatch sets the IIP2 budget
      - A 230 ohm rppd 2 um wide (2 x 1.5 um) has a pair sigma of 1.27 % and 2.2 % worst of 8, 6.4 dB above the switch-offset term.
@@ -72,7 +72,7 @@ Before any design work the mixer's plan (jarmix architecture) was read by review
      - The first estimate of one CPU-hour omitted the model bench, the fault reruns, and DRC, LVS and extraction. Counted in full, the first per-step guess came to 2.5 to 3 hours.
      - medium
      - Estimate redone from a speed probe (0.4 ms a timestep for 24 PSP devices and 16 rppd), about 10 minutes on 8 cores. Benches print their CPU time. A run that grows is cut by settling time and saved nodes, not by corners or seeds.
-     - Pending. The benches do not print their CPU time yet, and no timed CI run is recorded.
+     - Every bench prints ``cpu_s``, its ngspice CPU time. The times and one timed CI run are recorded in the design notes.
    * - R11
      - One ratio cannot cancel both IM2 parts
      - With the square-law current at 1 (f2 - f1) and 0.5 (2f1), degeneration leaves 0.056 at DP at 20 MHz while 2f1 keeps 0.5. An aux pair with grounded sources makes 1 and 0.5, so the best ratio still leaves 0.47 of 0.56 (1.4 dB).
@@ -151,5 +151,5 @@ Findings R11 to R15 stand in the project as follows:
 - R11 is answered by the tail sink and its bypass capacitor in ``im2_injector``. The IIP2 improvement is still open.
 - R12 is answered by a phase allowance held against the diagnostic's phasor, which waits for the diagnostic. The improvement is still open.
 - R13 is handled in ``jarmix.twotone`` and tested by ``test_quadrature_parts_add_in_magnitude`` and ``test_parts_in_both_orders``.
-- R14 is handled in ``jarmix.wakeup`` and tested by ``test_slow_tail_raises`` and ``test_reference_gain_is_used``.
+- R14 is handled in ``jarmix.wakeup`` and tested by ``test_slow_tail_raises`` and ``test_reference_gain_is_used``. The bias nodes are timed against the same reference run (``test_node_with_slow_tail_raises``).
 - R15 waits for the model.
