@@ -1,10 +1,10 @@
-PYTHON := $(if $(wildcard .venv/bin/python3),.venv/bin/python3,python3)
+VENV := .venv
+PYTHON := $(VENV)/bin/python3
+PACKAGES := numpy scipy matplotlib pytest
 SIGNOFF := signoff
 
-# The benches' post scripts call python3, which must be the one with numpy and scipy
-ifneq ($(wildcard .venv/bin/python3),)
-export PATH := $(CURDIR)/.venv/bin:$(PATH)
-endif
+# The benches' post scripts call python3, which must be the venv's
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CONFIG := signoff/jarmix.toml
 OTHER_CONFIGS = $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
@@ -13,7 +13,7 @@ CORNERS = $(shell $(PYTHON) -c 'import tomllib; print(*(c["name"] for c in tomll
 
 .PHONY: test sim vth im2 clean
 
-test:
+test: $(PYTHON)
 	@status=0; $(PYTHON) -m pytest -q tests || status=$$?; \
 	if [ $$status -eq 5 ]; then echo "pytest collected no test" >&2; fi; \
 	exit $$status
@@ -22,7 +22,7 @@ test:
 	    $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 
-sim:
+sim: $(PYTHON)
 	@mkdir -p $(dir $(SIM_LOG))
 	@status=0; $(SIGNOFF) sim $(CONFIG) twotone --corner typical > $(SIM_LOG) 2>&1 || status=$$?; \
 	if ! grep -E '^row (cg_typical|cg|iip2|iip3),' $(SIM_LOG); then cat $(SIM_LOG); exit 1; fi; \
@@ -30,14 +30,18 @@ sim:
 	exit $$status
 
 # One corner a call, because the sweep takes no {vdd} and signoff sim asks for it when the supplies differ
-vth:
+vth: $(PYTHON)
 	@test -n "$(CORNERS)" || { echo "no corners read from the limits" >&2; exit 1; }
 	@status=0; for corner in $(CORNERS); do \
 	    $(SIGNOFF) sim $(CONFIG) vth --corner $$corner -j 1 --out build/sim/vth/$$corner || status=1; \
 	done; exit $$status
 
-im2:
+im2: $(PYTHON)
 	$(SIGNOFF) sim $(CONFIG) im2_block -j 2 --out build/sim/im2
+
+$(PYTHON):
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet $(PACKAGES)
 
 clean:
 	rm -rf build

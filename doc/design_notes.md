@@ -77,6 +77,8 @@ The IM2 block bench at typical (`signoff sim signoff/jarmix.toml im2_block --cor
 - The benches could not print their CPU time with ngspice's own `rusage`, which times the wall clock in this build. Fix: `bench/cpu_time.sh` reads the user and system time of the ngspice process from /proc, called with ngspice's pid (`$$` in a deck).
 - The IM2 block bench selected the aux pair's input with `.if` between two runs. After `reset` the injector drew a different mismatch (aux currents 357.8 and 362.9 uA became 360.0 and 371.2 uA on one seed). Fix: the bench selects the input through two resistor switches set by a parameter, so both runs keep one circuit and one draw.
 
+- An earlier operating point warned "singular matrix: check node xdut.xinj.gap" before gmin stepping. No run of the current circuit shows it: the run logs of the whole sign-off run and of the op bench at the four corners were searched for it. GAP and GAN reach DC only through their 10 kohm rppd from VBA, so a deck that leaves VBA undriven, as the bench of the first failure above did, has no DC path there. That deck no longer exists, so the cause was not reproduced. Runs that start in power-down (powerdown, the wake-up run) still pass through dynamic gmin stepping, because the replica nodes SR and DR float there, and it completes.
+
 ## Run time
 
 Each bench prints the CPU time of its ngspice run as `cpu_s`. In the sign-off run at typical a two-tone pair (both tone-2 phases) took 47 to 50 s, the wake-up pair 88 to 95 s, the IM2 block bench 44 s (`signoff sim`, typical), and s11, power and power-down 0.4, 4.2 and 7.6 s. The whole `signoff run signoff/jarmix.toml` took 3.5 minutes on 8 cores (25 CPU-minutes).
