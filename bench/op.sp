@@ -39,10 +39,11 @@ let v_pg = v(xdut.xbias.pg)
 let v_su = v(xdut.xbias.su)
 let v_pd = v(xdut.pd)
 let v_sr = v(xdut.xbias.sr)
+let v_srx = v(xdut.xbias.srx)
 let v_dr = v(xdut.xbias.dr)
 let i_vblo = 1e6 * @n.xdut.xbias.xrsw.nsg13_lv_nmos[ids]
 let i_vg = 1e6 * @n.xdut.xbias.xrvg.nsg13_lv_nmos[ids]
-let vdsat_feed = @n.xdut.xbias.xpbl.nsg13_lv_pmos[vdss]
+let vdsat_feed = @n.xdut.xbias.xpbla.nsg13_lv_pmos[vdss]
 let i_in = 1000 * @n.xdut.xcg.xinp.nsg13_lv_nmos[ids]
 let i_sink = 1000 * @n.xdut.xcg.xsinkp.nsg13_lv_nmos[ids]
 let i_aux = 1000 * @n.xdut.xinj.xauxp.nsg13_lv_nmos[ids]
@@ -53,7 +54,7 @@ let vdsat_in = @n.xdut.xcg.xinp.nsg13_lv_nmos[vdss]
 let vdsat_sink = @n.xdut.xcg.xsinkp.nsg13_lv_nmos[vdss]
 let vdsat_sw = @n.xdut.xquad.xs1.nsg13_lv_nmos[vdss]
 print i_in i_sink i_aux i_sw i_core gm_in vdsat_in vdsat_sink vdsat_sw
-print idd_ma v_sp v_dp v_if v_vg v_vbn v_vblo v_vba v_vbb v_tail v_md v_ng v_pg v_su v_pd v_sr v_dr i_vblo i_vg vdsat_feed
+print idd_ma v_sp v_dp v_if v_vg v_vbn v_vblo v_vba v_vbb v_tail v_md v_ng v_pg v_su v_pd v_sr v_srx v_dr i_vblo i_vg vdsat_feed
 shell sh $ROOT/bench/cpu_time.sh $$
 .endc
 .end

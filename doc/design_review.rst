@@ -54,7 +54,7 @@ Before any design work the mixer's plan (jarmix architecture) was read by review
      - The 20 ns LO-bias RC becomes 24 ns at slow_cold, needs 70 ns to come within 50 mV and starts only when VBLO settles at 180 ns. Wake-up is then 270 to 287 ns.
      - medium
      - Every bias-path RC at most 8 ns at slow_cold, budgeted as four time constants after its source. Power-down levels near the operating values.
-     - ``wakeup`` bench and row ``wakeup`` at every corner, with the settling of LGP, VBLO and DP printed (``test_node_settles_from_either_side``). VBLO takes 186 ns at slow_cold, inside the row but over the plan's 100 ns for bias outputs.
+     - ``wakeup`` bench and row ``wakeup`` at every corner, with the settling of LGP, VBLO and DP printed (``test_node_settles_from_either_side``). VBLO settles within 10 mV at 88 ns at slow_cold (design notes).
    * - R8
      - Load mismatch sets the IIP2 budget
      - A 230 ohm rppd 2 um wide (2 x 1.5 um) has a pair sigma of 1.27 % and 2.2 % worst of 8, 6.4 dB above the switch-offset term.

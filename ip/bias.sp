@@ -39,16 +39,20 @@ xdbb VBB VBB VSS VSS sg13_lv_nmos w=9u l=0.3u ng=2
 * tracks Vdsat under a constant-gm bias, so SP follows the sink's Vdsat
 xpvg VG PG VDD VDD sg13_lv_pmos w=40u l=0.5u ng=8
 xrvg VG VG SR VSS sg13_lv_nmos w=6u l=0.18u ng=1
-* 240 uA through 0.95 kohm puts SR, and so SP, near 0.22 V, 50 mV above the sink's Vdsat
-xrsr SR SRX VSS rppd w=2u l=7.0u
-* cuts the replica stack in power-down, so VBLO can rest at VDD; about 3 mV at 240 uA
-xonsr SRX ENI VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4
+* 460 uA through 0.45 kohm puts SR, and so SP, near 0.22 V, 50 mV above the sink's Vdsat
+xrsr SR SRX VSS rppd w=2u l=3.2u
+* foot of the replica stack, opened by NG until the core runs, so VG and VBLO wait at VDD
+* with no path to discharge them; about 30 mV at 460 uA, counted in SR
+xonsr SRX NG VSS VSS sg13_lv_nmos w=80u l=0.13u ng=16
 
 * LO GATE BIAS
-* a switch replica near the crossing density (11 uA/um) on DR, 0.22 V above SR for the input pair's Vds
-xpbl VBLO PG VDD VDD sg13_lv_pmos w=40u l=0.5u ng=8
-xrsw VBLO VBLO DR VSS sg13_lv_nmos w=10u l=0.13u ng=2
-xrdr DR SR VSS rppd w=2u l=15u
+* a switch replica near the crossing density (11 uA/um) on DR, 0.22 V above SR for the input pair's Vds;
+* three times the branch current, so 1/gm plus the rppd times the 7 pF on VBLO stays under 8 ns at slow_cold
+xpbla VBLO PG VDD VDD sg13_lv_pmos w=40u l=0.5u ng=8
+xpblb VBLO PG VDD VDD sg13_lv_pmos w=40u l=0.5u ng=8
+xpblc VBLO PG VDD VDD sg13_lv_pmos w=40u l=0.5u ng=8
+xrsw VBLO VBLO DR VSS sg13_lv_nmos w=30u l=0.13u ng=6
+xrdr DR SR VSS rppd w=2u l=5u
 
 * AUX GATE BIAS
 * an aux-pair replica standing on 0.3 V, so the injector tail keeps its Vdsat
@@ -57,15 +61,15 @@ xrax VBA VBA SA VSS sg13_lv_nmos w=10u l=0.13u ng=2
 xrsa SA VSS VSS rppd w=2u l=17.4u
 
 * POWER-DOWN
-* EN low turns the PMOS sources off and grounds every NMOS gate line, so no DC path is left
+* EN low turns the PMOS sources off and grounds the NMOS gate lines, so no DC path is left
 xoffpg PG ENI VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 xoffng NG PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xoffsu SU PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xoffbn VBN PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xoffbb VBB PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-xoffvg VG PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-* VBLO and the LO gates rest at VDD, 0.17 V above their level, because the replica diode
-* pulls them down in a few ns while 110 uA would take about 80 ns to charge them from VSS
+* VG, VBLO and the LO gates rest at VDD, 0.2 to 0.4 V above their level, because the replica
+* diodes pull them down in a few ns once the foot closes, while the sources would need 30 to 80 ns to charge them from VSS
+xoffvg VG ENI VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 xoffbl VBLO ENI VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 xoffba VBA PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
@@ -73,7 +77,7 @@ xoffba VBA PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 * VG is the input pair's RF ground, 4 pF is 8 ohm at 4.82 GHz
 xcvg VG VSS cap_cmim w=52u l=52u
 xcbn VBN VSS cap_cmim w=36u l=36u
-xcbl VBLO VSS cap_cmim w=36u l=36u
+xcbl VBLO VSS cap_cmim w=26u l=26u
 xcba VBA VSS cap_cmim w=26u l=26u
 xcbb VBB VSS cap_cmim w=26u l=26u
 

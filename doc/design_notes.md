@@ -6,36 +6,36 @@ These notes keep the sizing of jarmix, its operating point and each design failu
 
 The bias leaf is a constant-gm core (a 1:4 NMOS pair at L 0.18 um over a 6.6 um rppd, with a PMOS mirror) that feeds five branches through wide PMOS sources at low overdrive. Every level of the stack is set by a replica standing on an rppd, because I times an rppd follows Vdsat when the current comes from a constant-gm core.
 
-- VG: an input-pair replica (diode) on node SR. SR carries the VG and VBLO branches through 0.95 kohm, so SP sits near the replica's source.
-- VBLO: a switch replica (diode) on node DR, 2 kohm above SR. DR models DP, and VBLO is DR plus the switch's Vgs near the crossing density.
+- VG: an input-pair replica (diode) on node SR. SR carries the VG and VBLO branches through 0.45 kohm and an NMOS foot switch, so SP sits near the replica's source.
+- VBLO: a switch replica (diode) on node DR, 0.67 kohm above SR. DR models DP, and VBLO is DR plus the switch's Vgs near the crossing density. This branch carries three mirror units (about 340 uA), so that its output resistance times the 7 pF that VBLO drives (its decoupling and the two LO coupling capacitors through 2 kohm) stays under 8 ns.
 - VBN and VBB: NMOS diodes at the length of the sinks and of the injector tail (1:20 to each sink, 1:7 to the tail).
 - VBA: an aux-pair replica on 2.3 kohm, so the injector tail sits near 0.27 V.
 - PD is EN inverted, and a second inverter gives ENI for the PMOS switches.
 
-In power-down every PMOS source is off (PG at VDD), every NMOS gate line is grounded, and the replica stack is cut at its foot. VBLO, and through the 2 kohm LO bias resistors the quad gates, rest at VDD, 0.17 V above their level. The replica diode pulls them down in a few nanoseconds at wake-up, where the 110 uA source would need about 80 ns to charge them from VSS. Start-up is a weak PMOS (0.3/8 um) that pulls node SU high while the core's NMOS gate line is low, so that an NMOS injects current from the PMOS gate line into the NMOS gate line. Once the core runs, a sense NMOS holds SU near VSS.
+In power-down every PMOS source is off (PG at VDD), the NMOS gate lines NG, VBN, VBB and VBA are grounded, and VG and VBLO are pulled to VDD. The foot switch of the replica stack takes its gate from NG, so the stack stays open until the core runs and VG and VBLO have no path to discharge before their sources are on. Once it closes, the replica diodes pull VG and VBLO down to their levels in a few nanoseconds, from above, where the sources alone would need 30 to 80 ns to charge them from VSS. The LO gates follow VBLO through their 2 kohm resistors. Start-up is a weak PMOS (0.3/8 um) that pulls node SU high while NG is low, so that an NMOS injects current from the PMOS gate line into NG. Once the core runs, a sense NMOS holds SU near VSS.
 
 Operating point at typical with the LO at rest, so the quad is at the crossing (`signoff sim signoff/jarmix.toml op --corner typical`, schematic):
 
 | Quantity | Value |
 |---|---|
-| Input pair current, each side | 2.13 mA |
+| Input pair current, each side | 2.14 mA |
 | gm + gmb of the input device | 24.2 mS |
 | Aux pair current, each device | 0.40 mA |
 | Core branch current | 130 uA |
-| Supply current | 6.03 mA |
-| SP, DP, IF common mode | 0.221, 0.441, 0.771 V |
-| VG, VBN, VBLO, VBA, VBB | 0.792, 0.444, 1.028, 0.848, 0.475 V |
+| Supply current | 6.26 mA |
+| SP, DP, IF common mode | 0.224, 0.447, 0.768 V |
+| VG, VBN, VBLO, VBA, VBB | 0.796, 0.444, 1.037, 0.848, 0.475 V |
 
 The stack at the four corners, from the same bench at each corner (schematic, LO at rest). Margins are Vds less the model's saturation voltage (vdss). The VBLO limit is VDD - 0.1 V.
 
 | Corner | Input current (mA) | gm + gmb (mS) | Sink margin (mV) | Input pair margin (mV) | Switch margin (mV) | VBLO (V) |
 |---|---|---|---|---|---|---|
-| typical | 2.13 | 24.2 | 53 | 30 | 164 | 1.028 |
-| slow_cold | 1.15 | 18.0 | 29 | 25 | 382 | 0.928 |
-| slow_hot | 1.74 | 18.7 | 9 | -22 | 147 | 0.962 |
-| fast_hot | 3.50 | 29.3 | 77 | 17 | -78 | 1.137 |
+| typical | 2.14 | 24.2 | 56 | 33 | 155 | 1.037 |
+| slow_cold | 1.16 | 18.1 | 40 | 25 | 365 | 0.943 |
+| slow_hot | 1.74 | 18.7 | 6 | -17 | 148 | 0.963 |
+| fast_hot | 3.49 | 29.4 | 72 | 25 | -77 | 1.139 |
 
-The corners are not closed yet. The input current spans 3 to 1 from slow_cold to fast_hot, because the constant-gm core's current goes as 1/(mobility x R squared) and its gm does not hold the input pair's gm across process (18 to 29 mS). At fast_hot the load drop grows with the current and the switches leave saturation, which is why gain falls to 4.15 dB there. At slow_hot the input pair sits below its vdss. The VBLO source runs out of headroom at slow_hot (85 uA where its mirror gives 107 uA), so VBLO is partly set by the supply there.
+The corners are not closed yet. The input current spans 3 to 1 from slow_cold to fast_hot, because the constant-gm core's current goes as 1/(mobility x R squared) and its gm does not hold the input pair's gm across process (18 to 29 mS). At fast_hot the load drop grows with the current and the switches leave saturation, which is why gain falls to 4.3 dB there. At slow_hot the input pair sits below its vdss. The VBLO sources work near the edge of saturation, 0.16 V below VDD at typical: they give 336 uA where the VG branch's single unit gives 126 uA, and 255 against 107 uA at slow_hot, so VBLO is partly set by the supply.
 
 ## Device choices
 
@@ -51,28 +51,29 @@ The Vth(L) bench (`make vth`, the design bench `vth` at the four corners, schema
 
 ## Typical figures
 
-From `signoff run signoff/jarmix.toml` (schematic): conversion gain 9.87 dB, S11 at most -12.0 dB, IIP3 -0.2 dBm, IIP2 +42.5 dBm worst of 8 with injection and +42.6 dBm without, wake-up 60 ns, power 7.25 mW, start-up current 6.03 mA, power-down current 0.02 uA. In the same run the start-up bench shows the core reaching half its final current 5.9 us into the 10 us supply ramp (about 0.71 V of supply) and 130 uA at its end, and 7.6 us at slow_cold. The wake-up bench times the gain and the bias nodes from the EN edge, each against a reference run started enabled, with a trailing window of one IF period (20 ns):
+From `signoff run signoff/jarmix.toml` (schematic): conversion gain 9.85 dB, S11 at most -11.95 dB, IIP3 -0.37 dBm, IIP2 +42.8 dBm worst of 8 with injection and +43.0 dBm without, wake-up 61 ns, power 7.53 mW, start-up current 6.26 mA, power-down current 0.025 uA. In the same run the start-up bench shows the core reaching half its final current 5.9 us into the 10 us supply ramp (about 0.71 V of supply) and 130 uA at its end, and 7.7 us at slow_cold. The wake-up bench times the gain and the bias nodes from the EN edge, each against a reference run started enabled. The node figures are the end of a trailing window of one IF period (20 ns), so they read up to 20 ns late:
 
 | Corner | Gain within 0.5 dB (ns) | VBLO within 10 mV (ns) | LGP within 10 mV (ns) | DP within 10 mV (ns) |
 |---|---|---|---|---|
-| typical | 60 | 123 | 130 | 123 |
-| slow_cold | 102 | 186 | 194 | 187 |
-| slow_hot | 74 | 130 | 139 | 133 |
-| fast_hot | 100 | 90 | 96 | 81 |
+| typical | 61 | 47 | 55 | 60 |
+| slow_cold | 94 | 88 | 96 | 92 |
+| slow_hot | 75 | 54 | 64 | 81 |
+| fast_hot | 53 | 32 | 38 | 52 |
 
-The gain settles well before the last 10 mV of VBLO, because the switches' gain is flat in VBLO near the crossing. The slow_cold tail of VBLO is still inside the 300 ns row, but it is slower than the plan's budget of 100 ns for the bias outputs.
+At slow_cold the core needs about 50 ns from the EN edge to reach its current, and the bias nodes settle within the next 40 ns.
 
-The IM2 block bench at typical (`signoff sim signoff/jarmix.toml im2_block --corner typical`, schematic, no mismatch) puts 1.05 uA at -137 degrees of common-mode current into the quad at 20 MHz without injection, and the first-cut injector adds 0.25 uA at 20 degrees. At 4.82 GHz the figures are 3.72 uA at 7 degrees and 0.64 uA at 162 degrees. The injector is nearly in antiphase at both frequencies and about 4 and 6 times too weak for the best real ratio, before the quad's own IM2 is counted.
+The IM2 block bench at typical (`signoff sim signoff/jarmix.toml im2_block --corner typical`, schematic, no mismatch) puts 1.04 uA at -137 degrees of common-mode current into the quad at 20 MHz without injection, and the first-cut injector adds 0.25 uA at 20 degrees. At 4.82 GHz the figures are 3.72 uA at 7 degrees and 0.64 uA at 162 degrees. The injector is nearly in antiphase at both frequencies and about 4 and 6 times too weak for the best real ratio, before the quad's own IM2 is counted.
 
 ## Failures and fixes
 
 - Gain of 4.5 dB in the first two-tone run (design bias). Cause: the bench had lost its VBA, VBB and VBLO sources, so the quad gates floated to 0.48 V through the LO bias resistors. Fix: the sources were restored, and gain came to 8.8 dB at typical.
 - First block-bench run of the injector (design bias): the injected common-mode current at 4.82 GHz lagged the input pair's own by 55 degrees past antiphase and was 2.5 times too small. Cause: a 1 pF aux tail capacitor bypassed the tail fully, so nothing offset the mirror's lag. Fix, partial: the tail capacitor was cut to 0.15 pF, whose partial degeneration leads the injection by about 30 degrees more.
 - First bias leaf: the input pair carried 1.26 mA against 2 mA (`op` bench, typical). Cause: SP sat at 0.14 V, below the sinks' vdss of 0.17 V, so the sinks were in triode. Fix: the SR resistor was raised and the stack retuned, so SP now sits 50 mV above the sinks' vdss.
-- The VBLO replica branch carried 70 uA where its mirror gave 104 uA (`op` bench, typical). Cause: VBLO at 1.065 V left its 10/0.5 um PMOS source 0.135 V, less than its vdss. Fix: wider PMOS sources (40/0.5 um) at lower overdrive, and a lower stack through a wider input pair (120 um) and wider sinks (240 um). At typical the source now gives 113 uA against 126 uA in the VG branch.
+- The VBLO replica branch carried 70 uA where its mirror gave 104 uA (`op` bench, typical). Cause: VBLO at 1.065 V left its 10/0.5 um PMOS source 0.135 V, less than its vdss. Fix: wider PMOS sources (40/0.5 um) at lower overdrive, and a lower stack through a wider input pair (120 um) and wider sinks (240 um). At typical that single-unit source then gave 113 uA against 126 uA in the VG branch.
 - Switches of 90/0.2 um, tried to lower VBLO by 70 mV: worst-of-8 IIP2 fell to +35.7 dBm and IIP3 to -2.0 dBm, against +43.3 dBm and -0.1 dBm with 60/0.13 um switches on the same bias (`signoff sim signoff/jarmix.toml twotone --corner typical`, schematic). The longer switches also moved DP up by 50 mV at the same VBLO, so part of the loss may come from the smaller switch Vds. Fix: the quad stays at 60/0.13 um.
-- IIP3 of -3.6 dBm at typical with the wider input pair at 1.63 mA (twotone, typical, schematic). Cause: with 0.77 mA a side bled by the first-cut mirror, the quad carried only 0.86 mA a side against a two-tone peak near 0.5 mA. Fix: the input current was raised to 2.1 mA, and IIP3 came to -0.6 dBm at the same seed set and -0.2 dBm in the sign-off run.
-- Wake-up: VBLO took 177 ns to come within 10 mV when power-down grounded it (wakeup, typical, schematic). Cause: 110 uA charging about 8 pF (the decoupling and the two LO coupling capacitors through 2 kohm). Fix: VBLO rests at VDD in power-down with the replica stack cut at its foot. It then settled at 95 ns on that bias, and at 123 ns on the final one, whose wider PMOS sources load the core's gate line more.
+- IIP3 of -3.6 dBm at typical with the wider input pair at 1.63 mA (twotone, typical, schematic). Cause: with 0.77 mA a side bled by the first-cut mirror, the quad carried only 0.86 mA a side against a two-tone peak near 0.5 mA. Fix: the input current was raised to 2.1 mA, and IIP3 came to -0.6 dBm at the same seed set and -0.4 dBm in the last sign-off run.
+- Wake-up: VBLO took 177 ns to come within 10 mV when power-down grounded it (wakeup, typical, schematic). Cause: 110 uA charging about 8 pF (the decoupling and the two LO coupling capacitors through 2 kohm). Fix: VBLO rests at VDD in power-down with the replica stack cut at its foot by ENI, which brought it to 95 ns.
+- Wake-up, second step: with the wider PMOS sources VBLO took 123 ns at typical and 186 ns at slow_cold (the sign-off run). Two causes were seen in the waveforms of the wake-up run at slow_cold. VBLO fell to 0.74 V against 0.93 V while the replica diode discharged it into a stack whose sources were not yet on, and its recovery then followed a time constant near 30 ns, from 1/gm plus about 3 kohm of rppd in the replica branch driving about 8 pF. Fix: the foot switch takes its gate from NG, so the stack opens only once the core runs, and VG rests at VDD too. The VBLO branch carries three mirror units with its rppd scaled down by three, and its decoupling was cut from 1.9 to 1 pF. VBLO now settles at 47 ns at typical and 88 ns at slow_cold.
 - The power bench printed no figure. Cause: `{vdd}` inside `.control` is not expanded. Fix: the power is the mean of -v(VDD) x i(vdd) over whole LO periods.
 - The benches could not print their CPU time with ngspice's own `rusage`, which times the wall clock in this build. Fix: `bench/cpu_time.sh` reads the user and system time of the ngspice process from /proc, called with ngspice's pid (`$$` in a deck).
 - The IM2 block bench selected the aux pair's input with `.if` between two runs. After `reset` the injector drew a different mismatch (aux currents 357.8 and 362.9 uA became 360.0 and 371.2 uA on one seed). Fix: the bench selects the input through two resistor switches set by a parameter, so both runs keep one circuit and one draw.
@@ -81,7 +82,7 @@ The IM2 block bench at typical (`signoff sim signoff/jarmix.toml im2_block --cor
 
 ## Run time
 
-Each bench prints the CPU time of its ngspice run as `cpu_s`. In the sign-off run at typical a two-tone pair (both tone-2 phases) took 47 to 50 s, the wake-up pair 88 to 95 s, the IM2 block bench 44 s (`signoff sim`, typical), and s11, power and power-down 0.4, 4.2 and 7.6 s. The whole `signoff run signoff/jarmix.toml` took 3.5 minutes on 8 cores (25 CPU-minutes).
+Each bench prints the CPU time of its ngspice run as `cpu_s`. In the sign-off run a two-tone pair (both tone-2 phases) took about 52 s at typical, the wake-up pair 92 to 96 s, and s11, power, power-down and start-up 0.4, 5.1, 9.9 and 1.8 s at typical. The IM2 block bench took 38 s (`signoff sim`, typical). The whole `signoff run signoff/jarmix.toml` took 3.7 minutes on 8 cores (26 CPU-minutes).
 
 ## Open design problems
 
