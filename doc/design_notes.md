@@ -82,7 +82,7 @@ The IM2 block bench at typical (`signoff sim signoff/jarmix.toml im2_block --cor
 
 ## Run time
 
-Each bench prints the CPU time of its ngspice run as `cpu_s`. In the sign-off run a two-tone pair (both tone-2 phases) took about 52 s at typical, the wake-up pair 92 to 96 s, and s11, power, power-down and start-up 0.4, 5.1, 9.9 and 1.8 s at typical. The IM2 block bench took 38 s (`signoff sim`, typical). The whole `signoff run signoff/jarmix.toml` took 3.7 minutes on 8 cores (26 CPU-minutes).
+Each bench prints the CPU time of its ngspice run as `cpu_s`. In the sign-off run a two-tone pair (both tone-2 phases) took about 52 s at typical, the wake-up pair 92 to 96 s, and s11, power, power-down and start-up 0.4, 5.1, 9.9 and 1.8 s at typical. The IM2 block bench took 38 s (`signoff sim`, typical). The whole `signoff run signoff/jarmix.toml` took 3.7 minutes on 8 cores (26 CPU-minutes). One whole `.ci/run` in a fresh clone, with the shared folder beside it as CI has it, took 3 min 10 s on 8 cores (20 CPU-minutes), venv and packages included. That run was made on the circuit just before the last wake-up change of the bias, which added no bench time.
 
 ## Open design problems
 
