@@ -15,10 +15,11 @@ class WindowError(ValueError):
 # RECORDS
 
 class Record:
-    def __init__(self, columns, source="record"):
+    def __init__(self, columns, source="record", axis="time"):
         self.source = str(source)
-        if "time" not in columns:
-            raise RecordError(f"{self.source}: no time column")
+        self.axis = axis
+        if axis not in columns:
+            raise RecordError(f"{self.source}: no {axis} column")
         self.columns = {name: np.asarray(values, dtype=float) for name, values in columns.items()}
 
         lengths = {values.shape for values in self.columns.values()}
@@ -33,11 +34,11 @@ class Record:
                 raise RecordError(f"{self.source}: {name} is not finite in row {bad[0] + 1}")
         bad = np.flatnonzero(np.diff(self.time) <= 0)
         if bad.size:
-            raise RecordError(f"{self.source}: time is not strictly increasing at row {bad[0] + 2}")
+            raise RecordError(f"{self.source}: {axis} is not strictly increasing at row {bad[0] + 2}")
 
     @property
     def time(self):
-        return self.columns["time"]
+        return self.columns[self.axis]
 
     def __getitem__(self, name):
         try:
@@ -46,7 +47,7 @@ class Record:
             raise RecordError(f"{self.source}: no column {name!r} (has {', '.join(self.columns)})") from None
 
 
-def read_record(path):
+def read_record(path, axis="time"):
     path = Path(path)
     try:
         text = path.read_text()
@@ -63,8 +64,8 @@ def read_record(path):
         if header is None:
             if tokens[0].startswith("#"):
                 continue
-            if tokens[0] != "time" or len(set(tokens)) != len(tokens):
-                raise RecordError(f"{path}:{number}: header must start with time and name each column once")
+            if tokens[0] != axis or len(set(tokens)) != len(tokens):
+                raise RecordError(f"{path}:{number}: header must start with {axis} and name each column once")
             header = tokens
             continue
         if len(tokens) != len(header):
@@ -79,7 +80,7 @@ def read_record(path):
     if not rows:
         raise RecordError(f"{path}: header without data rows")
     table = np.array(rows)
-    return Record({name: table[:, index] for index, name in enumerate(header)}, source=path)
+    return Record({name: table[:, index] for index, name in enumerate(header)}, source=path, axis=axis)
 
 
 def write_record(path, record, note=None):

@@ -3,6 +3,8 @@ from pathlib import Path
 
 import numpy as np
 
+from jarmix.spectrum import RecordError, read_record
+
 WIDTH_UM = 10.0
 LENGTHS_UM = (0.13, 0.18, 0.25, 0.35, 0.5, 1.0)
 DENSITIES_UA_UM = (10, 20, 100)
@@ -20,34 +22,14 @@ def record_name(length_um):
 
 
 def read_sweep(path):
-    path = Path(path)
+    # ngspice's wrdata names the DC sweep variable v-sweep in the first column
     try:
-        lines = path.read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise SweepError(f"{path}: cannot read ({error})") from None
-
-    rows = [(number, line.split()) for number, line in enumerate(lines, 1) if line.strip()]
-    if not rows:
-        raise SweepError(f"{path}: empty record")
-    header = rows[0][1]
-    if "vgs" not in header or "id" not in header or len(set(header)) != len(header):
-        raise SweepError(f"{path}: the header must name vgs and id once each")
-
-    table = []
-    for number, tokens in rows[1:]:
-        if len(tokens) != len(header):
-            raise SweepError(f"{path}:{number}: {len(tokens)} values, the header names {len(header)}")
-        try:
-            table.append([float(token) for token in tokens])
-        except ValueError:
-            raise SweepError(f"{path}:{number}: not a number in {' '.join(tokens)!r}") from None
-    if len(table) < 3:
-        raise SweepError(f"{path}: {len(table)} data rows, at least 3 are needed")
-
-    table = np.array(table)
-    vgs, current = table[:, header.index("vgs")], table[:, header.index("id")]
-    if not np.all(np.isfinite(table)):
-        raise SweepError(f"{path}: a value is not finite")
+        record = read_record(path, axis="v-sweep")
+        vgs, current = record["vgs"], record["id"]
+    except RecordError as error:
+        raise SweepError(str(error)) from None
+    if len(vgs) < 3:
+        raise SweepError(f"{path}: {len(vgs)} data rows, at least 3 are needed")
     if np.any(np.diff(vgs) <= 0):
         raise SweepError(f"{path}: vgs is not strictly increasing")
     if np.any(np.diff(current) <= 0):
