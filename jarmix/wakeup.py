@@ -39,12 +39,23 @@ def window_gain_db(record, start, duration):
     return db20(abs(phasor(time, record["vif"], IF, start, duration)) / rf)
 
 
-def gain_track(record, slide=SLIDE):
+def window_ends(record, slide=SLIDE):
     time = record.time
     count = math.floor((time[-1] - time[0] - IF_PERIOD) / slide + 1e-6) + 1
     if count < 1:
         raise WindowError(f"{record.source}: shorter than one IF period")
-    ends = time[0] + IF_PERIOD + slide * np.arange(count)
+    return time[0] + IF_PERIOD + slide * np.arange(count)
+
+
+def first_settled(outside):
+    # Index of the first window after the last one outside the bound
+    indices = np.flatnonzero(outside)
+    return indices[-1] + 1 if indices.size else 0
+
+
+def gain_track(record, slide=SLIDE):
+    time = record.time
+    ends = window_ends(record, slide)
     if ends[-1] < time[-1] - 1e-3 * slide:
         ends = np.append(ends, time[-1])
     gains = np.array([window_gain_db(record, end - IF_PERIOD, IF_PERIOD) for end in ends])
@@ -84,8 +95,7 @@ def measure(reference, wake, slide=SLIDE):
         raise WakeupError(f"{wake.source}: gain {gains[-1]:.3f} dB at the record end is more than "
                           f"{SETTLE_DB} dB from the final {final:.3f} dB, wake-up undecided")
 
-    unsettled = np.flatnonzero(~settled)
-    first = unsettled[-1] + 1 if unsettled.size else 0
+    first = first_settled(~settled)
     return Wakeup(
         wake_ns=max(0.0, float(ends[first] - edge)) * 1e9,
         final_gain_db=final,
@@ -112,16 +122,12 @@ def node_settling(reference, wake, name, edge, tolerance=NODE_TOLERANCE, slide=S
     final = window_mean(reference.time, reference[name], end - FINAL_WINDOW, FINAL_WINDOW)
 
     time, values = wake.time, wake[name]
-    count = math.floor((time[-1] - time[0] - IF_PERIOD) / slide + 1e-6) + 1
-    if count < 1:
-        raise WindowError(f"{wake.source}: shorter than one IF period")
-    ends = time[0] + IF_PERIOD + slide * np.arange(count)
+    ends = window_ends(wake, slide)
     means = np.array([window_mean(time, values, stop - IF_PERIOD, IF_PERIOD) for stop in ends])
     off = np.abs(means - final) > tolerance
     if off[-1]:
         raise WakeupError(f"{wake.source}: {name} ends {means[-1] - final:+.4f} V from its final "
                           f"{final:.4f} V, settling undecided")
 
-    outside = np.flatnonzero(off)
-    first = outside[-1] + 1 if outside.size else 0
+    first = first_settled(off)
     return NodeSettling(name, max(0.0, float(ends[first] - edge)) * 1e9, final)
