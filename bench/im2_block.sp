@@ -1,12 +1,15 @@
 jarmix IM2 block bench, common-mode current into the quad at 20 MHz and 4.82 GHz
+* Three runs: the injector (inj), neither (plain), and the ideal paths at the diagnostic's point (ideal)
 .include ip/rf_dcblock.sp
 .include ip/cg_pair.sp
 .include ip/im2_injector.sp
 .include ip/quad.sp
 .include ip/if_load.sp
 .include ip/bias.sp
+.include bench/im2_ideal.sp
+.include bench/im2_target_point.sp
 
-.param inj=1 arf=25.1m
+.param inj=1 ideal=0 arf=25.1m
 
 * SUPPLY AND BIAS
 vdd VDD 0 {vdd}
@@ -32,6 +35,8 @@ rsan SN AN {inj ? 1m : 1e12}
 rgap AP 0 {inj ? 1e12 : 1m}
 rgan AN 0 {inj ? 1e12 : 1m}
 xinj AP AN DP DN VBA VBB VDD 0 im2_injector
+* ideal = 1 adds the diagnostic's ideal paths at its point, the target that the injector is held to
+xideal SP SN DP DN im2_ideal lf_re={ideal * p_lf_re} lf_im={ideal * p_lf_im} hf_re={ideal * p_hf_re} hf_im={ideal * p_hf_im}
 
 * QUAD AT THE CROSSING WITH ITS LOAD
 vmp DP DPQ 0
@@ -61,6 +66,13 @@ tran 2p 150n 0 5p
 linearize
 let icm = (i(vmp) + i(vmn)) / 2
 wrdata im2_block_plain.txt icm
+
+alterparam ideal=1
+reset
+tran 2p 150n 0 5p
+linearize
+let icm = (i(vmp) + i(vmn)) / 2
+wrdata im2_block_ideal.txt icm
 shell sh $ROOT/bench/cpu_time.sh $$
 .endc
 .end

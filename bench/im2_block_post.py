@@ -12,7 +12,8 @@ from jarmix.spectrum import read_record  # noqa: E402
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or ".")
     try:
-        figures = measure(read_record(folder / "im2_block_inj.txt"), read_record(folder / "im2_block_plain.txt"))
+        figures = measure(read_record(folder / "im2_block_inj.txt"), read_record(folder / "im2_block_plain.txt"),
+                          read_record(folder / "im2_block_ideal.txt"))
     except ValueError as error:
         print(f"im2_block_post: {error}", file=sys.stderr)
         return 1

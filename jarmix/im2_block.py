@@ -29,13 +29,23 @@ def best_ratio(plain, injected):
 
 # BENCH FIGURES
 
-def measure(with_injection, without_injection):
-    """Figures of the block bench from the runs with and without the aux pair's AC."""
-    step = with_injection.time[1] - with_injection.time[0]
-    if (len(with_injection.time) != len(without_injection.time)
-            or abs(with_injection.time[0] - without_injection.time[0]) > 1e-3 * step
-            or abs(with_injection.time[-1] - without_injection.time[-1]) > 1e-3 * step):
-        raise RecordError(f"{with_injection.source} and {without_injection.source} do not share one time grid")
+def same_grid(first, second):
+    step = first.time[1] - first.time[0]
+    if (len(first.time) != len(second.time)
+            or abs(first.time[0] - second.time[0]) > 1e-3 * step
+            or abs(first.time[-1] - second.time[-1]) > 1e-3 * step):
+        raise RecordError(f"{first.source} and {second.source} do not share one time grid")
+
+
+def measure(with_injection, without_injection, ideal=None):
+    """Figures of the block bench from the runs with and without the aux pair's AC.
+
+    With the run of the diagnostic's ideal paths, the target is that run less the plain one, and the
+    injector's errors are its current against the target, in dB and degrees.
+    """
+    same_grid(with_injection, without_injection)
+    if ideal is not None:
+        same_grid(with_injection, ideal)
 
     total, plain = common_mode(with_injection), common_mode(without_injection)
     figures = {}
@@ -53,4 +63,14 @@ def measure(with_injection, without_injection):
             f"ratio_{label}": ratio,
             f"residual_{label}_db": residual_db,
         }
+        if ideal is not None:
+            target = common_mode(ideal)[label] - plain[label]
+            if abs(target) == 0:
+                raise WindowError(f"{label}: the ideal run equals the plain one, so the diagnostic's point is zero")
+            figures |= {
+                f"target_{label}_ua": abs(target) * 1e6,
+                f"target_{label}_deg": math.degrees(np.angle(target)),
+                f"gain_error_{label}_db": db20(abs(injected) / abs(target)),
+                f"phase_error_{label}_deg": math.degrees(np.angle(injected / target)),
+            }
     return figures

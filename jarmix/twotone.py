@@ -47,38 +47,64 @@ def run_bins(record):
     return bins
 
 
-def measure(record_p0, record_p180, pin_dbm=PIN_DBM):
+@dataclass
+class Parts:
+    """Complex parts of the product bins of one two-tone pair, and the fundamental they are read against."""
+    im2: complex  # f2 - f1 at 20 MHz, flips with tone 2
+    lo2: complex  # 2f1 - 2LO at 20 MHz, does not flip
+    im3: complex  # 2f2 - f1 at 50 MHz, does not flip
+    lo3: complex  # 2f1 + f2 - 3LO at 50 MHz, flips with tone 2
+    fundamental: float  # geometric mean of the 10 and 30 MHz IF amplitudes
+
+    def iip2_dbm(self, pin_dbm=PIN_DBM):
+        # |A| + |B| is the worst that any phase of tone 2 could give
+        return pin_dbm + db20(self.fundamental / (abs(self.im2) + abs(self.lo2)))
+
+    def iip3_dbm(self, pin_dbm=PIN_DBM):
+        return pin_dbm + db20(self.fundamental / (abs(self.im3) + abs(self.lo3))) / 2
+
+
+def split_bins(record_p0, record_p180):
+    """Bins of both runs, and the parts that the 180 degree turn of tone 2 separates."""
     # Both runs must share the time origin, or the phasors of the two runs cannot be combined.
     step = record_p0.time[1] - record_p0.time[0]
     if abs(record_p0.time[0] - record_p180.time[0]) > 1e-3 * step:
         raise RecordError(f"{record_p0.source} and {record_p180.source} start at different times")
     p0, p180 = run_bins(record_p0), run_bins(record_p180)
 
-    cg_runs = [db20(abs(run[IF1]) / abs(run["rf"])) for run in (p0, p180)]
     if10 = (abs(p0[IF1]) + abs(p180[IF1])) / 2
     if30 = (abs(p0[IF2]) + abs(p180[IF2])) / 2
-    fundamental = math.sqrt(if10 * if30)
-
-    # Splitting by tone 2 phase
-    im2 = abs(p0[IM2] - p180[IM2]) / 2
-    lo2 = abs(p0[IM2] + p180[IM2]) / 2
-    im3 = abs(p0[IM3] + p180[IM3]) / 2
-    lo3 = abs(p0[IM3] - p180[IM3]) / 2
-    if im2 + lo2 == 0 or im3 + lo3 == 0:
+    parts = Parts(
+        im2=complex(p0[IM2] - p180[IM2]) / 2,
+        lo2=complex(p0[IM2] + p180[IM2]) / 2,
+        im3=complex(p0[IM3] + p180[IM3]) / 2,
+        lo3=complex(p0[IM3] - p180[IM3]) / 2,
+        fundamental=math.sqrt(if10 * if30),
+    )
+    if abs(parts.im2) + abs(parts.lo2) == 0 or abs(parts.im3) + abs(parts.lo3) == 0:
         raise WindowError(f"{record_p0.source}: no product at 20 MHz or 50 MHz")
+    return p0, p180, parts
 
+
+def parts(record_p0, record_p180):
+    return split_bins(record_p0, record_p180)[2]
+
+
+def measure(record_p0, record_p180, pin_dbm=PIN_DBM):
+    p0, p180, split = split_bins(record_p0, record_p180)
+    cg_runs = [db20(abs(run[IF1]) / abs(run["rf"])) for run in (p0, p180)]
     return TwoTone(
         cg_db=float(np.mean(cg_runs)),
-        iip2_dbm=pin_dbm + db20(fundamental / (im2 + lo2)),
-        iip3_dbm=pin_dbm + db20(fundamental / (im3 + lo3)) / 2,
+        iip2_dbm=split.iip2_dbm(pin_dbm),
+        iip3_dbm=split.iip3_dbm(pin_dbm),
         cg_p0_db=cg_runs[0],
         cg_p180_db=cg_runs[1],
-        if10_dbv=db20(if10),
-        if30_dbv=db20(if30),
-        im2_part_dbv=db20(im2),
-        lo2_part_dbv=db20(lo2),
-        im3_part_dbv=db20(im3),
-        lo3_part_dbv=db20(lo3),
+        if10_dbv=db20((abs(p0[IF1]) + abs(p180[IF1])) / 2),
+        if30_dbv=db20((abs(p0[IF2]) + abs(p180[IF2])) / 2),
+        im2_part_dbv=db20(abs(split.im2)),
+        lo2_part_dbv=db20(abs(split.lo2)),
+        im3_part_dbv=db20(abs(split.im3)),
+        lo3_part_dbv=db20(abs(split.lo3)),
         offset_p0_mv=p0["offset"] * 1e3,
         offset_p180_mv=p180["offset"] * 1e3,
     )

@@ -16,6 +16,7 @@ CASES = Path(__file__).parent / "cases"
 # uA and degrees at 20 MHz and 4.82 GHz
 PLAIN = {"20m": (1.0, -130.0), "4g82": (3.2, 6.0)}
 INJECTED = {"20m": (0.4, 15.0), "4g82": (0.9, 162.0)}
+TARGET = {"20m": (0.8, 5.0), "4g82": (0.45, 170.0)}
 
 
 def icm_record(parts, step=10e-12, stop=150e-9, source="icm"):
@@ -31,6 +32,10 @@ def pair():
     plain = icm_record({label: [PLAIN[label]] for label in PLAIN}, source="plain")
     total = icm_record({label: [PLAIN[label], INJECTED[label]] for label in PLAIN}, source="inj")
     return total, plain
+
+
+def ideal_run():
+    return icm_record({label: [PLAIN[label], TARGET[label]] for label in PLAIN}, source="ideal")
 
 
 def expected_ratio(label):
@@ -83,6 +88,22 @@ def test_figures_of_known_currents():
         assert figures[f"residual_{label}_db"] == pytest.approx(expected_residual_db(label), abs=0.01)
 
 
+def test_errors_against_the_target():
+    figures = measure(*pair(), ideal_run())
+    for label in PLAIN:
+        assert figures[f"target_{label}_ua"] == pytest.approx(TARGET[label][0], rel=1e-4)
+        assert figures[f"target_{label}_deg"] == pytest.approx(TARGET[label][1], abs=0.05)
+        assert figures[f"gain_error_{label}_db"] == pytest.approx(
+            20 * math.log10(INJECTED[label][0] / TARGET[label][0]), abs=1e-3)
+        assert figures[f"phase_error_{label}_deg"] == pytest.approx(INJECTED[label][1] - TARGET[label][1], abs=0.05)
+
+
+def test_a_zero_target_raises():
+    _, plain = pair()
+    with pytest.raises(WindowError, match="point is zero"):
+        measure(*pair(), plain)
+
+
 def test_swapped_runs_give_other_figures():
     total, plain = pair()
     figures = measure(plain, total)
@@ -122,12 +143,14 @@ def test_post_prints_figures(tmp_path):
     total, plain = pair()
     write_record(tmp_path / "im2_block_inj.txt", total)
     write_record(tmp_path / "im2_block_plain.txt", plain)
+    write_record(tmp_path / "im2_block_ideal.txt", ideal_run())
     done = run_post(tmp_path)
     values = {name: float(value) for name, value in (line.split(" = ") for line in done.stdout.splitlines())}
     assert done.returncode == 0
     assert values["injected_4g82_ua"] == pytest.approx(0.9, abs=1e-3)
     assert values["ratio_20m"] == pytest.approx(expected_ratio("20m"), rel=1e-3)
-    assert len(values) == 14
+    assert values["phase_error_20m_deg"] == pytest.approx(10.0, abs=0.05)
+    assert len(values) == 22
 
 
 @pytest.mark.parametrize("broken", ["missing", "garbled"])
