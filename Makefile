@@ -11,7 +11,7 @@ OTHER_CONFIGS = $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 SIM_LOG := build/sim/twotone_typical.log
 CORNERS = $(shell $(PYTHON) -c 'import tomllib; print(*(c["name"] for c in tomllib.load(open("signoff/jarmix.limits.toml", "rb"))["corner"]))')
 
-.PHONY: test sim vth im2 clean
+.PHONY: test sim vth im2 target clean
 
 test: $(PYTHON)
 	@status=0; $(PYTHON) -m pytest -q tests || status=$$?; \
@@ -38,6 +38,11 @@ vth: $(PYTHON)
 
 im2: $(PYTHON)
 	$(SIGNOFF) sim $(CONFIG) im2_block -j 2 --out build/sim/im2
+
+# The IM2 target diagnostic on signoff's 8 seeds at typical, then the fit (FIT=--write moves the point)
+target: $(PYTHON)
+	$(SIGNOFF) sim $(CONFIG) im2_target --corner typical --samples 8 -j 8 --out build/sim/im2_target
+	$(PYTHON) bench/im2_target_fit.py build/sim/im2_target/spec/im2_target $(FIT)
 
 $(PYTHON):
 	python3 -m venv $(VENV)

@@ -3,7 +3,7 @@
 
     python3 bench/im2_target_fit.py [RUN_FOLDER] [--write]
 
-RUN_FOLDER holds one folder a seed (default: the last signoff sim of im2_target). The table gives, for each
+RUN_FOLDER holds one folder a seed (default: that of `make target`). The table gives, for each
 seed, the IIP2 with the ideal paths at zero, at the point that the deck ran (checked), and at the fitted
 point (predicted by the linear model). --write puts the fitted point into bench/im2_target_point.sp.
 """
@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 from jarmix.im2_target import Point, linearise, fit, polar, read_seed, worst_iip2  # noqa: E402
 
-RUNS = ROOT / "build/signoff/jarmix.sim.im2_target/spec/im2_target"
+RUNS = ROOT / "build/sim/im2_target/spec/im2_target"
 POINT_FILE = ROOT / "bench/im2_target_point.sp"
 
 
@@ -33,17 +33,17 @@ def main(argv):
     except ValueError as error:
         print(f"im2_target_fit: {error}", file=sys.stderr)
         return 1
-    models = [linearise(name, runs) for name, runs in runs_by_seed.items()]
+    models = [linearise(name, cases) for name, cases in runs_by_seed.items()]
     d_lf, d_hf = fit(models)
     fitted = Point(point.lf + d_lf, point.hf + d_hf)
 
     print(f"{'seed':<20} {'zero':>8} {'point':>8} {'fitted':>8}   dBm")
     for model in models:
-        runs = runs_by_seed[model.name]
-        print(f"{model.name:<20} {runs['zero'].iip2_dbm():8.2f} {runs['point'].iip2_dbm():8.2f} "
+        cases = runs_by_seed[model.name]
+        print(f"{model.name:<20} {cases['zero'].iip2_dbm():8.2f} {cases['point'].iip2_dbm():8.2f} "
               f"{model.iip2_dbm(d_lf, d_hf):8.2f}")
-    zero = min(runs["zero"].iip2_dbm() for runs in runs_by_seed.values())
-    checked = min(runs["point"].iip2_dbm() for runs in runs_by_seed.values())
+    zero = min(cases["zero"].iip2_dbm() for cases in runs_by_seed.values())
+    checked = min(cases["point"].iip2_dbm() for cases in runs_by_seed.values())
     predicted = worst_iip2(models, d_lf, d_hf)
     print(f"{'worst':<20} {zero:8.2f} {checked:8.2f} {predicted:8.2f}")
     for label, gains in (("point", point), ("fitted", fitted)):
