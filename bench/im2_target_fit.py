@@ -27,7 +27,8 @@ def main(argv):
     if not seeds:
         print(f"im2_target_fit: no seed folder in {runs}", file=sys.stderr)
         return 1
-    point = Point.read(POINT_FILE)
+    # the point that the deck ran at, from the deck that signoff wrote for the first seed
+    point = Point.read(seeds[0] / "run.sp")
     try:
         runs_by_seed = {path.name: read_seed(path) for path in seeds}
     except ValueError as error:

@@ -108,13 +108,13 @@ Before any design work the mixer's plan (jarmix architecture) was read by review
      - With the quad's mismatch off IIP2 was about +70 dBm with or without injection, so the IF IM2 comes through the switch offset. An ideal source removing k times the DP common-mode current gave +2.4 to +3.2 dB on four seeds at k = 1 and +5.6 and +6.5 dB on the worst seed at k = 2 and 3.
      - high
      - The injection target is set on 8 seeds by a diagnostic that behaves like an injector (R21) before the injector is sized.
-     - ``im2_target`` bench and its table in the design notes, pending. Goal ``iip2_improvement_db`` pending.
+     - ``im2_target`` bench and its table in the design notes. Goal ``iip2_improvement_db`` pending: the measured mechanisms need different injections (design notes, "IM2 injection target").
    * - R17
      - First-cut injector 32 dB short
      - The first cut put 0.11 uA at 20 MHz and 0.12 uA at 4.82 GHz into DP, against targets of 5.0 uA and 4.2 uA that it met in phase within 16 and 1 degrees. IIP2 worst of 8 was +42.5 dBm with injection and +41.1 dBm without, an improvement of 1.3 dB against 6 dB.
      - high
      - The injector's even-order gain is raised by about 32 dB at both frequencies with its phase kept (R18, R19, R22). The fit is refined around its checked point until the ideal null passes the R20 gate.
-     - ``im2_block`` bench against the diagnostic's phasors, rows ``iip2`` and ``iip2_no_injection``. Pending, the injector is still the first cut.
+     - ``im2_block`` bench against the diagnostic's phasors (its ideal run), rows ``iip2`` and ``iip2_no_injection``. The injector is still the first cut, because the R20 gate is not met.
    * - R18
      - Tail lead too small at 4.82 GHz
      - A tail capacitor from the first formula gives 12 pF / 20 mS = 0.6 ns whatever the aux size, a lead of only 3 degrees at 4.82 GHz. Because the input's 2f1 current reaches DP 12 degrees ahead, a 5 GHz mirror pole leaves 53 degrees of error and a residual of 0.80 (1.9 dB).
@@ -126,19 +126,19 @@ Before any design work the mixer's plan (jarmix architecture) was read by review
      - With the bleed on the mirror outputs, k_hf of 2 to 3 needs an AC to DC ratio of 0.011 to 0.017, which forces a wide pair in weak or moderate inversion. The diode node pole then falls to 3 to 5 GHz (45 to 58 degrees of lag), and the quad keeps 0.62 mA a side at slow_cold against a 0.5 mA two-tone peak.
      - high
      - Only the aux current passes the mirror, at a ratio no higher than 1. Separate PMOS sources supply the bleed, so the aux size and bias alone set the gains.
-     - ``im2_block`` bench and the stack voltages printed by ``twotone``. Pending, the bleed still passes through the mirror.
+     - ``im2_block`` bench and the stack voltages printed by ``twotone``. Pending, the bleed still passes through the mirror, because the injector is not resized while the R20 gate is unmet.
    * - R20
      - 18 degree allowance too loose for a 6.5 dB null
      - The ideal null at k = 3 left 0.47 of the worst seed's bin (+6.5 dB). Since the injection moved the bin by at least 0.53, an 18 degree error adds up to 0.17, leaving 6.0 dB in quadrature and 3.9 dB if adverse.
      - high
      - No device is sized before the diagnostic reaches 11 dB of ideal improvement on the worst seed (14 dB is the aim). Failing that, the quad's own IM2 is reduced first. The injector's allowances follow from the null.
-     - Diagnostic table in the design notes, pending.
+     - Diagnostic table in the design notes. Not met: the ideal improvement was 2.5 dB, and 0.6 dB once the quad's own IM2 was lowered, so the injector was not sized.
    * - R21
      - Diagnostic sensing DP current cancels the 2LO ripple
      - The common source of each switch pair ripples by about 50 mV at 2LO, which drives about 50 uA at 4.80 GHz through the input pair's drain, 11 times the 4.5 uA target. A high-pass path on DP current cannot tell it from 4.82 GHz.
      - medium
      - An ideal squarer of the SP and SN voltages drives the diagnostic, each path with a set gain and phase. A run with both gains at zero is compared with ``twotone_noinj`` on DP ripple and IF offset.
-     - ``im2_target`` run at zero gains against ``twotone_noinj``, pending.
+     - ``im2_target`` run at zero gains against ``twotone_noinj``: IIP2 within 0.0002 dB and IF offset equal on each of the 8 seeds, DP ripple unchanged at the fitted point.
    * - R22
      - First tail-capacitor formula off in ratio and phase
      - The input delivers 0.079 at 64 degrees at 20 MHz and 0.55 at 4.82 GHz, while the formula's tail gives 0.075 and 0.998. So k_lf/k_hf is 0.53 and an ideal tail sink sits 22 degrees off. Equal ratios need about 10.8 pF (7,200 um2) as drawn.
@@ -148,8 +148,8 @@ Before any design work the mixer's plan (jarmix architecture) was read by review
 
 Findings R11 to R15 stand in the project as follows:
 
-- R11 is answered by the tail sink and its bypass capacitor in ``im2_injector``. The IIP2 improvement is still open.
-- R12 is answered by a phase allowance held against the diagnostic's phasor, which waits for the diagnostic. The improvement is still open.
+- R11 is still open and listed: the tail sink and its bypass capacitor are in ``im2_injector``, but the IM2 target diagnostic shows that even an ideal injection at both frequencies gains only 0.6 to 2.5 dB on signoff's seeds, so the goal ``iip2_improvement_db`` is on the pending list.
+- R12 is still open and listed: the block bench now prints the injector's gain and phase error against the diagnostic's phasor (152 and 90 degrees off for the first cut), and the allowance was not set because the ideal null is too shallow to derive one.
 - R13 is handled in ``jarmix.twotone`` and tested by ``test_quadrature_parts_add_in_magnitude`` and ``test_parts_in_both_orders``.
 - R14 is handled in ``jarmix.wakeup`` and tested by ``test_slow_tail_raises`` and ``test_reference_gain_is_used``. The bias nodes are timed against the same reference run (``test_node_with_slow_tail_raises``).
 - R15 waits for the model.

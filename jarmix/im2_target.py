@@ -146,17 +146,21 @@ class Point:
 
     @classmethod
     def read(cls, path):
-        """The gains of a point file, from its .param line."""
+        """The gains of the .param line that sets p_lf_re, in a point file or in a deck that includes one."""
         values = {}
         for line in Path(path).read_text().splitlines():
-            if line.startswith(".param"):
-                for token in line.split()[1:]:
+            tokens = line.split()
+            if tokens[:1] == [".param"] and any(token.startswith("p_lf_re=") for token in tokens):
+                for token in tokens[1:]:
                     name, _, value = token.partition("=")
-                    values[name] = float(value)
+                    try:
+                        values[name] = float(value)
+                    except ValueError:
+                        raise RecordError(f"{path}: {token!r} is not a number") from None
         try:
             return cls(complex(values["p_lf_re"], values["p_lf_im"]), complex(values["p_hf_re"], values["p_hf_im"]))
         except KeyError as missing:
-            raise RecordError(f"{path}: no {missing} in its .param line") from None
+            raise RecordError(f"{path}: no {missing} in a .param line with p_lf_re") from None
 
     def param_line(self):
         return (f".param p_lf_re={self.lf.real:.6g} p_lf_im={self.lf.imag:.6g} "

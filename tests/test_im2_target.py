@@ -79,10 +79,13 @@ def test_a_missing_case_is_an_error(tmp_path):
 def test_point_file_round_trip(tmp_path):
     point = Point(complex(0.031, -0.0042), complex(-0.05, 0.017))
     path = tmp_path / "point.sp"
-    path.write_text(f"* comment\n{point.param_line()}\n")
+    path.write_text(f"* comment\n.param vdd=1.2\n.param ph2=0 arf=25.1m\n{point.param_line()}\n")
     read = Point.read(path)
     assert read.lf == pytest.approx(point.lf) and read.hf == pytest.approx(point.hf)
     path.write_text(".param p_lf_re=0 p_lf_im=0\n")
+    with pytest.raises(RecordError):
+        Point.read(path)
+    path.write_text(".param p_lf_re=0 p_lf_im=0 p_hf_re=1m p_hf_im=0\n")
     with pytest.raises(RecordError):
         Point.read(path)
 

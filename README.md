@@ -59,7 +59,7 @@ make sim     # typical two-tone: conversion gain, IIP2 (worst of 8), IIP3
 make test    # pytest, then signoff run on every configuration in signoff/
 ```
 
-`.ci/run` installs what these need (apt packages and a venv with the Python packages) and then calls `make test`. `make vth` and `make im2` run the design benches (the Vth(L) sweep and the IM2 block bench), which no row uses.
+`.ci/run` installs what these need (apt packages and a venv with the Python packages) and then calls `make test`. `make vth`, `make im2` and `make target` run the design benches (the Vth(L) sweep, the IM2 block bench, and the IM2 target diagnostic on signoff's 8 seeds with its fit), which no row uses. `make target FIT=--write` also moves the diagnostic's point to the fitted one.
 
 ## Repository
 

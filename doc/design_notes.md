@@ -45,13 +45,13 @@ The Vth(L) bench (`make vth`, the design bench `vth` at the four corners, schema
 |---|---|---|
 | Input pair | 120/0.18 um, 2.1 mA | gm + gmb of 24 mS (41 ohm), Vdsat near 0.19 V |
 | Sinks | 240/0.3 um | Vdsat near 0.17 V, so SP sits at 0.22 V with 50 mV of margin |
-| Switches | 60/0.13 um | about 0.2 pF of gate per LO pin, lowest Vgs at the crossing |
+| Switches | 4 units of 15/0.13 um each | about 0.2 pF of gate per LO pin, lowest Vgs at the crossing; four units average the kit's length deviation, which it draws once an instance |
 | Loads | rppd 5 x 5.6 um | about 320 ohm with heads and header, 29 um2 for matching |
 | Bias PMOS sources | 40/0.5 um | low overdrive, so the VBLO source keeps headroom near VDD |
 
 ## Typical figures
 
-From `signoff run signoff/jarmix.toml` (schematic): conversion gain 9.85 dB, S11 at most -11.95 dB, IIP3 -0.37 dBm, IIP2 +42.8 dBm worst of 8 with injection and +43.0 dBm without, wake-up 61 ns, power 7.53 mW, start-up current 6.26 mA, power-down current 0.025 uA. In the same run the start-up bench shows the core reaching half its final current 5.9 us into the 10 us supply ramp (about 0.71 V of supply) and 130 uA at its end, and 7.7 us at slow_cold. The wake-up bench times the gain and the bias nodes from the EN edge, each against a reference run started enabled. The node figures are the end of a trailing window of one IF period (20 ns), so they read up to 20 ns late:
+From `signoff run signoff/jarmix.toml` with the quad of unit switches (schematic): conversion gain 9.82 dB, S11 at most -11.95 dB, IIP3 -0.43 dBm, IIP2 +44.6 dBm worst of 8 with injection and +44.3 dBm without, wake-up 61 ns, power 7.53 mW, start-up current 6.26 mA, power-down current 0.025 uA. In the same run the start-up bench shows the core reaching half its final current 5.9 us into the 10 us supply ramp (about 0.71 V of supply) and 130 uA at its end, and 7.7 us at slow_cold. The wake-up bench times the gain and the bias nodes from the EN edge, each against a reference run started enabled. The node figures are the end of a trailing window of one IF period (20 ns), so they read up to 20 ns late:
 
 | Corner | Gain within 0.5 dB (ns) | VBLO within 10 mV (ns) | LGP within 10 mV (ns) | DP within 10 mV (ns) |
 |---|---|---|---|---|
@@ -62,10 +62,54 @@ From `signoff run signoff/jarmix.toml` (schematic): conversion gain 9.85 dB, S11
 
 At slow_cold the core needs about 50 ns from the EN edge to reach its current, and the bias nodes settle within the next 40 ns.
 
-The IM2 block bench at typical (`signoff sim signoff/jarmix.toml im2_block --corner typical`, schematic, no mismatch) puts 1.04 uA at -137 degrees of common-mode current into the quad at 20 MHz without injection, and the first-cut injector adds 0.25 uA at 20 degrees. At 4.82 GHz the figures are 3.72 uA at 7 degrees and 0.64 uA at 162 degrees. The injector is nearly in antiphase at both frequencies and about 4 and 6 times too weak for the best real ratio, before the quad's own IM2 is counted.
+The IM2 block bench at typical (`signoff sim signoff/jarmix.toml im2_block --corner typical`, schematic, no mismatch) prints the common-mode current into the quad with the quad held at the crossing. Without injection it is 1.04 uA at -137 degrees at 20 MHz and 3.70 uA at 6 degrees at 4.82 GHz. The first-cut injector adds 0.26 uA at 19 degrees and 0.65 uA at 163 degrees.
+
+## IM2 injection target
+
+**Method.** `bench/im2_target.sp` is a diagnostic design bench with no row. It runs the test copy `bench/jarmix_target.sp`: the aux pair senses VSS, as in `twotone_noinj`, and the bench-only ideal paths of `bench/im2_ideal.sp` inject into DP and DN. Those paths square the SP and SN voltages. A low-pass path sets a complex gain at 20 MHz and a high-pass path sets one at 4.82 GHz, with each path's own filter divided out. The test `test_ideal_paths_inject_the_set_gains` checks both gains against ngspice. Each seed runs four two-tone pairs: gains at zero, the point of `bench/im2_target_point.sp`, and the point plus one real step on each path. `bench/im2_target_fit.py` builds a linear model of both complex parts of the 20 MHz bin for each seed and finds the complex gains that maximise the worst seed's IIP2, a convex problem. It reads the point from the deck of the run, and with `--write` it writes the fitted point. `make target` runs the bench on signoff's 8 seeds at typical, then the fit.
+
+**Zero gains against twotone_noinj.** Run `build/sim/target_1` (`signoff sim ... im2_target --corner typical --samples 8`, schematic) was set against the `twotone_noinj` runs of the sign-off run before it, seed by seed. Every IIP2 agreed within 0.0002 dB and every IF offset to 0.1 uV. The 2LO ripple at DP was 43.9 to 45.6 mV at zero gains and 43.9 to 45.6 mV at the fitted point, so the diagnostic leaves the ripple alone.
+
+**Fit and check on signoff's 8 seeds (typical, schematic).** The figures are worst-of-8 IIP2. "Fitted" is the linear model's prediction at the fitted point, and "checked" is the next run made at that point.
+
+| Step | Quad | Run | g_lf (A/V^2) | g_hf (A/V^2) | Zero | Fitted | Checked | Ideal improvement |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 60/0.13 um, one instance a switch | fit from the run at zero (`im2_target`), check `build/sim/target_1` | 0.0069 at 118 deg | 0.0839 at 144 deg | +42.95 dBm | +45.57 dBm | +45.47 dBm | +2.52 dB |
+| 2 | same | refit around the check (`build/sim/target_1`) | 0.0068 at 124 deg | 0.0827 at 144 deg | +42.95 dBm | +45.56 dBm | not run | +2.61 dB fitted |
+| 3 | four 15/0.13 um units a switch | `build/sim/target_units0` at step 2's point, refit, check `build/sim/im2_target` | 0.0054 at 172 deg | 0.0676 at 91 deg | +44.35 dBm | +45.00 dBm | +44.97 dBm | +0.62 dB |
+
+The fit predicts each check within 0.1 dB, so the bin is linear in the injection and the model holds. The best injection of the square of SP and SN into DP and DN, at any gain and phase of both paths, therefore gives at most 2.5 dB on these seeds with the single-instance quad, and 0.6 dB with the unit quad. The gate before sizing asks for 11 dB, and the goal for 6 dB.
+
+On the block bench, the target at step 3's point is 0.62 uA at 170 degrees at 20 MHz and 3.05 uA at -107 degrees at 4.82 GHz. The first-cut injector is 7.5 dB short at 152 degrees off, and 13.5 dB short at 90 degrees off. At step 1's point the target was 0.77 uA at 122 degrees and 3.73 uA at -55 degrees. Between the two quads the target turned by 48 and 52 degrees, and a fixed injector cannot follow that.
+
+**Why no common injection nulls the seeds.** Deterministic perturbations were applied to the nominal circuit, one at a time, on edited copies of the leaves that were not committed. Each was run through the three cases zero, low-pass step and high-pass step (`signoff sim ... im2_target --corner typical`, schematic, no mismatch). The perturbations were 2 mV on one switch's gate, 2 % on one switch's width, 2 % on one load's width, and 2 mV or 2 % on the input pair and the sinks. The input pair and sinks moved the bin by under 0.02 uV. Each quad perturbation needs a different injection to null it. The table gives the 20 MHz part at the size of one standard deviation of the kit's mismatch, and the low-pass gain that nulls it (A/V^2, complex):
+
+| Perturbation, per standard deviation | 20 MHz part | Null gain |
+|---|---|---|
+| one switch Vth, 1.40 mV | 2.1 uV | +0.040 + 0.010j |
+| one switch beta with length, 1.55 % | 9.0 uV | +0.103 + 0.010j |
+| one load, about 0.3 % (estimated from the kit's 1.5 % over the square root of the area in um2) | 3.7 uV | -0.063 + 0.006j |
+
+A switch threshold offset needs +0.04. The current-dependent offset of a beta or length mismatch needs +0.10. A load mismatch needs -0.06: its IF offset changes the switches' Vds, and the small common-mode current (about 1 uA at 20 MHz) is a minor part. Each seed mixes these at random, so one gain leaves the rest. The length mismatch dominates, because the kit draws one deviation of 2 nm an instance, 1.5 % of 0.13 um. The same holds for the 4.82 GHz part with other ratios.
+
+**Levers on the quad's own IM2.** Each lever was run as above on an edited copy, with the three perturbations, and then put through a Monte Carlo of the linear model. The script was not kept, and the figures are design estimates, not sign-off results. The Monte Carlo took 100 sets of 8 seeds, drew the mismatch at the kit's sigmas, and fitted each set as the fit script does. Length mismatch was modelled as beta alone.
+
+| Lever | No injection, median worst of 8 | Ideal improvement, median (10 to 90 %) |
+|---|---|---|
+| Single-instance quad, 60/0.13 um | +39.9 dBm | 5.3 dB (1.8 to 9.3) |
+| Narrower switches, 40/0.13 um (overdrive up) | +36.8 dBm | 6.7 dB (2.5 to 10.8) |
+| Longer switches, 60/0.2 um | +39.4 dBm | 1.7 dB (0.7 to 4.0) |
+| 100 mV more switch Vds (loads fed 0.1 V above VDD, an experiment only) | +39.0 dBm | 8.2 dB (4.3 to 12.7) |
+| The same, plus 200 fF more at DP and DN | +36.8 dBm | 8.4 dB (4.5 to 12.9) |
+| The same, LO of 0.6 V a side at the source (outside the specification) | +44.3 dBm | 7.4 dB (4.4 to 10.9) |
+| Four units a switch (lever taken) | +44.4 dBm | 3.1 dB (1.6 to 5.6) |
+
+No lever reaches a median of 11 dB. The ones that raise the improvement do it by making the reference worse or by leaving the specification: more DP capacitance, or a supply or LO that the specification does not give. More switch Vds within 1.2 V would need a smaller load drop. That costs gain at fast_hot, which already misses, or more bleed, which costs IIP3 (see the failures below). The unit quad is the lever that lowers the quad's own IM2. It lifts the row itself, from a median of +39.9 dBm, where half of all 8-seed sets would miss +40 dBm, to +44.4 dBm, though it leaves less for the injection to cancel. On signoff's seeds it raised the worst of 8 without injection from +42.95 to +44.35 dBm. The gate of 11 dB is not met, so the injector is not resized, as the plan requires. The improvement goal stays pending with this analysis.
 
 ## Failures and fixes
 
+- IIP2 improvement goal missed after three recorded attempts (typical, schematic, worst of 8). Attempt 1: the first-cut injector gave -0.17 dB in the sign-off run before this step (+42.8 against +43.0 dBm). Attempt 2: the diagnostic's ideal injection at its fitted point gave +2.52 dB (+45.47 against +42.95 dBm, run `build/sim/target_1`). This bounds any injector that squares SP and SN into DP and DN on that quad. Attempt 3: with the quad's own IM2 lowered by unit switches, the ideal injection gave +0.62 dB (+44.97 against +44.35 dBm, run `build/sim/im2_target`), and the first-cut injector +0.26 dB in the sign-off run (+44.61 against +44.35 dBm). Cause: the IF IM2 comes from switch threshold, switch length and load mismatches, and each needs a different injection to null it (section "IM2 injection target"). Fix: none within the plan; the goal is pending with its best figure, +0.26 dB measured.
+- A whole diagnostic run was lost once. Cause: a second `signoff sim` of the same bench without `--out` empties the folder of the first. Fix: `make target` writes to its own folder, and the fit reads the point from the deck of the run that it fits, not from the bench file.
 - Gain of 4.5 dB in the first two-tone run (design bias). Cause: the bench had lost its VBA, VBB and VBLO sources, so the quad gates floated to 0.48 V through the LO bias resistors. Fix: the sources were restored, and gain came to 8.8 dB at typical.
 - First block-bench run of the injector (design bias): the injected common-mode current at 4.82 GHz lagged the input pair's own by 55 degrees past antiphase and was 2.5 times too small. Cause: a 1 pF aux tail capacitor bypassed the tail fully, so nothing offset the mirror's lag. Fix, partial: the tail capacitor was cut to 0.15 pF, whose partial degeneration leads the injection by about 30 degrees more.
 - First bias leaf: the input pair carried 1.26 mA against 2 mA (`op` bench, typical). Cause: SP sat at 0.14 V, below the sinks' vdss of 0.17 V, so the sinks were in triode. Fix: the SR resistor was raised and the stack retuned, so SP now sits 50 mV above the sinks' vdss.
@@ -82,9 +126,9 @@ The IM2 block bench at typical (`signoff sim signoff/jarmix.toml im2_block --cor
 
 ## Run time
 
-Each bench prints the CPU time of its ngspice run as `cpu_s`. In the sign-off run a two-tone pair (both tone-2 phases) took about 52 s at typical, the wake-up pair 92 to 96 s, and s11, power, power-down and start-up 0.4, 5.1, 9.9 and 1.8 s at typical. The IM2 block bench took 38 s (`signoff sim`, typical). The whole `signoff run signoff/jarmix.toml` took 3.7 minutes on 8 cores (26 CPU-minutes). One whole `.ci/run` in a fresh clone, with the shared folder beside it as CI has it, took 3 min 10 s on 8 cores (20 CPU-minutes), venv and packages included. That run was made on the circuit just before the last wake-up change of the bias, which added no bench time.
+Each bench prints the CPU time of its ngspice run as `cpu_s`. In the sign-off run a two-tone pair (both tone-2 phases) took about 52 s at typical, the wake-up pair 92 to 96 s, and s11, power, power-down and start-up 0.4, 5.1, 9.9 and 1.8 s at typical. The IM2 block bench took 60 s with its three runs (`signoff sim`, typical). The IM2 target diagnostic took 185 to 195 s a seed for its four pairs, and `make target` about 3.5 minutes on 8 cores. The whole `signoff run signoff/jarmix.toml` took 3.7 minutes on 8 cores (26 CPU-minutes). One whole `.ci/run` in a fresh clone, with the shared folder beside it as CI has it, took 3 min 10 s on 8 cores (20 CPU-minutes), venv and packages included. That run was made on the circuit just before the last wake-up change of the bias, which added no bench time.
 
 ## Open design problems
 
 - Gain at fast_hot and IIP3 at slow_cold and fast_hot miss their rows, from the bias's current spread above. The corners are the next design step after the injection.
-- The first-cut injector gives no IIP2 improvement (-0.16 dB worst of 8). Its retargeting waits for the diagnostic of the IIP2 plan.
+- The IIP2 improvement from injection is out of reach of an injector into DP and DN on this quad (section "IM2 injection target"). The IIP2 row itself is met with 4.6 dB to spare on signoff's seeds. The first-cut injector still carries the bleed on its mirror outputs (the separate bleed sources of the plan are not built), because the injector is not resized while the gate is unmet.
