@@ -82,6 +82,17 @@ The fit predicts each check within 0.1 dB, so the bin is linear in the injection
 
 On the block bench, the target at step 3's point is 0.62 uA at 170 degrees at 20 MHz and 3.05 uA at -107 degrees at 4.82 GHz. The first-cut injector is 7.5 dB short at 152 degrees off, and 13.5 dB short at 90 degrees off. At step 1's point the target was 0.77 uA at 122 degrees and 3.73 uA at -55 degrees. Between the two quads the target turned by 48 and 52 degrees, and a fixed injector cannot follow that.
 
+The block bench at the four corners (`signoff sim signoff/jarmix.toml im2_block --corner C`, schematic, no mismatch, ideal paths at step 3's point) gives these currents into the quad, in uA and degrees:
+
+| Corner | 20 MHz: plain | target | first cut | 4.82 GHz: plain | target | first cut |
+|---|---|---|---|---|---|---|
+| typical | 1.04 at -137 | 0.62 at 170 | 0.26 at 19 | 3.70 at 6 | 3.05 at -107 | 0.65 at 163 |
+| slow_cold | 1.91 at -132 | 0.85 at 170 | 0.42 at 18 | 6.16 at -6 | 3.82 at -115 | 0.88 at 142 |
+| slow_hot | 0.92 at -113 | 0.77 at 170 | 0.19 at 19 | 3.54 at 0 | 3.61 at -112 | 0.22 at 154 |
+| fast_hot | 0.50 at -136 | 0.46 at 170 | 0.15 at 18 | 1.96 at 14 | 2.54 at -99 | 0.43 at -179 |
+
+The ideal paths' gains are fixed, so the target moves with the SP swing alone. The first cut is 6 to 24 dB short and 79 to 152 degrees off at every corner.
+
 **Why no common injection nulls the seeds.** Deterministic perturbations were applied to the nominal circuit, one at a time, on edited copies of the leaves that were not committed. Each was run through the three cases zero, low-pass step and high-pass step (`signoff sim ... im2_target --corner typical`, schematic, no mismatch). The perturbations were 2 mV on one switch's gate, 2 % on one switch's width, 2 % on one load's width, and 2 mV or 2 % on the input pair and the sinks. The input pair and sinks moved the bin by under 0.02 uV. Each quad perturbation needs a different injection to null it. The table gives the 20 MHz part at the size of one standard deviation of the kit's mismatch, and the low-pass gain that nulls it (A/V^2, complex):
 
 | Perturbation, per standard deviation | 20 MHz part | Null gain |
