@@ -47,12 +47,13 @@ let vdsat_feed = @n.xdut.xbias.xpbla.nsg13_lv_pmos[vdss]
 let i_in = 1000 * @n.xdut.xcg.xinp.nsg13_lv_nmos[ids]
 let i_sink = 1000 * @n.xdut.xcg.xsinkp.nsg13_lv_nmos[ids]
 let i_aux = 1000 * @n.xdut.xinj.xauxp.nsg13_lv_nmos[ids]
-let i_sw = 1000 * @n.xdut.xquad.xs1.nsg13_lv_nmos[ids]
+* one switch is four units
+let i_sw = 4000 * @n.xdut.xquad.xs1a.nsg13_lv_nmos[ids]
 let i_core = 1000 * @n.xdut.xbias.xcn1.nsg13_lv_nmos[ids]
 let gm_in = 1000 * (@n.xdut.xcg.xinp.nsg13_lv_nmos[gm] + @n.xdut.xcg.xinp.nsg13_lv_nmos[gmb])
 let vdsat_in = @n.xdut.xcg.xinp.nsg13_lv_nmos[vdss]
 let vdsat_sink = @n.xdut.xcg.xsinkp.nsg13_lv_nmos[vdss]
-let vdsat_sw = @n.xdut.xquad.xs1.nsg13_lv_nmos[vdss]
+let vdsat_sw = @n.xdut.xquad.xs1a.nsg13_lv_nmos[vdss]
 print i_in i_sink i_aux i_sw i_core gm_in vdsat_in vdsat_sink vdsat_sw
 print idd_ma v_sp v_dp v_if v_vg v_vbn v_vblo v_vba v_vbb v_tail v_md v_ng v_pg v_su v_pd v_sr v_srx v_dr i_vblo i_vg vdsat_feed
 shell sh $ROOT/bench/cpu_time.sh $$

@@ -35,12 +35,12 @@ All figures below come from one `signoff run signoff/jarmix.toml` on the schemat
 
 | Row | Limit | Typical | Worst corner | Status |
 |---|---|---|---|---|
-| Conversion gain (dB) | at least 6 | 9.85 | 4.26 (fast_hot) | met at typical, missed at fast_hot |
+| Conversion gain (dB) | at least 6 | 9.82 | 4.20 (fast_hot) | met at typical, missed at fast_hot |
 | S11, 0.8 to 3 GHz (dB) | at most -6 | -12.0 | -9.6 (fast_hot) | met |
-| IIP2, worst of 8 (dBm) | at least +40 | +42.8 | | met |
-| IIP2 without injected AC, worst of 8 (dBm) | reference | +43.0 | | |
-| IIP2 improvement (dB) | at least 6 | -0.17 | | missed |
-| IIP3 (dBm) | at least -3 | -0.4 | -5.9 (slow_cold) | met at typical, missed at slow_cold and fast_hot |
+| IIP2, worst of 8 (dBm) | at least +40 | +44.6 | | met |
+| IIP2 without injected AC, worst of 8 (dBm) | reference | +44.3 | | |
+| IIP2 improvement (dB) | at least 6 | +0.26 | | missed; out of reach of the injection by the IM2 target diagnostic (design notes) |
+| IIP3 (dBm) | at least -3 | -0.4 | -6.0 (slow_cold) | met at typical, missed at slow_cold and fast_hot |
 | Wake-up (ns) | at most 300 | 61 | 94 (slow_cold) | met |
 | Power, enabled (mW) | at most 11 | 7.53 | | met |
 | Start-up supply current (mA) | at least 1 | 6.26 | 3.55 (slow_cold) | met |

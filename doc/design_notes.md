@@ -26,7 +26,7 @@ Operating point at typical with the LO at rest, so the quad is at the crossing (
 | SP, DP, IF common mode | 0.224, 0.447, 0.768 V |
 | VG, VBN, VBLO, VBA, VBB | 0.796, 0.444, 1.037, 0.848, 0.475 V |
 
-The stack at the four corners, from the same bench at each corner (schematic, LO at rest). Margins are Vds less the model's saturation voltage (vdss). The VBLO limit is VDD - 0.1 V.
+The stack at the four corners, from the same bench at each corner (schematic, LO at rest). The bench was run again at the four corners after the quad became unit switches, and the switch current, vdss, DP, IF and VBLO came out the same to within 1 mV. Margins are Vds less the model's saturation voltage (vdss). The VBLO limit is VDD - 0.1 V.
 
 | Corner | Input current (mA) | gm + gmb (mS) | Sink margin (mV) | Input pair margin (mV) | Switch margin (mV) | VBLO (V) |
 |---|---|---|---|---|---|---|
