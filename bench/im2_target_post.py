@@ -13,6 +13,7 @@ from jarmix.twotone import LO, WINDOW, measure  # noqa: E402
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or ".")
+    figures = []
     try:
         for case in CASES:
             p0 = read_record(folder / f"target_{case}_p0.txt")
@@ -20,11 +21,13 @@ def main():
             # the 2LO ripple that the switch sources put on DP, which the diagnostic must leave alone
             ripple = abs(phasor(p0.time, p0["dp"], 2 * LO, p0.time[-1] - WINDOW, WINDOW))
             for name in ("iip2_dbm", "cg_db", "im2_part_dbv", "lo2_part_dbv", "offset_p0_mv"):
-                print(f"{case}_{name} = {getattr(result, name):.4f}")
-            print(f"{case}_dp_ripple_mv = {ripple * 1e3:.4f}")
+                figures.append((f"{case}_{name}", getattr(result, name)))
+            figures.append((f"{case}_dp_ripple_mv", ripple * 1e3))
     except ValueError as error:
         print(f"im2_target_post: {error}", file=sys.stderr)
         return 1
+    for name, value in figures:
+        print(f"{name} = {value:.4f}")
     return 0
 
 

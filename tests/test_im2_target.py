@@ -129,3 +129,39 @@ def test_ideal_paths_inject_the_set_gains(tmp_path):
             return 2 * np.mean(current * np.exp(-2j * math.pi * frequency * time))
         assert bin_of(20e6) / a**2 == pytest.approx(complex(0.02, 0.01), abs=2e-4)
         assert bin_of(4.82e9) / (-a**2 / 2) == pytest.approx(complex(-0.03, 0.04), abs=2e-4)
+
+
+# POST SCRIPT
+
+def write_cases(folder, cases):
+    import sys
+    sys.path.insert(0, str(ROOT / "tests"))
+    from cases.make_cases import twotone_pair
+    from jarmix.spectrum import write_record
+    for case in cases:
+        for name, record in zip(("p0", "p180"), twotone_pair(step=50e-12, stop=100e-9)):
+            record["dp"] = 0.45 + 0.04 * np.cos(2 * math.pi * 4.8e9 * record["time"])
+            write_record(folder / f"target_{case}_{name}.txt", record)
+
+
+def run_post(folder):
+    import os
+    import sys
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, str(ROOT / "bench" / "im2_target_post.py")], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+
+
+def test_post_prints_every_case(tmp_path):
+    write_cases(tmp_path, ("zero", "point", "lf", "hf"))
+    done = run_post(tmp_path)
+    assert done.returncode == 0, done.stderr
+    values = {name: float(value) for name, value in (line.split(" = ") for line in done.stdout.splitlines())}
+    assert len(values) == 24
+    assert values["hf_dp_ripple_mv"] == pytest.approx(40.0, rel=1e-3)
+
+
+def test_post_fails_on_a_missing_case(tmp_path):
+    write_cases(tmp_path, ("zero", "point", "lf"))
+    done = run_post(tmp_path)
+    assert done.returncode != 0 and not done.stdout and "target_hf_p0.txt" in done.stderr
