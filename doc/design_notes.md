@@ -137,7 +137,7 @@ No lever reaches a median of 11 dB. The ones that raise the improvement do it by
 
 ## Run time
 
-Each bench prints the CPU time of its ngspice run as `cpu_s`. In the sign-off run a two-tone pair (both tone-2 phases) took about 52 s at typical, the wake-up pair 92 to 96 s, and s11, power, power-down and start-up 0.4, 5.1, 9.9 and 1.8 s at typical. The IM2 block bench took 60 s with its three runs (`signoff sim`, typical). The IM2 target diagnostic took 185 to 195 s a seed for its four pairs, and `make target` about 3.5 minutes on 8 cores. The whole `signoff run signoff/jarmix.toml` took 3.7 minutes on 8 cores (26 CPU-minutes). One whole `.ci/run` in a fresh clone, with the shared folder beside it as CI has it, took 3 min 10 s on 8 cores (20 CPU-minutes), venv and packages included. That run was made on the circuit just before the last wake-up change of the bias, which added no bench time.
+Each bench prints the CPU time of its ngspice run as `cpu_s`. In the sign-off run a two-tone pair (both tone-2 phases) took about 52 s at typical, the wake-up pair 92 to 96 s, and s11, power, power-down and start-up 0.4, 5.1, 9.9 and 1.8 s at typical. The IM2 block bench took 60 s with its three runs (`signoff sim`, typical). The IM2 target diagnostic took 185 to 195 s a seed for its four pairs, and `make target` about 3.5 minutes on 8 cores. The whole `signoff run signoff/jarmix.toml` took 3.7 minutes on 8 cores (26 CPU-minutes). One whole `.ci/run` in a fresh clone, with the shared folder beside it as CI has it, took 3 min 10 s on 8 cores (20 CPU-minutes), venv and packages included. That run was made on the circuit just before the last wake-up change of the bias, which added no bench time. With the IM2 target work and the unit quad, the whole sign-off run took 3.6 minutes (24 CPU-minutes), and one whole `.ci/run` in a fresh clone at commit 0d0d803 took 3 min 57 s (25 CPU-minutes), with 94 pytest tests passed and SIGNOFF OPEN.
 
 ## Open design problems
 
