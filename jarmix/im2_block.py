@@ -48,6 +48,7 @@ def measure(with_injection, without_injection, ideal=None):
         same_grid(with_injection, ideal)
 
     total, plain = common_mode(with_injection), common_mode(without_injection)
+    ideal_bins = common_mode(ideal) if ideal is not None else None
     figures = {}
     for label in BINS:
         injected = total[label] - plain[label]
@@ -63,8 +64,8 @@ def measure(with_injection, without_injection, ideal=None):
             f"ratio_{label}": ratio,
             f"residual_{label}_db": residual_db,
         }
-        if ideal is not None:
-            target = common_mode(ideal)[label] - plain[label]
+        if ideal_bins is not None:
+            target = ideal_bins[label] - plain[label]
             if abs(target) == 0:
                 raise WindowError(f"{label}: the ideal run equals the plain one, so the diagnostic's point is zero")
             figures |= {

@@ -18,7 +18,7 @@ import numpy as np
 from scipy.optimize import minimize
 
 from jarmix.spectrum import RecordError, read_record
-from jarmix.twotone import PIN_DBM, parts
+from jarmix.twotone import PIN_DBM, iip2_dbm, parts
 
 CASES = ("zero", "point", "lf", "hf")
 STEPS = {"lf": 0.02, "hf": 0.05}  # A/V^2, in phase, as bench/im2_target.sp adds them
@@ -55,8 +55,7 @@ class Seed:
                 self.lo2 + d_lf * self.lo2_lf + d_hf * self.lo2_hf)
 
     def iip2_dbm(self, d_lf=0j, d_hf=0j, pin_dbm=PIN_DBM):
-        im2, lo2 = self.bins(d_lf, d_hf)
-        return pin_dbm + 20 * math.log10(self.fundamental / (abs(im2) + abs(lo2)))
+        return iip2_dbm(self.fundamental, *self.bins(d_lf, d_hf), pin_dbm)
 
 
 def linearise(name, runs, steps=STEPS):

@@ -47,6 +47,11 @@ def run_bins(record):
     return bins
 
 
+def iip2_dbm(fundamental, im2, lo2, pin_dbm=PIN_DBM):
+    # |A| + |B| is the worst that any phase of tone 2 could give
+    return pin_dbm + db20(fundamental / (abs(im2) + abs(lo2)))
+
+
 @dataclass
 class Parts:
     """Complex parts of the product bins of one two-tone pair, and the fundamental they are read against."""
@@ -57,8 +62,7 @@ class Parts:
     fundamental: float  # geometric mean of the 10 and 30 MHz IF amplitudes
 
     def iip2_dbm(self, pin_dbm=PIN_DBM):
-        # |A| + |B| is the worst that any phase of tone 2 could give
-        return pin_dbm + db20(self.fundamental / (abs(self.im2) + abs(self.lo2)))
+        return iip2_dbm(self.fundamental, self.im2, self.lo2, pin_dbm)
 
     def iip3_dbm(self, pin_dbm=PIN_DBM):
         return pin_dbm + db20(self.fundamental / (abs(self.im3) + abs(self.lo3))) / 2
