@@ -148,8 +148,8 @@ Before any design work the mixer's plan (jarmix architecture) was read by review
 
 Findings R11 to R15 stand in the project as follows:
 
-- R11 is still open and listed: the tail sink and its bypass capacitor are in ``im2_injector``, but the IM2 target diagnostic shows that even an ideal injection at both frequencies gains only 0.6 to 2.5 dB on signoff's seeds, so the goal ``iip2_improvement_db`` is on the pending list.
-- R12 is still open and listed: the block bench now prints the injector's gain and phase error against the diagnostic's phasor (152 and 90 degrees off for the first cut), and the allowance was not set because the ideal null is too shallow to derive one.
+- R11 is still open and listed: the tail sink and its bypass capacitor are in ``im2_injector``, but the IM2 target diagnostic shows that even an ideal injection at both frequencies gains only 0.6 to 2.5 dB on signoff's seeds (``im2_target`` runs, schematic, listed in the design notes, section "IM2 injection target"), so the goal ``iip2_improvement_db`` is on the pending list.
+- R12 is still open and listed: the block bench now prints the injector's gain and phase error against the diagnostic's phasor (152 and 90 degrees off for the first cut, ``im2_block`` at typical, schematic), and the allowance was not set because the ideal null is too shallow to derive one.
 - R13 is handled in ``jarmix.twotone`` and tested by ``test_quadrature_parts_add_in_magnitude`` and ``test_parts_in_both_orders``.
 - R14 is handled in ``jarmix.wakeup`` and tested by ``test_slow_tail_raises`` and ``test_reference_gain_is_used``. The bias nodes are timed against the same reference run (``test_node_with_slow_tail_raises``).
 - R15 waits for the model.
