@@ -11,7 +11,7 @@ OTHER_CONFIGS = $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 SIM_LOG := build/sim/twotone_typical.log
 CORNERS = $(shell $(PYTHON) -c 'import tomllib; print(*(c["name"] for c in tomllib.load(open("signoff/jarmix.limits.toml", "rb"))["corner"]))')
 
-.PHONY: test sim vth im2 target clean
+.PHONY: test sim vth im2 target toggle ramps crossings clean
 
 test: $(PYTHON)
 	@status=0; $(PYTHON) -m pytest -q tests || status=$$?; \
@@ -43,6 +43,32 @@ im2: $(PYTHON)
 target: $(PYTHON)
 	$(SIGNOFF) sim $(CONFIG) im2_target --corner typical --samples 8 -j 8 --out build/sim/im2_target
 	$(PYTHON) bench/im2_target_fit.py build/sim/im2_target/spec/im2_target $(FIT)
+
+# EN toggled twice in one run, at each corner
+toggle: $(PYTHON)
+	@test -n "$(CORNERS)" || { echo "no corners read from the limits" >&2; exit 1; }
+	@status=0; for corner in $(CORNERS); do \
+	    $(SIGNOFF) sim $(CONFIG) wakeup_toggle --corner $$corner --out build/sim/toggle/$$corner || status=1; \
+	done; exit $$status
+
+# Supply ramps of 1 us and 100 us at each corner
+ramps: $(PYTHON)
+	@test -n "$(CORNERS)" || { echo "no corners read from the limits" >&2; exit 1; }
+	@status=0; for corner in $(CORNERS); do \
+	    $(SIGNOFF) sim $(CONFIG) startup --corner $$corner --at ramp=1e-6,1e-4 --out build/sim/ramps/$$corner || status=1; \
+	done; exit $$status
+
+# The crossings of the specification's ranges, outside CI: every row of the crossing configuration,
+# then the IM2 block bench, which no row uses, at each of its corners
+CROSSINGS := crossings/jarmix_crossings.toml
+CROSSING_CORNERS = $(shell $(PYTHON) -c 'import tomllib; print(*(c["name"] for c in tomllib.load(open("$(CROSSINGS)", "rb"))["corner"]))')
+
+crossings: $(PYTHON)
+	@test -n "$(CROSSING_CORNERS)" || { echo "no corners read from $(CROSSINGS)" >&2; exit 1; }
+	@status=0; $(SIGNOFF) run $(CROSSINGS) || status=1; \
+	for corner in $(CROSSING_CORNERS); do \
+	    $(SIGNOFF) sim $(CROSSINGS) im2_block --corner $$corner --out build/sim/crossings_im2/$$corner || status=1; \
+	done; exit $$status
 
 $(PYTHON):
 	python3 -m venv $(VENV)

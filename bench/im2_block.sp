@@ -15,7 +15,7 @@ jarmix IM2 block bench, common-mode current into the quad at 20 MHz and 4.82 GHz
 vdd VDD 0 {vdd}
 ven ens 0 {vdd}
 ren ens EN 50
-xbias EN PD VG VBN VBA VBB VBLO VDD 0 bias
+xbias EN PD VG VBN VBA VBB VBP VBLO VDD 0 bias
 
 * RF SOURCE, TONES AT LO+10 AND LO+30 MHZ
 v1p s1p 0 sin(0 {arf} 2.41g 0 0 0)
@@ -34,7 +34,7 @@ rsap SP AP {inj ? 1m : 1e12}
 rsan SN AN {inj ? 1m : 1e12}
 rgap AP 0 {inj ? 1e12 : 1m}
 rgan AN 0 {inj ? 1e12 : 1m}
-xinj AP AN DP DN VBA VBB VDD 0 im2_injector
+xinj AP AN DP DN VBA VBB VBP VDD 0 im2_injector
 * ideal = 1 adds the diagnostic's ideal paths at its point, the target that the injector is held to
 xideal SP SN DP DN im2_ideal lf_re={ideal * p_lf_re} lf_im={ideal * p_lf_im} hf_re={ideal * p_hf_re} hf_im={ideal * p_hf_im}
 

@@ -3,11 +3,11 @@
 .subckt jarmix_noinj VDD VSS EN RFP RFN LOP LON IFP IFN
 xdcblock RFP RFN SP SN rf_dcblock
 xcg SP SN DP DN VG VBN VSS cg_pair
-xinj VSS VSS DP DN VBA VBB VDD VSS im2_injector
+xinj VSS VSS DP DN VBA VBB VBP VDD VSS im2_injector
 xquad DP DN LGP LGN IFP IFN VSS quad
 xlobias LOP LON LGP LGN VBLO VSS lo_bias
 xload IFP IFN PD VDD VSS if_load
-xbias EN PD VG VBN VBA VBB VBLO VDD VSS bias
+xbias EN PD VG VBN VBA VBB VBP VBLO VDD VSS bias
 
 * INTER-BLOCK WIRE ESTIMATES
 cwsp SP VSS 20f
@@ -19,4 +19,5 @@ cwifn IFN VSS 20f
 cwvg VG VSS 10f
 cwvbn VBN VSS 10f
 cwvblo VBLO VSS 10f
+cwvbp VBP VSS 10f
 .ends

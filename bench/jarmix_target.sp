@@ -4,11 +4,11 @@
 .subckt jarmix_target VDD VSS EN RFP RFN LOP LON IFP IFN lf_re=0 lf_im=0 hf_re=0 hf_im=0
 xdcblock RFP RFN SP SN rf_dcblock
 xcg SP SN DP DN VG VBN VSS cg_pair
-xinj VSS VSS DP DN VBA VBB VDD VSS im2_injector
+xinj VSS VSS DP DN VBA VBB VBP VDD VSS im2_injector
 xquad DP DN LGP LGN IFP IFN VSS quad
 xlobias LOP LON LGP LGN VBLO VSS lo_bias
 xload IFP IFN PD VDD VSS if_load
-xbias EN PD VG VBN VBA VBB VBLO VDD VSS bias
+xbias EN PD VG VBN VBA VBB VBP VBLO VDD VSS bias
 xideal SP SN DP DN im2_ideal lf_re={lf_re} lf_im={lf_im} hf_re={hf_re} hf_im={hf_im}
 
 * INTER-BLOCK WIRE ESTIMATES
@@ -21,4 +21,5 @@ cwifn IFN VSS 20f
 cwvg VG VSS 10f
 cwvbn VBN VSS 10f
 cwvblo VBLO VSS 10f
+cwvbp VBP VSS 10f
 .ends

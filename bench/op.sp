@@ -41,6 +41,9 @@ let v_pd = v(xdut.pd)
 let v_sr = v(xdut.xbias.sr)
 let v_srx = v(xdut.xbias.srx)
 let v_dr = v(xdut.xbias.dr)
+let v_vbp = v(xdut.vbp)
+let i_bleed = 1000 * @n.xdut.xinj.xbleedp.nsg13_lv_pmos[ids]
+let i_inj = 1000 * @n.xdut.xinj.xoutp.nsg13_lv_pmos[ids]
 let i_vblo = 1e6 * @n.xdut.xbias.xrsw.nsg13_lv_nmos[ids]
 let i_vg = 1e6 * @n.xdut.xbias.xrvg.nsg13_lv_nmos[ids]
 let vdsat_feed = @n.xdut.xbias.xpbla.nsg13_lv_pmos[vdss]
@@ -54,8 +57,15 @@ let gm_in = 1000 * (@n.xdut.xcg.xinp.nsg13_lv_nmos[gm] + @n.xdut.xcg.xinp.nsg13_
 let vdsat_in = @n.xdut.xcg.xinp.nsg13_lv_nmos[vdss]
 let vdsat_sink = @n.xdut.xcg.xsinkp.nsg13_lv_nmos[vdss]
 let vdsat_sw = @n.xdut.xquad.xs1a.nsg13_lv_nmos[vdss]
-print i_in i_sink i_aux i_sw i_core gm_in vdsat_in vdsat_sink vdsat_sw
-print idd_ma v_sp v_dp v_if v_vg v_vbn v_vblo v_vba v_vbb v_tail v_md v_ng v_pg v_su v_pd v_sr v_srx v_dr i_vblo i_vg vdsat_feed
+* STACK MARGINS
+* Vds less the model's vdss, and VBLO below VDD - 0.1 V
+let margin_sink_mv = 1000 * (v_sp - vdsat_sink)
+let margin_input_mv = 1000 * (v_dp - v_sp - vdsat_in)
+let margin_switch_mv = 1000 * (v_if - v_dp - vdsat_sw)
+let margin_vblo_mv = 1000 * (v(VDD) - 0.1 - v_vblo)
+print margin_sink_mv margin_input_mv margin_switch_mv margin_vblo_mv
+print i_in i_sink i_aux i_bleed i_inj i_sw i_core gm_in vdsat_in vdsat_sink vdsat_sw
+print idd_ma v_sp v_dp v_if v_vg v_vbn v_vblo v_vba v_vbb v_tail v_md v_ng v_pg v_su v_pd v_sr v_srx v_dr v_vbp i_vblo i_vg vdsat_feed
 shell sh $ROOT/bench/cpu_time.sh $$
 .endc
 .end

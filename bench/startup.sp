@@ -1,8 +1,10 @@
-jarmix start-up, 10 us supply ramp with EN high, every node from zero
+jarmix start-up, supply ramp (10 us unless set) with EN high, every node from zero
 .include ip/jarmix.sp
 
 * SUPPLY RAMP, EN TIED TO IT
-vdd VDD 0 pwl(0 0 10u {vdd})
+.param ramp=10u
+.csparam ramp_s={ramp}
+vdd VDD 0 pwl(0 0 {ramp} {vdd})
 ren VDD EN 50
 
 * RF PORT, NO SIGNAL
@@ -24,18 +26,23 @@ xdut VDD 0 EN RFP RFN LOP LON IFP IFN jarmix
 
 .control
 save i(vdd) @n.xdut.xbias.xcn1.nsg13_lv_nmos[ids]
-tran 10n 20u 0 20n uic
-meas tran idd_end avg i(vdd) from=19u to=20u
+* the record runs 10 us past the ramp, and the end current is the mean of its last microsecond
+let stop_s = ramp_s + 10u
+let last_s = stop_s - 1u
+let step_s = ramp_s / 1000
+tran $&step_s $&stop_s 0 20n uic
+meas tran idd_end avg i(vdd) from=$&last_s to=$&stop_s
 let idd_ma = -1000 * idd_end
 
 * CORE START
 let core = @n.xdut.xbias.xcn1.nsg13_lv_nmos[ids]
-meas tran core_end avg core from=19u to=20u
+meas tran core_end avg core from=$&last_s to=$&stop_s
 let core_half = core_end / 2
 meas tran core_start_s when core=core_half rise=1
 let core_ua = 1e6 * core_end
 let core_start_us = 1e6 * core_start_s
-print idd_ma core_ua core_start_us
+let ramp_us = 1e6 * ramp_s
+print idd_ma core_ua core_start_us ramp_us
 shell sh $ROOT/bench/cpu_time.sh $$
 .endc
 .end

@@ -1,32 +1,14 @@
 jarmix wake-up from power-down, one tone at LO+50 MHz
 .include ip/jarmix.sp
 
-.param en0={vdd} arf=25.1m alo=0.2
+.param en0={vdd}
 
 * SUPPLY AND ENABLE
 * en0 = vdd is the reference run, enabled from its operating point; en0 = 0 wakes at 20 ns
-vdd VDD 0 {vdd}
 ven ens 0 pwl(0 {en0} 20n {en0} 20.1n {vdd})
 ren ens EN 50
 
-* RF SOURCE
-vrfp rfsp 0 sin(0 {arf} 2.45g 0 0 0)
-vrfn rfsn 0 sin(0 {-arf} 2.45g 0 0 0)
-rsp rfsp RFP 50
-rsn rfsn RFN 50
-
-* LO SOURCE
-vlop losp 0 sin(0 {alo} 2.4g 0 0 0)
-vlon losn 0 sin(0 {-alo} 2.4g 0 0 0)
-rlop losp LOP 50
-rlon losn LON 50
-
-* BASEBAND FILTER INPUT
-vcm vcm 0 0.6
-rifp IFP vcm 5k
-rifn IFN vcm 5k
-cifp IFP 0 2p
-cifn IFN 0 2p
+.include bench/wakeup_sources.sp
 
 xdut VDD 0 EN RFP RFN LOP LON IFP IFN jarmix
 

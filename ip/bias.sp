@@ -1,5 +1,5 @@
 * Constant-gm bias with start-up, power-down and EN inverters
-.subckt bias EN PD VG VBN VBA VBB VBLO VDD VSS
+.subckt bias EN PD VG VBN VBA VBB VBP VBLO VDD VSS
 * EN INVERTERS
 * PD drives the if_load header gate, about 0.6 pF, so its inverter is the stronger one
 xpdn PD EN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
@@ -33,6 +33,18 @@ xpbn VBN PG VDD VDD sg13_lv_pmos w=40u l=0.5u ng=8
 xdbn VBN VBN VSS VSS sg13_lv_nmos w=12u l=0.3u ng=2
 xpbb VBB PG VDD VDD sg13_lv_pmos w=40u l=0.5u ng=8
 xdbb VBB VBB VSS VSS sg13_lv_nmos w=9u l=0.3u ng=2
+
+* BLEED GATE
+* replica of a twentieth of the input current less the injector DC; the rppd takes what the quad may carry
+* (one weak-inversion PMOS Vsg over the scaled load), and the wide diode takes the rest, which is the bleed
+xsbp BR VBN VSS VSS sg13_lv_nmos w=11.4u l=0.3u ng=2
+xrbp VDD BR VSS rppd w=1u l=18u
+xdbr BR BR VDD VDD sg13_lv_pmos w=16u l=0.3u ng=4
+* copy of the diode current, scaled by 4 and then by 5 at the bleed sources' density
+xmbr BQ BR VDD VDD sg13_lv_pmos w=16u l=0.3u ng=4
+xdbq BQ BQ VSS VSS sg13_lv_nmos w=4u l=0.3u ng=1
+xmbq VBP BQ VSS VSS sg13_lv_nmos w=16u l=0.3u ng=4
+xdbp VBP VBP VDD VDD sg13_lv_pmos w=8u l=0.3u ng=2
 
 * COMMON-GATE BIAS
 * an input-pair replica stands on SR, which carries the VG and VBLO branches; I times an rppd
@@ -72,6 +84,9 @@ xoffbb VBB PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xoffvg VG ENI VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 xoffbl VBLO ENI VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 xoffba VBA PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+xoffbq BQ PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+* the bleed gate is pulled to VDD, since its diode alone would leave the wide bleed sources leaking
+xoffbp VBP ENI VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 
 * DECOUPLING
 * VG is the input pair's RF ground, 4 pF is 8 ohm at 4.82 GHz

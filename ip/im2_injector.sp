@@ -1,5 +1,5 @@
 * IM2 generator and injection mirror
-.subckt im2_injector SP SN DP DN VBA VBB VDD VSS
+.subckt im2_injector SP SN DP DN VBA VBB VBP VDD VSS
 * SENSE COUPLING
 * 0.5 pF into the aux gate keeps the SP load small; 10 kohm from VBA gives a 5 ns bias settling
 xccp SP GAP cap_cmim w=18u l=18u
@@ -19,10 +19,15 @@ xtail TAIL VBB VSS VSS sg13_lv_nmos w=64u l=0.3u ng=16
 xctail TAIL VSS cap_cmim w=10u l=10u
 
 * MIRROR
-* 1:1 at 40 uA/um keeps the mirror pole high; each output carries the 0.8 mA bleed into its drain node
+* 1:8, so the aux current reaches DP and DN as 0.1 mA of DC and the quad keeps its current at slow_cold
 xdiode MD MD VDD VDD sg13_lv_pmos w=20u l=0.13u ng=4
-xoutp DP MD VDD VDD sg13_lv_pmos w=20u l=0.13u ng=4
-xoutn DN MD VDD VDD sg13_lv_pmos w=20u l=0.13u ng=4
+xoutp DP MD VDD VDD sg13_lv_pmos w=2.5u l=0.13u ng=1
+xoutn DN MD VDD VDD sg13_lv_pmos w=2.5u l=0.13u ng=1
+
+* BLEED
+* five times the VBP diode of the bias, which sets what the quad does not carry
+xbleedp DP VBP VDD VDD sg13_lv_pmos w=40u l=0.3u ng=8
+xbleedn DN VBP VDD VDD sg13_lv_pmos w=40u l=0.3u ng=8
 
 * WIRE ESTIMATES
 cwmd MD 0 10f

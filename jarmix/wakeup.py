@@ -3,7 +3,7 @@ from dataclasses import dataclass, fields
 
 import numpy as np
 
-from jarmix.spectrum import WindowError, db20, phasor, window_mean
+from jarmix.spectrum import Record, WindowError, db20, phasor, window_mean
 
 LO = 2.4e9
 IF = 50e6
@@ -131,3 +131,51 @@ def node_settling(reference, wake, name, edge, tolerance=NODE_TOLERANCE, slide=S
 
     first = first_settled(off)
     return NodeSettling(name, max(0.0, float(ends[first] - edge)) * 1e9, final)
+
+
+# TOGGLED ENABLE
+
+@dataclass
+class Toggle:
+    first: Wakeup
+    second: Wakeup
+
+    def report(self):
+        return "\n".join([
+            f"wake_ns = {self.first.wake_ns:.4f}",
+            f"wake2_ns = {self.second.wake_ns:.4f}",
+            f"wake_change_ns = {self.second.wake_ns - self.first.wake_ns:.4f}",
+            f"edge_ns = {self.first.edge_ns:.4f}",
+            f"edge2_ns = {self.second.edge_ns:.4f}",
+        ])
+
+
+def crossings(record, name="ven"):
+    # Times at which EN crosses its mid-swing, rising and falling
+    time, ven = record.time, record[name]
+    low, high = ven.min(), ven.max()
+    if high - low < MIN_EN_SWING:
+        raise WakeupError(f"{record.source}: no EN edge ({name} swings {high - low:.3g} V)")
+    above = ven >= (low + high) / 2
+    rises = time[1:][~above[:-1] & above[1:]]
+    falls = time[1:][above[:-1] & ~above[1:]]
+    return rises, falls
+
+
+def part(record, start, stop):
+    keep = (record.time >= start) & (record.time <= stop)
+    columns = {name: values[keep] for name, values in record.columns.items()}
+    return Record(columns, f"{record.source} {start * 1e9:.4g} to {stop * 1e9:.4g} ns", record.axis)
+
+
+def toggle(reference, record, slide=SLIDE):
+    # EN rises, falls and rises again. Each wake-up is judged on its own part of the record,
+    # the first up to the fall and the second from the fall on.
+    rises, falls = crossings(record)
+    if rises.size != 2 or falls.size != 1 or not rises[0] < falls[0] < rises[1]:
+        raise WakeupError(f"{record.source}: EN must rise, fall and rise once each "
+                          f"({rises.size} rises, {falls.size} falls)")
+    fall = falls[0]
+    first = measure(reference, part(record, record.time[0], fall - 2 * slide), slide)
+    second = measure(reference, part(record, fall + 2 * slide, record.time[-1]), slide)
+    return Toggle(first, second)

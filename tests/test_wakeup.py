@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from jarmix.spectrum import Record, RecordError
-from jarmix.wakeup import WakeupError, en_edge, measure, node_settling
+from jarmix.wakeup import WakeupError, en_edge, measure, node_settling, toggle
 
 EDGE = 100e-9
 WINDOW = 20e-9
@@ -134,3 +134,45 @@ def test_missing_node_raises():
     reference, wake = node_records()
     with pytest.raises(RecordError, match="lgp"):
         node_settling(reference, wake, "lgp", EDGE)
+
+
+# TOGGLED ENABLE
+
+def toggled_record(tau_first=40e-9, tau_second=40e-9, fall=400e-9, rise=500e-9, step=10e-12, stop=900e-9):
+    time = np.arange(round(stop / step) + 1) * step
+    first, second = EDGE, rise
+    ven = 1.2 * (np.clip((time - first) / 1e-9 + 0.5, 0, 1) - np.clip((time - fall) / 1e-9 + 0.5, 0, 1)
+                 + np.clip((time - second) / 1e-9 + 0.5, 0, 1))
+    after_first = np.clip(time - first, 0.0, None)
+    after_second = np.clip(time - second, 0.0, None)
+    enabled = ((time >= first) & (time < fall)) | (time >= second)
+    excess = np.where(time < fall, np.exp(-after_first / tau_first), np.exp(-after_second / tau_second))
+    return Record({
+        "time": time,
+        "vif": np.where(enabled, IF_AMPLITUDE, 1e-4) * np.cos(2 * np.pi * 50e6 * time + 0.3),
+        "vrf": RF_AMPLITUDE * (1 + excess) * np.cos(2 * np.pi * 2.45e9 * time),
+        "ven": ven,
+    }, "toggle")
+
+
+def test_toggle_measures_each_edge():
+    result = toggle(reference_record(), toggled_record(tau_first=40e-9, tau_second=20e-9))
+    assert result.first.wake_ns == pytest.approx(expected_wake_ns(0.5, tau=40e-9), abs=1.0)
+    assert result.second.wake_ns == pytest.approx(expected_wake_ns(0.5, tau=20e-9), abs=1.0)
+    assert result.second.edge_ns == pytest.approx(500.0, abs=1e-3)
+    assert "wake_change_ns = " in result.report()
+
+
+def test_toggle_in_both_orders():
+    slow_second = toggle(reference_record(), toggled_record(tau_first=20e-9, tau_second=40e-9))
+    assert slow_second.second.wake_ns > slow_second.first.wake_ns + 10
+
+
+def test_single_edge_is_not_a_toggle():
+    with pytest.raises(WakeupError, match="rise, fall and rise"):
+        toggle(reference_record(), wake_record())
+
+
+def test_toggle_with_unsettled_first_part_raises():
+    with pytest.raises(WakeupError, match="undecided"):
+        toggle(reference_record(), toggled_record(tau_first=400e-9))
