@@ -28,7 +28,7 @@ xsun SU NG VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xsu PG SU NG VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 * SINK AND TAIL GATES
-* L 0.3 um as in the sinks and the injector tail; 1:20 to the sinks, 1:7 to the tail (0.8 mA)
+* L 0.3 um as in the sinks and the injector tail; 1:22 to the sinks, 1:7 to the tail (0.8 mA)
 xpbn VBN PG VDD VDD sg13_lv_pmos w=40u l=0.5u ng=8
 xdbn VBN VBN VSS VSS sg13_lv_nmos w=12u l=0.3u ng=2
 xpbb VBB PG VDD VDD sg13_lv_pmos w=40u l=0.5u ng=8
@@ -37,11 +37,12 @@ xdbb VBB VBB VSS VSS sg13_lv_nmos w=9u l=0.3u ng=2
 * BLEED GATE
 * replica of a twentieth of the input current less the injector DC; the rppd takes what the quad may carry
 * (one weak-inversion PMOS Vsg over the scaled load), and the wide diode takes the rest, which is the bleed
-xsbp BR VBN VSS VSS sg13_lv_nmos w=11.4u l=0.3u ng=2
-xrbp VDD BR VSS rppd w=1u l=18u
-xdbr BR BR VDD VDD sg13_lv_pmos w=16u l=0.3u ng=4
+xsbp BR VBN VSS VSS sg13_lv_nmos w=12.5u l=0.3u ng=2
+* 15.5 um puts the quad near 1.3 mA a side at typical and 1.4 mA at fast_hot
+xrbp VDD BR VSS rppd w=1u l=15.5u
+xdbr BR BR VDD VDD sg13_lv_pmos w=48u l=0.3u ng=12
 * copy of the diode current, scaled by 4 and then by 5 at the bleed sources' density
-xmbr BQ BR VDD VDD sg13_lv_pmos w=16u l=0.3u ng=4
+xmbr BQ BR VDD VDD sg13_lv_pmos w=48u l=0.3u ng=12
 xdbq BQ BQ VSS VSS sg13_lv_nmos w=4u l=0.3u ng=1
 xmbq VBP BQ VSS VSS sg13_lv_nmos w=16u l=0.3u ng=4
 xdbp VBP VBP VDD VDD sg13_lv_pmos w=8u l=0.3u ng=2
