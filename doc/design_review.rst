@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work the mixer's plan (jarmix architecture) was read by reviewers who had no part in it and were given only the specification and the plan. Each finding is a fault they could show with a worked case. Three independent reads came first, each hunting one kind of failure (ordinary operation, limits and mode changes, and the budgets), and found R1 to R10. A second reading of the plan found R11 to R15. R16 and R17 are measurements on the first cut of the leaves at typical on eight mismatch seeds, simulated as schematic with an ideal replica bias in place of the bias leaf, so they are design data and not sign-off figures. R18 to R22 come from a review of the revised injection plan by hand estimates at typical, with nothing simulated. The fixes are in jarmix architecture, sections "Budgets", "Corners and signoff" and "Planted faults", and no limit of the specification was relaxed. In the last column, pending means that the bench, row or test is not built yet or its figure is not met yet.
+Before any design work the mixer's plan (jarmix architecture) was read by reviewers who had no part in it and were given only the specification and the plan. Each finding is a fault they could show with a worked case. Three independent reads came first, each hunting one kind of failure (ordinary operation, limits and mode changes, and the budgets), and found R1 to R10. A second reading of the plan found R11 to R15. R16 and R17 are measurements on the first cut of the leaves at typical on eight mismatch seeds, simulated as schematic with an ideal replica bias in place of the bias leaf, so they are design data and not sign-off figures. R18 to R22 come from a review of the revised injection plan by hand estimates at typical, with nothing simulated. R23 to R27 come from the corner work: runs of the schematic at the four locked corners and at the crossings of the specification's ranges. The fixes are in jarmix architecture, sections "Budgets", "Corners and signoff" and "Planted faults", and no limit of the specification was relaxed. In the last column, pending means that the bench, row or test is not built yet or its figure is not met yet.
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +30,7 @@ Before any design work the mixer's plan (jarmix architecture) was read by review
      - VBLO - DP was 0.45 V against a switch Vth of 0.50 V plus body effect, and a minimum-length switch needs about 0.72 V at slow_cold, which puts VBLO above VDD. At slow_hot the bias carries 1.2 to 1.4 times the current and leaves 20 mV across the switches.
      - high
      - Stack table over four corners with SP at 0.20 V and DP at 0.35 V. VBLO from a switch replica, at most VDD - 0.1 V. Lengths chosen from a Vth(L) sweep under 0.7 pF of gate load per LO pin. The bleed lowers the load drop.
-     - ``vth`` bench (``make vth``, four corners). The ``op`` bench prints Vds and vdss of sink, input pair and switch, and VBLO, at every corner (table in the design notes). Margins of 50 mV at every corner and the crossing runs are pending: the input pair misses at slow_hot and the switches at fast_hot.
+     - ``vth`` bench (``make vth``, four corners). The ``op`` bench prints the four margins, held to 50 mV by the stretch rows ``margin_sink``, ``margin_input``, ``margin_switch`` and ``margin_vblo`` at every corner. The switches now keep 100 mV at fast_hot, and the 1.08 V corners miss on sink, input pair and VBLO (R25, pending).
    * - R4
      - Model misses the passive losses
      - The ideal formula gives 8.9 dB, but the DC block against the SP capacitance, the DP node and soft switching cost 0.8 to 1.05 dB, which gm, gm' and gm'' cannot show. The agreement row allows 1 dB.
@@ -48,7 +48,7 @@ Before any design work the mixer's plan (jarmix architecture) was read by review
      - A mirror ratio twice too large leaves a residual of 1, so iip2 only falls back to its value without injection (+38 to +41 dBm) and can still pass. A fault cannot be aimed at a goal.
      - medium
      - The planted injection slip leaves at least three times the uncancelled IM2 and is shown to fail ``iip2`` before its entry is written.
-     - Fault check of ``signoff run`` on ``iip2``, pending (fault not written).
+     - Fault ``aux_sources_grounded`` (the aux sources wired to VSS) fails ``iip2`` in the fault check of ``signoff run``: +38.75 against +42.50 dBm. With the mirror at 1:8 it leaves 1.65 times the uncancelled IM2 on the worst seed, not three times, because every injector slip reaches DP divided by 8.
    * - R7
      - Bias couplings too slow for wake-up
      - The 20 ns LO-bias RC becomes 24 ns at slow_cold, needs 70 ns to come within 50 mV and starts only when VBLO settles at 180 ns. Wake-up is then 270 to 287 ns.
@@ -126,7 +126,7 @@ Before any design work the mixer's plan (jarmix architecture) was read by review
      - With the bleed on the mirror outputs, k_hf of 2 to 3 needs an AC to DC ratio of 0.011 to 0.017, which forces a wide pair in weak or moderate inversion. The diode node pole then falls to 3 to 5 GHz (45 to 58 degrees of lag), and the quad keeps 0.62 mA a side at slow_cold against a 0.5 mA two-tone peak.
      - high
      - Only the aux current passes the mirror, at a ratio no higher than 1. Separate PMOS sources supply the bleed, so the aux size and bias alone set the gains.
-     - ``im2_block`` bench and the stack voltages printed by ``twotone``. Pending, the bleed still passes through the mirror, because the injector is not resized while the R20 gate is unmet.
+     - The bleed now has its own PMOS sources, set by a replica of the load drop (R23), and the mirror carries the aux current at 1:8. The ``op`` bench prints the bleed, the injector DC and the quad current. The injector itself was not resized, because the R20 gate is unmet.
    * - R20
      - 18 degree allowance too loose for a 6.5 dB null
      - The ideal null at k = 3 left 0.47 of the worst seed's bin (+6.5 dB). Since the injection moved the bin by at least 0.53, an 18 degree error adds up to 0.17, leaving 6.0 dB in quadrature and 3.9 dB if adverse.
@@ -145,6 +145,37 @@ Before any design work the mixer's plan (jarmix architecture) was read by review
      - medium
      - The tail capacitor is sized from the measured ratio, with a sink conductance near 0.4 wC_t at 20 MHz, and its area is budgeted in the injector layout.
      - ``im2_block`` bench, pending with the retargeted injector.
+
+   * - R23
+     - A bleed in proportion to the input current cannot serve both ends
+     - Measured on the first cut (twotone, schematic). IIP3 at slow_cold needs at least 1.0 mA a side in the quad (-3.1 dBm at 0.94 mA), and gain at fast_hot needs at most about 1.8 mA (4.2 dB at 2.18 mA). The constant-gm input current spans 1.16 to 3.49 mA, 3 to 1, so any fixed fraction misses one end.
+     - high
+     - PMOS bleed sources whose gate is set by a replica of the load drop: a twenty-first of the sink current shared by an rppd, which takes what the quad may carry, and a wide PMOS diode, whose current is copied to the bleed. The injection mirror runs at 1:8 and the sinks are 10 % wider.
+     - Rows ``cg`` and ``iip3`` at every corner (met, 2.9 dB and 1.25 dB to spare). The ``op`` bench prints bleed and quad current. Steps and data in the design notes, section Corners.
+   * - R24
+     - Core current follows the supply
+     - The constant-gm core gives 117 uA at 1.08 V and 141 uA at 1.32 V (``op`` at typical with ``--at vdd``), 21 %, because the degenerated core device's drain follows the supply and its output conductance is large in moderate inversion.
+     - medium
+     - None built. Longer core devices and a cascode on that drain left 10 to 16 %. The bleed replica keeps the spread from the quad.
+     - Design notes, section Corners (runs on edited copies).
+   * - R25
+     - No 50 mV stack margin at 1.08 V
+     - At slow_hot the sink and input pair vdss and the switch Vgs at the crossing (0.60 V) add up to 0.98 V, the VBLO limit, so sink, input pair and VBLO margins cannot all reach 50 mV (-5, -22 and 17 mV).
+     - medium
+     - The margin is given to the switches, whose loss cost gain at fast_hot. The rows at the 1.08 V corners hold. A switch with a lower Vgs would free the room.
+     - Stretch rows ``margin_*`` in ``signoff run``, pending row ``stack_margins``.
+   * - R26
+     - Bleed sources leak in power-down
+     - With EN low the bleed gate rested one threshold below VDD through its diode, and the wide bleed sources drew 3.8 uA at fast_hot (``powerdown``, schematic).
+     - medium
+     - VBP is pulled to VDD from ENI in power-down.
+     - Row ``pd_current`` at every corner (1.86 uA at fast_hot).
+   * - R27
+     - The bleed replica follows the PMOS threshold, not the switch headroom
+     - At the crossings with fast transistors at 1.08 V, IIP3 misses: -4.08 dBm at 85 C with bcs passives, where the switch margin is 20 mV, and -3.13 dBm at -40 C with wcs passives, where the quad carries 1.02 mA (``make crossings``, schematic).
+     - medium
+     - None built. A replica referred to the switch's headroom, VDD less DP and the switch's vdss, would hold both. Listed as pending.
+     - Crossing table in the design notes, pending row ``crossing_iip3``.
 
 Findings R11 to R15 stand in the project as follows:
 

@@ -1,6 +1,6 @@
 # jarmix-sg13
 
-jarmix is a double-balanced active downconversion mixer for a duty-cycled wideband zero-IF receiver on IHP SG13G2. It covers 0.8 to 3 GHz from a 1.2 V supply, with an enable pin for fast wake-up. The RF input is an inductorless common-gate NMOS pair matched by its own transconductance. A pseudo-differential auxiliary pair senses the input voltage, and a PMOS mirror injects its even-order current into the input pair's drains to cancel the common-mode IM2 that the switching quad would leak to the IF. The technique follows the IM2 injection of "A Wideband Low-Noise Inductorless CMOS Active Mixer With Improved Linearity" (H. Abbasi, M. Yavari), Section II.B.
+jarmix is a double-balanced active downconversion mixer for a duty-cycled wideband zero-IF receiver on IHP SG13G2. It covers 0.8 to 3 GHz from a 1.2 V supply, with an enable pin for fast wake-up. The RF input is an inductorless common-gate NMOS pair matched by its own transconductance. A pseudo-differential auxiliary pair senses the input voltage, and a PMOS mirror injects its even-order current into the input pair's drains to cancel the common-mode IM2 that the switching quad would leak to the IF. PMOS bleed sources carry the part of the input current that the quad does not, with their gate set by a replica of the load drop in the bias, so the quad's current stays near 1.2 to 1.4 mA a side at every corner. The technique follows the IM2 injection of "A Wideband Low-Noise Inductorless CMOS Active Mixer With Improved Linearity" (H. Abbasi, M. Yavari), Section II.B.
 
 Every device is sg13_lv MOS, rppd or cap_cmim. The circuits are hand-written SPICE subcircuits under `ip/`, one leaf a file.
 
@@ -13,7 +13,7 @@ RFP,RFN ->| rf_dcblock |-------->| cg_pair |-------->| quad |---------->| if_loa
                             |  +--------------+ |       ^ LGP,LGN            ^ PD
                             +->| im2_injector |-+   +---------+              |
                                +--------------+     | lo_bias |<-- LOP,LON   |
-                                   ^ VBA, VBB        +---------+              |
+                                   ^ VBA,VBB,VBP     +---------+              |
 EN --> +------+ VG,VBN -> cg_pair  |                      ^ VBLO              |
        | bias |--------------------+----------------------+-------------------+
        +------+
@@ -31,24 +31,27 @@ The top subcircuit is `jarmix VDD VSS EN RFP RFN LOP LON IFP IFN` in `ip/jarmix.
 
 ## Results
 
-All figures below come from one `signoff run signoff/jarmix.toml` on the schematic (the leaves as written, with estimated wire loads), at the limits' corners typical (tt, 1.2 V, 27 C), slow_cold, slow_hot (ss, 1.08 V, -40 and 85 C) and fast_hot (ff, 1.32 V, 85 C). IIP2 is the worst of 8 fixed-seed mismatch samples at typical. No figure comes from an extracted layout or from the model yet.
+All figures below come from one `signoff run signoff/jarmix.toml` at commit 857dbeb on the schematic (the leaves as written, with estimated wire loads), at the limits' corners typical (tt, 1.2 V, 27 C), slow_cold and slow_hot (ss, 1.08 V, -40 and 85 C) and fast_hot (ff, 1.32 V, 85 C). IIP2 is the worst of 8 fixed-seed mismatch samples at typical, and power is bounded at typical only. No figure comes from an extracted layout or from the model yet.
 
-| Row | Limit | Typical | Worst corner | Status |
-|---|---|---|---|---|
-| Conversion gain (dB) | at least 6 | 9.82 | 4.20 (fast_hot) | met at typical, missed at fast_hot |
-| S11, 0.8 to 3 GHz (dB) | at most -6 | -12.0 | -9.6 (fast_hot) | met |
-| IIP2, worst of 8 (dBm) | at least +40 | +44.6 | | met |
-| IIP2 without injected AC, worst of 8 (dBm) | reference | +44.3 | | |
-| IIP2 improvement (dB) | at least 6 | +0.26 | | missed; out of reach of the injection by the IM2 target diagnostic (design notes) |
-| IIP3 (dBm) | at least -3 | -0.4 | -6.0 (slow_cold) | met at typical, missed at slow_cold and fast_hot |
-| Wake-up (ns) | at most 300 | 61 | 94 (slow_cold) | met |
-| Power, enabled (mW) | at most 11 | 7.53 | | met |
-| Start-up supply current (mA) | at least 1 | 6.26 | 3.55 (slow_cold) | met |
-| Power-down current (uA) | at most 2 (stretch) | 0.02 | 1.81 (fast_hot) | met |
-| Model gain error (dB) | within 1 | | | model not built |
-| DSB noise figure (dB) | at most 14 (stretch) | | | model not built |
+| Row | Limit | typical | slow_cold | slow_hot | fast_hot | Status |
+|---|---|---|---|---|---|---|
+| Conversion gain (dB) | at least 6 | 10.47 | 9.62 | 8.90 | 10.08 | met |
+| S11, 0.8 to 3 GHz (dB) | at most -6 | -11.27 | -12.78 | -12.45 | -9.09 | met |
+| IIP3 (dBm) | at least -3 | -0.61 | -1.65 | -1.52 | -1.75 | met |
+| IIP2, worst of 8 (dBm) | at least +40 | +42.50 | | | | met |
+| IIP2 without injected AC, worst of 8 (dBm) | reference | +42.49 | | | | |
+| IIP2 improvement (dB) | at least 6 | +0.01 | | | | missed; out of reach of the injection by the IM2 target diagnostic (design notes) |
+| Wake-up (ns) | at most 300 | 56 | 94 | 73 | 43 | met |
+| Power, enabled (mW) | at most 11 | 8.67 | | | | met |
+| Start-up supply current (mA) | at least 1 | 7.21 | 3.91 | 5.75 | 11.70 | met |
+| Power-down current (uA) | at most 2 (stretch) | 0.03 | 0.01 | 0.05 | 1.86 | met |
+| Stack margins, sink / input pair / switch / VBLO (mV) | at least 50 (project's own, stretch) | 46 / 41 / 172 / 63 | 28 / -6 / 234 / 37 | -5 / -22 / 117 / 17 | 65 / 88 / 100 / 81 | missed at 1.08 V and typical (design notes) |
+| Model gain error (dB) | within 1 | | | | | model not built |
+| DSB noise figure (dB) | at most 14 (stretch) | | | | | model not built |
 
-Every row that is missed or not built stands in `signoff/pending` with its reason, and CI prints that list. The design notes (`doc/design_notes.md`) keep the sizing, the operating point and each failure met on the way, and `doc/design_review.rst` keeps the findings of the plan's review with the test that covers each.
+The planted injection fault (the aux sources wired to VSS) is caught by the iip2 row in the same run. The crossings of the specification's ranges are run once outside CI (`make crossings`), and their table, misses included, is in the design notes.
+
+Every row that is missed or not built stands in `signoff/pending` with its reason, and CI prints that list. The design notes (`doc/design_notes.md`) keep the sizing, the operating point, the corner work and each failure met on the way, and `doc/design_review.rst` keeps the findings of the plan's review with the test that covers each.
 
 ## Use
 
@@ -59,7 +62,7 @@ make sim     # typical two-tone: conversion gain, IIP2 (worst of 8), IIP3
 make test    # pytest, then signoff run on every configuration in signoff/
 ```
 
-`.ci/run` installs what these need (apt packages and a venv with the Python packages) and then calls `make test`. `make vth`, `make im2` and `make target` run the design benches (the Vth(L) sweep, the IM2 block bench, and the IM2 target diagnostic on signoff's 8 seeds with its fit), which no row uses. `make target FIT=--write` also moves the diagnostic's point to the fitted one.
+`.ci/run` installs what these need (apt packages and a venv with the Python packages) and then calls `make test`. `make vth`, `make im2` and `make target` run the design benches (the Vth(L) sweep, the IM2 block bench, and the IM2 target diagnostic on signoff's 8 seeds with its fit), which no row uses. `make target FIT=--write` also moves the diagnostic's point to the fitted one. `make toggle` runs the wake-up with EN toggled twice at each corner, `make ramps` the start-up with 1 us and 100 us supply ramps at each corner, and `make crossings` every row of `crossings/jarmix_crossings.toml` at the crossings of the specification's ranges, outside CI.
 
 ## Repository
 
@@ -68,6 +71,7 @@ make test    # pytest, then signoff run on every configuration in signoff/
 | `ip/` | the top and its seven leaves |
 | `bench/` | ngspice testbenches and the scripts that measure their records |
 | `jarmix/` | measurement code (phasors, two-tone split, wake-up timing, Vth, IM2 block) |
-| `tests/` | pytest tests, with the records that the project writes in `tests/cases/` |
+| `tests/` | pytest tests, with the records that the project writes in `tests/cases/` and the planted fault in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `crossings/` | the configuration of the crossing runs, kept out of CI |
 | `doc/` | design notes and the design review |
