@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work the mixer's plan (jarmix architecture) was read by reviewers who had no part in it and were given only the specification and the plan. Each finding is a fault they could show with a worked case. Three independent reads came first, each hunting one kind of failure (ordinary operation, limits and mode changes, and the budgets), and found R1 to R10. A second reading of the plan found R11 to R15. R16 and R17 are measurements on the first cut of the leaves at typical on eight mismatch seeds, simulated as schematic with an ideal replica bias in place of the bias leaf, so they are design data and not sign-off figures. R18 to R22 come from a review of the revised injection plan by hand estimates at typical, with nothing simulated. R23 to R27 come from the corner work: runs of the schematic at the four locked corners and at the crossings of the specification's ranges. The fixes are in jarmix architecture, sections "Budgets", "Corners and signoff" and "Planted faults", and no limit of the specification was relaxed. In the last column, pending means that the bench, row or test is not built yet or its figure is not met yet.
+Before any design work the mixer's plan (jarmix architecture) was read by reviewers who had no part in it and were given only the specification and the plan. Each finding is a fault they could show with a worked case. Three independent reads came first, each hunting one kind of failure (ordinary operation, limits and mode changes, and the budgets), and found R1 to R10. A second reading of the plan found R11 to R15. R16 and R17 are measurements on the first cut of the leaves at typical on eight mismatch seeds, simulated as schematic with an ideal replica bias in place of the bias leaf, so they are design data and not sign-off figures. R18 to R22 come from a review of the revised injection plan by hand estimates at typical, with nothing simulated. R23 to R27 come from the corner work: runs of the schematic at the four locked corners and at the crossings of the specification's ranges. R28 comes from a review of the bleed replica by a reader who was given only the specification, the plan and the change, and who worked the cases by hand and on edited copies of the leaves. That reading also worked start-up, power-down, wake-up, mismatch, noise and loops of the new branch by hand and found no failing case there. It did not rerun the wake-up, start-up or mismatch benches. The fixes are in jarmix architecture, sections "Budgets", "Corners and signoff" and "Planted faults", and no limit of the specification was relaxed. In the last column, pending means that the bench, row or test is not built yet or its figure is not met yet.
 
 .. list-table::
    :header-rows: 1
@@ -176,6 +176,13 @@ Before any design work the mixer's plan (jarmix architecture) was read by review
      - medium
      - None built. A replica referred to the switch's headroom, VDD less DP and the switch's vdss, would hold both. Listed as pending.
      - Crossing table in the design notes, pending row ``crossing_iip3``.
+
+   * - R28
+     - The bleed's x4 NMOS copy leaves saturation at fast corners
+     - VBP sits one dense PMOS Vsg below VDD. At fast_hot it was 0.289 V against a vdss of 0.273 V for the 16/0.3 um copy, which gave 489 uA where 549 uA was meant. At fast_hot with 1.08 V it was in triode, the bleed came out 17 % short and the quad carried 1.50 mA (``op`` and ``twotone``, fast_hot at 1.08 V, schematic).
+     - medium
+     - The NMOS copy now scales by 2 and the bleed sources by 10 (an 8/0.3 um copy, and 80/0.3 um sources over an 8/0.3 um diode), so the PMOS density halves and VBP sits higher. A copy twice as wide at the old split was tried first and leaked 2.07 uA in power-down at fast_hot (``powerdown``, schematic).
+     - Rows ``cg``, ``iip3`` and ``pd_current`` at every corner, ``make crossings``.
 
 Findings R11 to R15 stand in the project as follows:
 

@@ -38,13 +38,14 @@ xdbb VBB VBB VSS VSS sg13_lv_nmos w=9u l=0.3u ng=2
 * replica of a twentieth of the input current less the injector DC; the rppd takes what the quad may carry
 * (one weak-inversion PMOS Vsg over the scaled load), and the wide diode takes the rest, which is the bleed
 xsbp BR VBN VSS VSS sg13_lv_nmos w=12.5u l=0.3u ng=2
-* 15.5 um puts the quad near 1.3 mA a side at typical and 1.4 mA at fast_hot
-xrbp VDD BR VSS rppd w=1u l=15.5u
+* 15 um puts the quad near 1.2 mA a side at typical and at fast_hot
+xrbp VDD BR VSS rppd w=1u l=15u
 xdbr BR BR VDD VDD sg13_lv_pmos w=48u l=0.3u ng=12
-* copy of the diode current, scaled by 4 and then by 5 at the bleed sources' density
+* copy of the diode current, scaled by 2 and then by 10 at the bleed sources' density; the low PMOS density
+* keeps VBP high enough for the NMOS copy's vdss at fast_hot, and the small NMOS copy leaks little in power-down
 xmbr BQ BR VDD VDD sg13_lv_pmos w=48u l=0.3u ng=12
 xdbq BQ BQ VSS VSS sg13_lv_nmos w=4u l=0.3u ng=1
-xmbq VBP BQ VSS VSS sg13_lv_nmos w=16u l=0.3u ng=4
+xmbq VBP BQ VSS VSS sg13_lv_nmos w=8u l=0.3u ng=2
 xdbp VBP VBP VDD VDD sg13_lv_pmos w=8u l=0.3u ng=2
 
 * COMMON-GATE BIAS

@@ -25,9 +25,9 @@ xoutp DP MD VDD VDD sg13_lv_pmos w=2.5u l=0.13u ng=1
 xoutn DN MD VDD VDD sg13_lv_pmos w=2.5u l=0.13u ng=1
 
 * BLEED
-* five times the VBP diode of the bias, which sets what the quad does not carry
-xbleedp DP VBP VDD VDD sg13_lv_pmos w=40u l=0.3u ng=8
-xbleedn DN VBP VDD VDD sg13_lv_pmos w=40u l=0.3u ng=8
+* ten times the VBP diode of the bias, which sets what the quad does not carry
+xbleedp DP VBP VDD VDD sg13_lv_pmos w=80u l=0.3u ng=16
+xbleedn DN VBP VDD VDD sg13_lv_pmos w=80u l=0.3u ng=16
 
 * WIRE ESTIMATES
 cwmd MD 0 10f

@@ -142,11 +142,11 @@ We measured what each end needs on edited copies of the leaves that were not com
 
 At fast_hot the gain was 9.4 dB with 1.54 mA in the quad, 4.2 dB with 2.18 mA and -1.5 dB with 2.5 mA, as the switches left saturation. So slow_cold asks for at least 1.0 mA and fast_hot for at most about 1.8 mA, a ratio of 1.8 against the 3 of the input current. No fixed fraction serves both. Switch width moved IIP3 at slow_cold by under 1 dB (-5.6, -6.0 and -6.7 dBm for 40, 60 and 100 um a switch), and a narrower input pair (84 um) by 0.5 dB. In the tied-drain injector the injection itself was not the cause: without its AC (twotone_noinj) IIP3 at slow_cold was -5.8 dBm.
 
-**Fix.** The bleed now has its own PMOS sources (two 40/0.3 um devices into DP and DN, in `im2_injector`), as the plan's injector table has them, and their gate VBP is set by a replica in the bias that holds the load drop instead of a fraction of the current:
+**Fix.** The bleed now has its own PMOS sources (two 80/0.3 um devices into DP and DN, in `im2_injector`), as the plan's injector table has them, and their gate VBP is set by a replica in the bias that holds the load drop instead of a fraction of the current:
 
-- An NMOS copy of a twenty-first of the sink current pulls from node BR. An rppd from VDD (1 x 15.5 um) and a wide PMOS diode (48/0.3 um) share that current.
+- An NMOS copy of a twenty-first of the sink current pulls from node BR. An rppd from VDD (1 x 15 um) and a wide PMOS diode (48/0.3 um) share that current.
 - The rppd's current, scaled up 20 times, is what the quad may carry. It is the diode's Vsg over the rppd, and the rppd tracks the load, so the load drop is a fixed fraction of one PMOS Vsg. The diode is wide enough to stay near weak inversion, so its Vsg follows the PMOS threshold: highest at slow_cold, lowest at fast_hot.
-- The diode's current, copied by 4 and then by 5 at the bleed sources' density, is the bleed. When the input current cannot fill the rppd (slow_cold), the diode starves and the bleed falls to 0.08 mA.
+- The diode's current, copied by 2 in NMOS and then by 10 at the bleed sources' density, is the bleed. The split keeps the NMOS copy in saturation under VBP at fast corners and small enough to leak little in power-down (R28 of the design review). When the input current cannot fill the rppd (slow_cold), the diode starves and the bleed falls to 0.08 mA.
 - The injection mirror runs at 1:8. At 1:1 its DC, 0.8 mA a side at typical, was most of the bleed, and at slow_cold it alone left the quad 0.72 mA.
 - The sinks are 264 um, 10 % wider, for more quad current at slow_cold. This costs 0.6 dB of S11 at fast_hot and 10 mV of sink margin.
 - In power-down VBP is pulled to VDD. Without it the bleed sources leaked 3.8 uA at fast_hot (see the failures below).
