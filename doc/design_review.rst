@@ -48,7 +48,7 @@ Before any design work the mixer's plan (jarmix architecture) was read by review
      - A mirror ratio twice too large leaves a residual of 1, so iip2 only falls back to its value without injection (+38 to +41 dBm) and can still pass. A fault cannot be aimed at a goal.
      - medium
      - The planted injection slip leaves at least three times the uncancelled IM2 and is shown to fail ``iip2`` before its entry is written.
-     - Fault ``aux_sources_grounded`` (the aux sources wired to VSS) fails ``iip2`` in the fault check of ``signoff run``: +38.75 against +42.50 dBm. With the mirror at 1:8 it leaves 1.65 times the uncancelled IM2 on the worst seed, not three times, because every injector slip reaches DP divided by 8.
+     - Fault ``aux_sources_grounded`` (the aux sources wired to VSS) fails ``iip2`` in the fault check of ``signoff run``: +37.03 against +41.62 dBm. With the mirror at 1:8 it leaves 1.7 times the uncancelled IM2 on the worst seed, not three times, because every injector slip reaches DP divided by 8.
    * - R7
      - Bias couplings too slow for wake-up
      - The 20 ns LO-bias RC becomes 24 ns at slow_cold, needs 70 ns to come within 50 mV and starts only when VBLO settles at 180 ns. Wake-up is then 270 to 287 ns.
@@ -151,7 +151,7 @@ Before any design work the mixer's plan (jarmix architecture) was read by review
      - Measured on the first cut (twotone, schematic). IIP3 at slow_cold needs at least 1.0 mA a side in the quad (-3.1 dBm at 0.94 mA), and gain at fast_hot needs at most about 1.8 mA (4.2 dB at 2.18 mA). The constant-gm input current spans 1.16 to 3.49 mA, 3 to 1, so any fixed fraction misses one end.
      - high
      - PMOS bleed sources whose gate is set by a replica of the load drop: a twenty-first of the sink current shared by an rppd, which takes what the quad may carry, and a wide PMOS diode, whose current is copied to the bleed. The injection mirror runs at 1:8 and the sinks are 10 % wider.
-     - Rows ``cg`` and ``iip3`` at every corner (met, 2.9 dB and 1.25 dB to spare). The ``op`` bench prints bleed and quad current. Steps and data in the design notes, section Corners.
+     - Rows ``cg`` and ``iip3`` at every corner (met, 2.9 dB and 1.2 dB to spare). The ``op`` bench prints bleed and quad current. Steps and data in the design notes, section Corners.
    * - R24
      - Core current follows the supply
      - The constant-gm core gives 117 uA at 1.08 V and 141 uA at 1.32 V (``op`` at typical with ``--at vdd``), 21 %, because the degenerated core device's drain follows the supply and its output conductance is large in moderate inversion.
@@ -160,7 +160,7 @@ Before any design work the mixer's plan (jarmix architecture) was read by review
      - Design notes, section Corners (runs on edited copies).
    * - R25
      - No 50 mV stack margin at 1.08 V
-     - At slow_hot the sink and input pair vdss and the switch Vgs at the crossing (0.60 V) add up to 0.98 V, the VBLO limit, so sink, input pair and VBLO margins cannot all reach 50 mV (-5, -22 and 17 mV).
+     - At slow_hot the sink and input pair vdss and the switch Vgs at the crossing (0.60 V) add up to 0.98 V, the VBLO limit, so sink, input pair and VBLO margins cannot all reach 50 mV (-5, -20 and 17 mV).
      - medium
      - The margin is given to the switches, whose loss cost gain at fast_hot. The rows at the 1.08 V corners hold. A switch with a lower Vgs would free the room.
      - Stretch rows ``margin_*`` in ``signoff run``, pending row ``stack_margins``.
@@ -169,7 +169,7 @@ Before any design work the mixer's plan (jarmix architecture) was read by review
      - With EN low the bleed gate rested one threshold below VDD through its diode, and the wide bleed sources drew 3.8 uA at fast_hot (``powerdown``, schematic).
      - medium
      - VBP is pulled to VDD from ENI in power-down.
-     - Row ``pd_current`` at every corner (1.86 uA at fast_hot).
+     - Row ``pd_current`` at every corner (1.78 uA at fast_hot).
    * - R27
      - The bleed replica follows the PMOS threshold, not the switch headroom
      - At the crossings with fast transistors at 1.08 V, IIP3 misses: -4.08 dBm at 85 C with bcs passives, where the switch margin is 20 mV, and -3.13 dBm at -40 C with wcs passives, where the quad carries 1.02 mA (``make crossings``, schematic).

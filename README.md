@@ -1,6 +1,6 @@
 # jarmix-sg13
 
-jarmix is a double-balanced active downconversion mixer for a duty-cycled wideband zero-IF receiver on IHP SG13G2. It covers 0.8 to 3 GHz from a 1.2 V supply, with an enable pin for fast wake-up. The RF input is an inductorless common-gate NMOS pair matched by its own transconductance. A pseudo-differential auxiliary pair senses the input voltage, and a PMOS mirror injects its even-order current into the input pair's drains to cancel the common-mode IM2 that the switching quad would leak to the IF. PMOS bleed sources carry the part of the input current that the quad does not, with their gate set by a replica of the load drop in the bias, so the quad's current stays near 1.2 to 1.4 mA a side at every corner. The technique follows the IM2 injection of "A Wideband Low-Noise Inductorless CMOS Active Mixer With Improved Linearity" (H. Abbasi, M. Yavari), Section II.B.
+jarmix is a double-balanced active downconversion mixer for a duty-cycled wideband zero-IF receiver on IHP SG13G2. It covers 0.8 to 3 GHz from a 1.2 V supply, with an enable pin for fast wake-up. The RF input is an inductorless common-gate NMOS pair matched by its own transconductance. A pseudo-differential auxiliary pair senses the input voltage, and a PMOS mirror injects its even-order current into the input pair's drains to cancel the common-mode IM2 that the switching quad would leak to the IF. PMOS bleed sources carry the part of the input current that the quad does not, with their gate set by a replica of the load drop in the bias, so the quad's current stays near 1.1 to 1.2 mA a side at every corner. The technique follows the IM2 injection of "A Wideband Low-Noise Inductorless CMOS Active Mixer With Improved Linearity" (H. Abbasi, M. Yavari), Section II.B.
 
 Every device is sg13_lv MOS, rppd or cap_cmim. The circuits are hand-written SPICE subcircuits under `ip/`, one leaf a file.
 
@@ -31,21 +31,21 @@ The top subcircuit is `jarmix VDD VSS EN RFP RFN LOP LON IFP IFN` in `ip/jarmix.
 
 ## Results
 
-All figures below come from one `signoff run signoff/jarmix.toml` at commit 857dbeb on the schematic (the leaves as written, with estimated wire loads), at the limits' corners typical (tt, 1.2 V, 27 C), slow_cold and slow_hot (ss, 1.08 V, -40 and 85 C) and fast_hot (ff, 1.32 V, 85 C). IIP2 is the worst of 8 fixed-seed mismatch samples at typical, and power is bounded at typical only. No figure comes from an extracted layout or from the model yet.
+All figures below come from one `signoff run signoff/jarmix.toml` at commit 6b7b38d on the schematic (the leaves as written, with estimated wire loads), at the limits' corners typical (tt, 1.2 V, 27 C), slow_cold and slow_hot (ss, 1.08 V, -40 and 85 C) and fast_hot (ff, 1.32 V, 85 C). IIP2 is the worst of 8 fixed-seed mismatch samples at typical, and power is bounded at typical only. No figure comes from an extracted layout or from the model yet.
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_hot | Status |
 |---|---|---|---|---|---|---|
-| Conversion gain (dB) | at least 6 | 10.47 | 9.62 | 8.90 | 10.08 | met |
-| S11, 0.8 to 3 GHz (dB) | at most -6 | -11.27 | -12.78 | -12.45 | -9.09 | met |
-| IIP3 (dBm) | at least -3 | -0.61 | -1.65 | -1.52 | -1.75 | met |
-| IIP2, worst of 8 (dBm) | at least +40 | +42.50 | | | | met |
-| IIP2 without injected AC, worst of 8 (dBm) | reference | +42.49 | | | | |
-| IIP2 improvement (dB) | at least 6 | +0.01 | | | | missed; out of reach of the injection by the IM2 target diagnostic (design notes) |
-| Wake-up (ns) | at most 300 | 56 | 94 | 73 | 43 | met |
-| Power, enabled (mW) | at most 11 | 8.67 | | | | met |
-| Start-up supply current (mA) | at least 1 | 7.21 | 3.91 | 5.75 | 11.70 | met |
-| Power-down current (uA) | at most 2 (stretch) | 0.03 | 0.01 | 0.05 | 1.86 | met |
-| Stack margins, sink / input pair / switch / VBLO (mV) | at least 50 (project's own, stretch) | 46 / 41 / 172 / 63 | 28 / -6 / 234 / 37 | -5 / -22 / 117 / 17 | 65 / 88 / 100 / 81 | missed at 1.08 V and typical (design notes) |
+| Conversion gain (dB) | at least 6 | 10.46 | 9.55 | 8.88 | 10.57 | met |
+| S11, 0.8 to 3 GHz (dB) | at most -6 | -11.27 | -12.75 | -12.41 | -9.18 | met |
+| IIP3 (dBm) | at least -3 | -1.03 | -1.80 | -1.51 | -1.61 | met |
+| IIP2, worst of 8 (dBm) | at least +40 | +41.62 | | | | met |
+| IIP2 without injected AC, worst of 8 (dBm) | reference | +41.60 | | | | |
+| IIP2 improvement (dB) | at least 6 | +0.02 | | | | missed; out of reach of the injection by the IM2 target diagnostic (design notes) |
+| Wake-up (ns) | at most 300 | 56 | 94 | 73 | 44 | met |
+| Power, enabled (mW) | at most 11 | 8.55 | | | | met |
+| Start-up supply current (mA) | at least 1 | 7.11 | 3.90 | 5.69 | 11.51 | met |
+| Power-down current (uA) | at most 2 (stretch) | 0.03 | 0.01 | 0.05 | 1.78 | met |
+| Stack margins, sink / input pair / switch / VBLO (mV) | at least 50 (project's own, stretch) | 46 / 44 / 182 / 63 | 28 / -7 / 230 / 37 | -5 / -20 / 123 / 17 | 66 / 108 / 160 / 81 | missed at 1.08 V and typical (design notes) |
 | Model gain error (dB) | within 1 | | | | | model not built |
 | DSB noise figure (dB) | at most 14 (stretch) | | | | | model not built |
 

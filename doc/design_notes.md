@@ -15,33 +15,33 @@ The bias leaf is a constant-gm core (a 1:4 NMOS pair at L 0.18 um over a 6.6 um 
 
 In power-down every PMOS source is off (PG at VDD), the NMOS gate lines NG, VBN, VBB, VBA and the bleed mirror's BQ are grounded, and VG, VBLO and VBP are pulled to VDD. The foot switch of the replica stack takes its gate from NG, so the stack stays open until the core runs and VG and VBLO have no path to discharge before their sources are on. Once it closes, the replica diodes pull VG and VBLO down to their levels in a few nanoseconds, from above, where the sources alone would need 30 to 80 ns to charge them from VSS. The LO gates follow VBLO through their 2 kohm resistors. Start-up is a weak PMOS (0.3/8 um) that pulls node SU high while NG is low, so that an NMOS injects current from the PMOS gate line into NG. Once the core runs, a sense NMOS holds SU near VSS.
 
-Operating point at typical with the LO at rest, so the quad is at the crossing (op bench in the sign-off run at commit 857dbeb, schematic):
+Operating point at typical with the LO at rest, so the quad is at the crossing (op bench in the sign-off run at commit 6b7b38d, schematic):
 
 | Quantity | Value |
 |---|---|
 | Input pair current, each side | 2.40 mA |
 | gm + gmb of the input device | 26.1 mS |
-| Bleed, each side | 1.03 mA |
+| Bleed, each side | 1.07 mA |
 | Injector DC into DP, each side | 0.10 mA |
-| Quad current, each side | 1.27 mA |
+| Quad current, each side | 1.23 mA |
 | Aux pair current, each device | 0.40 mA |
 | Core branch current | 130 uA |
-| Supply current | 7.21 mA |
-| SP, DP, IF common mode | 0.215, 0.452, 0.788 V |
-| VG, VBN, VBLO, VBA, VBB, VBP | 0.796, 0.444, 1.037, 0.848, 0.475, 0.374 V |
+| Supply current | 7.11 mA |
+| SP, DP, IF common mode | 0.216, 0.455, 0.800 V |
+| VG, VBN, VBLO, VBA, VBB, VBP | 0.796, 0.444, 1.037, 0.848, 0.475, 0.505 V |
 
 The stack at the four corners, from the same run. Margins are Vds less the model's saturation voltage (vdss), and the VBLO margin is VDD - 0.1 V less VBLO. The op bench prints them, and the stretch rows margin_sink, margin_input, margin_switch and margin_vblo hold each to 50 mV.
 
 | Corner | Input current (mA) | Quad current (mA) | gm + gmb (mS) | Sink margin (mV) | Input pair margin (mV) | Switch margin (mV) | VBLO margin (mV) |
 |---|---|---|---|---|---|---|---|
-| typical | 2.40 | 1.27 | 26.1 | 46 | 41 | 172 | 63 |
-| slow_cold | 1.31 | 1.18 | 19.1 | 28 | -6 | 234 | 37 |
-| slow_hot | 1.94 | 1.21 | 19.9 | -5 | -22 | 117 | 17 |
-| fast_hot | 3.89 | 1.41 | 32.1 | 65 | 88 | 100 | 81 |
+| typical | 2.40 | 1.23 | 26.1 | 46 | 44 | 182 | 63 |
+| slow_cold | 1.31 | 1.19 | 19.1 | 28 | -7 | 230 | 37 |
+| slow_hot | 1.94 | 1.19 | 19.9 | -5 | -20 | 123 | 17 |
+| fast_hot | 3.89 | 1.14 | 32.3 | 66 | 108 | 160 | 81 |
 
-The input current still spans 3 to 1 from slow_cold to fast_hot, as the constant-gm core's current goes as 1/(mobility x R squared) and rises with the supply (section Corners). The quad current no longer follows it: the bleed takes the excess, so the quad carries 1.18 to 1.41 mA a side at every corner.
+The input current still spans 3 to 1 from slow_cold to fast_hot, as the constant-gm core's current goes as 1/(mobility x R squared) and rises with the supply (section Corners). The quad current no longer follows it: the bleed takes the excess, so the quad carries 1.14 to 1.23 mA a side at every corner.
 
-The margins miss 50 mV at the 1.08 V corners and, by 4 and 9 mV, at typical. At 1.08 V the sink's vdss, the input pair's vdss and the switch's Vgs at the crossing (0.60 V at slow_hot) add up to 0.98 V, which is already the VBLO limit, so no setting of SP and DP leaves 50 mV on all three. We moved the margin to the switches, where the specification's rows proved to depend on it: at fast_hot a switch margin of -77 mV had left 4.2 dB of gain against 10.1 dB now, while the rows at slow_hot (gain 8.9 dB, IIP3 -1.5 dBm) hold with the input pair 22 mV inside its vdss. Lowering the switch Vgs by 0.1 V would need longer or much wider switches, which the IM2 work ruled out (section IM2 injection target). The VBLO sources work near the edge of saturation: at slow_hot VBLO is 17 mV below the limit.
+The margins miss 50 mV at the 1.08 V corners and, by 4 and 6 mV, at typical. At 1.08 V the sink's vdss, the input pair's vdss and the switch's Vgs at the crossing (0.60 V at slow_hot) add up to 0.98 V, which is already the VBLO limit, so no setting of SP and DP leaves 50 mV on all three. We moved the margin to the switches, where the specification's rows proved to depend on it: at fast_hot a switch margin of -77 mV had left 4.2 dB of gain against 10.6 dB now, while the rows at slow_hot (gain 8.9 dB, IIP3 -1.5 dBm) hold with the input pair 20 mV inside its vdss. Lowering the switch Vgs by 0.1 V would need longer or much wider switches, which the IM2 work ruled out (section IM2 injection target). The VBLO sources work near the edge of saturation: at slow_hot VBLO is 17 mV below the limit.
 
 ## Device choices
 
@@ -57,14 +57,14 @@ The Vth(L) bench (`make vth`, the design bench `vth` at the four corners, schema
 
 ## Typical figures
 
-From `signoff run signoff/jarmix.toml` at commit 857dbeb (schematic): conversion gain 10.47 dB, S11 at most -11.27 dB, IIP3 -0.61 dBm, IIP2 +42.50 dBm worst of 8 with injection and +42.49 dBm without, wake-up 56 ns, power 8.67 mW, start-up current 7.21 mA, power-down current 0.027 uA. In the same run the start-up bench shows the core reaching half its final current 5.9 us into the 10 us supply ramp (about 0.71 V of supply) and 130 uA at its end, and 7.7 us at slow_cold. The wake-up bench times the gain and the bias nodes from the EN edge, each against a reference run started enabled. The node figures are the end of a trailing window of one IF period (20 ns), so they read up to 20 ns late:
+From `signoff run signoff/jarmix.toml` at commit 6b7b38d (schematic): conversion gain 10.46 dB, S11 at most -11.27 dB, IIP3 -1.03 dBm, IIP2 +41.62 dBm worst of 8 with injection and +41.60 dBm without, wake-up 56 ns, power 8.55 mW, start-up current 7.11 mA, power-down current 0.026 uA. In the same run the start-up bench shows the core reaching half its final current 5.9 us into the 10 us supply ramp (about 0.71 V of supply) and 130 uA at its end, and 7.7 us at slow_cold. The wake-up bench times the gain and the bias nodes from the EN edge, each against a reference run started enabled. The node figures are the end of a trailing window of one IF period (20 ns), so they read up to 20 ns late:
 
 | Corner | Gain within 0.5 dB (ns) | VBLO within 10 mV (ns) | LGP within 10 mV (ns) | DP within 10 mV (ns) |
 |---|---|---|---|---|
-| typical | 56 | 47 | 55 | 56 |
+| typical | 56 | 47 | 55 | 55 |
 | slow_cold | 94 | 88 | 94 | 95 |
-| slow_hot | 73 | 54 | 64 | 71 |
-| fast_hot | 43 | 32 | 39 | 43 |
+| slow_hot | 73 | 54 | 64 | 70 |
+| fast_hot | 44 | 32 | 39 | 42 |
 
 At slow_cold the core needs about 50 ns from the EN edge to reach its current, and the bias nodes settle within the next 40 ns.
 
@@ -146,7 +146,7 @@ At fast_hot the gain was 9.4 dB with 1.54 mA in the quad, 4.2 dB with 2.18 mA an
 
 - An NMOS copy of a twenty-first of the sink current pulls from node BR. An rppd from VDD (1 x 15 um) and a wide PMOS diode (48/0.3 um) share that current.
 - The rppd's current, scaled up 20 times, is what the quad may carry. It is the diode's Vsg over the rppd, and the rppd tracks the load, so the load drop is a fixed fraction of one PMOS Vsg. The diode is wide enough to stay near weak inversion, so its Vsg follows the PMOS threshold: highest at slow_cold, lowest at fast_hot.
-- The diode's current, copied by 2 in NMOS and then by 10 at the bleed sources' density, is the bleed. The split keeps the NMOS copy in saturation under VBP at fast corners and small enough to leak little in power-down (R28 of the design review). When the input current cannot fill the rppd (slow_cold), the diode starves and the bleed falls to 0.08 mA.
+- The diode's current, copied by 2 in NMOS and then by 10 at the bleed sources' density, is the bleed. The split keeps the NMOS copy in saturation under VBP at fast corners and small enough to leak little in power-down (R28 of the design review). When the input current cannot fill the rppd (slow_cold), the diode starves and the bleed falls to 0.06 mA.
 - The injection mirror runs at 1:8. At 1:1 its DC, 0.8 mA a side at typical, was most of the bleed, and at slow_cold it alone left the quad 0.72 mA.
 - The sinks are 264 um, 10 % wider, for more quad current at slow_cold. This costs 0.6 dB of S11 at fast_hot and 10 mV of sink margin.
 - In power-down VBP is pulled to VDD. Without it the bleed sources leaked 3.8 uA at fast_hot (see the failures below).
@@ -159,38 +159,39 @@ The steps, each with its run (twotone at the four corners, `signoff sim ... --sa
 | 1 | single replica with an 8 um diode, mirror 1:4 | -0.50, -3.77, -1.39, -5.15 | 7.75 |
 | 2 | two-stage replica with a 16 um diode, mirror 1:8, rppd 18 um (commit ba11eef) | -0.48, -2.60, -1.41, -2.33 | 9.58 |
 | 3 | 48 um diode, sinks 264 um, rppd 15.5 um (commit 857dbeb, sign-off run) | -0.61, -1.65, -1.52, -1.75 | 10.08 |
+| 4 | NMOS copy by 2 and bleed sources by 10 (80/0.3 um), rppd 15 um (commit 6b7b38d, sign-off run) | -1.03, -1.80, -1.51, -1.61 | 10.57 |
 
-In step 2 the diode ran in moderate inversion, so its Vsg rose with the fast_hot bleed and let the quad take 1.50 mA there, and IIP3 at fast_hot fell with the quad current above about 1.4 mA. The wide diode of step 3 flattened the quad current to 1.18 to 1.41 mA over the corners.
+In step 2 the diode ran in moderate inversion, so its Vsg rose with the fast_hot bleed and let the quad take 1.50 mA there, and IIP3 at fast_hot fell with the quad current above about 1.4 mA. The wide diode of step 3 flattened the quad current to 1.18 to 1.41 mA over the corners. Step 4 mends R28 of the design review: the NMOS copy of step 3 (by 4, 16/0.3 um) had 16 mV over its vdss at fast_hot and fell into triode at fast_hot with 1.08 V, where it left the bleed 17 % short. Steps 3 and 4 were also run at the crossings (below), where steps between them trade one crossing against the other.
 
 **Supply.** The core current rises 21 % from 1.08 to 1.32 V (117 to 141 uA, `signoff sim ... op --corner typical --at vdd=1.08,1.32`, schematic), because the drain of the degenerated core device follows the supply and the kit's NMOS in moderate inversion has a large output conductance there. On edited copies, longer core devices (L 0.5 and 1 um) left 16 % and 12 %, and a cascode on that drain with its gate on NG or VG left 10 to 16 % and moved the current. None was built, since the bleed replica absorbs the spread that reaches the quad.
 
-**Results at the corners** (the sign-off run at 857dbeb, schematic). Margins are against the specification's limits.
+**Results at the corners** (the sign-off run at 6b7b38d, schematic). Margins are against the specification's limits.
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_hot | Worst margin |
 |---|---|---|---|---|---|---|
-| Conversion gain (dB) | at least 6 | 10.47 | 9.62 | 8.90 | 10.08 | 2.9 dB |
-| S11 (dB) | at most -6 | -11.27 | -12.78 | -12.45 | -9.09 | 3.1 dB |
-| IIP3 (dBm) | at least -3 | -0.61 | -1.65 | -1.52 | -1.75 | 1.25 dB |
-| Wake-up (ns) | at most 300 | 56 | 94 | 73 | 43 | 206 ns |
-| Start-up current (mA) | at least 1 | 7.21 | 3.91 | 5.75 | 11.70 | 2.9 mA |
-| Power-down current (uA) | at most 2 | 0.027 | 0.005 | 0.055 | 1.86 | 0.14 uA |
-| Power (mW) | at most 11 | 8.67 | | | | 2.3 mW |
-| IIP2, worst of 8 (dBm) | at least +40 | +42.50 | | | | 2.5 dB |
+| Conversion gain (dB) | at least 6 | 10.46 | 9.55 | 8.88 | 10.57 | 2.9 dB |
+| S11 (dB) | at most -6 | -11.27 | -12.75 | -12.41 | -9.18 | 3.2 dB |
+| IIP3 (dBm) | at least -3 | -1.03 | -1.80 | -1.51 | -1.61 | 1.2 dB |
+| Wake-up (ns) | at most 300 | 56 | 94 | 73 | 44 | 206 ns |
+| Start-up current (mA) | at least 1 | 7.11 | 3.90 | 5.69 | 11.51 | 2.9 mA |
+| Power-down current (uA) | at most 2 | 0.026 | 0.005 | 0.052 | 1.78 | 0.22 uA |
+| Power (mW) | at most 11 | 8.55 | | | | 2.4 mW |
+| IIP2, worst of 8 (dBm) | at least +40 | +41.62 | | | | 1.6 dB |
 
-The aims of 2 dB of gain and 100 ns of wake-up are met. S11 misses its aim of 4 dB of margin by 0.9 dB at fast_hot, where the input's gm is 32 mS, and IIP3 misses its aim of 3 dB at every corner, by 1.75 dB at worst. IIP3 is also sensitive to mismatch. On the 8 seeds of one slow_cold design run (a variant with a 1.4 times wider input stage) it spread over 4.7 dB, from -6.1 to -1.4 dBm, and the part that the quad's third LO harmonic brings to 50 MHz varied over 13 dB against 6 dB for the IM3 part. The row is judged without mismatch, as the limits file sets it.
+The aims of 2 dB of gain and 100 ns of wake-up are met. S11 misses its aim of 4 dB of margin by 0.8 dB at fast_hot, where the input's gm is 32 mS, and IIP3 misses its aim of 3 dB at every corner, by 1.8 dB at worst. The worst-of-8 IIP2 was +42.50 dBm at 857dbeb and is +41.62 dBm here, on the same seeds, with the quad and the loads unchanged between the two and the bleed sources and their copy resized. IIP3 is also sensitive to mismatch. On the 8 seeds of one slow_cold design run (a variant with a 1.4 times wider input stage) it spread over 4.7 dB, from -6.1 to -1.4 dBm, and the part that the quad's third LO harmonic brings to 50 MHz varied over 13 dB against 6 dB for the IM3 part. The row is judged without mismatch, as the limits file sets it.
 
-**Start-up and power-down.** The start-up row holds at every corner (3.91 mA at slow_cold, after a 10 us ramp). Ramps of 1 us and 100 us were run once at each corner (`make ramps`, schematic). Every run ends at its operating current. On the 100 us ramps the core reaches half its current at 0.69 to 0.73 V of supply. On the 1 us ramps it lags the ramp and gets there at 53 to 91 % of it, latest at slow_cold:
+**Start-up and power-down.** The start-up row holds at every corner (3.90 mA at slow_cold, after a 10 us ramp). Ramps of 1 us and 100 us were run once at each corner (`make ramps` at commit 6b7b38d, schematic). Every run ends at its operating current. On the 100 us ramps the core reaches half its current at 0.69 to 0.73 V of supply. On the 1 us ramps it lags the ramp and gets there at 53 to 91 % of it, latest at slow_cold:
 
 | Corner | Core at half current, 1 us ramp (us) | Same, 100 us ramp (us) | Supply current at the end (mA) |
 |---|---|---|---|
-| typical | 0.65 | 59.2 | 7.21 |
-| slow_cold | 0.91 | 67.9 | 3.91 |
-| slow_hot | 0.72 | 64.6 | 5.75 |
-| fast_hot | 0.53 | 52.4 | 11.70 |
+| typical | 0.65 | 59.2 | 7.11 |
+| slow_cold | 0.91 | 67.9 | 3.90 |
+| slow_hot | 0.72 | 64.6 | 5.69 |
+| fast_hot | 0.53 | 52.4 | 11.51 |
 
-The power-down current is the mean over 40 ns of a 100 ns transient with EN low and the LO running, at every corner, since an operating point alone can hide a state that is not held: 0.027, 0.005, 0.055 and 1.86 uA at typical, slow_cold, slow_hot and fast_hot (sign-off run at 857dbeb). The fast_hot figure is 0.14 uA inside the stretch limit. It was 1.81 uA before the bleed sources, so they add about 0.05 uA.
+The power-down current is the mean over 40 ns of a 100 ns transient with EN low and the LO running, at every corner, since an operating point alone can hide a state that is not held: 0.026, 0.005, 0.052 and 1.78 uA at typical, slow_cold, slow_hot and fast_hot (sign-off run at 6b7b38d). The fast_hot figure is 0.22 uA inside the stretch limit, and it was 1.81 uA before the bleed sources were added. At fast_hot most of it is the IF header (0.84 uA) and the off NMOS copy of the bleed replica, whose drain sits at VDD (0.42 uA for a 32 um copy tried on the way; the 8 um copy of the design was not probed), from a probe of the device currents at the end of the powerdown transient on an edited copy of the bench.
 
-EN was toggled twice in one run at each corner (`make toggle`, bench `wakeup_toggle`, schematic): EN rises at 20 ns, falls at 220 ns and rises again at 320 ns, and each wake-up is timed on its own part of the record against the reference run. The second wake-up matches the first within 0.05 ns, the 1 ns step of the window:
+EN was toggled twice in one run at each corner (`make toggle` at commit 6b7b38d, bench `wakeup_toggle`, schematic): EN rises at 20 ns, falls at 220 ns and rises again at 320 ns, and each wake-up is timed on its own part of the record against the reference run. The second wake-up matches the first within 0.05 ns, inside the 1 ns step of the window:
 
 | Corner | First wake-up (ns) | Second wake-up (ns) |
 |---|---|---|
@@ -199,33 +200,39 @@ EN was toggled twice in one run at each corner (`make toggle`, bench `wakeup_tog
 | slow_hot | 72.95 | 73.00 |
 | fast_hot | 42.95 | 43.00 |
 
-**Crossings.** The shortest bench of each block and the two-tone bench were run once at the crossings that the locked corners leave out (`make crossings`, configuration `crossings/jarmix_crossings.toml`, schematic, at commit 857dbeb). The rows there are the specification's limits. Each block's bench: s11 for the DC block and input pair, op for the stack of the input pair, quad, LO bias and bias, im2_block for the injector, powerdown for the IF load's header, startup and wakeup for the bias, and twotone for the whole mixer.
+**Crossings.** The shortest bench of each block and the two-tone bench were run once at the crossings that the locked corners leave out (`make crossings`, configuration `crossings/jarmix_crossings.toml`, schematic, at commit 6b7b38d). The rows there are the specification's limits. Each block's bench: s11 for the DC block and input pair, op for the stack of the input pair, quad, LO bias and bias, im2_block for the injector, powerdown for the IF load's header, startup and wakeup for the bias, and twotone for the whole mixer.
 
 | Row | typical | slow_cold_high (ss, 1.32 V, -40 C, wcs) | fast_hot_low (ff, 1.08 V, 85 C, bcs) | slow_fast_passives (ss, 1.08 V, 85 C, bcs) | fast_slow_passives (ff, 1.08 V, -40 C, wcs) |
 |---|---|---|---|---|---|
-| Conversion gain (dB), at least 6 | 10.47 | 11.16 | 8.10 | 7.74 | 10.97 |
-| IIP3 (dBm), at least -3 | -0.61 | -1.72 | **-4.08** | -1.66 | **-3.13** |
-| S11 (dB), at most -6 | -11.27 | -12.57 | -10.09 | -11.21 | -12.34 |
-| Wake-up (ns), at most 300 | 56 | 63 | 50 | 67 | 63 |
-| Start-up current (mA), at least 1 | 7.21 | 5.36 | 9.28 | 7.23 | 5.30 |
-| Power-down current (uA), at most 2 | 0.027 | 0.001 | 1.58 | 0.053 | 0.009 |
-| Sink / input pair / switch / VBLO margin (mV) | 46 / 41 / 172 / 63 | 68 / 56 / 352 / 156 | 4 / -11 / 20 / 22 | -22 / -49 / 85 / 10 | 49 / 34 / 203 / 58 |
-| Input current / quad current, each side (mA) | 2.40 / 1.27 | 1.75 / 1.17 | 3.13 / 1.50 | 2.45 / 1.60 | 1.76 / 1.02 |
-| Injected current at 20 MHz and 4.82 GHz (uA) | 0.026, 0.093 | 0.034, 0.140 | 0.008, 0.042 | 0.005, 0.040 | 0.035, 0.129 |
+| Conversion gain (dB), at least 6 | 10.46 | 11.10 | 8.96 | 7.80 | 10.90 |
+| IIP3 (dBm), at least -3 | -1.03 | -1.86 | -2.51 | -1.38 | **-3.46** |
+| S11 (dB), at most -6 | -11.27 | -12.55 | -10.11 | -11.21 | -12.31 |
+| Wake-up (ns), at most 300 | 56 | 63 | 51 | 70 | 63 |
+| Start-up current (mA), at least 1 | 7.11 | 5.30 | 9.17 | 7.16 | 5.23 |
+| Power-down current (uA), at most 2 | 0.026 | 0.001 | 1.52 | 0.050 | 0.009 |
+| Sink / input pair / switch / VBLO margin (mV) | 46 / 44 / 182 / 63 | 68 / 55 / 348 / 156 | 5 / 3 / 64 / 22 | -22 / -47 / 92 / 10 | 49 / 35 / 206 / 58 |
+| Input current / quad current, each side (mA) | 2.40 / 1.23 | 1.75 / 1.18 | 3.14 / 1.30 | 2.45 / 1.56 | 1.77 / 1.00 |
+| Injected current at 20 MHz and 4.82 GHz (uA) | 0.025, 0.099 | 0.034, 0.139 | 0.009, 0.063 | 0.005, 0.045 | 0.034, 0.135 |
 
-Every block works at every crossing: the core starts, the mixer converts with at least 7.7 dB of gain and matches better than -10 dB, and the injector injects. Two IIP3 figures miss the row, both with fast transistors at 1.08 V:
+Every block works at every crossing: the core starts, the mixer converts with at least 7.8 dB of gain and matches better than -10 dB, and the injector injects. One IIP3 figure misses its row. At fast_slow_passives (fast transistors, 1.08 V, -40 C, wcs passives) IIP3 is -3.46 dBm, and the quad carries 1.00 mA while the bleed takes 0.69 mA of the 1.77 mA input current. The replica holds the load drop, and the high rppd of the wcs passives turns it into a small quad current. The switches keep 206 mV of margin there, so the quad could carry more.
 
-- fast_hot_low: -4.08 dBm. The quad carries 1.50 mA and its switches keep only 20 mV over vdss, because at 1.08 V the replica still sets the load drop from the PMOS threshold, which is low for fast devices, while the headroom left above DP has shrunk with the supply.
-- fast_slow_passives: -3.13 dBm. The quad carries 1.02 mA. The replica holds the load drop, and the high rppd of the wcs passives turns it into a small quad current, so the bleed takes 0.67 mA that the quad would need.
+The two crossings with fast transistors at 1.08 V pull the replica in opposite directions. Runs of `twotone` at both (`signoff sim crossings/jarmix_crossings.toml twotone --corner C --samples 0`, schematic, on edited copies where not committed):
 
-Both come from the same cause: the replica refers the load drop to the PMOS threshold, not to the headroom that the switches have. A replica referred to VDD less DP and the switch's vdss would hold both, and it is not built. Both misses are listed in `signoff/pending` (crossing_iip3). At slow_fast_passives the stack margins are the worst seen (input pair -49 mV), and gain (7.7 dB) and IIP3 (-1.7 dBm) still hold there.
+| Bleed replica | IIP3 at fast_hot_low (dBm) | IIP3 at fast_slow_passives (dBm) |
+|---|---|---|
+| step 3, NMOS copy by 4 in triode at fast_hot_low (commit 857dbeb) | -4.08 | -3.13 |
+| step 4 with rppd 15.5 um | -2.25 | -3.86 |
+| step 4, rppd 15 um (commit 6b7b38d) | -2.51 | -3.46 |
+| step 4 with rppd 14 um | -3.17 | not run |
+
+A longer rppd moves current from the quad to the bleed everywhere, which fast_hot_low needs and fast_slow_passives does not. Both come from one cause: the replica refers the load drop to a PMOS threshold and the rppd, while what the quad needs is set by the switches' headroom above DP. A replica referred to VDD less DP and the switch's vdss would hold both, and it is not built. The miss is listed in `signoff/pending` (crossing_iip3). At slow_fast_passives the stack margins are the worst seen (input pair -47 mV), and gain (7.8 dB) and IIP3 (-1.4 dBm) still hold there. There the injector's 20 MHz current also falls to 0.005 uA and turns by about 130 degrees against the other crossings. The IIP2 rows are judged at typical only, and this was not looked into further.
 
 ## Failures and fixes
 
-- Gain of 4.20 dB at fast_hot and IIP3 of -5.97 and -4.53 dBm at slow_cold and fast_hot (sign-off run at d582f05, schematic). Cause: the quad carried a fixed fraction of an input current that spans 3 to 1 over the corners. Fix: bleed sources whose gate is set by a replica of the load drop, a 1:8 injection mirror and sinks 10 % wider (section Corners). The rows now hold with 2.9 dB of gain and 1.25 dB of IIP3 to spare.
+- Gain of 4.20 dB at fast_hot and IIP3 of -5.97 and -4.53 dBm at slow_cold and fast_hot (sign-off run at d582f05, schematic). Cause: the quad carried a fixed fraction of an input current that spans 3 to 1 over the corners. Fix: bleed sources whose gate is set by a replica of the load drop, a 1:8 injection mirror and sinks 10 % wider (section Corners). The rows now hold with 2.9 dB of gain and 1.2 dB of IIP3 to spare.
 - The first replica (one stage, an 8 um diode) left IIP3 at fast_hot at -5.15 dBm (twotone, fast_hot, schematic, edited copy). Cause: the diode carried the whole fast_hot bleed over 5, so it ran in strong inversion, its Vsg reached 0.83 V and the load drop target rose with it, leaving the switches at the edge of saturation. Fix: a second mirror stage, so the diode can be wide and near weak inversion.
 - Power-down current rose to 3.8 uA at fast_hot with the first bleed sources (powerdown, fast_hot, schematic). Cause: with EN low VBP rested one threshold below VDD through its diode, and the wide bleed sources leaked. Fix: a PMOS pulls VBP to VDD from ENI, and the current came back to 1.82 uA.
-- The planted injection slip first tried, the aux sources wired to VSS, left only 1.65 times the uncancelled IM2 on the worst seed (IIP2 +38.75 against +43.09 dBm, twotone on signoff's 8 seeds at typical, schematic), not the three times that the review asked for. Cause: at 1:8 every injector slip reaches DP divided by 8. It still fails iip2 and is the fault that stands; no stronger single slip was found in the time (a 1:1 mirror or a larger tail capacitor scale the injection by less).
+- The planted injection slip, the aux sources wired to VSS, leaves only 1.7 times the uncancelled IM2 on the worst seed (IIP2 +37.03 against +41.62 dBm in the fault check of the sign-off run at 6b7b38d, schematic; +38.75 against +43.09 dBm when it was first tried), not the three times that the review asked for. Cause: at 1:8 every injector slip reaches DP divided by 8. It still fails iip2 and is the fault that stands; no stronger single slip was found in the time (a 1:1 mirror or a larger tail capacitor scale the injection by less).
 - IIP2 improvement goal missed after three recorded attempts (typical, schematic, worst of 8). Attempt 1: the first-cut injector gave -0.17 dB in the sign-off run before this step (+42.8 against +43.0 dBm). Attempt 2: the diagnostic's ideal injection at its fitted point gave +2.52 dB (+45.47 against +42.95 dBm, run `build/sim/target_1`). This bounds any injector that squares SP and SN into DP and DN on that quad. Attempt 3: with the quad's own IM2 lowered by unit switches, the ideal injection gave +0.62 dB (+44.97 against +44.35 dBm, run `build/sim/im2_target`), and the first-cut injector +0.26 dB in the sign-off run (+44.61 against +44.35 dBm). Cause: the IF IM2 comes from switch threshold, switch length and load mismatches, and each needs a different injection to null it (section "IM2 injection target"). Fix: none within the plan; the goal is pending with its best figure, +0.26 dB measured.
 - A whole diagnostic run was lost once. Cause: a second `signoff sim` of the same bench without `--out` empties the folder of the first. Fix: `make target` writes to its own folder, and the fit reads the point from the deck of the run that it fits, not from the bench file.
 - Gain of 4.5 dB in the first two-tone run (design bias). Cause: the bench had lost its VBA, VBB and VBLO sources, so the quad gates floated to 0.48 V through the LO bias resistors. Fix: the sources were restored, and gain came to 8.8 dB at typical.
@@ -248,7 +255,7 @@ Each bench prints the CPU time of its ngspice run as `cpu_s`. In the sign-off ru
 
 ## Open design problems
 
-- IIP3 holds its row at every corner with 1.25 dB to spare at worst (fast_hot), against an aim of 3 dB, and moves by several dB with mismatch (section Corners). S11 has 3.1 dB to spare at fast_hot against an aim of 4 dB.
+- IIP3 holds its row at every corner with 1.2 dB to spare at worst (slow_cold), against an aim of 3 dB, and moves by several dB with mismatch (section Corners). S11 has 3.2 dB to spare at fast_hot against an aim of 4 dB.
 - The stack margins miss 50 mV at the 1.08 V corners (section Operating point). A switch with a lower Vgs at the crossing would free the room.
 - The constant-gm core's current rises 21 % over the supply range. The bleed replica keeps it from the quad, but the input pair still sees it.
-- The IIP2 improvement from injection is out of reach of an injector into DP and DN on this quad (section "IM2 injection target"). The IIP2 row itself is met with 2.5 dB to spare on signoff's seeds. With the mirror at 1:8 the injector carries an eighth of the first cut's current, and the improvement measured +0.01 dB.
+- The IIP2 improvement from injection is out of reach of an injector into DP and DN on this quad (section "IM2 injection target"). The IIP2 row itself is met with 1.6 dB to spare on signoff's seeds. With the mirror at 1:8 the injector carries an eighth of the first cut's current, and the improvement measured +0.02 dB.
