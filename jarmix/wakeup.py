@@ -62,16 +62,22 @@ def gain_track(record, slide=SLIDE):
     return ends, gains
 
 
-def en_edge(record, name="ven"):
-    time, ven = record.time, record[name]
+def edge_indices(record, name="ven"):
+    # Rows just before EN crosses its mid-swing, rising and falling
+    ven = record[name]
     low, high = ven.min(), ven.max()
     if high - low < MIN_EN_SWING:
         raise WakeupError(f"{record.source}: no EN edge ({name} swings {high - low:.3g} V)")
-
     middle = (low + high) / 2
     above = ven >= middle
-    falls = np.flatnonzero(above[:-1] & ~above[1:])
     rises = np.flatnonzero(~above[:-1] & above[1:])
+    falls = np.flatnonzero(above[:-1] & ~above[1:])
+    return middle, rises, falls
+
+
+def en_edge(record, name="ven"):
+    time, ven = record.time, record[name]
+    middle, rises, falls = edge_indices(record, name)
     if falls.size:
         raise WakeupError(f"{record.source}: {name} falls at {time[falls[0]] * 1e9:.4g} ns")
     if rises.size != 1:
@@ -150,18 +156,6 @@ class Toggle:
         ])
 
 
-def crossings(record, name="ven"):
-    # Times at which EN crosses its mid-swing, rising and falling
-    time, ven = record.time, record[name]
-    low, high = ven.min(), ven.max()
-    if high - low < MIN_EN_SWING:
-        raise WakeupError(f"{record.source}: no EN edge ({name} swings {high - low:.3g} V)")
-    above = ven >= (low + high) / 2
-    rises = time[1:][~above[:-1] & above[1:]]
-    falls = time[1:][above[:-1] & ~above[1:]]
-    return rises, falls
-
-
 def part(record, start, stop):
     keep = (record.time >= start) & (record.time <= stop)
     columns = {name: values[keep] for name, values in record.columns.items()}
@@ -171,11 +165,11 @@ def part(record, start, stop):
 def toggle(reference, record, slide=SLIDE):
     # EN rises, falls and rises again. Each wake-up is judged on its own part of the record,
     # the first up to the fall and the second from the fall on.
-    rises, falls = crossings(record)
+    _, rises, falls = edge_indices(record)
     if rises.size != 2 or falls.size != 1 or not rises[0] < falls[0] < rises[1]:
         raise WakeupError(f"{record.source}: EN must rise, fall and rise once each "
                           f"({rises.size} rises, {falls.size} falls)")
-    fall = falls[0]
+    fall = record.time[falls[0] + 1]
     first = measure(reference, part(record, record.time[0], fall - 2 * slide), slide)
     second = measure(reference, part(record, fall + 2 * slide, record.time[-1]), slide)
     return Toggle(first, second)

@@ -198,7 +198,7 @@ EN was toggled twice in one run at each corner (`make toggle` at commit 6b7b38d,
 | typical | 55.95 | 56.00 |
 | slow_cold | 93.95 | 94.00 |
 | slow_hot | 72.95 | 73.00 |
-| fast_hot | 42.95 | 43.00 |
+| fast_hot | 43.95 | 44.00 |
 
 **Crossings.** The shortest bench of each block and the two-tone bench were run once at the crossings that the locked corners leave out (`make crossings`, configuration `crossings/jarmix_crossings.toml`, schematic, at commit 6b7b38d). The rows there are the specification's limits. Each block's bench: s11 for the DC block and input pair, op for the stack of the input pair, quad, LO bias and bias, im2_block for the injector, powerdown for the IF load's header, startup and wakeup for the bias, and twotone for the whole mixer.
 
