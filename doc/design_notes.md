@@ -144,7 +144,7 @@ At fast_hot the gain was 9.4 dB with 1.54 mA in the quad, 4.2 dB with 2.18 mA an
 
 **Fix.** The bleed now has its own PMOS sources (two 80/0.3 um devices into DP and DN, in `im2_injector`), as the plan's injector table has them, and their gate VBP is set by a replica in the bias that holds the load drop instead of a fraction of the current:
 
-- An NMOS copy of a twenty-first of the sink current pulls from node BR. An rppd from VDD (1 x 15 um) and a wide PMOS diode (48/0.3 um) share that current.
+- An NMOS copy of a twenty-first of the sink current, by width, pulls from node BR. Its drain sits 0.4 to 0.7 V above the sinks', so it carries about 40 % more than its width ratio at typical (161 against 114 uA in the review's op run), an offset that the rppd's length absorbs. An rppd from VDD (1 x 15 um) and a wide PMOS diode (48/0.3 um) share that current.
 - The rppd's current, scaled up 20 times, is what the quad may carry. It is the diode's Vsg over the rppd, and the rppd tracks the load, so the load drop is a fixed fraction of one PMOS Vsg. The diode is wide enough to stay near weak inversion, so its Vsg follows the PMOS threshold: highest at slow_cold, lowest at fast_hot.
 - The diode's current, copied by 2 in NMOS and then by 10 at the bleed sources' density, is the bleed. The split keeps the NMOS copy in saturation under VBP at fast corners and small enough to leak little in power-down (R28 of the design review). When the input current cannot fill the rppd (slow_cold), the diode starves and the bleed falls to 0.06 mA.
 - The injection mirror runs at 1:8. At 1:1 its DC, 0.8 mA a side at typical, was most of the bleed, and at slow_cold it alone left the quad 0.72 mA.
@@ -251,7 +251,7 @@ A longer rppd moves current from the quad to the bleed everywhere, which fast_ho
 
 ## Run time
 
-Each bench prints the CPU time of its ngspice run as `cpu_s`. In the sign-off run a two-tone pair (both tone-2 phases) took about 52 s at typical, the wake-up pair 92 to 96 s, and s11, power, power-down and start-up 0.4, 5.1, 9.9 and 1.8 s at typical. The IM2 block bench took 60 s with its three runs (`signoff sim`, typical). The IM2 target diagnostic took 185 to 195 s a seed for its four pairs, and `make target` about 3.5 minutes on 8 cores. The whole `signoff run signoff/jarmix.toml` took 3.7 minutes on 8 cores (26 CPU-minutes). One whole `.ci/run` in a fresh clone, with the shared folder beside it as CI has it, took 3 min 10 s on 8 cores (20 CPU-minutes), venv and packages included. That run was made on the circuit just before the last wake-up change of the bias, which added no bench time. With the IM2 target work and the unit quad, the whole sign-off run took 3.6 minutes (24 CPU-minutes), and one whole `.ci/run` in a fresh clone at commit 0d0d803 took 3 min 57 s (25 CPU-minutes), with 94 pytest tests passed and SIGNOFF OPEN.
+Each bench prints the CPU time of its ngspice run as `cpu_s`. In the sign-off run a two-tone pair (both tone-2 phases) took about 52 s at typical, the wake-up pair 92 to 96 s, and s11, power, power-down and start-up 0.4, 5.1, 9.9 and 1.8 s at typical. The IM2 block bench took 60 s with its three runs (`signoff sim`, typical). The IM2 target diagnostic took 185 to 195 s a seed for its four pairs, and `make target` about 3.5 minutes on 8 cores. The whole `signoff run signoff/jarmix.toml` took 3.7 minutes on 8 cores (26 CPU-minutes). One whole `.ci/run` in a fresh clone, with the shared folder beside it as CI has it, took 3 min 10 s on 8 cores (20 CPU-minutes), venv and packages included. That run was made on the circuit just before the last wake-up change of the bias, which added no bench time. With the IM2 target work and the unit quad, the whole sign-off run took 3.6 minutes (24 CPU-minutes), and one whole `.ci/run` in a fresh clone at commit 0d0d803 took 3 min 57 s (25 CPU-minutes), with 94 pytest tests passed and SIGNOFF OPEN. With the corner work and the planted fault, the sign-off run spends about 256 s on the rows and 74 to 89 s on the fault check, which reruns iip2 on its 8 seeds with the fault applied. One whole `.ci/run` in a fresh clone at commit b5d325f took 6 min 8 s on 8 cores, with 98 pytest tests passed and SIGNOFF OPEN. The design bench `wakeup_toggle` takes 180 to 200 s of CPU a corner, and the crossing run about 3.3 minutes for its rows plus 90 to 100 s a corner for the IM2 block bench.
 
 ## Open design problems
 
