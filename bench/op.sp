@@ -42,6 +42,10 @@ let v_sr = v(xdut.xbias.sr)
 let v_srx = v(xdut.xbias.srx)
 let v_dr = v(xdut.xbias.dr)
 let v_vbp = v(xdut.vbp)
+let v_fr = v(xdut.xbias.fr)
+let v_dx = v(xdut.xbias.dx)
+let i_steered = 1e6 * @n.xdut.xbias.xqpa.nsg13_lv_nmos[ids]
+let i_tail = 1e6 * @n.xdut.xbias.xqta.nsg13_lv_nmos[ids]
 let i_bleed = 1000 * @n.xdut.xinj.xbleedp.nsg13_lv_pmos[ids]
 let i_inj = 1000 * @n.xdut.xinj.xoutp.nsg13_lv_pmos[ids]
 let i_vblo = 1e6 * @n.xdut.xbias.xrsw.nsg13_lv_nmos[ids]
@@ -63,9 +67,12 @@ let margin_sink_mv = 1000 * (v_sp - vdsat_sink)
 let margin_input_mv = 1000 * (v_dp - v_sp - vdsat_in)
 let margin_switch_mv = 1000 * (v_if - v_dp - vdsat_sw)
 let margin_vblo_mv = 1000 * (v(VDD) - 0.1 - v_vblo)
-print margin_sink_mv margin_input_mv margin_switch_mv margin_vblo_mv
+* headroom above DP, held in the replica and found in the core
+let headroom_replica_mv = 1000 * (v_fr - v_dx)
+let headroom_core_mv = 1000 * (v_if - v_dp)
+print margin_sink_mv margin_input_mv margin_switch_mv margin_vblo_mv headroom_replica_mv headroom_core_mv
 print i_in i_sink i_aux i_bleed i_inj i_sw i_core gm_in vdsat_in vdsat_sink vdsat_sw
-print idd_ma v_sp v_dp v_if v_vg v_vbn v_vblo v_vba v_vbb v_tail v_md v_ng v_pg v_su v_pd v_sr v_srx v_dr v_vbp i_vblo i_vg vdsat_feed
+print idd_ma v_sp v_dp v_if v_vg v_vbn v_vblo v_vba v_vbb v_tail v_md v_ng v_pg v_su v_pd v_sr v_srx v_dr v_vbp v_fr v_dx i_steered i_tail i_vblo i_vg vdsat_feed
 shell sh $ROOT/bench/cpu_time.sh $$
 .endc
 .end

@@ -35,18 +35,33 @@ xpbb VBB PG VDD VDD sg13_lv_pmos w=40u l=0.5u ng=8
 xdbb VBB VBB VSS VSS sg13_lv_nmos w=9u l=0.3u ng=2
 
 * BLEED GATE
-* replica of a twentieth of the input current less the injector DC; the rppd takes what the quad may carry
-* (one weak-inversion PMOS Vsg over the scaled load), and the wide diode takes the rest, which is the bleed
-xsbp BR VBN VSS VSS sg13_lv_nmos w=12.5u l=0.3u ng=2
-* 15 um puts the quad near 1.2 mA a side at typical and at fast_hot
-xrbp VDD BR VSS rppd w=1u l=15u
-xdbr BR BR VDD VDD sg13_lv_pmos w=48u l=0.3u ng=12
-* copy of the diode current, scaled by 2 and then by 10 at the bleed sources' density; the low PMOS density
-* keeps VBP high enough for the NMOS copy's vdss at fast_hot, and the small NMOS copy leaks little in power-down
-xmbr BQ BR VDD VDD sg13_lv_pmos w=48u l=0.3u ng=12
+* A replica of one side of the core at 1/24 (sink, input device, bleed source, the side's two switches as one
+* device, load) stands on VBN, VG and VBLO. The loop holds its switch drain FR at REF, so the bleed takes what
+* the quad's headroom leaves and the quad carries what its load can drop
+xqsk SXR VBN VSS VSS sg13_lv_nmos w=11u l=0.3u ng=2
+xqin DX VG SXR VSS sg13_lv_nmos w=5u l=0.18u ng=1
+xqsw FR VBLO DX VSS sg13_lv_nmos w=5u l=0.13u ng=1
+xqld VDD FR VSS rppd w=1u l=25.3u
+xqbl DX VBP VDD VDD sg13_lv_pmos w=1.333u l=0.15u ng=1
+
+* REF is VBLO less the Vgs of a switch-length device at 0.1 uA/um; its threshold tracks the switches', so the
+* headroom held above DP stays near 0.3 V at every corner where an I times R would grow 80 mV at fast and hot ones
+xqrf VBLO VBLO REF VSS sg13_lv_nmos w=40u l=0.13u ng=8
+xqrs REF VBN VSS VSS sg13_lv_nmos w=0.5u l=0.3u ng=1
+
+* steering pair in weak inversion, tail a 48th of a sink
+xqta QT VBN VSS VSS sg13_lv_nmos w=5.5u l=0.3u ng=1
+xqpa BQ1 REF QT VSS sg13_lv_nmos w=20u l=0.5u ng=4
+xqpb VDD FR QT VSS sg13_lv_nmos w=20u l=0.5u ng=4
+
+* The steered current reaches the bleed's diode through a PMOS and an NMOS mirror, because VBP sits below the
+* pair's common source at fast corners
+xdbr BQ1 BQ1 VDD VDD sg13_lv_pmos w=16u l=0.5u ng=4
+xmbr BQ BQ1 VDD VDD sg13_lv_pmos w=16u l=0.5u ng=4
 xdbq BQ BQ VSS VSS sg13_lv_nmos w=4u l=0.3u ng=1
 xmbq VBP BQ VSS VSS sg13_lv_nmos w=8u l=0.3u ng=2
-xdbp VBP VBP VDD VDD sg13_lv_pmos w=8u l=0.3u ng=2
+* L 0.3 um halves the diode against the replica bleed, which doubles the loop gain
+xdbp VBP VBP VDD VDD sg13_lv_pmos w=1.333u l=0.3u ng=1
 
 * COMMON-GATE BIAS
 * an input-pair replica stands on SR, which carries the VG and VBLO branches; I times an rppd
@@ -97,6 +112,8 @@ xcbn VBN VSS cap_cmim w=36u l=36u
 xcbl VBLO VSS cap_cmim w=26u l=26u
 xcba VBA VSS cap_cmim w=26u l=26u
 xcbb VBB VSS cap_cmim w=26u l=26u
+* the bleed loop's dominant pole; to VDD, so the bleed's Vsg holds against supply ripple
+xcbp VBP VDD cap_cmim w=36u l=36u
 
 * WIRE ESTIMATES
 cwpg PG 0 20f

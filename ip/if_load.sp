@@ -5,9 +5,9 @@
 xhdr VL PD VDD VDD sg13_lv_pmos w=400u l=0.13u ng=80
 
 * LOADS
-* 300 ohm at 5 um width, 29 um2, for about 1 % matching worst of 8
-xrlp VL IFP VSS rppd w=5u l=5.6u
-xrln VL IFN VSS rppd w=5u l=5.6u
+* 274 ohm at 5 um width, 25 um2, for about 1 % matching worst of 8; the bias replica copies it at 24 times
+xrlp VL IFP VSS rppd w=5u l=5.0u
+xrln VL IFN VSS rppd w=5u l=5.0u
 
 * IF CAPACITOR
 * 0.5 pF across the IF filters the 2LO ripple and leaves 50 MHz almost flat
