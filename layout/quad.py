@@ -54,7 +54,6 @@ def label(spec, text, x, y):
 
 
 def vias(spec, x1, y1, x2, y2, enclosure=0.05, size=0.19, space=0.22):
-    """Fill a box with as many vias as fit inside the given enclosure, centred."""
     pitch = size + space
     columns = max(1, int((x2 - x1 - 2 * enclosure + space) / pitch + 1e-6))
     rows = max(1, int((y2 - y1 - 2 * enclosure + space) / pitch + 1e-6))
@@ -169,3 +168,15 @@ top.transform(db.DTrans(-ring_left, -ring_bottom))
 os.makedirs(os.path.dirname(os.path.abspath(sys.argv[1])), exist_ok=True)
 layout.write(sys.argv[1])
 print(f"quad: {width:.2f} x {height:.2f} um, {width * height:.0f} um2")
+
+# PICTURE
+if len(sys.argv) > 2:
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.load_layout(sys.argv[1], True)
+    view.load_layer_props(os.path.join(KIT, "tech", "sg13g2.lyp"))
+    view.max_hier()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.zoom_fit()
+    view.save_image(sys.argv[2], 520, 900)
