@@ -19,7 +19,7 @@ TEXT = {"Metal1": (8, 25), "Metal3": (30, 25)}
 # DEVICES
 IN_W, IN_L, IN_FINGERS = 5.0, 0.18, 6      # one finger group of xinp or xinn
 SINK_W, SINK_L, SINK_FINGERS = 5.5, 0.3, 2  # one finger group of xsinkp or xsinkn
-IN_PITCH = IN_L + 0.38
+IN_PITCH = IN_L + 0.38  # contact and its gate spacing on both sides
 SINK_PITCH = SINK_L + 0.38
 IN_GROUP = 0.3 + IN_FINGERS * IN_PITCH
 IN_DUMMY = 0.3 + 2 * IN_PITCH
@@ -35,7 +35,7 @@ SINK2_BASE = 1.8
 TAP_Y = SINK2_BASE + SINK_W + 0.4
 SINK1_BASE = TAP_Y + TAP + 0.4
 CHANNEL_FLOOR = SINK1_BASE + SINK_W + 0.71
-CHANNEL = {"SP": (CHANNEL_FLOOR + 0.1, CHANNEL_FLOOR + 1.5), "SN": (CHANNEL_FLOOR + 1.8, CHANNEL_FLOOR + 3.2)}
+CHANNEL = {"SP": (CHANNEL_FLOOR + 0.1, CHANNEL_FLOOR + 1.3), "SN": (CHANNEL_FLOOR + 2.0, CHANNEL_FLOOR + 3.2)}
 IN_BASE = CHANNEL_FLOOR + 3.9
 HEIGHT = IN_BASE + IN_W + 1.0 + RING
 ROW_X = RING + 0.42
@@ -45,7 +45,8 @@ SINK_X = ROW_X + (IN_LENGTH - (len(SINK_ORDERS[0]) + 2) * SINK_GROUP - 0.3) / 2
 
 # buses over the active area, in the row's own frame
 IN_BUS = {"DP": (0.45, 2.2), "DN": (2.8, 4.55)}
-SINK_BUS = {"SP": (0.15, 2.6), "SN": (2.9, 5.35)}
+# SP and SN swap halves between the sink rows, so each net has one bus beside the VSS strip
+SINK_BUSES = ({"SP": (0.15, 2.3), "SN": (3.2, 5.35)}, {"SN": (0.15, 2.3), "SP": (3.2, 5.35)})
 STRAPS = ("SP", "SN", "SN", "SP", "SP", "SN", "SN", "SP")
 STRAP_WIDTH = 1.4
 
@@ -211,7 +212,7 @@ for gx in input_dummies:
 # SINKS
 # Two-finger groups abutted on shared VSS sources, ABBA in the upper row and BAAB in the lower one
 sink_rows = (Row(SINK1_BASE, SINK_W), Row(SINK2_BASE, SINK_W, flip=True))
-for row, order in zip(sink_rows, SINK_ORDERS):
+for row, order, buses in zip(sink_rows, SINK_ORDERS, SINK_BUSES):
     groups = "D" + order + "D"
     for index in range(len(groups)):
         row.device(SINK_X + index * SINK_GROUP, w=f"{SINK_W * SINK_FINGERS:g}u", l=f"{SINK_L:g}u",
@@ -231,7 +232,7 @@ for row, order in zip(sink_rows, SINK_ORDERS):
                 row.rect("Metal1", drain_x - 0.13, y1, WIDTH - RING + 0.1, y2)
             continue
         net = "SP" if side == "A" else "SN"
-        drain(row, drain_x, *SINK_BUS[net], 0.15)
+        drain(row, drain_x, *buses[net], 0.15)
         fingers += [gx + 0.34, gx + 0.34 + SINK_PITCH]
     last_source = SINK_X + len(groups) * SINK_GROUP + 0.15
     row.rect("Metal1", last_source - 0.13, -0.45, last_source + 0.13, SINK_W)
@@ -240,7 +241,7 @@ for row, order in zip(sink_rows, SINK_ORDERS):
     y1, y2 = row.gate_bar(first, last, [f + SINK_L / 2 for f in fingers[1:-1]])
     strap(row, first, last, y1, y2)
     row.rect("Metal2", 0.2, y1, first + 0.3, y2)
-    for net, (low, high) in SINK_BUS.items():
+    for net, (low, high) in buses.items():
         row.rect("Metal3", first - 0.3, low, last + 0.3, high)
 label("Metal1", "VBN", fingers[0] + 0.3, sink_rows[1].y((y1 + y2) / 2))
 
@@ -249,14 +250,14 @@ rect("Metal2", 0.2, sink_rows[1].y(SINK_W + 0.475), 0.6, sink_rows[0].y(SINK_W +
 
 # SP AND SN STRAPS
 # Metal4 ties the channel buses to the sink buses
-strap_bottom = sink_rows[1].y(SINK_BUS["SN"][1])
+strap_bottom = sink_rows[1].y(SINK_W - 0.15)
 for index, net in enumerate(STRAPS):
     xc = snap(src_x1 + (index + 0.5) * (src_x2 - src_x1) / len(STRAPS))
     x1, x2 = xc - STRAP_WIDTH / 2, xc + STRAP_WIDTH / 2
     rect("Metal4", x1, strap_bottom, x2, CHANNEL["SN"][1])
     vias("Via3", x1 + 0.1, CHANNEL[net][0] + 0.1, x2 - 0.1, CHANNEL[net][1] - 0.1)
-    for row in sink_rows:
-        low, high = SINK_BUS[net]
+    for row, buses in zip(sink_rows, SINK_BUSES):
+        low, high = buses[net]
         row.vias("Via3", x1 + 0.1, low + 0.1, x2 - 0.1, high - 0.1)
 
 # SUBSTRATE TIES
