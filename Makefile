@@ -2,18 +2,21 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python3
 PACKAGES := numpy scipy matplotlib pytest
 SIGNOFF := signoff
+PYTHON_EXE ?= /opt/eda/bin/python3
+GDS := $(patsubst layout/%.py,build/gds/%.gds,$(filter-out layout/core.py,$(wildcard layout/*.py)))
 
 # The benches' post scripts call python3, which must be the venv's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CONFIG := signoff/jarmix.toml
+JOBS ?= $(shell nproc)
 OTHER_CONFIGS = $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 SIM_LOG := build/sim/twotone_typical.log
 CORNERS = $(shell $(PYTHON) -c 'import tomllib; print(*(c["name"] for c in tomllib.load(open("signoff/jarmix.limits.toml", "rb"))["corner"]))')
 
-.PHONY: test sim vth im2 target toggle ramps crossings clean
+.PHONY: test sim vth im2 target toggle ramps crossings layout pictures clean
 
-test: $(PYTHON)
+test: $(PYTHON) layout
 	@status=0; $(PYTHON) -m pytest -q tests || status=$$?; \
 	if [ $$status -eq 5 ]; then echo "pytest collected no test" >&2; fi; \
 	exit $$status
@@ -66,9 +69,20 @@ CROSSING_CORNERS = $(shell $(PYTHON) -c 'import tomllib; print(*(c["name"] for c
 crossings: $(PYTHON)
 	@test -n "$(CROSSING_CORNERS)" || { echo "no corners read from $(CROSSINGS)" >&2; exit 1; }
 	@status=0; $(SIGNOFF) run $(CROSSINGS) || status=1; \
-	for corner in $(CROSSING_CORNERS); do \
-	    $(SIGNOFF) sim $(CROSSINGS) im2_block --corner $$corner --out build/sim/crossings_im2/$$corner || status=1; \
-	done; exit $$status
+	printf '%s\n' $(CROSSING_CORNERS) | xargs -P $(JOBS) -I{} \
+	    $(SIGNOFF) sim $(CROSSINGS) im2_block --corner {} --out build/sim/crossings_im2/{} || status=1; \
+	exit $$status
+
+# LAYOUT
+# KLayout's Python with IHP's PCells draws each leaf of the core; GDS stays under build/
+layout: $(GDS)
+
+build/gds/%.gds: layout/%.py
+	$(PYTHON_EXE) layout/core.py build/gds "" $*
+
+# the pictures in doc/ are generated, and committed with their generator
+pictures:
+	$(PYTHON_EXE) layout/core.py build/gds doc
 
 $(PYTHON):
 	python3 -m venv $(VENV)
