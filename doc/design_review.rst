@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work the mixer's plan (jarmix architecture) was read by reviewers who had no part in it and were given only the specification and the plan. Each finding is a fault they could show with a worked case. Three independent reads came first, each hunting one kind of failure (ordinary operation, limits and mode changes, and the budgets), and found R1 to R10. A second reading of the plan found R11 to R15. R16 and R17 are measurements on the first cut of the leaves at typical on eight mismatch seeds, simulated as schematic with an ideal replica bias in place of the bias leaf, so they are design data and not sign-off figures. R18 to R22 come from a review of the revised injection plan by hand estimates at typical, with nothing simulated. R23 to R27 come from the corner work: runs of the schematic at the four locked corners and at the crossings of the specification's ranges. R28 comes from a review of the bleed replica by a reader who was given only the specification, the plan and the change, and who worked the cases by hand and on edited copies of the leaves. That reading also worked start-up, power-down, wake-up, mismatch, noise and loops of the new branch by hand and found no failing case there. It did not rerun the wake-up, start-up or mismatch benches. The fixes are in jarmix architecture, sections "Budgets", "Corners and signoff" and "Planted faults", and no limit of the specification was relaxed. In the last column, pending means that the bench, row or test is not built yet or its figure is not met yet.
+Before any design work the mixer's plan (jarmix architecture) was read by reviewers who had no part in it and were given only the specification and the plan. Each finding is a fault they could show with a worked case. Three independent reads came first, each hunting one kind of failure (ordinary operation, limits and mode changes, and the budgets), and found R1 to R10. A second reading of the plan found R11 to R15. R16 and R17 are measurements on the first cut of the leaves at typical on eight mismatch seeds, simulated as schematic with an ideal replica bias in place of the bias leaf, so they are design data and not sign-off figures. R18 to R22 come from a review of the revised injection plan by hand estimates at typical, with nothing simulated. R23 to R27 come from the corner work: runs of the schematic at the four locked corners and at the crossings of the specification's ranges. R28 comes from a review of the bleed replica by a reader who was given only the specification, the plan and the change, and who worked the cases by hand and on edited copies of the leaves. R29 to R32 come from a read of the landed circuit at commit e4bb750 with runs outside CI at the crossings and on other seeds. That reading also worked start-up, power-down, wake-up, mismatch, noise and loops of the new branch by hand and found no failing case there. It did not rerun the wake-up, start-up or mismatch benches. The fixes are in jarmix architecture, sections "Budgets", "Corners and signoff" and "Planted faults", and no limit of the specification was relaxed. In the last column, pending means that the bench, row or test is not built yet or its figure is not met yet.
 
 .. list-table::
    :header-rows: 1
@@ -183,6 +183,31 @@ Before any design work the mixer's plan (jarmix architecture) was read by review
      - medium
      - The NMOS copy now scales by 2 and the bleed sources by 10 (an 8/0.3 um copy, and 80/0.3 um sources over an 8/0.3 um diode), so the PMOS density halves and VBP sits higher. A copy twice as wide at the old split was tried first and leaked 2.07 uA in power-down at fast_hot (``powerdown``, schematic).
      - Rows ``cg``, ``iip3`` and ``pd_current`` at every corner, ``make crossings``.
+
+   * - R29
+     - The quad's current follows the passives and the PMOS threshold, not its headroom
+     - IIP3 at ff transistors, wcs passives, 1.32 V and -40 C was -6.97 dBm, with 0.73 mA in the quad and 399 mV of switch margin left (``twotone`` and ``op`` at e4bb750, schematic). On the whole grid of 16 crossings IIP3 missed at all four ff and wcs crossings (-3.46 to -6.97 dBm).
+     - high
+     - A replica loop in the bias holds the headroom above DP at a weak-inversion switch Vgs below VBLO, and the bleed takes what the quad's headroom leaves; IF loads 274 ohm. Worst IIP3 over the grid and the corners is now -1.97 dBm (ff_wcs_low_hot), -1.13 dBm at the corners (slow_cold).
+     - Row ``iip3`` at every corner, ``make crossings`` on the whole grid, the ``op`` bench's replica and core headroom, row ``bleed_pm``.
+   * - R30
+     - The improvement goal is out of reach of injection into DP and DN on this quad
+     - An ideal squarer injection, fitted and checked on signoff's 8 seeds, gained +2.52 dB with single-instance switches and +0.62 dB with unit switches; the 1:8 mirror gains +0.02 dB, and -0.01 dB with the quad at its headroom (signoff run at c1295a8, +47.43 dBm both). Switch threshold, switch length and load mismatch each need their own injection gain.
+     - high
+     - None within the specification. The goal stays pending with its best figure and analysis, and the model is to draw the improvement's distribution over 1,000 samples.
+     - Goal ``iip2_improvement_db`` in ``signoff run`` (pending); the model's long record, pending with the model.
+   * - R31
+     - Capacitance at DP and DN costs IIP3
+     - 100 fF more at DP and DN took IIP3 from -1.80 to -2.72 dBm at slow_cold and cost 0.3 dB of gain (edited copies, ``twotone``, schematic); the quad's common-centroid wiring adds there.
+     - medium
+     - IIP3 margin before drawing: 1.87 dB at the worst corner (slow_cold) and 1.03 dB at the worst crossing. The bleed sources shrank from 80/0.3 to 32/0.15 um, which took about 0.7 dB of IIP3 back at fast_hot. The drawn quad puts 37 fF of wiring on DP (3 fF to VSS) and the drawn input pair 28 fF.
+     - The extracted rows of ``signoff run`` once the core is drawn; the layouts' capacitance reports in the design notes.
+   * - R32
+     - The bleed sources are the largest noise source at DP
+     - A ``.noise`` probe of the input stage at typical gave a noise factor of 4.6, of which the two bleed sources brought 1.6, at low overdrive with 0.75 V across them.
+     - medium
+     - The bleed sources are now 32/0.15 um, and their gm at typical fell from 6.3 to 4.7 mS, mostly because they carry 0.69 mA where they carried 1.07 mA (``op`` with a probe of the bleed's gm, edited copy, typical); their gm per current rose from 5.9 to 6.8 per volt, so the overdrive did not rise. The aux gate bias was not changed.
+     - The model's noise budget and ``nf_dsb``, pending with the model.
 
 Findings R11 to R15 stand in the project as follows:
 

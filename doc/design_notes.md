@@ -9,37 +9,39 @@ The bias leaf is a constant-gm core (a 1:4 NMOS pair at L 0.18 um over a 6.6 um 
 - VG: an input-pair replica (diode) on node SR. SR carries the VG and VBLO branches through 0.45 kohm and an NMOS foot switch, so SP sits near the replica's source.
 - VBLO: a switch replica (diode) on node DR, 0.67 kohm above SR. DR models DP, and VBLO is DR plus the switch's Vgs near the crossing density. This branch carries three mirror units (about 340 uA), so that its output resistance times the 7 pF that VBLO drives (its decoupling and the two LO coupling capacitors through 2 kohm) stays under 8 ns.
 - VBN and VBB: NMOS diodes at the length of the sinks and of the injector tail (1:22 to each sink, 1:7 to the tail).
-- VBP: the gate of the bleed sources, set by a replica of what the quad may carry (section Corners).
+- VBP: the gate of the bleed sources, set by a loop around a 1/24 replica of one core side, which holds the quad's headroom above DP (section Quad current by headroom).
 - VBA: an aux-pair replica on 2.3 kohm, so the injector tail sits near 0.27 V.
 - PD is EN inverted, and a second inverter gives ENI for the PMOS switches.
 
-In power-down every PMOS source is off (PG at VDD), the NMOS gate lines NG, VBN, VBB, VBA and the bleed mirror's BQ are grounded, and VG, VBLO and VBP are pulled to VDD. The foot switch of the replica stack takes its gate from NG, so the stack stays open until the core runs and VG and VBLO have no path to discharge before their sources are on. Once it closes, the replica diodes pull VG and VBLO down to their levels in a few nanoseconds, from above, where the sources alone would need 30 to 80 ns to charge them from VSS. The LO gates follow VBLO through their 2 kohm resistors. Start-up is a weak PMOS (0.3/8 um) that pulls node SU high while NG is low, so that an NMOS injects current from the PMOS gate line into NG. Once the core runs, a sense NMOS holds SU near VSS.
+In power-down every PMOS source is off (PG at VDD), the NMOS gate lines NG, VBN, VBB, VBA and the bleed mirror's BQ are grounded, and VG, VBLO and VBP are pulled to VDD. The bleed loop's tail, its replica sink and its REF sink hang on VBN, so the loop draws nothing either. The foot switch of the replica stack takes its gate from NG, so the stack stays open until the core runs and VG and VBLO have no path to discharge before their sources are on. Once it closes, the replica diodes pull VG and VBLO down to their levels in a few nanoseconds, from above, where the sources alone would need 30 to 80 ns to charge them from VSS. The LO gates follow VBLO through their 2 kohm resistors. Start-up is a weak PMOS (0.3/8 um) that pulls node SU high while NG is low, so that an NMOS injects current from the PMOS gate line into NG. Once the core runs, a sense NMOS holds SU near VSS.
 
-Operating point at typical with the LO at rest, so the quad is at the crossing (op bench in the sign-off run at commit 6b7b38d, schematic):
+Operating point at typical with the LO at rest, so the quad is at the crossing (op bench in the sign-off run at commit c1295a8, schematic):
 
 | Quantity | Value |
 |---|---|
-| Input pair current, each side | 2.40 mA |
-| gm + gmb of the input device | 26.1 mS |
-| Bleed, each side | 1.07 mA |
+| Input pair current, each side | 2.39 mA |
+| gm + gmb of the input device | 25.8 mS |
+| Bleed, each side | 0.69 mA |
 | Injector DC into DP, each side | 0.10 mA |
-| Quad current, each side | 1.23 mA |
+| Quad current, each side | 1.60 mA |
 | Aux pair current, each device | 0.40 mA |
 | Core branch current | 130 uA |
-| Supply current | 7.11 mA |
-| SP, DP, IF common mode | 0.216, 0.455, 0.800 V |
-| VG, VBN, VBLO, VBA, VBB, VBP | 0.796, 0.444, 1.037, 0.848, 0.475, 0.505 V |
+| Bleed loop tail, steered share | 56.5 uA, 6.5 uA |
+| Supply current | 6.93 mA |
+| SP, DP, IF common mode | 0.212, 0.430, 0.739 V |
+| Headroom IF - DP, replica and core | 310, 309 mV |
+| VG, VBN, VBLO, VBA, VBB, VBP | 0.795, 0.444, 1.033, 0.848, 0.476, 0.523 V |
 
 The stack at the four corners, from the same run. Margins are Vds less the model's saturation voltage (vdss), and the VBLO margin is VDD - 0.1 V less VBLO. The op bench prints them, and the stretch rows margin_sink, margin_input, margin_switch and margin_vblo hold each to 50 mV.
 
-| Corner | Input current (mA) | Quad current (mA) | gm + gmb (mS) | Sink margin (mV) | Input pair margin (mV) | Switch margin (mV) | VBLO margin (mV) |
-|---|---|---|---|---|---|---|---|
-| typical | 2.40 | 1.23 | 26.1 | 46 | 44 | 182 | 63 |
-| slow_cold | 1.31 | 1.19 | 19.1 | 28 | -7 | 230 | 37 |
-| slow_hot | 1.94 | 1.19 | 19.9 | -5 | -20 | 123 | 17 |
-| fast_hot | 3.89 | 1.14 | 32.3 | 66 | 108 | 160 | 81 |
+| Corner | Input current (mA) | Quad current (mA) | gm + gmb (mS) | Sink margin (mV) | Input pair margin (mV) | Switch margin (mV) | VBLO margin (mV) | Headroom IF - DP (mV) |
+|---|---|---|---|---|---|---|---|---|
+| typical | 2.39 | 1.60 | 25.8 | 43 | 21 | 136 | 67 | 309 |
+| slow_cold | 1.31 | 1.25 | 19.0 | 27 | -10 | 254 | 39 | 394 |
+| slow_hot | 1.93 | 1.29 | 19.8 | -7 | -26 | 136 | 19 | 310 |
+| fast_hot | 3.88 | 1.55 | 32.0 | 63 | 79 | 114 | 86 | 304 |
 
-The input current still spans 3 to 1 from slow_cold to fast_hot, as the constant-gm core's current goes as 1/(mobility x R squared) and rises with the supply (section Corners). The quad current no longer follows it: the bleed takes the excess, so the quad carries 1.14 to 1.23 mA a side at every corner.
+The input current still spans 3 to 1 from slow_cold to fast_hot, as the constant-gm core's current goes as 1/(mobility x R squared) and rises with the supply (section Corners). The quad current does not follow it: the bleed takes what the quad's headroom leaves, so the headroom above DP stays near 0.31 V wherever the bleed is on. At slow_cold the input current is below what the headroom allows, the bleed is off and the quad carries the whole input current.
 
 The margins miss 50 mV at the 1.08 V corners and, by 4 and 6 mV, at typical. At 1.08 V the sink's vdss, the input pair's vdss and the switch's Vgs at the crossing (0.60 V at slow_hot) add up to 0.98 V, which is already the VBLO limit, so no setting of SP and DP leaves 50 mV on all three. We moved the margin to the switches, where the specification's rows proved to depend on it: at fast_hot a switch margin of -77 mV had left 4.2 dB of gain against 10.6 dB now, while the rows at slow_hot (gain 8.9 dB, IIP3 -1.5 dBm) hold with the input pair 20 mV inside its vdss. Lowering the switch Vgs by 0.1 V would need longer or much wider switches, which the IM2 work ruled out (section IM2 injection target). The VBLO sources work near the edge of saturation: at slow_hot VBLO is 17 mV below the limit.
 
@@ -57,7 +59,7 @@ The Vth(L) bench (`make vth`, the design bench `vth` at the four corners, schema
 
 ## Typical figures
 
-From `signoff run signoff/jarmix.toml` at commit 6b7b38d (schematic): conversion gain 10.46 dB, S11 at most -11.27 dB, IIP3 -1.03 dBm, IIP2 +41.62 dBm worst of 8 with injection and +41.60 dBm without, wake-up 56 ns, power 8.55 mW, start-up current 7.11 mA, power-down current 0.026 uA. In the same run the start-up bench shows the core reaching half its final current 5.9 us into the 10 us supply ramp (about 0.71 V of supply) and 130 uA at its end, and 7.7 us at slow_cold. The wake-up bench times the gain and the bias nodes from the EN edge, each against a reference run started enabled. The node figures are the end of a trailing window of one IF period (20 ns), so they read up to 20 ns late:
+From `signoff run signoff/jarmix.toml` at commit c1295a8 (schematic): conversion gain 9.34 dB, S11 at most -11.22 dB, IIP3 -0.15 dBm, IIP2 +47.43 dBm worst of 8 with injection and +47.43 dBm without, wake-up 70 ns, power 8.33 mW, start-up current 6.93 mA, power-down current 0.026 uA. The figures of the previous bias, at commit 6b7b38d, were 10.46 dB, -11.27 dB, -1.03 dBm, +41.62 dBm, 56 ns, 8.55 mW, 7.11 mA and 0.026 uA. In that run the start-up bench showed the core reaching half its final current 5.9 us into the 10 us supply ramp (about 0.71 V of supply) and 130 uA at its end, and 7.7 us at slow_cold. The wake-up bench times the gain and the bias nodes from the EN edge, each against a reference run started enabled. The node figures are the end of a trailing window of one IF period (20 ns), so they read up to 20 ns late. The table is from the run at 6b7b38d:
 
 | Corner | Gain within 0.5 dB (ns) | VBLO within 10 mV (ns) | LGP within 10 mV (ns) | DP within 10 mV (ns) |
 |---|---|---|---|---|
@@ -227,12 +229,87 @@ The two crossings with fast transistors at 1.08 V pull the replica in opposite d
 
 A longer rppd moves current from the quad to the bleed everywhere, which fast_hot_low needs and fast_slow_passives does not. Both come from one cause: the replica refers the load drop to a PMOS threshold and the rppd, while what the quad needs is set by the switches' headroom above DP. A replica referred to VDD less DP and the switch's vdss would hold both, and it is not built. The miss is listed in `signoff/pending` (crossing_iip3). At slow_fast_passives the stack margins are the worst seen (input pair -47 mV), and gain (7.8 dB) and IIP3 (-1.4 dBm) still hold there. There the injector's 20 MHz current also falls to 0.005 uA and turns by about 130 degrees against the other crossings. The IIP2 rows are judged at typical only, and this was not looked into further.
 
+## Quad current by headroom
+
+**What failed.** The bleed replica of the section above set the quad's current from one PMOS Vsg over an rppd. On the whole grid of crossings (ss and ff transistors, wcs and bcs passives, 1.08 and 1.32 V, -40 and 85 C) at commit e4bb750, IIP3 missed -3 dBm at all four crossings of ff transistors with wcs passives: -3.46 and -3.59 dBm at 1.08 V, -6.97 and -5.92 dBm at 1.32 V (`twotone`, schematic, no mismatch). At ff_wcs_high_cold the `op` bench gave 2.21 mA in the input pair, 1.39 mA in the bleed and 0.73 mA in the quad, with 399 mV of switch margin left unused. The quad's current followed the sheet resistance and the PMOS threshold, not the room that its switches had.
+
+**Fix.** The bias now holds the headroom above DP directly (`ip/bias.sp`, section BLEED GATE):
+
+- A replica of one core side at 1/24 stands on the bias lines: a sink (11/0.3 um on VBN), an input device (5/0.18 um on VG), one switch for the side's two (5/0.13 um on VBLO), a load rppd of 24 times the IF load (1 x 25.3 um) and a bleed source (1.333/0.15 um on VBP). Its node DX stands for DP and FR for the IF common mode.
+- REF is VBLO less the Vgs of a switch-length device (40/0.13 um) at 0.1 uA/um. A weak-inversion pair (20/0.5 um, tail a 48th of a sink) compares FR with REF and steers its tail into a PMOS and an NMOS mirror that feed the bleed's diode at VBP. FR low, which is too much quad current, pulls VBP down and opens the bleed.
+- The bleed sources are 32/0.15 um (24 fingers of 1.333 um, as the replica's one). They are narrow, so they add little capacitance at DP, and their gm at typical is 4.7 mS against 6.3 mS for the previous 80/0.3 um sources, mostly because they carry 0.69 mA where those carried 1.07 mA. VBP is decoupled to VDD by 2 pF, which sets the loop's dominant pole.
+- The IF loads are 5 x 5.0 um (274 ohm), 10 % below the previous 300 ohm, so the same headroom carries 10 % more current.
+
+The replica and the core agree within 6 mV of headroom at the four corners (`op`, sign-off run at c1295a8: 310 and 309 mV at typical, 301 and 304 mV at fast_hot). Where the input current is below what the headroom takes (every ss crossing at -40 C), the pair sends its whole tail to VDD, the bleed is off and the quad carries the whole input current, which is what IIP3 wants there.
+
+**Loop.** The `bleed_loop` bench breaks the loop at VBP by holding it to VDD with 1 F in a second run, drives an AC current into FR, and takes the loop gain as the open-loop over the closed-loop impedance at FR, less 1 (Blackman's formula, since FR shorted leaves no loop gain). At the 13 corners where the loop is active (signoff run of the crossing configuration, and the sign-off run at c1295a8):
+
+| Corner | Loop gain (dB) | Unity-gain frequency (MHz) | Phase margin (deg) |
+|---|---|---|---|
+| typical | 9.9 | 27 | 92 |
+| slow_hot | 7.3 | 15 | 105 |
+| fast_hot, ff_bcs_high_hot (worst) | 13.7 | 73 | 71 |
+| ff_wcs_high_hot | 14.3 | 56 | 73 |
+| ff_wcs_low_hot | 12.1 | 42 | 82 |
+| ff_wcs_low_cold (lowest gain) | 6.8 | 11 | 107 |
+
+The row `bleed_pm` holds 45 degrees at typical, slow_hot and fast_hot in CI, and at every active crossing in the crossing configuration. The wake-up bench covers the loop's start from power-down: VBP rests at VDD, so the quad first takes the whole input current, and the loop pulls VBP down within the 70 to 94 ns wake-up of the sign-off run.
+
+**Steps.** Each on edited copies through `signoff sim ... twotone --samples 0` (schematic, no mismatch), IIP3 in dBm:
+
+| Step | Change | typical | slow_hot | fast_hot | ff_wcs_low_hot | ff_wcs_high_hot |
+|---|---|---|---|---|---|---|
+| 0 | previous replica (commit e4bb750) | -1.03 | -1.51 | -1.61 | -3.59 | -5.92 |
+| 1 | replica loop, REF = DX + a core copy through 10 kohm, bleed 96/0.5 um | -1.01 | -1.73 | -2.20 | -4.28 | -4.30 |
+| 2 | REF a weak-inversion Vgs below VBLO at 0.9 uA/um, bleed 48/0.2 um | -3.86 | -3.35 | -4.92 | -5.49 | -5.59 |
+| 3 | REF as in 1, bleed 48/0.2 um | -0.93 | -1.65 | -1.47 | -3.62 | -3.55 |
+| 4 | as 3 with bleed 32/0.15 um and a 9 kohm REF resistor | -1.88 | | -0.86 | -2.96 | -2.20 |
+| 5 | as 4 with 274 ohm loads and 9.4 kohm | -0.30 | -0.86 | | -2.09 | -1.55 |
+| 6 | loop compensated (2 pF at VBP, diode L 0.3 um) | +0.35 | -0.41 | -2.72 | -4.32 | -4.48 |
+| 7 | REF a Vgs below VBLO at 0.1 uA/um (commit c1295a8) | -0.15 | -0.41 | -0.65 | -1.97 | -1.23 |
+
+Step 1's direct drive failed first: the pair's output at VBP sat below its common source at fast corners, so it could not open the bleed (switch margin -4 mV at fast_hot); the two mirrors mend that. A sweep of the REF resistor in step 3 (12, 15, 19 and 25 um) showed typical at its best near 19 um and both ff_wcs hot crossings near 15 um, at -3.39 dBm at best for ff_wcs_low_hot. A core copy through an rppd grows as 1/(mobility x R), so it held 0.08 V more headroom at the fast and hot corners than at typical, where those corners needed less. Steps 1 to 5 ran with an uncompensated loop, which the `bleed_loop` bench later showed ringing near 500 MHz with 13 mV at VBP, so their figures carry that ripple. Compensating it (step 6) gave the I times R reference its full gain and exposed its temperature drift. A Vgs at low density tracks the switches' threshold, which is what sets their saturation, and held the headroom at 0.28 to 0.32 V over the corners (step 7).
+
+**Bleed overdrive.** Over the grid the bleed sources keep at least 0.24 V between their vdss and VDD - DP (ff_bcs_low_hot, `op` with a probe of the bleed's vdss and gm, edited copy). At L 0.25 um (replica likewise, diode 0.5 um) that spare fell to 0.15 V and their gm at typical to 3.6 mS, 23 % less noise current, but IIP3 fell by 0.1 to 0.4 dB at the hot corners (fast_hot -1.08, ff_wcs_low_hot -2.11, ff_wcs_high_hot -1.51 dBm, `twotone --samples 0`, edited copy), and the loop's phase margin stayed above 84 degrees. We kept L 0.15 um, because the IIP3 margin is what the drawn core will spend (R31 of the design review), while the noise figure is a stretch row.
+
+**Crossing grid.** `make crossings` ran once at commit c1295a8 (configuration `crossings/jarmix_crossings.toml`, schematic, no mismatch, the specification's limits as rows) and ended SIGNOFF PASS: every row holds at every crossing. It took 20.8 minutes (88 CPU-minutes) on 6 to 8 cores shared with other simulations, of which the IM2 block bench took about a third. Names are transistors, passives, supply (low 1.08 V, high 1.32 V) and temperature; "off" marks the crossings where the bleed is off and the loop has no gain.
+
+| Crossing | Gain (dB) | IIP3 (dBm) | S11 (dB) | Wake-up (ns) | Start-up (mA) | Power-down (uA) | Loop phase margin (deg) | Sink / input / switch / VBLO margin (mV) |
+|---|---|---|---|---|---|---|---|---|
+| typical | 9.34 | -0.15 | -11.22 | 70 | 6.93 | 0.03 | 92 | 43 / 21 / 136 / 67 |
+| ss_wcs_low_cold | 8.83 | -1.13 | -12.79 | 94 | 3.88 | 0.01 | off | 27 / -10 / 254 / 39 |
+| ss_wcs_low_hot | 8.12 | -0.41 | -12.48 | 92 | 5.61 | 0.05 | 105 | -7 / -26 / 136 / 19 |
+| ss_wcs_high_cold | 10.12 | 1.28 | -12.61 | 63 | 5.17 | 0.00 | off | 65 / 27 / 262 / 159 |
+| ss_wcs_high_hot | 9.28 | -0.23 | -12.28 | 71 | 7.33 | 0.06 | 90 | 49 / 44 / 145 / 88 |
+| ss_bcs_low_cold | 8.34 | 1.18 | -11.68 | 87 | 5.04 | 0.00 | off | 19 / -25 / 211 / 20 |
+| ss_bcs_low_hot | 7.26 | 0.35 | -11.20 | 82 | 7.08 | 0.05 | 104 | -22 / -46 / 128 / 12 |
+| ss_bcs_high_cold | 9.43 | 1.79 | -10.20 | 56 | 6.72 | 0.00 | off | 64 / 18 / 196 / 120 |
+| ss_bcs_high_hot | 8.46 | 0.11 | -10.04 | 63 | 9.36 | 0.05 | 87 | 37 / 29 / 134 / 67 |
+| ff_wcs_low_cold | 9.86 | -0.91 | -12.40 | 75 | 5.09 | 0.01 | 107 | 45 / 7 / 136 / 62 |
+| ff_wcs_low_hot | 9.18 | -1.97 | -11.99 | 64 | 7.18 | 1.56 | 82 | 19 / 24 / 101 / 33 |
+| ff_wcs_high_cold | 10.82 | -0.17 | -11.13 | 62 | 6.37 | 0.01 | 100 | 81 / 44 / 158 / 190 |
+| ff_wcs_high_hot | 10.16 | -1.23 | -11.09 | 54 | 8.85 | 1.84 | 73 | 72 / 91 / 121 / 110 |
+| ff_bcs_low_cold | 9.27 | -0.42 | -10.24 | 70 | 6.51 | 0.01 | 97 | 40 / -1 / 122 / 40 |
+| ff_bcs_low_hot | 8.37 | -0.86 | -10.10 | 61 | 8.98 | 1.56 | 82 | 5 / 3 / 96 / 25 |
+| ff_bcs_high_cold | 10.16 | -0.15 | -8.99 | 53 | 8.15 | 0.01 | 86 | 81 / 43 / 140 / 151 |
+| ff_bcs_high_hot | 9.36 | -0.65 | -9.07 | 52 | 11.14 | 1.84 | 71 | 63 / 79 / 114 / 86 |
+
+The worst IIP3 is -1.97 dBm at ff_wcs_low_hot, 1.03 dB above the row, where the 1.08 V stack leaves the quad 1.07 mA a side (`op` on an edited copy of the same circuit) at 0.28 V of headroom. The lowest gain is 7.26 dB at ss_bcs_low_hot, the worst S11 -8.99 dB at ff_bcs_high_cold. The IM2 block bench ran at every crossing (`build/sim/crossings_im2`): the injector puts 0.007 to 0.044 uA into DP at 20 MHz and 0.031 to 0.149 uA at 4.82 GHz, lowest at the slow crossings with bcs passives at 85 C.
+
+**Results at the four corners** (sign-off run at c1295a8, schematic): IIP3 -0.15, -1.13, -0.41 and -0.65 dBm at typical, slow_cold, slow_hot and fast_hot, 1.87 dB above the row at worst, against an aim of 2 dB. Slow_cold is limited by the input current (1.31 mA, all of it in the quad), which the constant-gm core sets; a 1.4 times wider input stage moved it by 0.3 dB in the earlier corner work. Gain 9.34, 8.83, 8.12 and 9.36 dB, S11 -11.22, -12.79, -12.48 and -9.07 dB, wake-up 70, 94, 92 and 52 ns, power 8.33 mW, start-up current 6.93, 3.88, 5.61 and 11.14 mA, power-down current 0.026, 0.005, 0.050 and 1.84 uA. IIP2 worst of 8 is +47.43 dBm, and +47.43 dBm without the injected AC.
+
 ## Failures and fixes
 
+- IIP3 of -3.46 to -6.97 dBm at the four crossings of ff transistors with wcs passives (`twotone` at commit e4bb750, schematic, no mismatch). Cause: the bleed replica referred the quad's current to one PMOS Vsg over an rppd, so with wcs passives and fast transistors the quad carried 0.73 to 1.00 mA while its switches kept up to 399 mV of unused margin. The crossing configuration had picked one supply and temperature per pairing of transistors and passives and missed three of the four. Fix: a replica loop that holds the headroom above DP (section Quad current by headroom), and the whole grid of 16 crossings in the crossing configuration.
+- The steering pair could not open the bleed at fast corners when its output drove VBP directly (`op`, fast_hot, edited copy): VBP sat at 0.51 V, below the pair's common source, so the steered device was cut off and the headroom fell to 0.21 V against a reference of 0.41 V. Fix: the steered current reaches the VBP diode through a PMOS and an NMOS mirror.
+- The first bleed loop oscillated near 500 MHz with 13 mV at VBP (a step into FR on an edited copy of the `bleed_loop` bench, typical). Cause: the VBP diode, the PMOS mirror node and FR each put a pole between 200 and 400 MHz, with no dominant one. Fix: 2 pF from VBP to VDD as the dominant pole, and the VBP diode at L 0.3 um for more loop gain; the phase margin is now 71 degrees at the worst corner. The IIP3 steps made before this fix carry the ripple, and they are marked so in section Quad current by headroom.
+- A REF made as a core copy through an rppd held 0.08 V more headroom at the fast and hot corners than at typical, which left ff_wcs_low_hot at -3.39 dBm at best over the REF resistor (`twotone`, edited copies). Cause: I times R from a constant-gm core grows as 1/(mobility x R). Fix: REF a weak-inversion Vgs below VBLO, which follows the switches' threshold.
+- The first step-response version of the loop bench showed no loop gain. Cause: the hold capacitor of 1 F sat behind 1e12 ohm, and at that ratio of conductances ngspice pinned VBP. Fix: the hold capacitor's own value is the parameter (1 fF or 1 F), and the bench became an .ac one.
+- The planted injection slip is no longer caught (fault check of the signoff run at c1295a8). With the quad at its headroom, IIP2 rose from +41.62 to +47.43 dBm on the same 8 seeds, and the slip (aux sources to VSS) takes it to +42.29 dBm, above the row. Three other injection slips were tried on the 8 seeds (edited copies, `signoff sim ... twotone --samples 8`): four mirror outputs a side gave +45.68 dBm, both aux gates coupled from SP +47.54 dBm, and both mirror outputs into DP +47.60 dBm. Cause: the 1:8 mirror keeps every injector slip small against the quad's own IM2. Fix: none without weakening the design; the entry stays and is listed in `signoff/pending`.
 - Gain of 4.20 dB at fast_hot and IIP3 of -5.97 and -4.53 dBm at slow_cold and fast_hot (sign-off run at d582f05, schematic). Cause: the quad carried a fixed fraction of an input current that spans 3 to 1 over the corners. Fix: bleed sources whose gate is set by a replica of the load drop, a 1:8 injection mirror and sinks 10 % wider (section Corners). The rows now hold with 2.9 dB of gain and 1.2 dB of IIP3 to spare.
 - The first replica (one stage, an 8 um diode) left IIP3 at fast_hot at -5.15 dBm (twotone, fast_hot, schematic, edited copy). Cause: the diode carried the whole fast_hot bleed over 5, so it ran in strong inversion, its Vsg reached 0.83 V and the load drop target rose with it, leaving the switches at the edge of saturation. Fix: a second mirror stage, so the diode can be wide and near weak inversion.
 - Power-down current rose to 3.8 uA at fast_hot with the first bleed sources (powerdown, fast_hot, schematic). Cause: with EN low VBP rested one threshold below VDD through its diode, and the wide bleed sources leaked. Fix: a PMOS pulls VBP to VDD from ENI, and the current came back to 1.82 uA.
-- The planted injection slip, the aux sources wired to VSS, leaves only 1.7 times the uncancelled IM2 on the worst seed (IIP2 +37.03 against +41.62 dBm in the fault check of the sign-off run at 6b7b38d, schematic; +38.75 against +43.09 dBm when it was first tried), not the three times that the review asked for. Cause: at 1:8 every injector slip reaches DP divided by 8. It still fails iip2 and is the fault that stands; no stronger single slip was found in the time (a 1:1 mirror or a larger tail capacitor scale the injection by less).
+- The planted injection slip, the aux sources wired to VSS, leaves only 1.7 times the uncancelled IM2 on the worst seed (IIP2 +37.03 against +41.62 dBm in the fault check of the sign-off run at 6b7b38d, schematic; +38.75 against +43.09 dBm when it was first tried), not the three times that the review asked for. Cause: at 1:8 every injector slip reaches DP divided by 8. It failed iip2 then; no stronger single slip was found in the time (a 1:1 mirror or a larger tail capacitor scale the injection by less). Since the quad current follows its headroom it is no longer caught (first item of this list).
 - IIP2 improvement goal missed after three recorded attempts (typical, schematic, worst of 8). Attempt 1: the first-cut injector gave -0.17 dB in the sign-off run before this step (+42.8 against +43.0 dBm). Attempt 2: the diagnostic's ideal injection at its fitted point gave +2.52 dB (+45.47 against +42.95 dBm, run `build/sim/target_1`). This bounds any injector that squares SP and SN into DP and DN on that quad. Attempt 3: with the quad's own IM2 lowered by unit switches, the ideal injection gave +0.62 dB (+44.97 against +44.35 dBm, run `build/sim/im2_target`), and the first-cut injector +0.26 dB in the sign-off run (+44.61 against +44.35 dBm). Cause: the IF IM2 comes from switch threshold, switch length and load mismatches, and each needs a different injection to null it (section "IM2 injection target"). Fix: none within the plan; the goal is pending with its best figure, +0.26 dB measured.
 - A whole diagnostic run was lost once. Cause: a second `signoff sim` of the same bench without `--out` empties the folder of the first. Fix: `make target` writes to its own folder, and the fit reads the point from the deck of the run that it fits, not from the bench file.
 - Gain of 4.5 dB in the first two-tone run (design bias). Cause: the bench had lost its VBA, VBB and VBLO sources, so the quad gates floated to 0.48 V through the LO bias resistors. Fix: the sources were restored, and gain came to 8.8 dB at typical.
@@ -251,11 +328,11 @@ A longer rppd moves current from the quad to the bleed everywhere, which fast_ho
 
 ## Run time
 
-Each bench prints the CPU time of its ngspice run as `cpu_s`. In the sign-off run a two-tone pair (both tone-2 phases) took about 52 s at typical, the wake-up pair 92 to 96 s, and s11, power, power-down and start-up 0.4, 5.1, 9.9 and 1.8 s at typical. The IM2 block bench took 60 s with its three runs (`signoff sim`, typical). The IM2 target diagnostic took 185 to 195 s a seed for its four pairs, and `make target` about 3.5 minutes on 8 cores. The whole `signoff run signoff/jarmix.toml` took 3.7 minutes on 8 cores (26 CPU-minutes). One whole `.ci/run` in a fresh clone, with the shared folder beside it as CI has it, took 3 min 10 s on 8 cores (20 CPU-minutes), venv and packages included. That run was made on the circuit just before the last wake-up change of the bias, which added no bench time. With the IM2 target work and the unit quad, the whole sign-off run took 3.6 minutes (24 CPU-minutes), and one whole `.ci/run` in a fresh clone at commit 0d0d803 took 3 min 57 s (25 CPU-minutes), with 94 pytest tests passed and SIGNOFF OPEN. With the corner work and the planted fault, the sign-off run spends about 256 s on the rows and 74 to 89 s on the fault check, which reruns iip2 on its 8 seeds with the fault applied. One whole `.ci/run` in a fresh clone at commit b5d325f took 6 min 8 s on 8 cores, with 98 pytest tests passed and SIGNOFF OPEN. The design bench `wakeup_toggle` takes 180 to 200 s of CPU a corner, and the crossing run about 3.3 minutes for its rows plus 90 to 100 s a corner for the IM2 block bench.
+Each bench prints the CPU time of its ngspice run as `cpu_s`. In the sign-off run a two-tone pair (both tone-2 phases) took about 52 s at typical, the wake-up pair 92 to 96 s, and s11, power, power-down and start-up 0.4, 5.1, 9.9 and 1.8 s at typical. The IM2 block bench took 60 s with its three runs (`signoff sim`, typical). The IM2 target diagnostic took 185 to 195 s a seed for its four pairs, and `make target` about 3.5 minutes on 8 cores. The whole `signoff run signoff/jarmix.toml` took 3.7 minutes on 8 cores (26 CPU-minutes). One whole `.ci/run` in a fresh clone, with the shared folder beside it as CI has it, took 3 min 10 s on 8 cores (20 CPU-minutes), venv and packages included. That run was made on the circuit just before the last wake-up change of the bias, which added no bench time. With the IM2 target work and the unit quad, the whole sign-off run took 3.6 minutes (24 CPU-minutes), and one whole `.ci/run` in a fresh clone at commit 0d0d803 took 3 min 57 s (25 CPU-minutes), with 94 pytest tests passed and SIGNOFF OPEN. With the corner work and the planted fault, the sign-off run spends about 256 s on the rows and 74 to 89 s on the fault check, which reruns iip2 on its 8 seeds with the fault applied. One whole `.ci/run` in a fresh clone at commit b5d325f took 6 min 8 s on 8 cores, with 98 pytest tests passed and SIGNOFF OPEN. The design bench `wakeup_toggle` takes 180 to 200 s of CPU a corner, and the crossing run about 3.3 minutes for its rows plus 90 to 100 s a corner for the IM2 block bench. With the bleed loop, the whole sign-off run at c1295a8 took 9.8 minutes on 6 cores (42 CPU-minutes) while other simulations shared the machine; its fault check took 180 s. The `bleed_loop` bench takes under 1 s a corner.
 
 ## Open design problems
 
-- IIP3 holds its row at every corner with 1.2 dB to spare at worst (slow_cold), against an aim of 3 dB, and moves by several dB with mismatch (section Corners). S11 has 3.2 dB to spare at fast_hot against an aim of 4 dB.
+- IIP3 holds its row at every corner with 1.87 dB to spare at worst (slow_cold, signoff run at c1295a8), against an aim of 2 dB before the core is drawn, and moves by several dB with mismatch (section Corners). Slow_cold is limited by the input current that the constant-gm core gives there. S11 has 3.1 dB to spare at fast_hot against an aim of 4 dB.
 - The stack margins miss 50 mV at the 1.08 V corners (section Operating point). A switch with a lower Vgs at the crossing would free the room.
-- The constant-gm core's current rises 21 % over the supply range. The bleed replica keeps it from the quad, but the input pair still sees it.
-- The IIP2 improvement from injection is out of reach of an injector into DP and DN on this quad (section "IM2 injection target"). The IIP2 row itself is met with 1.6 dB to spare on signoff's seeds. With the mirror at 1:8 the injector carries an eighth of the first cut's current, and the improvement measured +0.02 dB.
+- The constant-gm core's current rises 21 % over the supply range. The bleed loop keeps it from the quad, but the input pair still sees it.
+- The IIP2 improvement from injection is out of reach of an injector into DP and DN on this quad (section "IM2 injection target"). The IIP2 row itself is met with 7.4 dB to spare on signoff's seeds (signoff run at c1295a8). With the mirror at 1:8 the injector carries an eighth of the first cut's current, and the improvement measured -0.01 dB.
