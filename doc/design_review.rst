@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work the mixer's plan (jarmix architecture) was read by reviewers who had no part in it and were given only the specification and the plan. Each finding is a fault they could show with a worked case. Three independent reads came first, each hunting one kind of failure (ordinary operation, limits and mode changes, and the budgets), and found R1 to R10. A second reading of the plan found R11 to R15. R16 and R17 are measurements on the first cut of the leaves at typical on eight mismatch seeds, simulated as schematic with an ideal replica bias in place of the bias leaf, so they are design data and not sign-off figures. R18 to R22 come from a review of the revised injection plan by hand estimates at typical, with nothing simulated. R23 to R27 come from the corner work: runs of the schematic at the four locked corners and at the crossings of the specification's ranges. R28 comes from a review of the bleed replica by a reader who was given only the specification, the plan and the change, and who worked the cases by hand and on edited copies of the leaves. R29 to R32 come from a read of the landed circuit at commit e4bb750 with runs outside CI at the crossings and on other seeds. That reading also worked start-up, power-down, wake-up, mismatch, noise and loops of the new branch by hand and found no failing case there. It did not rerun the wake-up, start-up or mismatch benches. The fixes are in jarmix architecture, sections "Budgets", "Corners and signoff" and "Planted faults", and no limit of the specification was relaxed. In the last column, pending means that the bench, row or test is not built yet or its figure is not met yet.
+Before any design work the mixer's plan (jarmix architecture) was read by reviewers who had no part in it and were given only the specification and the plan. Each finding is a fault they could show with a worked case. Three independent reads came first, each hunting one kind of failure (ordinary operation, limits and mode changes, and the budgets), and found R1 to R10. A second reading of the plan found R11 to R15. R16 and R17 are measurements on the first cut of the leaves at typical on eight mismatch seeds, simulated as schematic with an ideal replica bias in place of the bias leaf, so they are design data and not sign-off figures. R18 to R22 come from a review of the revised injection plan by hand estimates at typical, with nothing simulated. R23 to R27 come from the corner work: runs of the schematic at the four locked corners and at the crossings of the specification's ranges. R28 comes from a review of the bleed replica by a reader who was given only the specification, the plan and the change, and who worked the cases by hand and on edited copies of the leaves. R29 to R32 come from a read of the landed circuit at commit e4bb750 with runs outside CI at the crossings and on other seeds. R33 and R34 come from a review of the bleed loop at commit c1295a8 by a reader given only the specification, the plan and the change, who ran the schematic at the 20 corners of the grid and the locked corners: the operating point with the replica against the core (within 11 mV, and 27 mV on 8 mismatch seeds), the loop's phase margin (at least 71 degrees, 68 degrees on 8 seeds), the headroom of every loop device (at least 97 mV over vdss), start-up after 1, 10 and 100 us ramps, wake-up, a toggled EN, power-down, two-tone, S11 and the LO running against the LO at rest, and found no row of the specification failing. That reader did not run the whole sign-off, the IM2 benches, wake-up under mismatch, the noise or any extracted layout. It also found the README, the design notes and the pending list describing the previous bias, which were then brought up to date. That reading also worked start-up, power-down, wake-up, mismatch, noise and loops of the new branch by hand and found no failing case there. It did not rerun the wake-up, start-up or mismatch benches. The fixes are in jarmix architecture, sections "Budgets", "Corners and signoff" and "Planted faults", and no limit of the specification was relaxed. In the last column, pending means that the bench, row or test is not built yet or its figure is not met yet.
 
 .. list-table::
    :header-rows: 1
@@ -208,6 +208,19 @@ Before any design work the mixer's plan (jarmix architecture) was read by review
      - medium
      - The bleed sources are now 32/0.15 um, and their gm at typical fell from 6.3 to 4.7 mS, mostly because they carry 0.69 mA where they carried 1.07 mA (``op`` with a probe of the bleed's gm, edited copy, typical); their gm per current rose from 5.9 to 6.8 per volt, so the overdrive did not rise. The aux gate bias was not changed.
      - The model's noise budget and ``nf_dsb``, pending with the model.
+
+   * - R33
+     - The start-up row cannot see a latched bleed loop
+     - With the steering pair's gates swapped (a polarity slip), the loop turns positive: the bleed takes 2.38 mA, the quad 4e-7 mA a switch (``op``, typical, edited copy), yet ``startup`` still reports 7.36 mA, because the sinks draw the same current whichever way it splits. Twotone and wake-up start from an operating point, so a latch that only appears at power-up would pass.
+     - medium
+     - The start-up bench prints the quad's current a side at the end of the ramp, and the row ``startup_quad`` holds it to 0.5 mA at every corner. The slip is planted as the fault ``steering_pair_swapped`` (0.0000009 mA at typical).
+     - Row ``startup_quad`` in ``signoff run`` and in ``make crossings``; fault ``steering_pair_swapped``.
+   * - R34
+     - The input pair's stack margin halved at typical
+     - With 1.60 mA in the quad at typical (1.23 mA before), the switch Vgs rises and DP falls: margin_input 20.8 mV against 44 mV, slow_hot -25.9 mV against -20 mV (``op``, schematic).
+     - low
+     - None: gain and IIP3 hold at every corner and crossing with the input pair at that margin. The stretch rows stay listed.
+     - Stretch rows ``margin_input`` and ``margin_sink``, pending row ``stack_margins``.
 
 Findings R11 to R15 stand in the project as follows:
 

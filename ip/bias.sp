@@ -36,8 +36,8 @@ xdbb VBB VBB VSS VSS sg13_lv_nmos w=9u l=0.3u ng=2
 
 * BLEED GATE
 * A replica of one side of the core at 1/24 (sink, input device, bleed source, the side's two switches as one
-* device, load) stands on VBN, VG and VBLO. The loop holds its switch drain FR at REF, so the bleed takes what
-* the quad's headroom leaves and the quad carries what its load can drop
+* device, load) stands on VBN, VG and VBLO. The loop holds its switch drain FR 60 to 80 mV above REF, the pair's
+* offset at its steered share, so the bleed takes what the quad's headroom leaves
 xqsk SXR VBN VSS VSS sg13_lv_nmos w=11u l=0.3u ng=2
 xqin DX VG SXR VSS sg13_lv_nmos w=5u l=0.18u ng=1
 xqsw FR VBLO DX VSS sg13_lv_nmos w=5u l=0.13u ng=1

@@ -1,6 +1,6 @@
 # jarmix-sg13
 
-jarmix is a double-balanced active downconversion mixer for a duty-cycled wideband zero-IF receiver on IHP SG13G2. It covers 0.8 to 3 GHz from a 1.2 V supply, with an enable pin for fast wake-up. The RF input is an inductorless common-gate NMOS pair matched by its own transconductance. A pseudo-differential auxiliary pair senses the input voltage, and a PMOS mirror injects its even-order current into the input pair's drains to cancel the common-mode IM2 that the switching quad would leak to the IF. PMOS bleed sources carry the part of the input current that the quad does not, with their gate set by a replica of the load drop in the bias, so the quad's current stays near 1.1 to 1.2 mA a side at every corner. The technique follows the IM2 injection of "A Wideband Low-Noise Inductorless CMOS Active Mixer With Improved Linearity" (H. Abbasi, M. Yavari), Section II.B.
+jarmix is a double-balanced active downconversion mixer for a duty-cycled wideband zero-IF receiver on IHP SG13G2. It covers 0.8 to 3 GHz from a 1.2 V supply, with an enable pin for fast wake-up. The RF input is an inductorless common-gate NMOS pair matched by its own transconductance. A pseudo-differential auxiliary pair senses the input voltage, and a PMOS mirror injects its even-order current into the input pair's drains to cancel the common-mode IM2 that the switching quad would leak to the IF. PMOS bleed sources carry the part of the input current that the quad's headroom leaves: a loop in the bias around a one-24th replica of a core side holds the IF common mode about 0.3 V above DP, so the quad carries what its load can drop at every corner and crossing. The technique follows the IM2 injection of "A Wideband Low-Noise Inductorless CMOS Active Mixer With Improved Linearity" (H. Abbasi, M. Yavari), Section II.B.
 
 Every device is sg13_lv MOS, rppd or cap_cmim. The circuits are hand-written SPICE subcircuits under `ip/`, one leaf a file.
 
@@ -31,25 +31,28 @@ The top subcircuit is `jarmix VDD VSS EN RFP RFN LOP LON IFP IFN` in `ip/jarmix.
 
 ## Results
 
-All figures below come from one `signoff run signoff/jarmix.toml` at commit 6b7b38d on the schematic (the leaves as written, with estimated wire loads), at the limits' corners typical (tt, 1.2 V, 27 C), slow_cold and slow_hot (ss, 1.08 V, -40 and 85 C) and fast_hot (ff, 1.32 V, 85 C). IIP2 is the worst of 8 fixed-seed mismatch samples at typical, and power is bounded at typical only. No figure comes from an extracted layout or from the model yet.
+All figures below come from one `signoff run signoff/jarmix.toml` at commit c1295a8 on the schematic (the leaves as written, with estimated wire loads), at the limits' corners typical (tt, 1.2 V, 27 C), slow_cold and slow_hot (ss, 1.08 V, -40 and 85 C) and fast_hot (ff, 1.32 V, 85 C). IIP2 is the worst of 8 fixed-seed mismatch samples at typical, and power is bounded at typical only. No figure comes from an extracted layout or from the model yet.
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_hot | Status |
 |---|---|---|---|---|---|---|
-| Conversion gain (dB) | at least 6 | 10.46 | 9.55 | 8.88 | 10.57 | met |
-| S11, 0.8 to 3 GHz (dB) | at most -6 | -11.27 | -12.75 | -12.41 | -9.18 | met |
-| IIP3 (dBm) | at least -3 | -1.03 | -1.80 | -1.51 | -1.61 | met |
-| IIP2, worst of 8 (dBm) | at least +40 | +41.62 | | | | met |
-| IIP2 without injected AC, worst of 8 (dBm) | reference | +41.60 | | | | |
-| IIP2 improvement (dB) | at least 6 | +0.02 | | | | missed; out of reach of the injection by the IM2 target diagnostic (design notes) |
-| Wake-up (ns) | at most 300 | 56 | 94 | 73 | 44 | met |
-| Power, enabled (mW) | at most 11 | 8.55 | | | | met |
-| Start-up supply current (mA) | at least 1 | 7.11 | 3.90 | 5.69 | 11.51 | met |
-| Power-down current (uA) | at most 2 (stretch) | 0.03 | 0.01 | 0.05 | 1.78 | met |
-| Stack margins, sink / input pair / switch / VBLO (mV) | at least 50 (project's own, stretch) | 46 / 44 / 182 / 63 | 28 / -7 / 230 / 37 | -5 / -20 / 123 / 17 | 66 / 108 / 160 / 81 | missed at 1.08 V and typical (design notes) |
+| Conversion gain (dB) | at least 6 | 9.34 | 8.83 | 8.12 | 9.36 | met |
+| S11, 0.8 to 3 GHz (dB) | at most -6 | -11.22 | -12.79 | -12.48 | -9.07 | met |
+| IIP3 (dBm) | at least -3 | -0.15 | -1.13 | -0.41 | -0.65 | met |
+| IIP2, worst of 8 (dBm) | at least +40 | +47.43 | | | | met |
+| IIP2 without injected AC, worst of 8 (dBm) | reference | +47.43 | | | | |
+| IIP2 improvement (dB) | at least 6 | -0.01 | | | | missed; out of reach of the injection by the IM2 target diagnostic (design notes) |
+| Wake-up (ns) | at most 300 | 70 | 94 | 92 | 52 | met |
+| Power, enabled (mW) | at most 11 | 8.33 | | | | met |
+| Start-up supply current (mA) | at least 1 | 6.93 | 3.88 | 5.61 | 11.14 | met |
+| Power-down current (uA) | at most 2 (stretch) | 0.03 | 0.01 | 0.05 | 1.84 | met |
+| Bleed loop phase margin (deg) | at least 45 (project's own) | 92 | loop off | 105 | 71 | met |
+| Stack margins, sink / input pair / switch / VBLO (mV) | at least 50 (project's own, stretch) | 43 / 21 / 136 / 67 | 27 / -10 / 254 / 39 | -7 / -26 / 136 / 19 | 63 / 79 / 114 / 86 | missed at 1.08 V and typical (design notes) |
 | Model gain error (dB) | within 1 | | | | | model not built |
 | DSB noise figure (dB) | at most 14 (stretch) | | | | | model not built |
 
-The planted injection fault (the aux sources wired to VSS) is caught by the iip2 row in the same run. The crossings of the specification's ranges are run once outside CI (`make crossings`), and their table, misses included, is in the design notes.
+The row `startup_quad` (the quad's current after the supply ramp, at least 0.5 mA a side) was added after that run and is measured in the next one. The crossings of the specification's ranges, all 16 of them, are run outside CI (`make crossings`); at c1295a8 every row held at every crossing, IIP3 at -1.97 dBm at worst, and the table is in the design notes.
+
+The planted injection fault (the aux sources wired to VSS) is no longer caught by the iip2 row, which it lowers from +47.43 to +42.29 dBm; it stays listed in `signoff/pending` (design notes, section Failures and fixes).
 
 Every row that is missed or not built stands in `signoff/pending` with its reason, and CI prints that list. The design notes (`doc/design_notes.md`) keep the sizing, the operating point, the corner work and each failure met on the way, and `doc/design_review.rst` keeps the findings of the plan's review with the test that covers each.
 
