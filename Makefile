@@ -25,7 +25,7 @@ test: $(PYTHON) layout
 	    $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 
-sim: $(PYTHON)
+sim: $(PYTHON) layout
 	@mkdir -p $(dir $(SIM_LOG))
 	@status=0; $(SIGNOFF) sim $(CONFIG) twotone --corner typical > $(SIM_LOG) 2>&1 || status=$$?; \
 	if ! grep -E '^row (cg_typical|cg|iip2|iip3),' $(SIM_LOG); then cat $(SIM_LOG); exit 1; fi; \

@@ -32,8 +32,6 @@ let v_vbn = v(xdut.vbn)
 let v_vblo = v(xdut.vblo)
 let v_vba = v(xdut.vba)
 let v_vbb = v(xdut.vbb)
-let v_tail = v(xdut.xinj.tail)
-let v_md = v(xdut.xinj.md)
 let v_ng = v(xdut.xbias.ng)
 let v_pg = v(xdut.xbias.pg)
 let v_su = v(xdut.xbias.su)
@@ -44,25 +42,28 @@ let v_dr = v(xdut.xbias.dr)
 let v_vbp = v(xdut.vbp)
 let v_fr = v(xdut.xbias.fr)
 let v_dx = v(xdut.xbias.dx)
+
+* CURRENTS
+* The drawn leaves are simulated from their extraction, whose devices are renumbered, so the core's currents
+* come from the IF load's header and from the bias's 1/24 replica of a core side
+let i_header = @n.xdut.xload.xhdr.nsg13_lv_pmos[ids]
+let i_baseband = (v(IFP) + v(IFN) - 2 * v(vcm)) / 5k
+let i_quad = 1000 * (i_header - i_baseband) / 2
+let i_in_replica = 24000 * @n.xdut.xbias.xqin.nsg13_lv_nmos[ids]
+let i_bleed_replica = 24000 * @n.xdut.xbias.xqbl.nsg13_lv_pmos[ids]
 let i_steered = 1e6 * @n.xdut.xbias.xqpa.nsg13_lv_nmos[ids]
 let i_tail = 1e6 * @n.xdut.xbias.xqta.nsg13_lv_nmos[ids]
-let i_bleed = 1000 * @n.xdut.xinj.xbleedp.nsg13_lv_pmos[ids]
-let i_inj = 1000 * @n.xdut.xinj.xoutp.nsg13_lv_pmos[ids]
 let i_vblo = 1e6 * @n.xdut.xbias.xrsw.nsg13_lv_nmos[ids]
 let i_vg = 1e6 * @n.xdut.xbias.xrvg.nsg13_lv_nmos[ids]
-let vdsat_feed = @n.xdut.xbias.xpbla.nsg13_lv_pmos[vdss]
-let i_in = 1000 * @n.xdut.xcg.xinp.nsg13_lv_nmos[ids]
-let i_sink = 1000 * @n.xdut.xcg.xsinkp.nsg13_lv_nmos[ids]
-let i_aux = 1000 * @n.xdut.xinj.xauxp.nsg13_lv_nmos[ids]
-* one switch is four units
-let i_sw = 4000 * @n.xdut.xquad.xs1a.nsg13_lv_nmos[ids]
 let i_core = 1000 * @n.xdut.xbias.xcn1.nsg13_lv_nmos[ids]
-let gm_in = 1000 * (@n.xdut.xcg.xinp.nsg13_lv_nmos[gm] + @n.xdut.xcg.xinp.nsg13_lv_nmos[gmb])
-let vdsat_in = @n.xdut.xcg.xinp.nsg13_lv_nmos[vdss]
-let vdsat_sink = @n.xdut.xcg.xsinkp.nsg13_lv_nmos[vdss]
-let vdsat_sw = @n.xdut.xquad.xs1a.nsg13_lv_nmos[vdss]
+let vdsat_feed = @n.xdut.xbias.xpbla.nsg13_lv_pmos[vdss]
+
 * STACK MARGINS
-* Vds less the model's vdss, and VBLO below VDD - 0.1 V
+* Vds less vdss, the vdss of the replica's sink, input device and switch, which run at the core's densities;
+* VBLO below VDD - 0.1 V
+let vdsat_sink = @n.xdut.xbias.xqsk.nsg13_lv_nmos[vdss]
+let vdsat_in = @n.xdut.xbias.xqin.nsg13_lv_nmos[vdss]
+let vdsat_sw = @n.xdut.xbias.xqsw.nsg13_lv_nmos[vdss]
 let margin_sink_mv = 1000 * (v_sp - vdsat_sink)
 let margin_input_mv = 1000 * (v_dp - v_sp - vdsat_in)
 let margin_switch_mv = 1000 * (v_if - v_dp - vdsat_sw)
@@ -71,8 +72,8 @@ let margin_vblo_mv = 1000 * (v(VDD) - 0.1 - v_vblo)
 let headroom_replica_mv = 1000 * (v_fr - v_dx)
 let headroom_core_mv = 1000 * (v_if - v_dp)
 print margin_sink_mv margin_input_mv margin_switch_mv margin_vblo_mv headroom_replica_mv headroom_core_mv
-print i_in i_sink i_aux i_bleed i_inj i_sw i_core gm_in vdsat_in vdsat_sink vdsat_sw
-print idd_ma v_sp v_dp v_if v_vg v_vbn v_vblo v_vba v_vbb v_tail v_md v_ng v_pg v_su v_pd v_sr v_srx v_dr v_vbp v_fr v_dx i_steered i_tail i_vblo i_vg vdsat_feed
+print i_quad i_in_replica i_bleed_replica i_core vdsat_in vdsat_sink vdsat_sw
+print idd_ma v_sp v_dp v_if v_vg v_vbn v_vblo v_vba v_vbb v_ng v_pg v_su v_pd v_sr v_srx v_dr v_vbp v_fr v_dx i_steered i_tail i_vblo i_vg vdsat_feed
 shell sh $ROOT/bench/cpu_time.sh $$
 .endc
 .end

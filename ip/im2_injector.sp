@@ -25,12 +25,9 @@ xoutp DP MD VDD VDD sg13_lv_pmos w=2.5u l=0.13u ng=1
 xoutn DN MD VDD VDD sg13_lv_pmos w=2.5u l=0.13u ng=1
 
 * BLEED
-* 24 times the replica source in the bias, which takes what the quad's headroom leaves. Narrow and short at high
-* overdrive, so they add little capacitance and noise at DP; fingers of 1.333 um as in the replica
+* 24 times the replica source in the bias, which takes what the quad's headroom leaves. Narrow and short,
+* so they add little capacitance at DP; fingers of 1.333 um as in the replica
 xbleedp DP VBP VDD VDD sg13_lv_pmos w=32u l=0.15u ng=24
 xbleedn DN VBP VDD VDD sg13_lv_pmos w=32u l=0.15u ng=24
 
-* WIRE ESTIMATES
-cwmd MD 0 10f
-cwt TAIL 0 5f
 .ends

@@ -298,6 +298,31 @@ The worst IIP3 is -1.97 dBm at ff_wcs_low_hot, 1.03 dB above the row, where the 
 
 **Results at the four corners** (sign-off run at c1295a8, schematic): IIP3 -0.15, -1.13, -0.41 and -0.65 dBm at typical, slow_cold, slow_hot and fast_hot, 1.87 dB above the row at worst, against an aim of 2 dB. Slow_cold is limited by the input current (1.31 mA, all of it in the quad), which the constant-gm core sets; a 1.4 times wider input stage moved it by 0.3 dB in the earlier corner work. Gain 9.34, 8.83, 8.12 and 9.36 dB, S11 -11.22, -12.79, -12.48 and -9.07 dB, wake-up 70, 94, 92 and 52 ns, power 8.33 mW, start-up current 6.93, 3.88, 5.61 and 11.14 mA, power-down current 0.026, 0.005, 0.050 and 1.84 uA. IIP2 worst of 8 is +47.43 dBm, and +47.43 dBm without the injected AC.
 
+## Layout
+
+The three core leaves are drawn from IHP's PCells by one script a leaf, `layout/cg_pair.py`, `layout/im2_injector.py` and `layout/quad.py`, which `layout/core.py` runs in turn (`make layout`, with KLayout's Python). GDS is built under `build/gds` and never committed. Each leaf has its own configuration of kind analog (`signoff/cg_pair.toml`, `signoff/im2_injector.toml`, `signoff/quad.toml`) with DRC, LVS, capacitance extraction and one row on the leaf alone, and in `signoff/jarmix.toml` each carries its layout key, so every row simulates the extracted core. The three analog runs below were made at commit 1b61ed8 plus the removal of the injector's wire estimates, and each ended SIGNOFF PASS.
+
+| Leaf | Size (um) | Area (um2) | Wiring (fF) | Matching | Row (worst corner, extracted) |
+|---|---|---|---|---|---|
+| cg_pair | 39.06 x 26.55 | 1037 | 229 | input pair in eight six-finger islands ABBABAAB, sinks in two-finger groups ABBA and BAAB on either side of a VSS tap strip, dummies at the row ends | input conductance at 2.4 GHz with fixed bias, 6.7 to 60 mS: 13.1 mS at slow_cold |
+| im2_injector | 46.20 x 36.73 | 1697 | 113 | aux pair's 16 fingers ABBA, bleed sources in two mirrored rows of 24 fingers ABBAABBAABBA, mirror outputs side by side, dummies at the ends, tail capacitor beside the tail | 20 MHz even-order current into DP, 0.04 to 0.18 uA: 0.052 uA at slow_hot |
+| quad | 17.95 x 31.24 | 564 | 120 | 4 x 4 units in a common centroid (rows 1234, 3412, 2143, 4321), a one-finger dummy at each row end, ptap ring | on-resistance of a switch at the LO peak, at most 28 ohm: 22.4 ohm at slow_hot |
+
+Wiring capacitance of the RF nodes, from each leaf's extraction (total, couplings included):
+
+| Net | cg_pair (fF) | im2_injector (fF) | quad (fF) | Sum (fF) |
+|---|---|---|---|---|
+| DP | 28.2 | 17.8 | 37.0 | 83.0 |
+| DN | 28.3 | 17.4 | 37.8 | 83.5 |
+| SP | 91.0 | 3.9 | | 94.9 |
+| SN | 89.8 | 3.8 | | 93.6 |
+
+The 83 fF on DP is inside the 100 fF that R31 of the design review prices at about 1 dB of IIP3, and most of it is coupling to the IF nets and VDD rather than to VSS (DP to VSS 0.9, 17.8 and 2.7 fF in the three leaves). The inter-leaf wire estimates of `ip/jarmix.sp` (30 fF on DP and DN, 20 fF on SP and SN) stay until the top level is drawn. The injector's own estimates (10 fF on MD, 5 fF on TAIL) are gone with its layout; its extraction puts 23 fF on MD and 30 fF on TAIL, and the 20 MHz row moved by 4 % (0.1138 against 0.1184 uA at typical).
+
+The extraction gives one device a finger, 304 in the three leaves against 46 instances in their schematics, and each finger draws its own mismatch. A two-tone pair on the extracted core takes about 280 s of CPU where the schematic took 52 to 65 s.
+
+The planted layout slip, one switch 1 unit of the quad drained to IFN instead of IFP (`tests/faults/quad_drain_swapped.patch`, applied by the `[[fault]]` of `signoff/quad.toml`), is caught by LVS: 5 devices against 4 on one net, and port IFN with an extra source or drain.
+
 ## Failures and fixes
 
 - IIP3 of -3.46 to -6.97 dBm at the four crossings of ff transistors with wcs passives (`twotone` at commit e4bb750, schematic, no mismatch). Cause: the bleed replica referred the quad's current to one PMOS Vsg over an rppd, so with wcs passives and fast transistors the quad carried 0.73 to 1.00 mA while its switches kept up to 399 mV of unused margin. The crossing configuration had picked one supply and temperature per pairing of transistors and passives and missed three of the four. Fix: a replica loop that holds the headroom above DP (section Quad current by headroom), and the whole grid of 16 crossings in the crossing configuration.
