@@ -1,0 +1,378 @@
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP = ROOT / "ip" / "jarmix.sp"
+
+LO = 2.4e9
+RF = 2.41e9
+IF = 10e6
+HARMONICS = 5  # the RF grid runs n * RF for n = 1 to HARMONICS
+RF_AMPLITUDE = 25.1e-3  # a side, -25 dBm available from the 100 ohm differential source
+LO_AMPLITUDE = 0.2  # a side, 0.8 V peak-to-peak differential
+SETTLE = 50e-9
+WINDOW = 100e-9
+PROBED = ("SP", "SN", "DP", "DN", "LGP", "LGN", "VBLO", "VG", "VBN")
+SWEEP_LO = 0.8  # switching sweep of the differential gate voltage, +- V
+CYCLE_PHASES = 16  # quasi-static points in a quarter LO period
+
+
+@dataclass
+class Setup:
+    header: Path
+    netlist: Path
+    top: Path = TOP
+
+
+def number(value):
+    return f"{value:.10g}"
+
+
+def rf_grid():
+    return f"ac lin {HARMONICS} {number(RF)} {number(HARMONICS * RF)}"
+
+
+def probe_top(text, nets=PROBED, name="jarmix_probe"):
+    """The top subcircuit with inner nets brought out as extra ports, so that a deck can drive or load them."""
+    match = re.search(r"^\.subckt\s+jarmix\s+([^\n]*)\n(.*?)^\.ends\b[^\n]*", text,
+                      re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not match:
+        raise ValueError("no .subckt jarmix ... .ends in the top")
+    ports, body = match.group(1).split(), match.group(2)
+    body_nets = {token.lower() for line in body.splitlines()
+                 if line.strip() and not line.lstrip().startswith(("*", "."))
+                 for token in line.split()[1:]}
+    for net in nets:
+        if net.lower() in {port.lower() for port in ports}:
+            raise ValueError(f"{net} is already a port of the top")
+        if net.lower() not in body_nets:
+            raise ValueError(f"the top has no net {net}")
+    return f".subckt {name} {' '.join(ports + list(nets))}\n{body}.ends {name}\n"
+
+
+def preamble(title, setup):
+    return f"{title}\n.include {setup.header}\n.include {setup.netlist}\n"
+
+
+SUPPLY = """
+* SUPPLY AND ENABLE
+vdd VDD 0 {vdd}
+ven ens 0 {vdd}
+ren ens EN 50
+"""
+
+BASEBAND = """
+* BASEBAND FILTER INPUT
+vcm vcm 0 0.6
+rifp IFP vcm 5k
+rifn IFN vcm 5k
+cifp IFP 0 2p
+cifn IFN 0 2p
+"""
+
+
+# WHOLE MIXER AT REST
+
+def mixer_rest(setup):
+    probe = probe_top(setup.top.read_text())
+    return preamble("jarmix model: operating point, SP and DP admittances and input-stage noise, LO at rest",
+                    setup) + probe + SUPPLY + BASEBAND + f"""
+* RF PORT, 50 OHM A SIDE
+vrfp rfsp 0 dc 0 ac 0
+vrfn rfsn 0 dc 0 ac 0 180
+rsp rfsp RFP 50
+rsn rfsn RFN 50
+
+* LO PORT AT REST
+rlop LOP 0 50
+rlon LON 0 50
+
+* DIFFERENTIAL TEST CURRENTS
+isp 0 SP dc 0 ac 0
+isn 0 SN dc 0 ac 0 180
+idp 0 DP dc 0 ac 0
+idn 0 DN dc 0 ac 0 180
+
+xdut VDD 0 EN RFP RFN LOP LON IFP IFN {' '.join(PROBED)} jarmix_probe
+
+.control
+set filetype=ascii
+op
+write rest_op.raw v(sp) v(dp) v(vg) v(vbn) v(vblo) v(ifp) v(ifn) v(lgp)
+
+* SP ADMITTANCE, RF PINS OPEN
+alter rsp = 1e12
+alter rsn = 1e12
+alter @isp[acmag] = 1
+alter @isn[acmag] = 1
+{rf_grid()}
+write rest_sp.raw v(sp) v(sn)
+
+* DP ADMITTANCE, RF PINS TERMINATED
+alter rsp = 50
+alter rsn = 50
+alter @isp[acmag] = 0
+alter @isn[acmag] = 0
+alter @idp[acmag] = 1
+alter @idn[acmag] = 1
+{rf_grid()}
+write rest_dp.raw v(dp) v(dn)
+
+* RF DRIVE, 1 V DIFFERENTIAL
+alter @idp[acmag] = 0
+alter @idn[acmag] = 0
+alter @vrfp[acmag] = 0.5
+alter @vrfn[acmag] = 0.5
+{rf_grid()}
+write rest_rf.raw v(rfp) v(rfn) v(sp) v(sn) v(dp) v(dn)
+
+* NOISE AT DP
+noise v(dp,dn) vrfp lin {HARMONICS} {number(RF)} {number(HARMONICS * RF)} 1
+* a noise sweep of several points ends on its integrated plot; the densities are the plot before
+setplot previous
+write rest_noise.raw
+.endc
+.end
+"""
+
+
+# BLOCKS
+
+def input_sweep(setup, v_sp, v_dp, v_vg, v_vbn, span=0.08, step=0.002):
+    return preamble("jarmix model: input device swept at its source, gate and drain held", setup) + f"""
+xcg SP SN DP DN VG VBN 0 cg_pair
+vsp SP 0 dc {number(v_sp)}
+vsn SN 0 dc {number(v_sp)}
+vdp DP 0 dc {number(v_dp)}
+vdn DN 0 dc {number(v_dp)}
+vg VG 0 dc {number(v_vg)}
+vbn VBN 0 dc {number(v_vbn)}
+
+.control
+set filetype=ascii
+dc vsp {number(v_sp - span)} {number(v_sp + span)} {number(step)}
+let id = -i(vdp)
+write input_sweep.raw id
+.endc
+.end
+"""
+
+
+def dc_block(setup, v_sp):
+    return preamble("jarmix model: DC block into a held SP node", setup) + f"""
+xdc RFP RFN SP SN rf_dcblock
+vrfp RFP 0 dc 0 ac 1
+vrfn RFN 0 dc 0 ac 1 180
+vsp SP 0 dc {number(v_sp)}
+vsn SN 0 dc {number(v_sp)}
+
+.control
+set filetype=ascii
+{rf_grid()}
+let iblock = i(vsp)
+write dc_block.raw v(rfp) iblock
+.endc
+.end
+"""
+
+
+def quad_block(v_vblo):
+    """Quad with its drain currents sensed, its gate network, the IF load and the baseband filter input."""
+    return f"""
+* QUAD, DRAINS SENSED
+xq DP DN LGP LGN QP QN 0 quad
+vsensep QP IFP 0
+vsensen QN IFN 0
+
+* GATE BIAS
+* One lo_bias copy a gate, its other half idle, so that each gate can take its own DC level
+xlbp LOP LOX1 LGP LGX1 VBLOP 0 lo_bias
+xlbn LOX2 LON LGX2 LGN VBLON 0 lo_bias
+vblop VBLOP 0 dc {number(v_vblo)}
+vblon VBLON 0 dc {number(v_vblo)}
+vlop lsp 0 dc 0 ac 0
+vlon lsn 0 dc 0 ac 0 180
+rlop lsp LOP 50
+rlon lsn LON 50
+rlox1 LOX1 0 50
+rlox2 LOX2 0 50
+
+* IF LOAD
+xload IFP IFN PD VDD 0 if_load
+vdd VDD 0 {{vdd}}
+vpd PD 0 dc 0
+{BASEBAND}
+* DIFFERENTIAL TEST CURRENTS
+itp 0 DP dc 0 ac 0
+itn 0 DN dc 0 ac 0 180
+iip 0 IFP dc 0 ac 0
+iin 0 IFN dc 0 ac 0 180
+"""
+
+
+def test_current(node, magnitude):
+    pair = {"dp": ("itp", "itn"), "if": ("iip", "iin")}[node]
+    return "\n".join(f"alter @{source}[acmag] = {magnitude}" for source in pair)
+
+
+def quad_linear(setup, v_dp, v_vblo):
+    return preamble("jarmix model: quad at the LO crossing with its gate network and IF load", setup) \
+        + quad_block(v_vblo) + f"""
+* DP HELD FOR THE OPERATING POINT, THEN FED BY CURRENT SOURCES
+vhp HP 0 dc {number(v_dp)}
+vhn HN 0 dc {number(v_dp)}
+rhp HP DP 1m
+rhn HN DN 1m
+iqp DP 0 dc 0
+iqn DN 0 dc 0
+
+.control
+set filetype=ascii
+op
+let iq_p = i(vhp)
+let iq_n = i(vhn)
+write quad_op.raw iq_p iq_n v(ifp) v(ifn)
+alter rhp = 1e12
+alter rhn = 1e12
+alter iqp dc = iq_p
+alter iqn dc = iq_n
+
+* QUAD ADMITTANCE
+{test_current("dp", 1)}
+{rf_grid()}
+write quad_y.raw v(dp) v(dn)
+
+* LO AT THE GATES, 1 V A SIDE
+{test_current("dp", 0)}
+alter @vlop[acmag] = 1
+alter @vlon[acmag] = 1
+ac lin 1 {number(LO)} {number(LO)}
+write quad_lo.raw v(lgp) v(lgn)
+.endc
+.end
+"""
+
+
+def switch_sweep(setup, i_quad, v_if, v_vblo, step_fraction=0.01):
+    step = step_fraction * i_quad
+    sweep = f"dc vlo {number(-SWEEP_LO)} {number(SWEEP_LO)} 0.004"
+    return preamble("jarmix model: switch pairs swept against the differential gate voltage", setup) + f"""
+xq DP DN LGP LGN IFP IFN 0 quad
+iqp DP 0 dc {number(i_quad + step)}
+iqn DN 0 dc {number(i_quad - step)}
+vifp IFP 0 dc {number(v_if)}
+vifn IFN 0 dc {number(v_if)}
+
+* GATES AT VBLO +- HALF THE SWEPT VOLTAGE
+vb VB 0 dc {number(v_vblo)}
+vlo LO 0 dc 0
+elgp LGP VB LO 0 0.5
+elgn LGN VB LO 0 -0.5
+
+.control
+set filetype=ascii
+{sweep}
+let difference = i(vifn) - i(vifp)
+write switch_high.raw difference
+alter iqp dc = {number(i_quad - step)}
+alter iqn dc = {number(i_quad + step)}
+{sweep}
+let difference = i(vifn) - i(vifp)
+write switch_low.raw difference
+.endc
+.end
+""", 4 * step
+
+
+def cycle_phases(amplitude):
+    """Differential gate voltages at the middle of CYCLE_PHASES equal steps of a quarter LO period."""
+    return [amplitude * math.cos((k + 0.5) * math.pi / 2 / CYCLE_PHASES) for k in range(CYCLE_PHASES)]
+
+
+def quad_cycle(setup, i_quad, v_dp, v_if, v_vblo, amplitude):
+    steps = []
+    for k, v_lo in enumerate(cycle_phases(amplitude)):
+        steps.append(f"""
+* PHASE {k}
+alter vblop dc = {number(v_vblo + v_lo / 2)}
+alter vblon dc = {number(v_vblo - v_lo / 2)}
+{test_current("if", 1)}
+ac lin 1 {number(IF)} {number(IF)}
+write cycle_if_{k}.raw v(ifp) v(ifn)
+noise v(ifp,ifn) iip lin 1 {number(IF)} {number(IF)} 1
+write cycle_noise_{k}.raw
+{test_current("if", 0)}
+{test_current("dp", 1)}
+ac lin 1 {number(RF)} {number(RF)}
+let difference = i(vsensen) - i(vsensep)
+write cycle_rf_{k}.raw v(dp) v(dn) difference
+{test_current("dp", 0)}""")
+    return preamble("jarmix model: quad, gate network and IF load at quasi-static points of the LO cycle", setup) \
+        + quad_block(v_vblo) + f"""
+iqp DP 0 dc {number(i_quad)}
+iqn DN 0 dc {number(i_quad)}
+
+* The current-fed DP nodes leave a noise analysis without a start for its operating point, which it then cannot find
+.nodeset v(DP)={number(v_dp)} v(DN)={number(v_dp)} v(IFP)={number(v_if)} v(IFN)={number(v_if)}
+
+.control
+set filetype=ascii
+{"".join(steps)}
+.endc
+.end
+"""
+
+
+def load_noise(setup):
+    return preamble("jarmix model: IF load noise against its own impedance", setup) + f"""
+xload IFP IFN PD VDD 0 if_load
+vdd VDD 0 {{vdd}}
+vpd PD 0 dc 0
+iip 0 IFP dc 0 ac 1
+
+.control
+set filetype=ascii
+ac lin 1 1meg 1meg
+write load_z.raw v(ifp)
+noise v(ifp) iip lin 1 1meg 1meg 1
+write load_noise.raw
+.endc
+.end
+"""
+
+
+# TRANSISTORS
+
+def mixer_tone(setup):
+    stop = SETTLE + WINDOW
+    return preamble("jarmix model: one tone at LO+10 MHz through the whole mixer", setup) + f".include {setup.top}\n" \
+        + SUPPLY + BASEBAND + f"""
+* RF SOURCE
+v1p rfsp 0 sin(0 {number(RF_AMPLITUDE)} {number(RF)} 0 0 0)
+v1n rfsn 0 sin(0 {number(-RF_AMPLITUDE)} {number(RF)} 0 0 0)
+rsp rfsp RFP 50
+rsn rfsn RFN 50
+
+* LO SOURCE
+vlop losp 0 sin(0 {number(LO_AMPLITUDE)} {number(LO)} 0 0 0)
+vlon losn 0 sin(0 {number(-LO_AMPLITUDE)} {number(LO)} 0 0 0)
+rlop losp LOP 50
+rlon losn LON 50
+
+xdut VDD 0 EN RFP RFN LOP LON IFP IFN jarmix
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(ifp) v(ifn) v(rfp) v(rfn) v(xdut.lgp) v(xdut.lgn)
+tran 2p {number(stop)} 0 5p
+linearize
+let vif = v(ifp) - v(ifn)
+let vrf = v(rfp) - v(rfn)
+let vlo = v(xdut.lgp) - v(xdut.lgn)
+wrdata tone.txt vif vrf vlo
+.endc
+.end
+"""
