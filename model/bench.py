@@ -12,10 +12,15 @@ from model import decks, noise
 from model import equations as eq
 from model.spice import RawError, SimulationError, noise_densities, read_raw, run_deck
 
+DENSITIES = "Noise Spectral Density Curves"
+
 
 @dataclass
 class Extraction:
-    """Block figures at one corner, all that the gain and noise equations take."""
+    """Block figures at one corner, all that the gain and noise equations take.
+
+    gm' and gm'' of the input device and the admittances at 2RF (4.82 GHz) are kept for the IIP2 and IIP3 terms.
+    """
     temperature: float
     v_sp: float
     v_dp: float
@@ -75,7 +80,7 @@ def extract(setup, folder, temperature):
     y_dp = 1 / per_side(grids["dp"], "v(dp)", "v(dn)")
     drive = read_raw(folder / "rest_rf.raw")
     dp_over_sp = per_side(drive, "v(dp)", "v(dn)") / per_side(drive, "v(sp)", "v(sn)")
-    noise_dp = noise_densities(expect_plot(read_raw(folder / "rest_noise.raw"), "Noise Spectral Density Curves"))
+    noise_dp = noise_densities(expect_plot(read_raw(folder / "rest_noise.raw"), DENSITIES))
 
     # INPUT DEVICE
     run_deck(folder, "input", decks.input_sweep(setup, v_sp, v_dp, v_vg, v_vbn))
@@ -114,21 +119,22 @@ def extract(setup, folder, temperature):
         y_quad_cycle.append(1 / single(per_side(rf, "v(dp)", "v(dn)")))
         # The test current enters DP where the input device draws its current out, hence the sign
         s_rf_cycle.append(-single(rf["difference"]) / 2)
-        plot = expect_plot(read_raw(folder / f"cycle_noise_{k}.raw"), "Noise Spectral Density Curves")
+        plot = expect_plot(read_raw(folder / f"cycle_noise_{k}.raw"), DENSITIES)
         noise_if_cycle.append({name: float(value[0]) for name, value in noise_densities(plot).items()})
 
     # RPPD NOISE
     run_deck(folder, "load_noise", decks.load_noise(setup))
     z_load = single(read_raw(folder / "load_z.raw")["v(ifp)"])
-    load = noise_densities(expect_plot(read_raw(folder / "load_noise.raw"), "Noise Spectral Density Curves"))
-    rppd_noise_ratio = sum(float(value[0]) for value in load.values()) / eq.thermal_density(z_load.real, temperature)
+    load = noise_densities(expect_plot(read_raw(folder / "load_noise.raw"), DENSITIES))
+    rppd_noise_ratio = sum(float(value[0]) for value in load.values()) / eq.thermal_density(z_load.real,
+                                                                                            temperature)
 
     return Extraction(
         temperature=temperature, v_sp=v_sp, v_dp=v_dp, v_if=v_if, v_vblo=v_vblo, device=device,
-        frequencies=frequencies, z_block=z_block, y_sp=y_sp, y_dp=y_dp, dp_over_sp=dp_over_sp, y_quad=y_quad, i_quad=i_quad,
-        lo_amplitude=lo_amplitude, v_lo=high.scale, s_dc=s_dc,
-        z_if_cycle=np.array(z_if_cycle), y_quad_cycle=np.array(y_quad_cycle), s_rf_cycle=np.array(s_rf_cycle),
-        noise_dp=noise_dp, noise_if_cycle=noise_if_cycle, rppd_noise_ratio=rppd_noise_ratio)
+        frequencies=frequencies, z_block=z_block, y_sp=y_sp, y_dp=y_dp, dp_over_sp=dp_over_sp, y_quad=y_quad,
+        i_quad=i_quad, lo_amplitude=lo_amplitude, v_lo=high.scale, s_dc=s_dc, z_if_cycle=np.array(z_if_cycle),
+        y_quad_cycle=np.array(y_quad_cycle), s_rf_cycle=np.array(s_rf_cycle), noise_dp=noise_dp,
+        noise_if_cycle=noise_if_cycle, rppd_noise_ratio=rppd_noise_ratio)
 
 
 # MODEL
@@ -141,7 +147,7 @@ class Gain:
     factor: float  # switching factor of the DC sweep, a1/2
     coefficient: complex  # a1 of the current at DP over the cycle, division and capacitance included
     z_if: complex  # IF load a side, with the quad's mean output conductance
-    z_load: complex  # the same at the crossing alone
+    z_if_crossing: complex  # the same at the crossing alone
     value: float
 
     @property
@@ -163,8 +169,8 @@ def model_gain(x):
 
     z_if = eq.cycle_load(x.z_if_cycle)
     value = eq.conversion_gain(x.device.gm, divider, feedback, coefficient, z_if)
-    return Gain(divider=divider, feedback=feedback, division=division, factor=factor, coefficient=coefficient, z_if=z_if,
-                z_load=x.z_if_cycle[-1], value=value)
+    return Gain(divider=divider, feedback=feedback, division=division, factor=factor, coefficient=coefficient,
+                z_if=z_if, z_if_crossing=x.z_if_cycle[-1], value=value)
 
 
 def noise_budget(x, gain):
@@ -193,7 +199,8 @@ def noise_budget(x, gain):
         group, counted = noise.group_of(name, noise.AT_IF)
         if not counted:
             continue
-        currents = [densities.get(name, 0.0) / abs(2 * z) ** 2 for densities, z in zip(x.noise_if_cycle, x.z_if_cycle)]
+        currents = [densities.get(name, 0.0) / abs(2 * z) ** 2
+                    for densities, z in zip(x.noise_if_cycle, x.z_if_cycle)]
         output[group] = output.get(group, 0.0) + float(np.mean(currents)) * abs(2 * gain.z_if) ** 2
 
     factor = eq.noise_factor(sum(output.values()), output.get("source", 0.0))
@@ -238,7 +245,7 @@ def figures(x, gain, output, factor, cg_transistor_db, lo_gate_amp):
         ("lo_gate_amp", lo_gate_amp),
         ("switching_factor", gain.factor),
         ("if_load_ohm", abs(gain.z_if)),
-        ("if_load_crossing_ohm", abs(gain.z_load)),
+        ("if_load_crossing_ohm", abs(gain.z_if_crossing)),
         ("if_load_peak_ohm", abs(x.z_if_cycle[0])),
         # gain budget: the terms multiply up to cg_model_db
         ("cg_ideal_db", eq.db20(ideal)),
@@ -277,8 +284,8 @@ def main():
         setup, folder, temperature = environment()
         extraction = extract(setup, folder, temperature)
 
-        # The load rppd must make its thermal noise, or every noise figure here reads low
-        if not 0.97 <= extraction.rppd_noise_ratio <= 1.03:
+        # The rppd is 98 % of the IF load's resistance and the header the rest, so a silent rppd reads near 0.03
+        if not 0.9 <= extraction.rppd_noise_ratio <= 1.1:
             raise ValueError(f"IF load noise is {extraction.rppd_noise_ratio:.3f} of 4kT Re(Z); "
                              f"the rppd resistors make no proper noise in .noise")
 

@@ -14,7 +14,7 @@ RF_AMPLITUDE = 25.1e-3  # a side, -25 dBm available from the 100 ohm differentia
 LO_AMPLITUDE = 0.2  # a side, 0.8 V peak-to-peak differential
 SETTLE = 50e-9
 WINDOW = 100e-9
-PROBED = ("SP", "SN", "DP", "DN", "LGP", "LGN", "VBLO", "VG", "VBN")
+PROBED = ("SP", "SN", "DP", "DN", "VBLO", "VG", "VBN")
 SWEEP_LO = 0.8  # switching sweep of the differential gate voltage, +- V
 CYCLE_PHASES = 16  # quasi-static points in a quarter LO period
 
@@ -100,7 +100,7 @@ xdut VDD 0 EN RFP RFN LOP LON IFP IFN {' '.join(PROBED)} jarmix_probe
 .control
 set filetype=ascii
 op
-write rest_op.raw v(sp) v(dp) v(vg) v(vbn) v(vblo) v(ifp) v(ifn) v(lgp)
+write rest_op.raw v(sp) v(dp) v(vg) v(vbn) v(vblo) v(ifp)
 
 * SP ADMITTANCE, RF PINS OPEN
 alter rsp = 1e12
@@ -212,7 +212,7 @@ iin 0 IFN dc 0 ac 0 180
 """
 
 
-def test_current(node, magnitude):
+def ac_test(node, magnitude):
     pair = {"dp": ("itp", "itn"), "if": ("iip", "iin")}[node]
     return "\n".join(f"alter @{source}[acmag] = {magnitude}" for source in pair)
 
@@ -240,12 +240,12 @@ alter iqp dc = iq_p
 alter iqn dc = iq_n
 
 * QUAD ADMITTANCE
-{test_current("dp", 1)}
+{ac_test("dp", 1)}
 {rf_grid()}
 write quad_y.raw v(dp) v(dn)
 
 * LO AT THE GATES, 1 V A SIDE
-{test_current("dp", 0)}
+{ac_test("dp", 0)}
 alter @vlop[acmag] = 1
 alter @vlon[acmag] = 1
 ac lin 1 {number(LO)} {number(LO)}
@@ -298,23 +298,23 @@ def quad_cycle(setup, i_quad, v_dp, v_if, v_vblo, amplitude):
 * PHASE {k}
 alter vblop dc = {number(v_vblo + v_lo / 2)}
 alter vblon dc = {number(v_vblo - v_lo / 2)}
-{test_current("if", 1)}
+{ac_test("if", 1)}
 ac lin 1 {number(IF)} {number(IF)}
 write cycle_if_{k}.raw v(ifp) v(ifn)
 noise v(ifp,ifn) iip lin 1 {number(IF)} {number(IF)} 1
 write cycle_noise_{k}.raw
-{test_current("if", 0)}
-{test_current("dp", 1)}
+{ac_test("if", 0)}
+{ac_test("dp", 1)}
 ac lin 1 {number(RF)} {number(RF)}
 let difference = i(vsensen) - i(vsensep)
 write cycle_rf_{k}.raw v(dp) v(dn) difference
-{test_current("dp", 0)}""")
+{ac_test("dp", 0)}""")
     return preamble("jarmix model: quad, gate network and IF load at quasi-static points of the LO cycle", setup) \
         + quad_block(v_vblo) + f"""
 iqp DP 0 dc {number(i_quad)}
 iqn DN 0 dc {number(i_quad)}
 
-* The current-fed DP nodes leave a noise analysis without a start for its operating point, which it then cannot find
+* A noise analysis finds no operating point for the current-fed DP nodes unless it is given a start
 .nodeset v(DP)={number(v_dp)} v(DN)={number(v_dp)} v(IFP)={number(v_if)} v(IFN)={number(v_if)}
 
 .control
