@@ -147,7 +147,7 @@ def test_cycle_load_averages_conductance():
 
 # GAIN
 
-def test_conversion_gain_of_the_plan():
+def test_conversion_gain_of_a_matched_hard_switching_mixer():
     # (2/pi) x 20 mS x (270 ohm // 5 kohm) is 10.3 dB
     gain = eq.conversion_gain(20e-3, 1.0, 1.0, 4 / math.pi, 270 * 5000 / 5270)
     assert eq.db20(gain) == pytest.approx(10.27, abs=0.01)
