@@ -1,14 +1,6 @@
-import math
-import os
 import sys
 
-KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
-os.environ.setdefault("KLAYOUT_PATH", KIT)
-sys.path[:0] = [os.path.join(KIT, "python"),
-                os.path.join(KIT, "python", "pycell4klayout-api", "source", "python")]
-
-import klayout.db as db
-import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+from kit import Drawing, cuts, picture, snap
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
@@ -50,52 +42,9 @@ SINK_BUSES = ({"SP": (0.15, 2.3), "SN": (3.2, 5.35)}, {"SN": (0.15, 2.3), "SP": 
 STRAPS = ("SP", "SN", "SN", "SP", "SP", "SN", "SN", "SP")
 STRAP_WIDTH = 1.4
 
-layout = db.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
-top = layout.create_cell("cg_pair")
-layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-def rect(name, x1, y1, x2, y2):
-    box = db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
-    top.shapes(layer[name]).insert(box)
-
-
-def label(name, text, x, y):
-    index = layout.layer(*TEXT[name])
-    top.shapes(index).insert(db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
-
-
-def pcell(name, x, y, flip=False, **params):
-    cell = layout.create_cell(name, "SG13_dev", params)
-    if cell is None or cell.bbox().empty():
-        sys.exit(f"PCell {name} {params} came out empty")
-    rotation = db.DTrans.M0 if flip else db.DTrans.R0
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(rotation, db.DVector(x, y))))
-
-
-def cuts(low, high, size, space):
-    count = max(1, math.floor((high - low + space) / (size + space) + 1e-6))
-    start = (low + high) / 2 - (count * size + (count - 1) * space) / 2
-    return [start + i * (size + space) for i in range(count)]
-
-
-def vias(name, x1, y1, x2, y2, size=0.19, space=0.22):
-    x1, x2 = sorted((x1, x2))
-    y1, y2 = sorted((y1, y2))
-    columns = cuts(x1, x2, size, space)
-    rows = cuts(y1, y2, size, space)
-    if len(columns) > 2 and len(rows) > 2:
-        columns = cuts(x1, x2, size, 0.29)
-        rows = cuts(y1, y2, size, 0.29)
-    for x in columns:
-        for y in rows:
-            rect(name, x, y, x + size, y + size)
+drawing = Drawing("cg_pair", LAYERS, TEXT)
+layout, top, layer = drawing.layout, drawing.top, drawing.layer
+rect, label, pcell, vias = drawing.rect, drawing.label, drawing.pcell, drawing.vias
 
 
 class Row:
@@ -285,11 +234,4 @@ layout.write(sys.argv[1])
 
 # PICTURE
 if len(sys.argv) > 2:
-    import klayout.lay as lay
-
-    view = lay.LayoutView()
-    view.load_layout(sys.argv[1], True)
-    view.load_layer_props(os.path.join(KIT, "tech", "sg13g2.lyp"))
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(sys.argv[2], 720, 490)
+    picture(sys.argv[1], sys.argv[2], 720, 490)

@@ -1,12 +1,7 @@
 import os
 import sys
 
-KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
-os.environ.setdefault("KLAYOUT_PATH", KIT)
-sys.path[:0] = [os.path.join(KIT, "python"), os.path.join(KIT, "python", "pycell4klayout-api", "source", "python")]
-
-import klayout.db as db
-import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+from kit import db, picture
 
 # LAYERS
 PSD, GATPOLY, METAL1, VIA1, METAL2, VIA2, METAL3 = (14, 0), (5, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
@@ -171,12 +166,4 @@ print(f"quad: {width:.2f} x {height:.2f} um, {width * height:.0f} um2")
 
 # PICTURE
 if len(sys.argv) > 2:
-    import klayout.lay as lay
-    view = lay.LayoutView()
-    view.load_layout(sys.argv[1], True)
-    view.load_layer_props(os.path.join(KIT, "tech", "sg13g2.lyp"))
-    view.max_hier()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.zoom_fit()
-    view.save_image(sys.argv[2], 520, 900)
+    picture(sys.argv[1], sys.argv[2], 520, 900)
