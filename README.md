@@ -31,26 +31,27 @@ The top subcircuit is `jarmix VDD VSS EN RFP RFN LOP LON IFP IFN` in `ip/jarmix.
 
 ## Results
 
-All figures below come from one `signoff run signoff/jarmix.toml` at commit c1295a8 on the schematic (the leaves as written, with estimated wire loads), at the limits' corners typical (tt, 1.2 V, 27 C), slow_cold and slow_hot (ss, 1.08 V, -40 and 85 C) and fast_hot (ff, 1.32 V, 85 C). IIP2 is the worst of 8 fixed-seed mismatch samples at typical, and power is bounded at typical only. No figure comes from an extracted layout or from the model yet.
+All figures below come from one `signoff run signoff/jarmix.toml` at commit c2dd4bc, whose circuit and benches are those of the final main, at the limits' corners typical (tt, 1.2 V, 27 C), slow_cold and slow_hot (ss, 1.08 V, -40 and 85 C) and fast_hot (ff, 1.32 V, 85 C). The input pair, the injector and the quad are simulated from their extracted layouts (capacitance only), and the other four leaves and the top from their schematics with estimated wire loads; signoff's table labels these rows "on the schematic", because the top is not drawn. IIP2 is the worst of 8 fixed-seed mismatch samples at typical, and power is bounded at typical only.
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_hot | Status |
 |---|---|---|---|---|---|---|
-| Conversion gain (dB) | at least 6 | 9.34 | 8.83 | 8.12 | 9.36 | met |
-| S11, 0.8 to 3 GHz (dB) | at most -6 | -11.22 | -12.79 | -12.48 | -9.07 | met |
-| IIP3 (dBm) | at least -3 | -0.15 | -1.13 | -0.41 | -0.65 | met |
-| IIP2, worst of 8 (dBm) | at least +40 | +47.43 | | | | met |
-| IIP2 without injected AC, worst of 8 (dBm) | reference | +47.43 | | | | |
-| IIP2 improvement (dB) | at least 6 | -0.01 | | | | missed; out of reach of the injection by the IM2 target diagnostic (design notes) |
-| Wake-up (ns) | at most 300 | 70 | 94 | 92 | 52 | met |
+| Conversion gain (dB) | at least 6 | 9.00 | 8.43 | 7.71 | 9.01 | met |
+| S11, 0.8 to 3 GHz (dB) | at most -6 | -10.47 | -10.85 | -10.67 | -8.93 | met |
+| IIP3 (dBm) | at least -3 | -0.29 | -2.00 | -0.83 | -0.63 | met |
+| IIP2, worst of 8 (dBm) | at least +40 | +45.08 | | | | met |
+| IIP2 without injected AC, worst of 8 (dBm) | reference | +45.07 | | | | |
+| IIP2 improvement (dB) | at least 6 | +0.02 | | | | missed; out of reach of the injection by the IM2 target diagnostic (design notes) |
+| Wake-up (ns) | at most 300 | 71 | 95 | 93 | 52 | met |
 | Power, enabled (mW) | at most 11 | 8.33 | | | | met |
 | Start-up supply current (mA) | at least 1 | 6.93 | 3.88 | 5.61 | 11.14 | met |
-| Power-down current (uA) | at most 2 (stretch) | 0.03 | 0.01 | 0.05 | 1.84 | met |
+| Quad current after start-up, a side (mA) | at least 0.5 (project's own) | 1.60 | 1.25 | 1.29 | 1.55 | met |
+| Model gain minus transistor gain (dB) | within 1 | -0.22 | -0.44 | -0.30 | -0.05 | met |
+| DSB noise figure, model estimate (dB) | at most 14 (stretch) | 9.34 | 8.57 | 9.56 | 9.69 | met |
+| Power-down current (uA) | at most 2 (stretch) | 0.03 | 0.003 | 0.05 | 1.84 | met |
 | Bleed loop phase margin (deg) | at least 45 (project's own) | 92 | loop off | 105 | 71 | met |
-| Stack margins, sink / input pair / switch / VBLO (mV) | at least 50 (project's own, stretch) | 43 / 21 / 136 / 67 | 27 / -10 / 254 / 39 | -7 / -26 / 136 / 19 | 63 / 79 / 114 / 86 | missed at 1.08 V and typical (design notes) |
-| Model gain error (dB) | within 1 | | | | | model not built |
-| DSB noise figure (dB) | at most 14 (stretch) | | | | | model not built |
+| Stack margins, sink / input pair / switch / VBLO (mV) | at least 50 (project's own, stretch) | 43 / 21 / 134 / 67 | 27 / -10 / 252 / 39 | -7 / -26 / 134 / 19 | 63 / 79 / 110 / 86 | missed at 1.08 V and typical (design notes) |
 
-The row `startup_quad` (the quad's current after the supply ramp, at least 0.5 mA a side) was added after that run and is measured in the next one. The crossings of the specification's ranges, all 16 of them, are run outside CI (`make crossings`); at c1295a8 every row held at every crossing, IIP3 at -1.97 dBm at worst, and the table is in the design notes.
+The crossings of the specification's ranges, all 16 of them, are run outside CI on the schematic (`make crossings`); at the final circuit every row held at every crossing, IIP3 at -1.97 dBm at worst, and the table is in the design notes.
 
 The planted injection fault (the aux sources wired to VSS) is no longer caught by the iip2 row, which it lowers from +47.43 to +42.29 dBm; it stays listed in `signoff/pending` (design notes, section Failures and fixes).
 

@@ -272,27 +272,27 @@ Step 1's direct drive failed first: the pair's output at VBP sat below its commo
 
 **Bleed overdrive.** Over the grid the bleed sources keep at least 0.24 V between their vdss and VDD - DP (ff_bcs_low_hot, `op` with a probe of the bleed's vdss and gm, edited copy). At L 0.25 um (replica likewise, diode 0.5 um) that spare fell to 0.15 V and their gm at typical to 3.6 mS, 23 % less noise current, but IIP3 fell by 0.1 to 0.4 dB at the hot corners (fast_hot -1.08, ff_wcs_low_hot -2.11, ff_wcs_high_hot -1.51 dBm, `twotone --samples 0`, edited copy), and the loop's phase margin stayed above 84 degrees. We kept L 0.15 um, because the IIP3 margin is what the drawn core will spend (R31 of the design review), while the noise figure is a stretch row.
 
-**Crossing grid.** `make crossings` ran once at commit c1295a8 (configuration `crossings/jarmix_crossings.toml`, schematic, no mismatch, the specification's limits as rows) and ended SIGNOFF PASS: every row holds at every crossing. It took 20.8 minutes (88 CPU-minutes) on 6 to 8 cores shared with other simulations, of which the IM2 block bench took about a third. Names are transistors, passives, supply (low 1.08 V, high 1.32 V) and temperature; "off" marks the crossings where the bleed is off and the loop has no gain.
+**Crossing grid.** `make crossings` ran at commit c1295a8 and again at c12dc77, which adds the start-up row of the quad's current and drops the injector's wire estimates (configuration `crossings/jarmix_crossings.toml`, schematic leaves, no mismatch, the specification's limits as rows). Both ended SIGNOFF PASS: every row holds at every crossing, and gain and IIP3 agree between the two runs to the printed digits. The run at c12dc77 took 35.9 minutes (109 CPU-minutes) on cores shared with a whole sign-off run, and 20.8 minutes at c1295a8; the IM2 block bench takes about a third of it. The table is from c12dc77. Names are transistors, passives, supply (low 1.08 V, high 1.32 V) and temperature; "off" marks the crossings where the bleed is off and the loop has no gain.
 
-| Crossing | Gain (dB) | IIP3 (dBm) | S11 (dB) | Wake-up (ns) | Start-up (mA) | Power-down (uA) | Loop phase margin (deg) | Sink / input / switch / VBLO margin (mV) |
-|---|---|---|---|---|---|---|---|---|
-| typical | 9.34 | -0.15 | -11.22 | 70 | 6.93 | 0.03 | 92 | 43 / 21 / 136 / 67 |
-| ss_wcs_low_cold | 8.83 | -1.13 | -12.79 | 94 | 3.88 | 0.01 | off | 27 / -10 / 254 / 39 |
-| ss_wcs_low_hot | 8.12 | -0.41 | -12.48 | 92 | 5.61 | 0.05 | 105 | -7 / -26 / 136 / 19 |
-| ss_wcs_high_cold | 10.12 | 1.28 | -12.61 | 63 | 5.17 | 0.00 | off | 65 / 27 / 262 / 159 |
-| ss_wcs_high_hot | 9.28 | -0.23 | -12.28 | 71 | 7.33 | 0.06 | 90 | 49 / 44 / 145 / 88 |
-| ss_bcs_low_cold | 8.34 | 1.18 | -11.68 | 87 | 5.04 | 0.00 | off | 19 / -25 / 211 / 20 |
-| ss_bcs_low_hot | 7.26 | 0.35 | -11.20 | 82 | 7.08 | 0.05 | 104 | -22 / -46 / 128 / 12 |
-| ss_bcs_high_cold | 9.43 | 1.79 | -10.20 | 56 | 6.72 | 0.00 | off | 64 / 18 / 196 / 120 |
-| ss_bcs_high_hot | 8.46 | 0.11 | -10.04 | 63 | 9.36 | 0.05 | 87 | 37 / 29 / 134 / 67 |
-| ff_wcs_low_cold | 9.86 | -0.91 | -12.40 | 75 | 5.09 | 0.01 | 107 | 45 / 7 / 136 / 62 |
-| ff_wcs_low_hot | 9.18 | -1.97 | -11.99 | 64 | 7.18 | 1.56 | 82 | 19 / 24 / 101 / 33 |
-| ff_wcs_high_cold | 10.82 | -0.17 | -11.13 | 62 | 6.37 | 0.01 | 100 | 81 / 44 / 158 / 190 |
-| ff_wcs_high_hot | 10.16 | -1.23 | -11.09 | 54 | 8.85 | 1.84 | 73 | 72 / 91 / 121 / 110 |
-| ff_bcs_low_cold | 9.27 | -0.42 | -10.24 | 70 | 6.51 | 0.01 | 97 | 40 / -1 / 122 / 40 |
-| ff_bcs_low_hot | 8.37 | -0.86 | -10.10 | 61 | 8.98 | 1.56 | 82 | 5 / 3 / 96 / 25 |
-| ff_bcs_high_cold | 10.16 | -0.15 | -8.99 | 53 | 8.15 | 0.01 | 86 | 81 / 43 / 140 / 151 |
-| ff_bcs_high_hot | 9.36 | -0.65 | -9.07 | 52 | 11.14 | 1.84 | 71 | 63 / 79 / 114 / 86 |
+| Crossing | Gain (dB) | IIP3 (dBm) | S11 (dB) | Wake-up (ns) | Start-up (mA) | Quad after start-up (mA) | Power-down (uA) | Loop phase margin (deg) | Sink / input / switch / VBLO margin (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| typical | 9.34 | -0.15 | -11.22 | 70 | 6.93 | 1.60 | 0.03 | 92 | 43 / 21 / 133 / 67 |
+| ss_wcs_low_cold | 8.83 | -1.13 | -12.79 | 94 | 3.88 | 1.25 | 0.01 | off | 27 / -10 / 252 / 39 |
+| ss_wcs_low_hot | 8.12 | -0.41 | -12.48 | 92 | 5.61 | 1.29 | 0.05 | 105 | -7 / -26 / 134 / 19 |
+| ss_wcs_high_cold | 10.12 | 1.28 | -12.61 | 63 | 5.17 | 1.67 | 0.00 | off | 65 / 27 / 260 / 159 |
+| ss_wcs_high_hot | 9.28 | -0.23 | -12.28 | 71 | 7.33 | 1.53 | 0.06 | 90 | 49 / 44 / 142 / 88 |
+| ss_bcs_low_cold | 8.34 | 1.18 | -11.68 | 87 | 5.04 | 1.64 | 0.00 | off | 19 / -25 / 209 / 20 |
+| ss_bcs_low_hot | 7.26 | 0.35 | -11.20 | 82 | 7.08 | 1.59 | 0.05 | 104 | -22 / -47 / 126 / 12 |
+| ss_bcs_high_cold | 9.43 | 1.79 | -10.20 | 56 | 6.72 | 2.17 | 0.00 | off | 64 / 18 / 194 / 120 |
+| ss_bcs_high_hot | 8.46 | 0.11 | -10.04 | 63 | 9.36 | 1.85 | 0.05 | 87 | 37 / 29 / 132 / 67 |
+| ff_wcs_low_cold | 9.86 | -0.91 | -12.40 | 75 | 5.09 | 1.41 | 0.01 | 107 | 45 / 7 / 134 / 62 |
+| ff_wcs_low_hot | 9.18 | -1.97 | -11.99 | 64 | 7.18 | 1.07 | 1.56 | 82 | 19 / 23 / 98 / 33 |
+| ff_wcs_high_cold | 10.82 | -0.17 | -11.13 | 62 | 6.37 | 1.80 | 0.01 | 100 | 81 / 43 / 155 / 190 |
+| ff_wcs_high_hot | 10.16 | -1.23 | -11.09 | 54 | 8.85 | 1.30 | 1.84 | 73 | 72 / 91 / 118 / 110 |
+| ff_bcs_low_cold | 9.27 | -0.42 | -10.24 | 70 | 6.51 | 1.70 | 0.01 | 97 | 40 / -1 / 120 / 40 |
+| ff_bcs_low_hot | 8.37 | -0.86 | -10.10 | 61 | 8.98 | 1.32 | 1.56 | 82 | 5 / 3 / 93 / 25 |
+| ff_bcs_high_cold | 10.16 | -0.15 | -8.99 | 53 | 8.15 | 2.12 | 0.01 | 86 | 81 / 43 / 137 / 151 |
+| ff_bcs_high_hot | 9.36 | -0.65 | -9.07 | 52 | 11.14 | 1.55 | 1.84 | 71 | 63 / 79 / 110 / 86 |
 
 The worst IIP3 is -1.97 dBm at ff_wcs_low_hot, 1.03 dB above the row, where the 1.08 V stack leaves the quad 1.07 mA a side (`op` on an edited copy of the same circuit) at 0.28 V of headroom. The lowest gain is 7.26 dB at ss_bcs_low_hot, the worst S11 -8.99 dB at ff_bcs_high_cold. The IM2 block bench ran at every crossing (`build/sim/crossings_im2`): the injector puts 0.007 to 0.044 uA into DP at 20 MHz and 0.031 to 0.149 uA at 4.82 GHz, lowest at the slow crossings with bcs passives at 85 C.
 
@@ -321,7 +321,35 @@ The 83 fF on DP is inside the 100 fF that R31 of the design review prices at abo
 
 The extraction gives one device a finger, 304 in the three leaves against 46 instances in their schematics, and each finger draws its own mismatch. A two-tone pair on the extracted core takes about 280 s of CPU where the schematic took 52 to 65 s.
 
+**Extracted core.** The sign-off run at commit c2dd4bc simulated every row with the three drawn leaves from their extraction (signoff's note lists only rf_dcblock, lo_bias, if_load and bias as not extracted; its table still labels the rows "on the schematic", since the top is not drawn). Every binding row holds. Against the schematic run at c1295a8:
+
+| Row | Schematic, worst corner | Extracted, worst corner | Extracted, typical / slow_cold / slow_hot / fast_hot |
+|---|---|---|---|
+| Gain (dB) | 8.12 at slow_hot | 7.71 at slow_hot | 9.00 / 8.43 / 7.71 / 9.01 |
+| IIP3 (dBm) | -1.13 at slow_cold | -2.00 at slow_cold | -0.29 / -2.00 / -0.83 / -0.63 |
+| S11 (dB) | -9.07 at fast_hot | -8.93 at fast_hot | -10.47 / -10.85 / -10.67 / -8.93 |
+| IIP2, worst of 8 (dBm) | +47.43 | +45.08 | |
+| Wake-up (ns) | 94 at slow_cold | 95 at slow_cold | 71 / 95 / 93 / 52 |
+| Model gain error (dB) | | -0.44 at slow_cold | -0.22 / -0.44 / -0.30 / -0.05 |
+
+The extraction cost 0.9 dB of IIP3 at slow_cold, as R31 of the design review priced the 83 fF of DP wiring, and 0.4 dB of gain. IIP3 keeps 1.0 dB above its row at the worst corner, short of the 2 dB aim before drawing, which the slow_cold input current limits (section Quad current by headroom). The IIP2 samples moved because the extraction draws one mismatch a finger.
+
 The planted layout slip, one switch 1 unit of the quad drained to IFN instead of IFP (`tests/faults/quad_drain_swapped.patch`, applied by the `[[fault]]` of `signoff/quad.toml`), is caught by LVS: 5 devices against 4 on one net, and port IFN with an extra source or drain.
+
+## Model
+
+The model (`model/`) predicts conversion gain and the DSB noise figure from block simulations that the `model` command bench makes at each corner on the netlist that sign-off simulates, the drawn leaves from their extraction. The bench also runs a one-tone transient of the whole mixer at LO+10 MHz, so the agreement row compares model and transistors at the same corner and on the same netlist.
+
+- Input device: gm, gm' and gm'' from a DC sweep of its source with gate and drain held.
+- Input network: the DC block against the SP admittance, and the current division at DP, both from .ac runs at 2.41 GHz.
+- Drain feedback: the input pair sits near the edge of saturation, so the DP swing pulls current back through its output conductance (0.4 to 0.6 dB), from the driven .ac run.
+- Switching: the switching factor from a DC sweep of the quad against the gate LO (0.36 to 0.37 V), and the RF loss inside the quad over the LO cycle from .ac at 16 points of a quarter cycle (0.5 to 0.6 dB).
+- IF load: the load rppd, the 0.5 pF IF capacitor and the baseband input, loaded by the quad's output conductance averaged over the cycle (0.65 to 1.2 dB). Without this term the model read 2 dB high.
+- Noise: .noise of the input stage and quad with each source named, plus a quasi-static switching term and harmonic folding to the 5th LO harmonic. It is an estimate, because ngspice has no periodic noise analysis. The 5 kohm baseband inputs are left out as the next stage's noise. The rppd loads were checked to make noise: their total is 1.013 to 1.021 of 4kT Re(Z).
+
+On the schematic (runs of `signoff sim ... model` in the model's own work, before the layout keys), the model's gain minus the transistors' was -0.17, -0.42, -0.28 and +0.02 dB at typical, slow_cold, slow_hot and fast_hot, and the DSB noise figure 9.1, 8.3, 9.3 and 9.5 dB. On the extracted core at typical it is -0.22 dB (8.83 against 9.05 dB) and 9.34 dB (`signoff sim signoff/jarmix.toml model --corner typical`, at c2dd4bc). The noise budget at typical, in shares of the IF output noise: switches 33 %, IF load rppd 15 %, sinks 14 %, bleed sources 14 %, the source in the signal bands 12 %, input pair 9 %, injector 2 %, and the bias and LO port under 1 %, since their noise reaches the quad as common mode. The plan expected about 13 dB.
+
+IIP2 against mismatch, IIP3 and the long records (the IIP2 distribution over 1,000 samples, band sweeps, wake-up characterisation) are not built yet; gm', gm'' and the admittances are extracted and printed for them. The planted slip that moves a model figure is the core's rppd at half its length (`tests/faults/core_resistor_halved.patch`): it raises the bias currents and the input pair's gm, and power at typical reads 19.5 mW against 11 mW (`power`, schematic leaves of the bias).
 
 ## Failures and fixes
 
