@@ -3,7 +3,7 @@ PYTHON := $(VENV)/bin/python3
 PACKAGES := numpy scipy matplotlib pytest
 SIGNOFF := signoff
 PYTHON_EXE ?= /opt/eda/bin/python3
-GDS := $(patsubst layout/%.py,build/gds/%.gds,$(filter-out layout/core.py,$(wildcard layout/*.py)))
+GDS := $(patsubst layout/%.py,build/gds/%.gds,$(filter-out layout/core.py layout/kit.py,$(wildcard layout/*.py)))
 
 # The benches' post scripts call python3, which must be the venv's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
