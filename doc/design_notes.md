@@ -358,7 +358,7 @@ IIP2 against mismatch, IIP3 and the long records (the IIP2 distribution over 1,0
 - The first bleed loop oscillated near 500 MHz with 13 mV at VBP (a step into FR on an edited copy of the `bleed_loop` bench, typical). Cause: the VBP diode, the PMOS mirror node and FR each put a pole between 200 and 400 MHz, with no dominant one. Fix: 2 pF from VBP to VDD as the dominant pole, and the VBP diode at L 0.3 um for more loop gain; the phase margin is now 71 degrees at the worst corner. The IIP3 steps made before this fix carry the ripple, and they are marked so in section Quad current by headroom.
 - A REF made as a core copy through an rppd held 0.08 V more headroom at the fast and hot corners than at typical, which left ff_wcs_low_hot at -3.39 dBm at best over the REF resistor (`twotone`, edited copies). Cause: I times R from a constant-gm core grows as 1/(mobility x R). Fix: REF a weak-inversion Vgs below VBLO, which follows the switches' threshold.
 - The first step-response version of the loop bench showed no loop gain. Cause: the hold capacitor of 1 F sat behind 1e12 ohm, and at that ratio of conductances ngspice pinned VBP. Fix: the hold capacitor's own value is the parameter (1 fF or 1 F), and the bench became an .ac one.
-- The planted injection slip is no longer caught (fault check of the signoff run at c1295a8). With the quad at its headroom, IIP2 rose from +41.62 to +47.43 dBm on the same 8 seeds, and the slip (aux sources to VSS) takes it to +42.29 dBm, above the row. Three other injection slips were tried on the 8 seeds (edited copies, `signoff sim ... twotone --samples 8`): four mirror outputs a side gave +45.68 dBm, both aux gates coupled from SP +47.54 dBm, and both mirror outputs into DP +47.60 dBm. Cause: the 1:8 mirror keeps every injector slip small against the quad's own IM2. Fix: none without weakening the design; the entry stays and is listed in `signoff/pending`.
+- The planted injection slip is no longer caught (fault check of the signoff run at c1295a8). With the quad at its headroom, IIP2 rose from +41.62 to +47.43 dBm on the same 8 seeds, and the slip (aux sources to VSS) takes it to +42.29 dBm, above the row. Three other injection slips were tried on the 8 seeds (edited copies, `signoff sim ... twotone --samples 8`): four mirror outputs a side gave +45.68 dBm, both aux gates coupled from SP +47.54 dBm, and both mirror outputs into DP +47.60 dBm. Cause: the 1:8 mirror keeps every injector slip small against the quad's own IM2. Fix: none without weakening the design; the entry stays and is listed in `signoff/pending`. Since the injector is simulated from its extraction, the patch to its schematic no longer reaches the rows at all (+45.08 dBm with and without it, fault check of the signoff run at c2dd4bc).
 - Gain of 4.20 dB at fast_hot and IIP3 of -5.97 and -4.53 dBm at slow_cold and fast_hot (sign-off run at d582f05, schematic). Cause: the quad carried a fixed fraction of an input current that spans 3 to 1 over the corners. Fix: bleed sources whose gate is set by a replica of the load drop, a 1:8 injection mirror and sinks 10 % wider (section Corners). The rows now hold with 2.9 dB of gain and 1.2 dB of IIP3 to spare.
 - The first replica (one stage, an 8 um diode) left IIP3 at fast_hot at -5.15 dBm (twotone, fast_hot, schematic, edited copy). Cause: the diode carried the whole fast_hot bleed over 5, so it ran in strong inversion, its Vsg reached 0.83 V and the load drop target rose with it, leaving the switches at the edge of saturation. Fix: a second mirror stage, so the diode can be wide and near weak inversion.
 - Power-down current rose to 3.8 uA at fast_hot with the first bleed sources (powerdown, fast_hot, schematic). Cause: with EN low VBP rested one threshold below VDD through its diode, and the wide bleed sources leaked. Fix: a PMOS pulls VBP to VDD from ENI, and the current came back to 1.82 uA.
