@@ -25,7 +25,7 @@ cifn IFN 0 2p
 xdut VDD 0 EN RFP RFN LOP LON IFP IFN jarmix
 
 .control
-save i(vdd) v(IFP) v(IFN) @n.xdut.xbias.xcn1.nsg13_lv_nmos[ids] @n.xdut.xload.xhdr.nsg13_lv_pmos[ids]
+save i(vdd) v(IFP) v(IFN) v(vcm) @n.xdut.xbias.xcn1.nsg13_lv_nmos[ids] @n.xdut.xload.xhdr.nsg13_lv_pmos[ids]
 * the record runs 10 us past the ramp, and the end current is the mean of its last microsecond
 let stop_s = ramp_s + 10u
 let last_s = stop_s - 1u
@@ -47,7 +47,7 @@ let ramp_us = 1e6 * ramp_s
 * The sinks draw the same supply current whichever way the bleed loop settles, so the quad's own current
 * shows a loop that latched with the bleed taking everything. It is the IF header's current less what the
 * baseband inputs take, halved, since the extracted quad's devices are renumbered
-let quad = (@n.xdut.xload.xhdr.nsg13_lv_pmos[ids] - (v(IFP) + v(IFN) - 1.2) / 5k) / 2
+let quad = (@n.xdut.xload.xhdr.nsg13_lv_pmos[ids] - (v(IFP) + v(IFN) - 2 * v(vcm)) / 5k) / 2
 meas tran quad_end avg quad from=$&last_s to=$&stop_s
 let quad_ma = 1000 * quad_end
 print idd_ma core_ua core_start_us ramp_us quad_ma
