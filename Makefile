@@ -14,7 +14,7 @@ OTHER_CONFIGS = $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 SIM_LOG := build/sim/twotone_typical.log
 CORNERS = $(shell $(PYTHON) -c 'import tomllib; print(*(c["name"] for c in tomllib.load(open("signoff/jarmix.limits.toml", "rb"))["corner"]))')
 
-.PHONY: test sim vth im2 target toggle ramps crossings layout pictures clean
+.PHONY: test sim vth im2 target toggle ramps crossings iip2-records layout pictures clean
 
 test: $(PYTHON) layout
 	@status=0; $(PYTHON) -m pytest -q tests || status=$$?; \
@@ -60,6 +60,18 @@ ramps: $(PYTHON)
 	@status=0; for corner in $(CORNERS); do \
 	    $(SIGNOFF) sim $(CONFIG) startup --corner $$corner --at ramp=1e-6,1e-4 --out build/sim/ramps/$$corner || status=1; \
 	done; exit $$status
+
+# IIP2 against mismatch on the model at typical: the model's slopes, the quad's and loads' draws of 1,000 seeds, then
+# the record against the transistor samples of a sign-off run (VALUES, from `signoff run`, the same netlist)
+VALUES ?= build/signoff/jarmix/spec/values.csv
+DRAW_SAMPLES ?= 1000
+
+iip2-records: $(PYTHON) layout
+	@test -f $(VALUES) || { echo "no sign-off values at $(VALUES); run signoff run $(CONFIG) first" >&2; exit 1; }
+	$(SIGNOFF) sim $(CONFIG) model_iip2 --corner typical --out build/sim/iip2_model
+	$(SIGNOFF) sim $(CONFIG) model_draws --corner typical --samples $(DRAW_SAMPLES) -j $(JOBS) --out build/sim/iip2_draws
+	$(PYTHON) -m model.iip2_record build/sim/iip2_model/spec/model_iip2/typical build/sim/iip2_draws/spec/model_draws \
+	    $(VALUES) doc
 
 # The crossings of the specification's ranges, outside CI: every row of the crossing configuration,
 # then the IM2 block bench, which no row uses, at each of its corners
