@@ -68,7 +68,7 @@ CROSSING_CORNERS = $(shell $(PYTHON) -c 'import tomllib; print(*(c["name"] for c
 
 crossings: $(PYTHON)
 	@test -n "$(CROSSING_CORNERS)" || { echo "no corners read from $(CROSSINGS)" >&2; exit 1; }
-	@status=0; $(SIGNOFF) run $(CROSSINGS) || status=1; \
+	@status=0; $(SIGNOFF) run $(CROSSINGS) -j $(JOBS) || status=1; \
 	printf '%s\n' $(CROSSING_CORNERS) | xargs -P $(JOBS) -I{} \
 	    $(SIGNOFF) sim $(CROSSINGS) im2_block --corner {} --out build/sim/crossings_im2/{} || status=1; \
 	exit $$status
