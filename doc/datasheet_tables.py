@@ -1,0 +1,436 @@
+#!/usr/bin/env python3
+import argparse
+import csv
+import math
+import re
+import shlex
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+SCRIPT = "doc/datasheet_tables.py"
+
+BEGIN = re.compile(r"^<!-- generated (\w+): (.*) -->$")
+END = "<!-- end of generated {} -->"
+HEADER = ["row", "where", "value", "unit", "netlist"]
+SAMPLE = re.compile(r"^(\S+) sample (\d+)$")
+GOAL = re.compile(r"^spec\.(\w+) - spec\.(\w+)$")
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+DECIMALS = {"dB": 2, "dBm": 2, "mW": 2, "mA": 2, "ns": 0, "mV": 0, "deg": 0}
+UNITS = {"ua": "uA", "deg": "deg", "db": "dB", "ma": "mA", "mv": "mV", "ns": "ns"}
+COLUMNS_PER_TABLE = 6
+
+
+class TableError(Exception):
+    pass
+
+
+# CONFIGURATION
+
+def load_config(path):
+    corners, specs, goals = [], [], []
+    for data in config_files(Path(path), set()):
+        corners += data.get("corner", [])
+        specs += data.get("spec", [])
+        goals += data.get("goal", [])
+
+    order = {}
+    for spec in specs:
+        if spec["name"] in order:
+            raise TableError(f"{path}: row {spec['name']} defined twice")
+        if "statistic" in spec:
+            raise TableError(f"{path}: row {spec['name']} has a statistic, which these tables do not show")
+        if "min" not in spec and "max" not in spec:
+            raise TableError(f"{path}: row {spec['name']} has no limit")
+        order[spec["name"]] = spec
+    if not corners:
+        raise TableError(f"{path}: no corner")
+    return {"corners": [corner["name"] for corner in corners], "specs": order, "goals": goals}
+
+
+def config_files(path, seen):
+    if path in seen:
+        raise TableError(f"{path}: included twice")
+    seen.add(path)
+    try:
+        with open(ROOT / path, "rb") as handle:
+            data = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise TableError(f"{path}: {error}") from error
+
+    # included files come first, as signoff lists their rows
+    included = data.get("include", [])
+    files = []
+    for name in [included] if isinstance(included, str) else included:
+        files += config_files(Path(name), seen)
+    return files + [data]
+
+
+# VALUES
+
+def read_values(path, config):
+    names = config["corners"]
+    specs = config["specs"]
+    figures = {name: {} for name in specs}
+    try:
+        handle = open(ROOT / path, newline="")
+    except OSError as error:
+        raise TableError(f"{path}: {error}") from error
+    with handle:
+        reader = csv.reader(handle)
+        header = next(reader, None)
+        if header != HEADER:
+            raise TableError(f"{path}: header {header}, expected {','.join(HEADER)}")
+        for fields in reader:
+            line = reader.line_num
+            if len(fields) != len(HEADER):
+                raise TableError(f"{path}:{line}: {len(fields)} fields, expected {len(HEADER)}")
+            row, where, text, unit, netlist = fields
+            if row not in specs:
+                raise TableError(f"{path}:{line}: row {row} is not in the configuration")
+            if unit != specs[row].get("unit", ""):
+                raise TableError(f"{path}:{line}: unit {unit!r} for row {row}, expected {specs[row].get('unit')!r}")
+            if not netlist:
+                raise TableError(f"{path}:{line}: no netlist")
+            try:
+                value = float(text)
+            except ValueError:
+                raise TableError(f"{path}:{line}: value {text!r} is no number") from None
+            if not math.isfinite(value):
+                raise TableError(f"{path}:{line}: value {text!r} is not finite")
+            match = SAMPLE.match(where)
+            corner, sample = (match[1], int(match[2])) if match else (where, 0)
+            if corner not in names:
+                raise TableError(f"{path}:{line}: corner {corner!r} is not in the configuration")
+            if ("samples" in specs[row]) != bool(match):
+                raise TableError(f"{path}:{line}: {where!r} does not fit the samples of row {row}")
+            if sample in figures[row].setdefault(corner, {}):
+                raise TableError(f"{path}:{line}: {row} at {where} is listed twice")
+            figures[row][corner][sample] = value
+
+    # every row at each of its corners, every sample of a sampled row
+    for name, spec in specs.items():
+        found = figures[name]
+        if "samples" in spec:
+            wanted = set(range(1, spec["samples"] + 1))
+            if len(found) != 1 or set(next(iter(found.values()), {})) != wanted:
+                raise TableError(f"{path}: row {name} lacks its {spec['samples']} samples at one corner")
+        else:
+            wanted = spec.get("corners", names)
+            if set(found) != set(wanted):
+                missing = sorted(set(wanted) - set(found))
+                extra = sorted(set(found) - set(wanted))
+                raise TableError(f"{path}: row {name} missing at {missing}, unexpected at {extra}")
+        figures[name] = {corner: [samples[key] for key in sorted(samples)] for corner, samples in found.items()}
+    return figures
+
+
+# LIMITS
+
+def margin(spec, value):
+    sides = []
+    if "min" in spec:
+        sides.append(value - spec["min"])
+    if "max" in spec:
+        sides.append(spec["max"] - value)
+    return min(sides)
+
+
+def worst(spec, values):
+    return min(values, key=lambda value: margin(spec, value))
+
+
+def limit_text(spec):
+    if "min" in spec and "max" in spec:
+        return f"{number(spec['min'])} to {number(spec['max'])}"
+    if "min" in spec:
+        return f"at least {number(spec['min'])}"
+    return f"at most {number(spec['max'])}"
+
+
+def status_text(met, stretch):
+    word = "met" if met else "missed"
+    return f"{word} (stretch)" if stretch else word
+
+
+def number(value):
+    return f"{value:g}"
+
+
+def shown(value, unit, spec=None):
+    decimals = DECIMALS.get(unit)
+    if decimals is None:
+        decimals = 0 if value == 0 else max(0, 2 - math.floor(math.log10(abs(value))))
+    text = f"{value:.{decimals}f}"
+    if text.startswith("-") and float(text) == 0:
+        text = text[1:]
+    if spec is not None and margin(spec, value) < 0:
+        text = f"**{text}**"
+    return text
+
+
+def figure_label(spec):
+    about = spec.get("about", spec["name"])
+    short = re.split(r", |; | \(", about, maxsplit=1)[0]
+    return f"{short} ({spec['unit']})" if spec.get("unit") else short
+
+
+def table(head, lines):
+    rows = [head, ["---"] * len(head)] + lines
+    return ["| " + " | ".join(cells) + " |" for cells in rows]
+
+
+def goal_terms(goal, config):
+    match = GOAL.match(goal.get("value", ""))
+    if not match or match[1] not in config["specs"] or match[2] not in config["specs"]:
+        raise TableError(f"goal {goal.get('figure')}: value {goal.get('value')!r} is not spec.ROW - spec.ROW")
+    return match[1], match[2]
+
+
+def goal_unit(first, second):
+    units = {first.get("unit"), second.get("unit")}
+    if len(units) != 1:
+        raise TableError(f"goal of {first['name']} and {second['name']}: units {sorted(units)} differ")
+    unit = units.pop()
+    return "dB" if unit == "dBm" else unit
+
+
+# TABLES
+
+def corners_block(attributes):
+    config = load_config(attributes["config"])
+    figures = read_values(attributes["values"], config)
+    names = config["corners"]
+    lines = []
+    for name, spec in config["specs"].items():
+        cells = []
+        for corner in names:
+            values = figures[name].get(corner)
+            if values is None:
+                cells.append("")
+            elif len(values) > 1:
+                cells.append(f"{shown(worst(spec, values), spec['unit'], spec)}, worst of {len(values)}")
+            else:
+                cells.append(shown(values[0], spec["unit"], spec))
+        every = [value for values in figures[name].values() for value in values]
+        met = all(margin(spec, value) >= 0 for value in every)
+        lines.append([f"`{name}`", figure_label(spec), limit_text(spec)] + cells
+                     + [status_text(met, spec.get("stretch", False))])
+    out = table(["Row", "Figure", "Limit"] + names + ["Status"], lines)
+
+    if config["goals"]:
+        lines = []
+        for goal in config["goals"]:
+            first, second = goal_terms(goal, config)
+            specs = config["specs"]
+            value = (worst(specs[first], sum(figures[first].values(), []))
+                     - worst(specs[second], sum(figures[second].values(), [])))
+            met = margin(goal, value) >= 0
+            unit = goal_unit(specs[first], specs[second])
+            lines.append([f"`{goal['figure']}`", f"worst `{first}` less worst `{second}` ({unit})",
+                          limit_text(goal), shown(value, unit, goal), status_text(met, False)])
+        out += [""] + table(["Goal", "Figure", "Limit", "Value", "Status"], lines)
+
+    notes = fewer_corners(config)
+    return out + ([""] + notes if notes else [])
+
+
+def fewer_corners(config):
+    notes = []
+    for name, spec in config["specs"].items():
+        if "samples" in spec:
+            notes.append(f"- `{name}` is judged on {spec['samples']} fixed-seed mismatch samples, "
+                         "and the table shows the worst.")
+        elif "corners" in spec:
+            left = [corner for corner in config["corners"] if corner not in spec["corners"]]
+            reason = spec.get("reason", "no reason given in the configuration")
+            notes.append(f"- `{name}` is not run at {', '.join(left)}: {reason}.")
+    return notes
+
+
+def samples_block(attributes):
+    config = load_config(attributes["config"])
+    figures = read_values(attributes["values"], config)
+    specs = config["specs"]
+    sampled = [name for name, spec in specs.items() if "samples" in spec]
+    if not sampled:
+        raise TableError(f"{attributes['config']}: no sampled row")
+    count = {specs[name]["samples"] for name in sampled}
+    if len(count) != 1:
+        raise TableError(f"{attributes['config']}: sampled rows differ in their number of samples")
+    count = count.pop()
+    columns = {name: next(iter(figures[name].values())) for name in sampled}
+
+    differences = []
+    for goal in config["goals"]:
+        first, second = goal_terms(goal, config)
+        if first in columns and second in columns:
+            differences.append((first, second, goal_unit(specs[first], specs[second])))
+
+    head = ["Sample"] + [f"`{name}` ({specs[name]['unit']})" for name in sampled]
+    head += [f"`{first}` less `{second}` ({unit})" for first, second, unit in differences]
+    lines = []
+    for index in range(count):
+        cells = [str(index + 1)] + [shown(columns[name][index], specs[name]["unit"]) for name in sampled]
+        cells += [shown(columns[first][index] - columns[second][index], unit) for first, second, unit in differences]
+        lines.append(cells)
+    cells = [f"worst of {count}"] + [shown(worst(specs[name], columns[name]), specs[name]["unit"]) for name in sampled]
+    cells += [shown(worst(specs[first], columns[first]) - worst(specs[second], columns[second]), unit)
+              for first, second, unit in differences]
+    return table(head, lines + [cells])
+
+
+def crossings_block(attributes):
+    config = load_config(attributes["config"])
+    figures = read_values(attributes["values"], config)
+    specs = config["specs"]
+    names = list(specs)
+    for name in names:
+        if "samples" in specs[name]:
+            raise TableError(f"{attributes['config']}: sampled row {name} in a crossing table")
+
+    out = []
+    for start in range(0, len(names), COLUMNS_PER_TABLE):
+        part = names[start:start + COLUMNS_PER_TABLE]
+        head = ["Crossing"] + [f"`{name}` ({specs[name]['unit']})" for name in part]
+        lines = [["limit"] + [limit_text(specs[name]) for name in part]]
+        for corner in config["corners"]:
+            cells = [corner]
+            for name in part:
+                values = figures[name].get(corner)
+                cells.append("" if values is None else shown(values[0], specs[name]["unit"], specs[name]))
+            lines.append(cells)
+        worst_cells, where_cells, status_cells = ["worst"], ["worst at"], ["status"]
+        for name in part:
+            spec = specs[name]
+            corner, values = min(figures[name].items(), key=lambda item: margin(spec, item[1][0]))
+            worst_cells.append(shown(values[0], spec["unit"], spec))
+            where_cells.append(corner)
+            met = all(margin(spec, value[0]) >= 0 for value in figures[name].values())
+            status_cells.append(status_text(met, spec.get("stretch", False)))
+        out += ([""] if out else []) + table(head, lines + [worst_cells, where_cells, status_cells])
+
+    notes = fewer_corners(config)
+    return out + ([""] + notes if notes else [])
+
+
+def bench_block(attributes):
+    config = load_config(attributes["config"])
+    names = [name.strip() for name in attributes["figures"].split(",") if name.strip()]
+    if not names:
+        raise TableError("bench table with no figure")
+    lines = []
+    for corner in config["corners"]:
+        path = attributes["logs"].format(corner=corner)
+        try:
+            text = (ROOT / path).read_text()
+        except OSError as error:
+            raise TableError(f"{path}: {error}") from error
+        found = {}
+        for number_, line in enumerate(text.splitlines(), start=1):
+            match = FIGURE.match(line.strip())
+            if not match:
+                raise TableError(f"{path}:{number_}: unparsed line {line!r}")
+            try:
+                found[match[1]] = float(match[2])
+            except ValueError:
+                raise TableError(f"{path}:{number_}: value {match[2]!r} is no number") from None
+        cells = [corner]
+        for name in names:
+            if name not in found or not math.isfinite(found[name]):
+                raise TableError(f"{path}: no finite figure {name}")
+            cells.append(shown(found[name], unit_of(name)))
+        lines.append(cells)
+    return table(["Corner"] + [f"`{name}` ({unit_of(name)})" for name in names], lines)
+
+
+def unit_of(name):
+    suffix = name.rsplit("_", 1)[-1]
+    if suffix not in UNITS:
+        raise TableError(f"figure {name}: no unit known for the suffix {suffix!r}")
+    return UNITS[suffix]
+
+
+BLOCKS = {
+    "corners": (corners_block, {"values", "config", "run", "netlist"}),
+    "samples": (samples_block, {"values", "config", "run", "netlist"}),
+    "crossings": (crossings_block, {"values", "config", "run", "netlist"}),
+    "bench": (bench_block, {"logs", "config", "figures", "run", "netlist"}),
+}
+
+
+# DOCUMENT
+
+def parse_attributes(kind, text):
+    attributes = {}
+    try:
+        words = shlex.split(text)
+    except ValueError as error:
+        raise TableError(f"generated {kind}: {error}") from error
+    for word in words:
+        key, equals, value = word.partition("=")
+        if not equals or key in attributes:
+            raise TableError(f"generated {kind}: attribute {word!r} is not one key=value")
+        attributes[key] = value
+    wanted = BLOCKS[kind][1]
+    if set(attributes) != wanted:
+        raise TableError(f"generated {kind}: attributes {sorted(attributes)}, expected {sorted(wanted)}")
+    return attributes
+
+
+def source_line(kind, attributes):
+    source = attributes.get("values") or attributes["logs"]
+    return (f"Generated by `{SCRIPT}` from `{source}`, written by {attributes['run']} "
+            f"({attributes['netlist']}). Edits here are lost when the script runs again.")
+
+
+def fill(text):
+    lines = text.splitlines()
+    out = []
+    index = 0
+    blocks = 0
+    while index < len(lines):
+        line = lines[index]
+        out.append(line)
+        index += 1
+        match = BEGIN.match(line.strip())
+        if not match:
+            continue
+        kind = match[1]
+        if kind not in BLOCKS:
+            raise TableError(f"line {index}: unknown table kind {kind!r}")
+        attributes = parse_attributes(kind, match[2])
+        end = END.format(kind)
+        try:
+            stop = next(position for position in range(index, len(lines)) if lines[position].strip() == end)
+        except StopIteration:
+            raise TableError(f"line {index}: no {end!r}") from None
+        if any(BEGIN.match(lines[position].strip()) for position in range(index, stop)):
+            raise TableError(f"line {index}: a generated block opens inside another")
+        out += ["", source_line(kind, attributes), ""] + BLOCKS[kind][0](attributes) + ["", end]
+        index = stop + 1
+        blocks += 1
+    if not blocks:
+        raise TableError("no generated block")
+    return "\n".join(out) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Write the datasheet's result tables from sign-off runs")
+    parser.add_argument("document", type=Path)
+    arguments = parser.parse_args()
+    try:
+        text = arguments.document.read_text()
+        result = fill(text)
+    except (OSError, TableError) as error:
+        print(f"datasheet_tables: {error}", file=sys.stderr)
+        return 1
+    if result != text:
+        arguments.document.write_text(result)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
