@@ -14,7 +14,7 @@ OTHER_CONFIGS = $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 SIM_LOG := build/sim/twotone_typical.log
 CORNERS = $(shell $(PYTHON) -c 'import tomllib; print(*(c["name"] for c in tomllib.load(open("signoff/jarmix.limits.toml", "rb"))["corner"]))')
 
-.PHONY: test sim vth im2 target toggle ramps crossings layout pictures clean
+.PHONY: test sim vth im2 target toggle ramps crossings datasheet layout pictures clean
 
 test: $(PYTHON) layout
 	@status=0; $(PYTHON) -m pytest -q tests || status=$$?; \
@@ -72,6 +72,11 @@ crossings: $(PYTHON)
 	printf '%s\n' $(CROSSING_CORNERS) | xargs -P $(JOBS) -I{} \
 	    $(SIGNOFF) sim $(CROSSINGS) im2_block --corner {} --out build/sim/crossings_im2/{} || status=1; \
 	exit $$status
+
+# The datasheet's tables and plots, from the sign-off run and the crossing run left under build/
+datasheet: $(PYTHON)
+	$(PYTHON) doc/datasheet_tables.py doc/datasheet.md
+	$(PYTHON) doc/datasheet_plots.py
 
 # LAYOUT
 # KLayout's Python with IHP's PCells draws each leaf of the core; GDS stays under build/

@@ -159,10 +159,12 @@ def number(value):
     return f"{value:g}"
 
 
-def shown(value, unit, spec=None):
+def shown(value, unit, spec=None, most=None):
     decimals = DECIMALS.get(unit)
     if decimals is None:
         decimals = 0 if value == 0 else max(0, 2 - math.floor(math.log10(abs(value))))
+    if most is not None:
+        decimals = min(decimals, most)
     text = f"{value:.{decimals}f}"
     if text.startswith("-") and float(text) == 0:
         text = text[1:]
@@ -334,16 +336,23 @@ def bench_block(attributes):
             if not match:
                 raise TableError(f"{path}:{number_}: unparsed line {line!r}")
             try:
-                found[match[1]] = float(match[2])
+                found[match[1]] = float(match[2]), places(match[2])
             except ValueError:
                 raise TableError(f"{path}:{number_}: value {match[2]!r} is no number") from None
         cells = [corner]
         for name in names:
-            if name not in found or not math.isfinite(found[name]):
+            if name not in found or not math.isfinite(found[name][0]):
                 raise TableError(f"{path}: no finite figure {name}")
-            cells.append(shown(found[name], unit_of(name)))
+            cells.append(shown(found[name][0], unit_of(name), most=found[name][1]))
         lines.append(cells)
     return table(["Corner"] + [f"`{name}` ({unit_of(name)})" for name in names], lines)
+
+
+# decimals as printed, so that a table shows no digit that the log does not hold
+def places(text):
+    if "e" in text.lower():
+        return None
+    return len(text.partition(".")[2])
 
 
 def unit_of(name):

@@ -95,7 +95,7 @@ def test_crossing_table_in_both_orders(tmp_path):
 
 
 def test_bench_table(tmp_path):
-    for corner, (low, high) in {"typical": (0.0211, 0.0894), "ss_low_cold": (0.0442, 0.124),
+    for corner, (low, high) in {"typical": (0.0211, 0.0894), "ss_low_cold": (0.0442, 0.12345),
                                 "ff_high_hot": (0.017, 3.0)}.items():
         folder = tmp_path / corner
         folder.mkdir()
@@ -107,8 +107,8 @@ def test_bench_table(tmp_path):
     assert done.returncode == 0, done.stderr
     lines = path.read_text().splitlines()
     assert "| Corner | `injected_20m_ua` (uA) | `injected_4g82_ua` (uA) |" in lines
-    assert "| ss_low_cold | 0.0442 | 0.124 |" in lines
-    assert "| ff_high_hot | 0.0170 | 3.00 |" in lines
+    assert "| ss_low_cold | 0.0442 | 0.123 |" in lines
+    assert "| ff_high_hot | 0.017 | 3.0 |" in lines
 
 
 def test_bench_log_with_an_unparsed_line_fails(tmp_path):
