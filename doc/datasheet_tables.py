@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import csv
+import json
 import math
 import re
 import shlex
@@ -14,6 +15,8 @@ SCRIPT = "doc/datasheet_tables.py"
 BEGIN = re.compile(r"^<!-- generated (\w+): (.*) -->$")
 END = "<!-- end of generated {} -->"
 HEADER = ["row", "where", "value", "unit", "netlist"]
+TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
+RULE = re.compile(r"^:?-+:?$")
 SAMPLE = re.compile(r"^(\S+) sample (\d+)$")
 GOAL = re.compile(r"^spec\.(\w+) - spec\.(\w+)$")
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
@@ -31,7 +34,8 @@ class TableError(Exception):
 
 def load_config(path):
     corners, specs, goals = [], [], []
-    for data in config_files(Path(path), set()):
+    files = config_files(Path(path), set())
+    for data in files:
         corners += data.get("corner", [])
         specs += data.get("spec", [])
         goals += data.get("goal", [])
@@ -44,10 +48,16 @@ def load_config(path):
             raise TableError(f"{path}: row {spec['name']} has a statistic, which these tables do not show")
         if "min" not in spec and "max" not in spec:
             raise TableError(f"{path}: row {spec['name']} has no limit")
+        if not spec.get("about"):
+            raise TableError(f"{path}: row {spec['name']} has no about, by which signoff's table names it")
         order[spec["name"]] = spec
+    for goal in goals:
+        if not goal.get("figure"):
+            raise TableError(f"{path}: a goal has no figure")
     if not corners:
         raise TableError(f"{path}: no corner")
-    return {"corners": [corner["name"] for corner in corners], "specs": order, "goals": goals}
+    return {"name": files[-1].get("name", Path(path).stem), "corners": [corner["name"] for corner in corners],
+            "specs": order, "goals": goals}
 
 
 def config_files(path, seen):
@@ -94,18 +104,8 @@ def read_values(path, config):
                 raise TableError(f"{path}:{line}: unit {unit!r} for row {row}, expected {specs[row].get('unit')!r}")
             if not netlist:
                 raise TableError(f"{path}:{line}: no netlist")
-            try:
-                value = float(text)
-            except ValueError:
-                raise TableError(f"{path}:{line}: value {text!r} is no number") from None
-            if not math.isfinite(value):
-                raise TableError(f"{path}:{line}: value {text!r} is not finite")
-            match = SAMPLE.match(where)
-            corner, sample = (match[1], int(match[2])) if match else (where, 0)
-            if corner not in names:
-                raise TableError(f"{path}:{line}: corner {corner!r} is not in the configuration")
-            if ("samples" in specs[row]) != bool(match):
-                raise TableError(f"{path}:{line}: {where!r} does not fit the samples of row {row}")
+            value = finite(text, f"{path}:{line}")
+            corner, sample = place(where, specs[row], names, f"{path}:{line}")
             if sample in figures[row].setdefault(corner, {}):
                 raise TableError(f"{path}:{line}: {row} at {where} is listed twice")
             figures[row][corner][sample] = value
@@ -127,39 +127,146 @@ def read_values(path, config):
     return figures
 
 
-# LIMITS
+def finite(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise TableError(f"{where}: value {text!r} is no number") from None
+    if not math.isfinite(value):
+        raise TableError(f"{where}: value {text!r} is not finite")
+    return value
 
-def margin(spec, value):
-    sides = []
-    if "min" in spec:
-        sides.append(value - spec["min"])
-    if "max" in spec:
-        sides.append(spec["max"] - value)
-    return min(sides)
+
+def place(where, spec, corners, context):
+    match = SAMPLE.match(where)
+    corner, sample = (match[1], int(match[2])) if match else (where, 0)
+    if corner not in corners:
+        raise TableError(f"{context}: corner {corner!r} is not in the configuration")
+    if ("samples" in spec) != bool(match):
+        raise TableError(f"{context}: {where!r} does not fit the samples of row {spec['name']}")
+    return corner, sample
 
 
-def worst(spec, values):
-    return min(values, key=lambda value: margin(spec, value))
+# SIGNOFF'S TABLE AND REPORT
 
+def table_path(values):
+    return Path(values).parent / "table.md"
+
+
+def report_path(values):
+    return Path(values).parent.parent / "report.json"
+
+
+def read_table(values, config):
+    path = table_path(values)
+    try:
+        lines = (ROOT / path).read_text().rstrip("\n").splitlines()
+    except OSError as error:
+        raise TableError(f"{path}: {error}") from error
+    if not lines or split_cells(lines[0]) != TABLE_HEADER:
+        raise TableError(f"{path}: header {lines[0] if lines else ''!r}, expected | {' | '.join(TABLE_HEADER)} |")
+    rule = split_cells(lines[1]) if len(lines) > 1 else None
+    if rule is None or len(rule) != len(TABLE_HEADER) or not all(RULE.match(cell) for cell in rule):
+        raise TableError(f"{path}:2: no rule under the header")
+
+    described = {}
+    for name, spec in config["specs"].items():
+        if spec["about"] in described:
+            raise TableError(f"{path}: rows {described[spec['about']]} and {name} share the about {spec['about']!r}")
+        described[spec["about"]] = name
+
+    found = {}
+    for number_, line in enumerate(lines[2:], start=3):
+        context = f"{path}:{number_}"
+        fields = split_cells(line)
+        if fields is None or len(fields) != len(TABLE_HEADER):
+            raise TableError(f"{context}: unparsed line {line!r}")
+        entry = dict(zip(TABLE_HEADER, fields))
+        name = described.get(entry["Row"])
+        if name is None:
+            raise TableError(f"{context}: row {entry['Row']!r} matches no row of the configuration")
+        if name in found:
+            raise TableError(f"{context}: row {name} is listed twice")
+        spec = config["specs"][name]
+        if entry["Unit"] != spec.get("unit", ""):
+            raise TableError(f"{context}: unit {entry['Unit']!r} for row {name}, expected {spec.get('unit')!r}")
+        for column in ("Limit", "Status"):
+            if not entry[column]:
+                raise TableError(f"{context}: no {column} for row {name}")
+        place(entry["Where"], spec, config["corners"], context)
+        found[name] = {"limit": entry["Limit"], "worst": finite(entry["Worst"], context),
+                       "where": entry["Where"], "status": entry["Status"]}
+
+    missing = [name for name in config["specs"] if name not in found]
+    if missing:
+        raise TableError(f"{path}: no line for row {', '.join(missing)}")
+    return found
+
+
+def split_cells(line):
+    line = line.strip()
+    if len(line) < 2 or not line.startswith("|") or not line.endswith("|"):
+        return None
+    return [cell.strip() for cell in line[1:-1].split("|")]
+
+
+def read_goals(values, config):
+    path = report_path(values)
+    try:
+        with open(ROOT / path) as handle:
+            report = json.load(handle)
+    except (OSError, json.JSONDecodeError) as error:
+        raise TableError(f"{path}: {error}") from error
+    name = lookup(path, report, "name")
+    if name != config["name"]:
+        raise TableError(f"{path}: report of {name!r}, expected {config['name']!r}")
+    items = lookup(path, report, "checks", "goals", "items")
+    if not isinstance(items, list):
+        raise TableError(f"{path}: checks.goals.items is no list")
+
+    goals = {}
+    for goal in config["goals"]:
+        figure = goal["figure"]
+        value = lookup(path, report, "figures", figure)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise TableError(f"{path}: figure {figure} is {value!r}, not a finite number")
+        matches = [item for item in items if isinstance(item, dict) and item.get("name") == figure]
+        if len(matches) != 1:
+            raise TableError(f"{path}: {len(matches)} items of the goals check for {figure}, expected 1")
+        status = matches[0].get("status")
+        if not isinstance(status, str) or not status:
+            raise TableError(f"{path}: the goals check item {figure} has no status")
+        if matches[0].get("pending"):
+            status += " (pending)"
+        goals[figure] = {"value": value, "status": status}
+    return goals
+
+
+def lookup(path, data, *keys):
+    for depth, key in enumerate(keys):
+        if not isinstance(data, dict) or key not in data:
+            raise TableError(f"{path}: no {' / '.join(keys[:depth + 1])}")
+        data = data[key]
+    return data
+
+
+# LAYOUT
 
 def limit_text(spec):
     if "min" in spec and "max" in spec:
         return f"{number(spec['min'])} to {number(spec['max'])}"
     if "min" in spec:
         return f"at least {number(spec['min'])}"
-    return f"at most {number(spec['max'])}"
-
-
-def status_text(met, stretch):
-    word = "met" if met else "missed"
-    return f"{word} (stretch)" if stretch else word
+    if "max" in spec:
+        return f"at most {number(spec['max'])}"
+    return "none"
 
 
 def number(value):
     return f"{value:g}"
 
 
-def shown(value, unit, spec=None, most=None):
+def shown(value, unit, most=None):
     decimals = DECIMALS.get(unit)
     if decimals is None:
         decimals = 0 if value == 0 else max(0, 2 - math.floor(math.log10(abs(value))))
@@ -168,14 +275,11 @@ def shown(value, unit, spec=None, most=None):
     text = f"{value:.{decimals}f}"
     if text.startswith("-") and float(text) == 0:
         text = text[1:]
-    if spec is not None and margin(spec, value) < 0:
-        text = f"**{text}**"
     return text
 
 
 def figure_label(spec):
-    about = spec.get("about", spec["name"])
-    short = re.split(r", |; | \(", about, maxsplit=1)[0]
+    short = re.split(r", |; | \(", spec["about"], maxsplit=1)[0]
     return f"{short} ({spec['unit']})" if spec.get("unit") else short
 
 
@@ -204,6 +308,8 @@ def goal_unit(first, second):
 def corners_block(attributes):
     config = load_config(attributes["config"])
     figures = read_values(attributes["values"], config)
+    verdicts = read_table(attributes["values"], config)
+    sources = [attributes["values"], table_path(attributes["values"])]
     names = config["corners"]
     lines = []
     for name, spec in config["specs"].items():
@@ -213,30 +319,26 @@ def corners_block(attributes):
             if values is None:
                 cells.append("")
             elif len(values) > 1:
-                cells.append(f"{shown(worst(spec, values), spec['unit'], spec)}, worst of {len(values)}")
+                cells.append(f"{shown(verdicts[name]['worst'], spec['unit'])}, worst of {len(values)}")
             else:
-                cells.append(shown(values[0], spec["unit"], spec))
-        every = [value for values in figures[name].values() for value in values]
-        met = all(margin(spec, value) >= 0 for value in every)
-        lines.append([f"`{name}`", figure_label(spec), limit_text(spec)] + cells
-                     + [status_text(met, spec.get("stretch", False))])
+                cells.append(shown(values[0], spec["unit"]))
+        lines.append([f"`{name}`", figure_label(spec), verdicts[name]["limit"]] + cells + [verdicts[name]["status"]])
     out = table(["Row", "Figure", "Limit"] + names + ["Status"], lines)
 
     if config["goals"]:
+        reached = read_goals(attributes["values"], config)
+        sources.append(report_path(attributes["values"]))
         lines = []
         for goal in config["goals"]:
             first, second = goal_terms(goal, config)
-            specs = config["specs"]
-            value = (worst(specs[first], sum(figures[first].values(), []))
-                     - worst(specs[second], sum(figures[second].values(), [])))
-            met = margin(goal, value) >= 0
-            unit = goal_unit(specs[first], specs[second])
+            unit = goal_unit(config["specs"][first], config["specs"][second])
+            result = reached[goal["figure"]]
             lines.append([f"`{goal['figure']}`", f"worst `{first}` less worst `{second}` ({unit})",
-                          limit_text(goal), shown(value, unit, goal), status_text(met, False)])
+                          limit_text(goal), shown(result["value"], unit), result["status"]])
         out += [""] + table(["Goal", "Figure", "Limit", "Value", "Status"], lines)
 
     notes = fewer_corners(config)
-    return out + ([""] + notes if notes else [])
+    return sources, out + ([""] + notes if notes else [])
 
 
 def fewer_corners(config):
@@ -244,7 +346,7 @@ def fewer_corners(config):
     for name, spec in config["specs"].items():
         if "samples" in spec:
             notes.append(f"- `{name}` is judged on {spec['samples']} fixed-seed mismatch samples, "
-                         "and the table shows the worst.")
+                         "and the table shows signoff's worst of them.")
         elif "corners" in spec:
             left = [corner for corner in config["corners"] if corner not in spec["corners"]]
             reason = spec.get("reason", "no reason given in the configuration")
@@ -255,6 +357,8 @@ def fewer_corners(config):
 def samples_block(attributes):
     config = load_config(attributes["config"])
     figures = read_values(attributes["values"], config)
+    verdicts = read_table(attributes["values"], config)
+    sources = [attributes["values"], table_path(attributes["values"])]
     specs = config["specs"]
     sampled = [name for name, spec in specs.items() if "samples" in spec]
     if not sampled:
@@ -269,24 +373,32 @@ def samples_block(attributes):
     for goal in config["goals"]:
         first, second = goal_terms(goal, config)
         if first in columns and second in columns:
-            differences.append((first, second, goal_unit(specs[first], specs[second])))
+            differences.append((first, second, goal_unit(specs[first], specs[second]), goal["figure"]))
+    reached = {}
+    if differences:
+        reached = read_goals(attributes["values"], config)
+        sources.append(report_path(attributes["values"]))
 
     head = ["Sample"] + [f"`{name}` ({specs[name]['unit']})" for name in sampled]
-    head += [f"`{first}` less `{second}` ({unit})" for first, second, unit in differences]
+    head += [f"`{first}` less `{second}` ({unit})" for first, second, unit, _ in differences]
     lines = []
     for index in range(count):
         cells = [str(index + 1)] + [shown(columns[name][index], specs[name]["unit"]) for name in sampled]
-        cells += [shown(columns[first][index] - columns[second][index], unit) for first, second, unit in differences]
+        cells += [shown(columns[first][index] - columns[second][index], unit)
+                  for first, second, unit, _ in differences]
         lines.append(cells)
-    cells = [f"worst of {count}"] + [shown(worst(specs[name], columns[name]), specs[name]["unit"]) for name in sampled]
-    cells += [shown(worst(specs[first], columns[first]) - worst(specs[second], columns[second]), unit)
-              for first, second, unit in differences]
-    return table(head, lines + [cells])
+
+    # the goal's own figure stands under the differences, as it is worst less worst
+    worst_cells = [f"worst of {count}"] + [shown(verdicts[name]["worst"], specs[name]["unit"]) for name in sampled]
+    worst_cells += [shown(reached[figure]["value"], unit) for _, _, unit, figure in differences]
+    where_cells = ["worst at"] + [verdicts[name]["where"] for name in sampled] + [""] * len(differences)
+    return sources, table(head, lines + [worst_cells, where_cells])
 
 
 def crossings_block(attributes):
     config = load_config(attributes["config"])
     figures = read_values(attributes["values"], config)
+    verdicts = read_table(attributes["values"], config)
     specs = config["specs"]
     names = list(specs)
     for name in names:
@@ -297,25 +409,20 @@ def crossings_block(attributes):
     for start in range(0, len(names), COLUMNS_PER_TABLE):
         part = names[start:start + COLUMNS_PER_TABLE]
         head = ["Crossing"] + [f"`{name}` ({specs[name]['unit']})" for name in part]
-        lines = [["limit"] + [limit_text(specs[name]) for name in part]]
+        lines = [["limit"] + [verdicts[name]["limit"] for name in part]]
         for corner in config["corners"]:
             cells = [corner]
             for name in part:
                 values = figures[name].get(corner)
-                cells.append("" if values is None else shown(values[0], specs[name]["unit"], specs[name]))
+                cells.append("" if values is None else shown(values[0], specs[name]["unit"]))
             lines.append(cells)
-        worst_cells, where_cells, status_cells = ["worst"], ["worst at"], ["status"]
-        for name in part:
-            spec = specs[name]
-            corner, values = min(figures[name].items(), key=lambda item: margin(spec, item[1][0]))
-            worst_cells.append(shown(values[0], spec["unit"], spec))
-            where_cells.append(corner)
-            met = all(margin(spec, value[0]) >= 0 for value in figures[name].values())
-            status_cells.append(status_text(met, spec.get("stretch", False)))
-        out += ([""] if out else []) + table(head, lines + [worst_cells, where_cells, status_cells])
+        lines.append(["worst"] + [shown(verdicts[name]["worst"], specs[name]["unit"]) for name in part])
+        lines.append(["worst at"] + [verdicts[name]["where"] for name in part])
+        lines.append(["status"] + [verdicts[name]["status"] for name in part])
+        out += ([""] if out else []) + table(head, lines)
 
     notes = fewer_corners(config)
-    return out + ([""] + notes if notes else [])
+    return [attributes["values"], table_path(attributes["values"])], out + ([""] + notes if notes else [])
 
 
 def bench_block(attributes):
@@ -345,7 +452,7 @@ def bench_block(attributes):
                 raise TableError(f"{path}: no finite figure {name}")
             cells.append(shown(found[name][0], unit_of(name), most=found[name][1]))
         lines.append(cells)
-    return table(["Corner"] + [f"`{name}` ({unit_of(name)})" for name in names], lines)
+    return [attributes["logs"]], table(["Corner"] + [f"`{name}` ({unit_of(name)})" for name in names], lines)
 
 
 # decimals as printed, so that a table shows no digit that the log does not hold
@@ -389,10 +496,14 @@ def parse_attributes(kind, text):
     return attributes
 
 
-def source_line(kind, attributes):
-    source = attributes.get("values") or attributes["logs"]
-    return (f"Generated by `{SCRIPT}` from `{source}`, written by {attributes['run']} "
-            f"({attributes['netlist']}). Edits here are lost when the script runs again.")
+def source_line(sources, attributes):
+    files = [f"`{source}`" for source in sources]
+    listed = files[0] if len(files) == 1 else f"{', '.join(files[:-1])} and {files[-1]}"
+    verdicts = ""
+    if len(files) > 1:
+        verdicts = " Row limits, worst values, goal values and every status below are taken from signoff's output."
+    return (f"Generated by `{SCRIPT}` from {listed}, written by {attributes['run']} "
+            f"({attributes['netlist']}).{verdicts} Edits here are lost when the script runs again.")
 
 
 def fill(text):
@@ -418,7 +529,8 @@ def fill(text):
             raise TableError(f"line {index}: no {end!r}") from None
         if any(BEGIN.match(lines[position].strip()) for position in range(index, stop)):
             raise TableError(f"line {index}: a generated block opens inside another")
-        out += ["", source_line(kind, attributes), ""] + BLOCKS[kind][0](attributes) + ["", end]
+        sources, block = BLOCKS[kind][0](attributes)
+        out += ["", source_line(sources, attributes), ""] + block + ["", end]
         index = stop + 1
         blocks += 1
     if not blocks:

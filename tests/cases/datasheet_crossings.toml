@@ -21,6 +21,7 @@ name = "gain"
 figure = "ac.gain_db"
 min = 6
 unit = "dB"
+about = "Gain at 2.41 GHz"
 
 [[spec]]
 name = "current"
@@ -30,3 +31,4 @@ unit = "uA"
 stretch = true
 corners = ["typical", "ff_high_hot"]
 reason = "the loop is off there"
+about = "Supply current with EN low"
