@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import least_squares
 
 from jarmix import twotone
 from jarmix.spectrum import RecordError, WindowError, phasor, read_record
@@ -51,12 +52,41 @@ def norton_currents(folder):
     if abs(currents["low_injected"]) == 0 or abs(currents["high_injected"]) == 0:
         raise WindowError("the runs with and without the injected AC are identical")
 
-    y_tone = admittances["dm_tone"]
-    conductance = y_tone.real
-    capacitance = y_tone.imag / (2 * math.pi * iip2_decks.TONE1)
-    if not (conductance > 0 and capacitance > 0):
-        raise ValueError(f"DP admittance without the quad of {y_tone} S at 2.41 GHz")
-    return currents, conductance, capacitance, admittances
+    return currents, admittances
+
+
+def network_admittance(network, frequency):
+    omega = 2 * math.pi * frequency
+    return network["conductance"] + 1j * omega * network["capacitance"] \
+        + 1 / (network["series_resistance"] + 1 / (1j * omega * network["series_capacitance"]))
+
+
+def dp_network(admittances):
+    """A side's conductance and capacitance to AC ground with a series RC beside them, fitted to the DP admittance
+    without the quad: common mode at f2 - f1, differential at the tones, and the mean of both at 2f1.
+
+    The input stage's source network makes the DP admittance rise between 20 MHz and the tones, which one
+    conductance and one capacitor cannot follow.
+    """
+    targets = {iip2_decks.LOW: admittances["cm_low"], iip2_decks.TONE1: admittances["dm_tone"],
+               iip2_decks.HIGH: (admittances["dm_high"] + admittances["cm_high"]) / 2}
+    names = ("conductance", "capacitance", "series_resistance", "series_capacitance")
+
+    def errors(logs):
+        network = dict(zip(names, np.exp(logs)))
+        parts = [(network_admittance(network, f) - y) / abs(y) for f, y in targets.items()]
+        return [value for part in parts for value in (part.real, part.imag)]
+
+    y_tone = targets[iip2_decks.TONE1]
+    start = [targets[iip2_decks.LOW].real, y_tone.imag / (2 * math.pi * iip2_decks.TONE1), 1 / y_tone.real, 1e-12]
+    if min(start) <= 0:
+        raise ValueError(f"DP admittances {admittances} do not fit a passive network")
+    fit = least_squares(errors, np.log(start))
+    network = dict(zip(names, (float(value) for value in np.exp(fit.x))))
+    worst = max(abs(value) for value in errors(fit.x))
+    if not fit.success or worst > 0.15:
+        raise ValueError(f"the DP network misses the admittances by {100 * worst:.0f} %")
+    return network, worst
 
 
 # QUAD RUNS
@@ -88,10 +118,10 @@ def quad_parts(folder, name):
     return result
 
 
-def run_quad(setup, folder, name, netlist_text, currents, conductance, capacitance, v_dp, v_vblo):
+def run_quad(setup, folder, name, netlist_text, currents, network, v_dp, v_vblo):
     netlist = folder / f"{name}_netlist.spice"
     netlist.write_text(netlist_text)
-    text = iip2_decks.quad_block(setup, netlist.name, currents, conductance, capacitance, v_dp, v_vblo)
+    text = iip2_decks.quad_block(setup, netlist.name, currents, network, v_dp, v_vblo)
     # wrdata names are fixed in the deck, so each case runs under its own prefix
     text = text.replace("wrdata quad_", f"wrdata {name}_quad_")
     run_deck(folder, f"{name}_quad", text)
@@ -155,9 +185,10 @@ def main():
         v_dp, v_vblo = (float(single(rest[f"v({net})"])) for net in ("dp", "vblo"))
 
         run_deck(folder, "held", iip2_decks.input_block(setup, v_dp))
-        currents, conductance, capacitance, admittances = norton_currents(folder)
+        currents, admittances = norton_currents(folder)
+        network, fit_error = dp_network(admittances)
 
-        arguments = (currents, conductance, capacitance, v_dp, v_vblo)
+        arguments = (currents, network, v_dp, v_vblo)
         nominal = run_quad(setup, folder, "nominal", text, *arguments)
         perturbations = {}
         for slip in SLIPS:
@@ -178,7 +209,7 @@ def main():
         "slopes": {case: complex_pairs(table) for case, table in slopes.items()},
         "currents": {key: [value.real, value.imag] if isinstance(value, complex) else value
                      for key, value in currents.items()},
-        "dp_rest": {"conductance_s": conductance, "capacitance_f": capacitance,
+        "dp_rest": {"network": network, "fit_error": fit_error,
                     **{key: [value.real, value.imag] for key, value in admittances.items()}},
         "switch_devices": {name: [device.name for device in devices] for name, devices in switches.items()},
         "samples": SAMPLES, "seed": SEED,
@@ -194,7 +225,9 @@ def main():
         ("high_plain_ua", abs(currents["high_plain"]) * 1e6),
         ("high_injected_ua", abs(currents["high_injected"]) * 1e6),
         ("tone1_ua", abs(currents["tone1"]) * 1e6),
-        ("dp_rest_capacitance_ff", capacitance * 1e15),
+        ("dp_rest_capacitance_ff", network["capacitance"] * 1e15),
+        ("dp_rest_conductance_ms", network["conductance"] * 1e3),
+        ("dp_network_fit_error_percent", fit_error * 100),
     ]
     for case, suffix in (("inj", ""), ("plain", "_noinj")):
         values = spread[case]

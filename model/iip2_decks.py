@@ -153,11 +153,11 @@ def norton_sources(currents):
     return "\n".join(lines)
 
 
-def quad_block(setup, netlist, currents, conductance, capacitance, v_dp, v_vblo):
+def quad_block(setup, netlist, currents, network, v_dp, v_vblo):
     """Quad, gate network, IF load and baseband input, fed at DP and DN by the input stage's Norton currents.
 
-    The rest of the DP node, the input pair's output conductance and the capacitance, is a conductance to a
-    source at the DP operating point and a capacitor, so that it carries no DC.
+    The rest of the DP node is the fitted network of dp_network, returned to a source at the DP operating point so
+    that it carries no DC.
     """
     header = f"jarmix model: quad fed by the input stage's Norton currents\n.include {setup.header}\n" \
              f".include {netlist}\n"
@@ -181,10 +181,14 @@ rlon losn LON 50
 
 * REST OF THE DP NODE
 vrest REST 0 dc {number(v_dp)}
-rop DP REST {number(1 / conductance)}
-ron DN REST {number(1 / conductance)}
-cop DP 0 {number(capacitance)}
-con DN 0 {number(capacitance)}
+rop DP REST {number(1 / network["conductance"])}
+ron DN REST {number(1 / network["conductance"])}
+cop DP 0 {number(network["capacitance"])}
+con DN 0 {number(network["capacitance"])}
+rsp DP SERP {number(network["series_resistance"])}
+rsn DN SERN {number(network["series_resistance"])}
+csp SERP REST {number(network["series_capacitance"])}
+csn SERN REST {number(network["series_capacitance"])}
 
 * NORTON CURRENTS
 {norton_sources(currents)}

@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from model import iip2_decks, mismatch
+from model.iip2_bench import dp_network, network_admittance
 from model.iip2_draws import read_draws
 from model.iip2_record import model_iip2, read_transistors, worst_of_groups
 from model.iip2_record import read_draws as read_record_draws
@@ -187,3 +188,22 @@ def test_draws_with_a_gap_raise(tmp_path):
     (tmp_path / "typical_sample_4").rename(tmp_path / "typical_sample_3")
     seeds, deltas = read_record_draws(tmp_path)
     assert seeds == [1, 2, 3] and deltas["load"] == pytest.approx([0.001] * 3)
+
+
+def test_dp_network_recovers_a_known_network():
+    network = {"conductance": 0.4e-3, "capacitance": 190e-15, "series_resistance": 800.0,
+               "series_capacitance": 1.5e-12}
+    admittances = {"cm_low": network_admittance(network, iip2_decks.LOW),
+                   "dm_tone": network_admittance(network, iip2_decks.TONE1),
+                   "dm_high": network_admittance(network, iip2_decks.HIGH),
+                   "cm_high": network_admittance(network, iip2_decks.HIGH)}
+    fitted, error = dp_network(admittances)
+    assert error < 1e-6
+    for key, value in network.items():
+        assert fitted[key] == pytest.approx(value, rel=1e-4)
+
+
+def test_dp_network_refuses_an_active_admittance():
+    admittances = {"cm_low": -1e-3 + 0j, "dm_tone": 1e-3 + 1e-3j, "dm_high": 1e-3 + 2e-3j, "cm_high": 1e-3 + 2e-3j}
+    with pytest.raises(ValueError):
+        dp_network(admittances)

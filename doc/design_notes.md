@@ -306,7 +306,7 @@ The three core leaves are drawn from IHP's PCells by one script a leaf, `layout/
 |---|---|---|---|---|---|
 | cg_pair | 39.06 x 26.55 | 1037 | 229 | input pair in eight six-finger islands ABBABAAB, sinks in two-finger groups ABBA and BAAB on either side of a VSS tap strip, dummies at the row ends | input conductance at 2.4 GHz with fixed bias, 6.7 to 60 mS: 13.1 mS at slow_cold |
 | im2_injector | 46.20 x 36.73 | 1697 | 113 | aux pair's 16 fingers ABBA, bleed sources in two mirrored rows of 24 fingers ABBAABBAABBA, mirror outputs side by side, dummies at the ends, tail capacitor beside the tail | 20 MHz even-order current into DP, 0.04 to 0.18 uA: 0.052 uA at slow_hot |
-| quad | 17.95 x 31.24 | 564 | 120 | 4 x 4 units in a common centroid (rows 1234, 3412, 2143, 4321), a one-finger dummy at each row end, ptap ring | on-resistance of a switch at the LO peak, at most 28 ohm: 22.4 ohm at slow_hot |
+| quad | 18.01 x 31.30 | 564 | 120 | 4 x 4 units in a common centroid (rows 1234, 3412, 2143, 4321), a one-finger dummy at each row end, ptap ring | on-resistance of a switch at the LO peak, at most 28 ohm: 22.4 ohm at slow_hot |
 
 Wiring capacitance of the RF nodes, from each leaf's extraction (total, couplings included):
 
@@ -388,4 +388,4 @@ Each bench prints the CPU time of its ngspice run as `cpu_s`. In the sign-off ru
 - IIP3 holds its row at every corner with 1.0 dB to spare at worst on the extracted core (slow_cold, signoff run at c2dd4bc) and 1.87 dB on the schematic (c1295a8), against an aim of 2 dB before the core was drawn, and moves by several dB with mismatch (section Corners). Slow_cold is limited by the input current that the constant-gm core gives there. S11 has 3.1 dB to spare at fast_hot against an aim of 4 dB.
 - The stack margins miss 50 mV at the 1.08 V corners (section Operating point). A switch with a lower Vgs at the crossing would free the room.
 - The constant-gm core's current rises 21 % over the supply range. The bleed loop keeps it from the quad, but the input pair still sees it.
-- The IIP2 improvement from injection is out of reach of an injector into DP and DN on this quad (section "IM2 injection target"). The IIP2 row itself is met with 7.4 dB to spare on signoff's seeds (signoff run at c1295a8). With the mirror at 1:8 the injector carries an eighth of the first cut's current, and the improvement measured -0.01 dB.
+- The IIP2 improvement from injection is out of reach of an injector into DP and DN on this quad (section "IM2 injection target"). The IIP2 row itself is met with 5.1 dB to spare on signoff's seeds (signoff run at c2dd4bc, extracted core; 7.4 dB on the schematic at c1295a8). With the mirror at 1:8 the injector carries an eighth of the first cut's current, and the improvement measured +0.02 dB (-0.01 dB on the schematic).
