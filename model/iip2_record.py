@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from jarmix import twotone
+from model import mismatch
 
 GOAL_DB = 6.0
 ROW_DBM = 40.0
@@ -67,10 +68,10 @@ def read_transistors(values_csv):
 
 # MODEL
 
-def model_iip2(model, deltas, case):
-    im2, lo2 = (np.atleast_1d(part) for part in
-                (model["nominal"][case][k] + sum(model["slopes"][case][name][k] * deltas[name]
-                                                  for name in model["slopes"][case]) for k in range(2)))
+def model_iip2(model, deltas, case, bound=False):
+    """IIP2 of each sample; with bound, every term of both parts adds in phase."""
+    parts = (mismatch.bin_bound if bound else mismatch.bin_parts)(model["nominal"][case], model["slopes"][case], deltas)
+    im2, lo2 = (np.atleast_1d(part) for part in parts)
     return np.array([twotone.iip2_dbm(model["fundamental"], a, b) for a, b in zip(im2, lo2)])
 
 

@@ -64,7 +64,8 @@ def quad_switches(text):
             continue
         drain, gate, source = (net.lower() for net in tokens[1:4])
         for name, (switch_gate, channel) in SWITCHES.items():
-            if gate == switch_gate and {drain, source} == channel:
+            # a gate already moved by a threshold slip is named GATE_SWITCH
+            if gate in (switch_gate, f"{switch_gate}_{name}") and {drain, source} == channel:
                 switches[name].append(Device(tokens[0].lower(), index, parameter(tokens, "w"),
                                              parameter(tokens, "l")))
     counts = {name: len(devices) for name, devices in switches.items()}
@@ -223,3 +224,11 @@ def bin_parts(nominal, slopes, deltas):
     lo2 = nominal[1] + sum(slopes[name][1] * np.asarray(deltas[name]) for name in slopes)
     return im2, lo2
 
+
+def bin_bound(nominal, slopes, deltas):
+    """Magnitudes that each part cannot exceed when every term adds in phase: the worst case of the slopes' phases."""
+    missing = set(slopes) - set(deltas)
+    if missing:
+        raise ValueError(f"no deviation for {sorted(missing)}")
+    return tuple(abs(nominal[k]) + sum(abs(slopes[name][k] * np.asarray(deltas[name])) for name in slopes)
+                 for k in range(2))

@@ -207,3 +207,14 @@ def test_dp_network_refuses_an_active_admittance():
     admittances = {"cm_low": -1e-3 + 0j, "dm_tone": 1e-3 + 1e-3j, "dm_high": 1e-3 + 2e-3j, "cm_high": 1e-3 + 2e-3j}
     with pytest.raises(ValueError):
         dp_network(admittances)
+
+
+def test_bound_adds_every_term_in_phase():
+    nominal = (1e-6 + 0j, 0j)
+    slopes = {"a": (-1e-3, 1e-3j), "b": (1e-3j, 0)}
+    im2, lo2 = mismatch.bin_bound(nominal, slopes, {"a": np.array([1e-3]), "b": np.array([-1e-3])})
+    assert im2 == pytest.approx([3e-6])
+    assert lo2 == pytest.approx([1e-6])
+    model = {"fundamental": 0.1, "nominal": {"inj": nominal}, "slopes": {"inj": slopes}}
+    deltas = {"a": np.array([1e-3]), "b": np.array([-1e-3])}
+    assert model_iip2(model, deltas, "inj", bound=True)[0] <= model_iip2(model, deltas, "inj")[0]
