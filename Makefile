@@ -14,7 +14,7 @@ OTHER_CONFIGS = $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 SIM_LOG := build/sim/twotone_typical.log
 CORNERS = $(shell $(PYTHON) -c 'import tomllib; print(*(c["name"] for c in tomllib.load(open("signoff/jarmix.limits.toml", "rb"))["corner"]))')
 
-.PHONY: test sim vth im2 target toggle ramps crossings layout pictures clean
+.PHONY: test sim vth im2 target toggle wakeup-records wakeup-crossings ramps crossings layout pictures clean
 
 test: $(PYTHON) layout
 	@status=0; $(PYTHON) -m pytest -q tests || status=$$?; \
@@ -53,6 +53,28 @@ toggle: $(PYTHON)
 	@status=0; for corner in $(CORNERS); do \
 	    $(SIGNOFF) sim $(CONFIG) wakeup_toggle --corner $$corner --out build/sim/toggle/$$corner || status=1; \
 	done; exit $$status
+
+# WAKE-UP RECORDS
+# The toggled wake-up bench at each corner, two runs at a time, then the record of their figures.
+# Each run leaves its log and exit status beside its folder, and the record script fails on any failed run.
+WAKEUP_RUNS := build/sim/wakeup_records
+WAKEUP_CROSSING_RUNS := build/sim/wakeup_crossings
+
+define wakeup_runs
+	@test -n "$(2)" || { echo "no corners for $(1)" >&2; exit 1; }
+	@rm -rf $(3) && mkdir -p $(3)
+	@printf 'config = %s\ncommit = %s\ncorners = %s\n' $(1) "$$(git describe --always --dirty)" "$(2)" > $(3)/about
+	@printf '%s\n' $(2) | xargs -P 2 -I{} sh -c \
+	    '$(SIGNOFF) sim $(1) wakeup_toggle --corner {} --out $(3)/{} > $(3)/{}.log 2>&1; echo $$? > $(3)/{}.status'
+endef
+
+wakeup-records: $(PYTHON) layout
+	$(call wakeup_runs,$(CONFIG),$(CORNERS),$(WAKEUP_RUNS))
+	$(PYTHON) bench/wakeup_records.py $(WAKEUP_RUNS) --table doc/records/wakeup.md --plot doc/wakeup_envelope.png
+
+wakeup-crossings: $(PYTHON)
+	$(call wakeup_runs,$(CROSSINGS),$(CROSSING_CORNERS),$(WAKEUP_CROSSING_RUNS))
+	$(PYTHON) bench/wakeup_records.py $(WAKEUP_CROSSING_RUNS) --table doc/records/wakeup_crossings.md
 
 # Supply ramps of 1 us and 100 us at each corner
 ramps: $(PYTHON)

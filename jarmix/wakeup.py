@@ -162,7 +162,7 @@ def part(record, start, stop):
     return Record(columns, f"{record.source} {start * 1e9:.4g} to {stop * 1e9:.4g} ns", record.axis)
 
 
-def toggle(reference, record, slide=SLIDE):
+def split_toggle(record, slide=SLIDE):
     # EN rises, falls and rises again. Each wake-up is judged on its own part of the record,
     # the first up to the fall and the second from the fall on.
     _, rises, falls = edge_indices(record)
@@ -170,6 +170,115 @@ def toggle(reference, record, slide=SLIDE):
         raise WakeupError(f"{record.source}: EN must rise, fall and rise once each "
                           f"({rises.size} rises, {falls.size} falls)")
     fall = record.time[falls[0] + 1]
-    first = measure(reference, part(record, record.time[0], fall - 2 * slide), slide)
-    second = measure(reference, part(record, fall + 2 * slide, record.time[-1]), slide)
-    return Toggle(first, second)
+    return part(record, record.time[0], fall - 2 * slide), part(record, fall + 2 * slide, record.time[-1])
+
+
+def toggle(reference, record, slide=SLIDE):
+    first, second = split_toggle(record, slide)
+    return Toggle(measure(reference, first, slide), measure(reference, second, slide))
+
+
+# BIAS NODES, FILTERED
+# The band is a fifth of the sign-off bench's NODE_TOLERANCE. The post script prints the gm/Id of the
+# bias replica's devices, which puts 2 mV near 2 % of a device current.
+SETTLE_BAND = 2e-3  # V
+SETTLE_HOLD = IF_PERIOD
+
+
+def moving_mean(time, values, span):
+    # Centred mean from the running integral, so any span and any time step work
+    integral = np.concatenate(([0.0], np.cumsum(np.diff(time) * (values[1:] + values[:-1]) / 2)))
+    keep = (time >= time[0] + span / 2) & (time <= time[-1] - span / 2)
+    centre = time[keep]
+    if centre.size < 2:
+        raise WindowError(f"{(time[-1] - time[0]) * 1e9:.4g} ns is too short for a {span * 1e9:.4g} ns mean")
+    upper = np.interp(centre + span / 2, time, integral)
+    lower = np.interp(centre - span / 2, time, integral)
+    return centre, (upper - lower) / span
+
+
+def node_track(record, name):
+    # Centred means over one LO and then one RF period null every harmonic of both, and they add
+    # no delay, where the sign-off bench's trailing IF-period window reads up to 20 ns late.
+    time, values = moving_mean(record.time, record[name], 1 / LO)
+    return moving_mean(time, values, 1 / RF)
+
+
+@dataclass
+class NodeSettle:
+    name: str
+    settle_ns: float
+    final_v: float
+    rest_v: float  # at the EN edge
+
+    def report(self, suffix=""):
+        return "\n".join([f"{self.name}_settle{suffix}_ns = {self.settle_ns:.4f}",
+                          f"{self.name}_rest{suffix}_v = {self.rest_v:.4f}"])
+
+
+def final_level(reference, name):
+    end = reference.time[-1]
+    return window_mean(reference.time, reference[name], end - FINAL_WINDOW, FINAL_WINDOW)
+
+
+def node_settle(reference, record, name, edge, band=SETTLE_BAND, hold=SETTLE_HOLD):
+    final = final_level(reference, name)
+    time, values = node_track(record, name)
+    if not time[0] <= edge <= time[-1]:
+        raise WakeupError(f"{record.source}: {name} is filtered from {time[0] * 1e9:.4g} to "
+                          f"{time[-1] * 1e9:.4g} ns, which leaves out the edge at {edge * 1e9:.4g} ns")
+
+    off = np.abs(values - final) > band
+    first = first_settled(off)
+    if off[-1] or time[-1] - time[first] < hold:
+        raise WakeupError(f"{record.source}: {name} ends {values[-1] - final:+.4f} V from its final "
+                          f"{final:.4f} V and is not held within {band * 1e3:.3g} mV for "
+                          f"{hold * 1e9:.3g} ns, settling undecided")
+
+    return NodeSettle(name, max(0.0, float(time[first] - edge)) * 1e9, final,
+                      float(np.interp(edge, time, values)))
+
+
+# CHARACTERISATION
+# One toggled run against its reference: both wake-ups, and each node's settling after each edge
+
+NODES = ("pd", "ng", "pg", "vg", "vbn", "vba", "vbb", "vbp", "vblo", "lgcm", "spcm", "dpcm", "ifcm")
+
+
+@dataclass
+class Characterisation:
+    wakeups: Toggle
+    first: list
+    second: list
+
+    def slowest(self, nodes):
+        return max(nodes, key=lambda node: node.settle_ns)
+
+    def report(self):
+        lines = [self.wakeups.report(), f"final_gain_db = {self.wakeups.first.final_gain_db:.4f}"]
+        for node in self.first:
+            lines += [node.report(), f"{node.name}_final_v = {node.final_v:.4f}"]
+        lines += [node.report("2") for node in self.second]
+        lines += [f"slowest_settle_ns = {self.slowest(self.first).settle_ns:.4f}",
+                  f"slowest_settle2_ns = {self.slowest(self.second).settle_ns:.4f}"]
+        return "\n".join(lines)
+
+
+def characterise(reference, record, nodes=NODES, band=SETTLE_BAND):
+    wakeups = toggle(reference, record)
+    first, second = split_toggle(record)
+    return Characterisation(
+        wakeups,
+        [node_settle(reference, first, name, wakeups.first.edge_ns * 1e-9, band) for name in nodes],
+        [node_settle(reference, second, name, wakeups.second.edge_ns * 1e-9, band) for name in nodes],
+    )
+
+
+def envelope(reference, record, slide=SLIDE):
+    # Gain less the reference's final gain against the end of each IF-period window, from each rising edge
+    final = window_gain_db(reference, reference.time[-1] - FINAL_WINDOW, FINAL_WINDOW)
+    tracks = []
+    for piece in split_toggle(record, slide):
+        ends, gains = gain_track(piece, slide)
+        tracks.append((ends - en_edge(piece), gains - final))
+    return tracks
