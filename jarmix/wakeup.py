@@ -170,19 +170,20 @@ def split_toggle(record, slide=SLIDE):
         raise WakeupError(f"{record.source}: EN must rise, fall and rise once each "
                           f"({rises.size} rises, {falls.size} falls)")
     fall = record.time[falls[0] + 1]
-    return part(record, record.time[0], fall - 2 * slide), part(record, fall + 2 * slide, record.time[-1])
+    return part(record, record.time[0], fall - 2 * slide), part(record, fall + 2 * slide, record.time[-1]), fall
 
 
 def toggle(reference, record, slide=SLIDE):
-    first, second = split_toggle(record, slide)
+    first, second, _ = split_toggle(record, slide)
     return Toggle(measure(reference, first, slide), measure(reference, second, slide))
 
 
 # BIAS NODES, FILTERED
-# The band is a fifth of the sign-off bench's NODE_TOLERANCE. The post script prints the gm/Id of the
-# bias replica's devices, which puts 2 mV near 2 % of a device current.
+# The band is a fifth of the sign-off bench's NODE_TOLERANCE. The toggled bench prints the gm/Id of the
+# bias replica, which puts 2 mV near 2 % of a signal-path current.
 SETTLE_BAND = 2e-3  # V
 SETTLE_HOLD = IF_PERIOD
+REST_LEAD = 1e-9  # the rest level is read this far ahead of the edge, clear of the means' half span
 
 
 def moving_mean(time, values, span):
@@ -209,7 +210,7 @@ class NodeSettle:
     name: str
     settle_ns: float
     final_v: float
-    rest_v: float  # at the EN edge
+    rest_v: float  # just ahead of the EN edge
 
     def report(self, suffix=""):
         return "\n".join([f"{self.name}_settle{suffix}_ns = {self.settle_ns:.4f}",
@@ -224,7 +225,7 @@ def final_level(reference, name):
 def node_settle(reference, record, name, edge, band=SETTLE_BAND, hold=SETTLE_HOLD):
     final = final_level(reference, name)
     time, values = node_track(record, name)
-    if not time[0] <= edge <= time[-1]:
+    if not (time[0] <= edge - REST_LEAD and edge <= time[-1]):
         raise WakeupError(f"{record.source}: {name} is filtered from {time[0] * 1e9:.4g} to "
                           f"{time[-1] * 1e9:.4g} ns, which leaves out the edge at {edge * 1e9:.4g} ns")
 
@@ -236,7 +237,7 @@ def node_settle(reference, record, name, edge, band=SETTLE_BAND, hold=SETTLE_HOL
                           f"{hold * 1e9:.3g} ns, settling undecided")
 
     return NodeSettle(name, max(0.0, float(time[first] - edge)) * 1e9, final,
-                      float(np.interp(edge, time, values)))
+                      float(np.interp(edge - REST_LEAD, time, values)))
 
 
 # CHARACTERISATION
@@ -250,6 +251,7 @@ class Characterisation:
     wakeups: Toggle
     first: list
     second: list
+    fall_ns: float
 
     def slowest(self, nodes):
         return max(nodes, key=lambda node: node.settle_ns)
@@ -266,11 +268,12 @@ class Characterisation:
 
 def characterise(reference, record, nodes=NODES, band=SETTLE_BAND):
     wakeups = toggle(reference, record)
-    first, second = split_toggle(record)
+    first, second, fall = split_toggle(record)
     return Characterisation(
         wakeups,
         [node_settle(reference, first, name, wakeups.first.edge_ns * 1e-9, band) for name in nodes],
         [node_settle(reference, second, name, wakeups.second.edge_ns * 1e-9, band) for name in nodes],
+        fall * 1e9,
     )
 
 
@@ -278,7 +281,7 @@ def envelope(reference, record, slide=SLIDE):
     # Gain less the reference's final gain against the end of each IF-period window, from each rising edge
     final = window_gain_db(reference, reference.time[-1] - FINAL_WINDOW, FINAL_WINDOW)
     tracks = []
-    for piece in split_toggle(record, slide):
+    for piece in split_toggle(record, slide)[:2]:
         ends, gains = gain_track(piece, slide)
         tracks.append((ends - en_edge(piece), gains - final))
     return tracks
