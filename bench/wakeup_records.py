@@ -176,6 +176,21 @@ def settle_rows(good, pick):
     return rows
 
 
+def settle_cell(node):
+    if node.settled:
+        return f"{node.settle_ns:.1f}"
+    return f"not held, ends {(node.end_v - node.final_v) * 1e3:+.1f} mV off"
+
+
+def slowest_cell(result, nodes):
+    slowest = result.slowest(nodes)
+    cell = f"{SHORT[slowest.name]} {slowest.settle_ns:.1f}" if slowest else "none settled"
+    unsettled = result.unsettled(nodes)
+    if unsettled:
+        cell += f"; not held: {', '.join(SHORT[node.name] for node in unsettled)}"
+    return cell
+
+
 def timing(good):
     if not good:
         return "No run was measured, so the EN edges are not known here."
@@ -231,22 +246,30 @@ def markdown(runs, about, records, plot):
     rows = []
     for run in records:
         if run.error:
-            rows.append([run.corner, run.netlist or "", "failed", "", "", "", "", "", ""])
+            rows.append([run.corner, run.netlist or "", "failed", "", "", "", "", "", "", ""])
             continue
         result = run.result
-        slow, slow2 = result.slowest(result.first), result.slowest(result.second)
+        wakeups = result.wakeups
+        final = wakeups.first.final_gain_db
         rows.append([
             run.corner, run.netlist,
-            f"{result.wakeups.first.wake_ns:.1f}", f"{result.wakeups.second.wake_ns:.1f}",
-            f"{result.wakeups.second.wake_ns - result.wakeups.first.wake_ns:+.1f}",
-            f"{result.wakeups.first.final_gain_db:.2f}",
-            f"{SHORT[slow.name]} {slow.settle_ns:.1f}", f"{SHORT[slow2.name]} {slow2.settle_ns:.1f}",
+            f"{wakeups.first.wake_ns:.1f}", f"{wakeups.second.wake_ns:.1f}",
+            f"{wakeups.second.wake_ns - wakeups.first.wake_ns:+.1f}",
+            f"{final:.2f}", f"{wakeups.first.end_gain_db - final:+.3f} / {wakeups.second.end_gain_db - final:+.3f}",
+            slowest_cell(result, result.first), slowest_cell(result, result.second),
             f"{relative(run.folder)}",
         ])
     lines += table(["Corner", "Netlist", "First wake-up (ns)", "Second wake-up (ns)", "Second less first (ns)",
-                    "Final gain (dB)",
+                    "Final gain (dB)", "Gain at each part's end less final (dB)",
                     f"Slowest node, first edge (ns to {band_mv:.3g} mV)",
                     f"Slowest node, second edge (ns to {band_mv:.3g} mV)", "Run folder"], rows)
+
+    unsettled = [(run, node) for run in good for nodes in (run.result.first, run.result.second)
+                 for node in run.result.unsettled(nodes)]
+    if unsettled:
+        lines += ["", f"A node that is not held within {band_mv:.3g} mV by the end of its part of the record "
+                  "(300 ns after its edge) has no settling time. Its offset at that end stands in the tables "
+                  "below, and the gain at the part's end above shows what it costs."]
 
     if plot:
         lines += ["", f"![Gain envelope after the EN edge]({plot})", "",
@@ -255,9 +278,9 @@ def markdown(runs, about, records, plot):
 
     if good:
         lines += ["", f"## Bias nodes after the first edge (ns to {band_mv:.3g} mV)", ""]
-        lines += table(["Node"] + corners, settle_rows(good, lambda run, index: f"{run.result.first[index].settle_ns:.1f}"))
+        lines += table(["Node"] + corners, settle_rows(good, lambda run, index: settle_cell(run.result.first[index])))
         lines += ["", f"## Bias nodes after the second edge (ns to {band_mv:.3g} mV)", ""]
-        lines += table(["Node"] + corners, settle_rows(good, lambda run, index: f"{run.result.second[index].settle_ns:.1f}"))
+        lines += table(["Node"] + corners, settle_rows(good, lambda run, index: settle_cell(run.result.second[index])))
         sleep = good[0].result.wakeups.second.edge_ns - good[0].result.fall_ns
         lines += ["", "## Node levels (V)", "",
                   f"Each cell gives the final level, the level {REST_LEAD * 1e9:.3g} ns before the first edge "

@@ -208,13 +208,20 @@ def node_track(record, name):
 @dataclass
 class NodeSettle:
     name: str
-    settle_ns: float
+    settle_ns: float  # nan where the node is not held within the band at the record end
     final_v: float
     rest_v: float  # just ahead of the EN edge
+    end_v: float
+
+    @property
+    def settled(self):
+        return not math.isnan(self.settle_ns)
 
     def report(self, suffix=""):
-        return "\n".join([f"{self.name}_settle{suffix}_ns = {self.settle_ns:.4f}",
-                          f"{self.name}_rest{suffix}_v = {self.rest_v:.4f}"])
+        rest = f"{self.name}_rest{suffix}_v = {self.rest_v:.4f}"
+        if self.settled:
+            return f"{self.name}_settle{suffix}_ns = {self.settle_ns:.4f}\n{rest}"
+        return f"{self.name}_end_offset{suffix}_mv = {(self.end_v - self.final_v) * 1e3:.4f}\n{rest}"
 
 
 def final_level(reference, name):
@@ -222,7 +229,7 @@ def final_level(reference, name):
     return window_mean(reference.time, reference[name], end - FINAL_WINDOW, FINAL_WINDOW)
 
 
-def node_settle(reference, record, name, edge, band=SETTLE_BAND, hold=SETTLE_HOLD):
+def node_levels(reference, record, name, edge, band=SETTLE_BAND, hold=SETTLE_HOLD):
     final = final_level(reference, name)
     time, values = node_track(record, name)
     if not (time[0] <= edge - REST_LEAD and edge <= time[-1]):
@@ -231,13 +238,18 @@ def node_settle(reference, record, name, edge, band=SETTLE_BAND, hold=SETTLE_HOL
 
     off = np.abs(values - final) > band
     first = first_settled(off)
-    if off[-1] or time[-1] - time[first] < hold:
-        raise WakeupError(f"{record.source}: {name} ends {values[-1] - final:+.4f} V from its final "
-                          f"{final:.4f} V and is not held within {band * 1e3:.3g} mV for "
-                          f"{hold * 1e9:.3g} ns, settling undecided")
+    held = not off[-1] and time[-1] - time[first] >= hold
+    settle = max(0.0, float(time[first] - edge)) * 1e9 if held else math.nan
+    return NodeSettle(name, settle, final, float(np.interp(edge - REST_LEAD, time, values)), float(values[-1]))
 
-    return NodeSettle(name, max(0.0, float(time[first] - edge)) * 1e9, final,
-                      float(np.interp(edge - REST_LEAD, time, values)))
+
+def node_settle(reference, record, name, edge, band=SETTLE_BAND, hold=SETTLE_HOLD):
+    node = node_levels(reference, record, name, edge, band, hold)
+    if not node.settled:
+        raise WakeupError(f"{record.source}: {name} ends {node.end_v - node.final_v:+.4f} V from its final "
+                          f"{node.final_v:.4f} V and is not held within {band * 1e3:.3g} mV for "
+                          f"{hold * 1e9:.3g} ns, settling undecided")
+    return node
 
 
 # CHARACTERISATION
@@ -253,26 +265,39 @@ class Characterisation:
     second: list
     fall_ns: float
 
-    def slowest(self, nodes):
-        return max(nodes, key=lambda node: node.settle_ns)
+    @staticmethod
+    def slowest(nodes):
+        # None where no node settled
+        settled = [node for node in nodes if node.settled]
+        return max(settled, key=lambda node: node.settle_ns) if settled else None
+
+    @staticmethod
+    def unsettled(nodes):
+        return [node for node in nodes if not node.settled]
 
     def report(self):
-        lines = [self.wakeups.report(), f"final_gain_db = {self.wakeups.first.final_gain_db:.4f}"]
+        lines = [self.wakeups.report(), f"final_gain_db = {self.wakeups.first.final_gain_db:.4f}",
+                 f"end_gain_db = {self.wakeups.first.end_gain_db:.4f}",
+                 f"end_gain2_db = {self.wakeups.second.end_gain_db:.4f}"]
         for node in self.first:
             lines += [node.report(), f"{node.name}_final_v = {node.final_v:.4f}"]
         lines += [node.report("2") for node in self.second]
-        lines += [f"slowest_settle_ns = {self.slowest(self.first).settle_ns:.4f}",
-                  f"slowest_settle2_ns = {self.slowest(self.second).settle_ns:.4f}"]
+        for suffix, nodes in (("", self.first), ("2", self.second)):
+            slowest = self.slowest(nodes)
+            if slowest:
+                lines.append(f"slowest_settle{suffix}_ns = {slowest.settle_ns:.4f}")
+            lines.append(f"unsettled{suffix}_nodes = {len(self.unsettled(nodes))}")
         return "\n".join(lines)
 
 
 def characterise(reference, record, nodes=NODES, band=SETTLE_BAND):
+    # A node that is not held within the band by the end of its part is recorded as such, with its offset
     wakeups = toggle(reference, record)
     first, second, fall = split_toggle(record)
     return Characterisation(
         wakeups,
-        [node_settle(reference, first, name, wakeups.first.edge_ns * 1e-9, band) for name in nodes],
-        [node_settle(reference, second, name, wakeups.second.edge_ns * 1e-9, band) for name in nodes],
+        [node_levels(reference, first, name, wakeups.first.edge_ns * 1e-9, band) for name in nodes],
+        [node_levels(reference, second, name, wakeups.second.edge_ns * 1e-9, band) for name in nodes],
         fall * 1e9,
     )
 

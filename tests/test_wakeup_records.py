@@ -61,7 +61,7 @@ def edge_ramp(time, edge):
     return np.clip((time - edge) / 1e-9 + 0.5, 0, 1)
 
 
-def toggled(step=5e-12, stop=STOP, tau=TAU, tail=0.0, nodes=NODES):
+def toggled(step=5e-12, stop=STOP, tau=TAU, tail=0.0, nodes=NODES, stuck=()):
     time = np.arange(round(stop / step) + 1) * step
     ven = 1.2 * (edge_ramp(time, FIRST) - edge_ramp(time, FALL) + edge_ramp(time, SECOND))
     enabled = ((time >= FIRST) & (time < FALL)) | (time >= SECOND)
@@ -74,6 +74,7 @@ def toggled(step=5e-12, stop=STOP, tau=TAU, tail=0.0, nodes=NODES):
     }
     wave = node_wave(time, tau, tail) + ripple(time)
     columns.update({name: wave for name in nodes})
+    columns.update({name: REST_V + ripple(time) for name in stuck})
     return Record(columns, "toggle")
 
 
@@ -183,6 +184,19 @@ def test_characterise_both_edges():
     assert {"vbp_final_v", "ifcm_rest2_v", "wake2_ns"} <= report.keys()
 
 
+def test_node_that_stays_at_rest_is_recorded_unsettled():
+    result = characterise(reference(), toggled(step=10e-12, stuck=("vbp",)))
+    for nodes, start_v in ((result.first, REST_V), (result.second, second_rest_v())):
+        stuck = next(node for node in nodes if node.name == "vbp")
+        assert not stuck.settled and math.isnan(stuck.settle_ns)
+        assert stuck.end_v - stuck.final_v == pytest.approx(REST_V - FINAL_V, abs=1e-3)
+        assert [node.name for node in result.unsettled(nodes)] == ["vbp"]
+        assert result.slowest(nodes).settle_ns == pytest.approx(expected_settle_ns(start_v), abs=0.3)
+    report = dict(line.split(" = ") for line in result.report().splitlines())
+    assert "vbp_settle_ns" not in report and float(report["vbp_end_offset_mv"]) == pytest.approx(400, abs=1)
+    assert report["unsettled_nodes"] == "1" and report["unsettled2_nodes"] == "1"
+
+
 def test_envelope_starts_low_and_ends_at_zero():
     tracks = envelope(reference(), toggled(step=10e-12))
     assert len(tracks) == 2
@@ -220,10 +234,11 @@ def run_folder(runs, corner, status=0, record=None, extracted=True, gm_id=True):
 def test_record_script(tmp_path):
     runs = tmp_path / "runs"
     runs.mkdir()
-    (runs / "about").write_text("config = signoff/jarmix.toml\ncommit = abc1234\ncorners = good broken short\n")
+    (runs / "about").write_text("config = signoff/jarmix.toml\ncommit = abc1234\ncorners = good broken short stuck\n")
     run_folder(runs, "good")
     run_folder(runs, "broken", status=1)
     run_folder(runs, "short", record=toggled(step=10e-12, stop=SECOND + 60e-9))
+    run_folder(runs, "stuck", record=toggled(step=10e-12, stuck=("vbp",)))
     table, plot = tmp_path / "doc" / "wakeup.md", tmp_path / "doc" / "wakeup.png"
 
     assert wakeup_records.main([str(runs), "--table", str(table), "--plot", str(plot)]) == 1
@@ -234,10 +249,12 @@ def test_record_script(tmp_path):
     assert cells[1] == "extracted core"
     assert float(cells[2]) == pytest.approx(expected_wake_ns(0.5, tau=GAIN_TAU), abs=1.0)
     assert float(cells[3]) - float(cells[2]) == pytest.approx(float(cells[4]), abs=0.11)
-    assert float(cells[6].split()[-1]) == pytest.approx(expected_settle_ns(REST_V), abs=0.3)
+    assert float(cells[7].split()[-1]) == pytest.approx(expected_settle_ns(REST_V), abs=0.3)
     assert "| broken |  | failed |" in text and "- broken: signoff sim exited with 1" in text
     assert "- short: " in text and "undecided" in text
     assert "2.4 %" in text
+    stuck = next(line for line in text.splitlines() if line.startswith("| stuck |"))
+    assert "not held: VBP" in stuck and "not held, ends +400.0 mV off" in text
     assert plot.stat().st_size > 1000 and "](wakeup.png)" in text
 
 
