@@ -18,7 +18,7 @@ BENCH = "wakeup_toggle"
 CORE = ("cg_pair", "im2_injector", "quad")
 REPLICA = ("sink", "input", "switch", "bleed", "aux", "tail")
 SIGNAL_PATH = ("sink", "input", "switch", "bleed")
-PLOT_SPAN_NS = 250
+PLOT_SPAN_NS = 160
 
 LABELS = {
     "pd": "PD, power-down line and IF header gate",
@@ -176,10 +176,15 @@ def settle_rows(good, pick):
     return rows
 
 
+def signed(value, digits=3):
+    # No minus sign on a value that rounds to zero
+    return f"{round(value, digits) + 0.0:+.{digits}f}"
+
+
 def settle_cell(node):
     if node.settled:
         return f"{node.settle_ns:.1f}"
-    return f"not held, ends {(node.end_v - node.final_v) * 1e3:+.1f} mV off"
+    return f"not held, ends {signed((node.end_v - node.final_v) * 1e3, 1)} mV off"
 
 
 def slowest_cell(result, nodes):
@@ -255,7 +260,8 @@ def markdown(runs, about, records, plot):
             run.corner, run.netlist,
             f"{wakeups.first.wake_ns:.1f}", f"{wakeups.second.wake_ns:.1f}",
             f"{wakeups.second.wake_ns - wakeups.first.wake_ns:+.1f}",
-            f"{final:.2f}", f"{wakeups.first.end_gain_db - final:+.3f} / {wakeups.second.end_gain_db - final:+.3f}",
+            f"{final:.2f}",
+            f"{signed(wakeups.first.end_gain_db - final)} / {signed(wakeups.second.end_gain_db - final)}",
             slowest_cell(result, result.first), slowest_cell(result, result.second),
             f"{relative(run.folder)}",
         ])
