@@ -17,7 +17,7 @@ from jarmix.wakeup import (NODES, REST_LEAD, SETTLE_BAND, SETTLE_DB, SETTLE_HOLD
 BENCH = "wakeup_toggle"
 CORE = ("cg_pair", "im2_injector", "quad")
 REPLICA = ("sink", "input", "switch", "bleed", "aux", "tail")
-SIGNAL_PATH = ("sink", "input", "switch", "bleed")
+SIGNAL_PATH = ("sink", "input", "switch")
 PLOT_SPAN_NS = 160
 
 LABELS = {
@@ -181,6 +181,10 @@ def signed(value, digits=3):
     return f"{round(value, digits) + 0.0:+.{digits}f}"
 
 
+def level(volts):
+    return f"{round(volts, 3) + 0.0:.3f}"
+
+
 def settle_cell(node):
     if node.settled:
         return f"{node.settle_ns:.1f}"
@@ -206,13 +210,15 @@ def timing(good):
 
 
 def signal_error(good, band_mv):
-    # The devices that carry the signal current; the aux pair and the injector tail only set the injection
+    # The sink, input device and switch carry the whole signal current. The bleed source is kept apart,
+    # because where it runs in weak inversion it carries little of it.
     if not good:
         return ""
-    most = max(run.gm_id[device] for run in good for device in SIGNAL_PATH)
-    return (f"The sink, input device, switch and bleed source of the bias replica run at gm/Id of at most "
-            f"{most:.3g} per V (table below), so {band_mv:.3g} mV moves a signal-path current by at most "
-            f"{most * band_mv / 10:.2g} %.")
+    most, where = max((run.gm_id[device], run.corner) for run in good for device in SIGNAL_PATH)
+    bleed, bleed_where = max((run.gm_id["bleed"], run.corner) for run in good)
+    return (f"The sink, input device and switch of the bias replica run at gm/Id of at most {most:.3g} per V "
+            f"({where}, table below), so {band_mv:.3g} mV moves the current of the signal path by at most "
+            f"{most * band_mv / 10:.2g} %. The bleed source reaches {bleed:.3g} per V ({bleed_where}).")
 
 
 def markdown(runs, about, records, plot):
@@ -235,7 +241,8 @@ def markdown(runs, about, records, plot):
         f"The gain is the IF tone (50 MHz) over the RF tone in a window of one IF period that slides by 1 ns, "
         f"and a wake-up ends at the end of the first window from which the gain stays within {SETTLE_DB} dB "
         "of the reference's final gain, as in the sign-off wake-up bench. The window makes this figure read up "
-        "to 20 ns late.",
+        "to 20 ns late. The windows of the second part of the record sit on their own 1 ns grid, so the two "
+        "wake-ups differ by a fraction of a nanosecond where the circuit wakes alike.",
         "",
         f"Each node is filtered by centred means over one LO and one RF period, which remove the LO and RF "
         f"ripple without delay. It is settled from the first time after which it stays within {band_mv:.3g} mV "
@@ -293,8 +300,8 @@ def markdown(runs, about, records, plot):
                   f"(its rest in power-down) and the level {REST_LEAD * 1e9:.3g} ns before the second edge, "
                   f"after {sleep:.0f} ns of power-down.", ""]
         lines += table(["Node"] + corners, settle_rows(good, lambda run, index: (
-            f"{run.result.first[index].final_v:.3f} / {run.result.first[index].rest_v:.3f} / "
-            f"{run.result.second[index].rest_v:.3f}")))
+            f"{level(run.result.first[index].final_v)} / {level(run.result.first[index].rest_v)} / "
+            f"{level(run.result.second[index].rest_v)}")))
         lines += ["", "## Bias replica gm/Id (1/V)", "",
                   "From the reference run's last point. The replica runs at the core's current densities, "
                   f"so gm/Id times {band_mv:.3g} mV is the relative current error that the band leaves.", ""]

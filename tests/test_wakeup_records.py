@@ -252,7 +252,7 @@ def test_record_script(tmp_path):
     assert float(cells[7].split()[-1]) == pytest.approx(expected_settle_ns(REST_V), abs=0.3)
     assert "| broken |  | failed |" in text and "- broken: signoff sim exited with 1" in text
     assert "- short: " in text and "undecided" in text
-    assert "2.4 %" in text
+    assert "2.4 %" in text and "bleed source reaches 6.8 per V" in text
     stuck = next(line for line in text.splitlines() if line.startswith("| stuck |"))
     assert "not held: VBP" in stuck and "not held, ends +400.0 mV off" in text
     assert plot.stat().st_size > 1000 and "](wakeup.png)" in text
