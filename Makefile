@@ -14,7 +14,8 @@ OTHER_CONFIGS = $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 SIM_LOG := build/sim/twotone_typical.log
 CORNERS = $(shell $(PYTHON) -c 'import tomllib; print(*(c["name"] for c in tomllib.load(open("signoff/jarmix.limits.toml", "rb"))["corner"]))')
 
-.PHONY: test sim vth im2 target toggle wakeup-records wakeup-crossings ramps crossings layout pictures clean
+.PHONY: test sim vth im2 target toggle wakeup-records wakeup-crossings ramps crossings iip2-records datasheet layout pictures \
+	clean
 
 test: $(PYTHON) layout
 	@status=0; $(PYTHON) -m pytest -q tests || status=$$?; \
@@ -83,6 +84,18 @@ ramps: $(PYTHON)
 	    $(SIGNOFF) sim $(CONFIG) startup --corner $$corner --at ramp=1e-6,1e-4 --out build/sim/ramps/$$corner || status=1; \
 	done; exit $$status
 
+# IIP2 against mismatch on the model at typical: the model's slopes, the quad's and loads' draws of 1,000 seeds, then
+# the record against the transistor samples of a sign-off run (VALUES, from `signoff run`, the same netlist)
+VALUES ?= build/signoff/jarmix/spec/values.csv
+DRAW_SAMPLES ?= 1000
+
+iip2-records: $(PYTHON) layout
+	@test -f $(VALUES) || { echo "no sign-off values at $(VALUES); run signoff run $(CONFIG) first" >&2; exit 1; }
+	$(SIGNOFF) sim $(CONFIG) model_iip2 --corner typical --out build/sim/iip2_model
+	$(SIGNOFF) sim $(CONFIG) model_draws --corner typical --samples $(DRAW_SAMPLES) -j $(JOBS) --out build/sim/iip2_draws
+	$(PYTHON) -m model.iip2_record build/sim/iip2_model/spec/model_iip2/typical build/sim/iip2_draws/spec/model_draws \
+	    $(VALUES) doc
+
 # The crossings of the specification's ranges, outside CI: every row of the crossing configuration,
 # then the IM2 block bench, which no row uses, at each of its corners
 CROSSINGS := crossings/jarmix_crossings.toml
@@ -90,10 +103,15 @@ CROSSING_CORNERS = $(shell $(PYTHON) -c 'import tomllib; print(*(c["name"] for c
 
 crossings: $(PYTHON)
 	@test -n "$(CROSSING_CORNERS)" || { echo "no corners read from $(CROSSINGS)" >&2; exit 1; }
-	@status=0; $(SIGNOFF) run $(CROSSINGS) || status=1; \
+	@status=0; $(SIGNOFF) run $(CROSSINGS) -j $(JOBS) || status=1; \
 	printf '%s\n' $(CROSSING_CORNERS) | xargs -P $(JOBS) -I{} \
 	    $(SIGNOFF) sim $(CROSSINGS) im2_block --corner {} --out build/sim/crossings_im2/{} || status=1; \
 	exit $$status
+
+# The datasheet's tables and plots, from the sign-off run and the crossing run left under build/
+datasheet: $(PYTHON)
+	$(PYTHON) doc/datasheet_tables.py doc/datasheet.md
+	$(PYTHON) doc/datasheet_plots.py
 
 # LAYOUT
 # KLayout's Python with IHP's PCells draws each leaf of the core; GDS stays under build/
