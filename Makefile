@@ -14,8 +14,7 @@ OTHER_CONFIGS = $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 SIM_LOG := build/sim/twotone_typical.log
 CORNERS = $(shell $(PYTHON) -c 'import tomllib; print(*(c["name"] for c in tomllib.load(open("signoff/jarmix.limits.toml", "rb"))["corner"]))')
 
-.PHONY: test sim vth im2 target toggle wakeup-records wakeup-crossings ramps crossings iip2-records datasheet layout pictures \
-	clean
+.PHONY: test sim vth im2 target toggle wakeup-records wakeup-crossings ramps crossings iip2-records datasheet layout pictures clean
 
 test: $(PYTHON) layout
 	@status=0; $(PYTHON) -m pytest -q tests || status=$$?; \
