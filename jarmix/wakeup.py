@@ -162,7 +162,7 @@ def part(record, start, stop):
     return Record(columns, f"{record.source} {start * 1e9:.4g} to {stop * 1e9:.4g} ns", record.axis)
 
 
-def toggle(reference, record, slide=SLIDE):
+def split_toggle(record, slide=SLIDE):
     # EN rises, falls and rises again. Each wake-up is judged on its own part of the record,
     # the first up to the fall and the second from the fall on.
     _, rises, falls = edge_indices(record)
@@ -170,6 +170,143 @@ def toggle(reference, record, slide=SLIDE):
         raise WakeupError(f"{record.source}: EN must rise, fall and rise once each "
                           f"({rises.size} rises, {falls.size} falls)")
     fall = record.time[falls[0] + 1]
-    first = measure(reference, part(record, record.time[0], fall - 2 * slide), slide)
-    second = measure(reference, part(record, fall + 2 * slide, record.time[-1]), slide)
-    return Toggle(first, second)
+    return part(record, record.time[0], fall - 2 * slide), part(record, fall + 2 * slide, record.time[-1]), fall
+
+
+def toggle(reference, record, slide=SLIDE):
+    first, second, _ = split_toggle(record, slide)
+    return Toggle(measure(reference, first, slide), measure(reference, second, slide))
+
+
+# BIAS NODES, FILTERED
+# The band is a fifth of the sign-off bench's NODE_TOLERANCE. The toggled bench prints the gm/Id of the
+# bias replica, which puts 2 mV near 2 % of a signal-path current.
+SETTLE_BAND = 2e-3  # V
+SETTLE_HOLD = IF_PERIOD
+REST_LEAD = 1e-9  # the rest level is read this far ahead of the edge, clear of the means' half span
+
+
+def moving_mean(time, values, span):
+    # Centred mean from the running integral, so any span and any time step work
+    integral = np.concatenate(([0.0], np.cumsum(np.diff(time) * (values[1:] + values[:-1]) / 2)))
+    keep = (time >= time[0] + span / 2) & (time <= time[-1] - span / 2)
+    centre = time[keep]
+    if centre.size < 2:
+        raise WindowError(f"{(time[-1] - time[0]) * 1e9:.4g} ns is too short for a {span * 1e9:.4g} ns mean")
+    upper = np.interp(centre + span / 2, time, integral)
+    lower = np.interp(centre - span / 2, time, integral)
+    return centre, (upper - lower) / span
+
+
+def node_track(record, name):
+    # Centred means over one LO and then one RF period null every harmonic of both, and they add
+    # no delay, where the sign-off bench's trailing IF-period window reads up to 20 ns late.
+    time, values = moving_mean(record.time, record[name], 1 / LO)
+    return moving_mean(time, values, 1 / RF)
+
+
+@dataclass
+class NodeSettle:
+    name: str
+    settle_ns: float  # nan where the node is not held within the band at the record end
+    final_v: float
+    rest_v: float  # just ahead of the EN edge
+    end_v: float
+
+    @property
+    def settled(self):
+        return not math.isnan(self.settle_ns)
+
+    def report(self, suffix=""):
+        rest = f"{self.name}_rest{suffix}_v = {self.rest_v:.4f}"
+        if self.settled:
+            return f"{self.name}_settle{suffix}_ns = {self.settle_ns:.4f}\n{rest}"
+        return f"{self.name}_end_offset{suffix}_mv = {(self.end_v - self.final_v) * 1e3:.4f}\n{rest}"
+
+
+def final_level(reference, name):
+    end = reference.time[-1]
+    return window_mean(reference.time, reference[name], end - FINAL_WINDOW, FINAL_WINDOW)
+
+
+def node_levels(reference, record, name, edge, band=SETTLE_BAND, hold=SETTLE_HOLD):
+    final = final_level(reference, name)
+    time, values = node_track(record, name)
+    if not (time[0] <= edge - REST_LEAD and edge <= time[-1]):
+        raise WakeupError(f"{record.source}: {name} is filtered from {time[0] * 1e9:.4g} to "
+                          f"{time[-1] * 1e9:.4g} ns, which leaves out the edge at {edge * 1e9:.4g} ns")
+
+    off = np.abs(values - final) > band
+    first = first_settled(off)
+    held = not off[-1] and time[-1] - time[first] >= hold
+    settle = max(0.0, float(time[first] - edge)) * 1e9 if held else math.nan
+    return NodeSettle(name, settle, final, float(np.interp(edge - REST_LEAD, time, values)), float(values[-1]))
+
+
+def node_settle(reference, record, name, edge, band=SETTLE_BAND, hold=SETTLE_HOLD):
+    node = node_levels(reference, record, name, edge, band, hold)
+    if not node.settled:
+        raise WakeupError(f"{record.source}: {name} ends {node.end_v - node.final_v:+.4f} V from its final "
+                          f"{node.final_v:.4f} V and is not held within {band * 1e3:.3g} mV for "
+                          f"{hold * 1e9:.3g} ns, settling undecided")
+    return node
+
+
+# CHARACTERISATION
+# One toggled run against its reference: both wake-ups, and each node's settling after each edge
+
+NODES = ("pd", "ng", "pg", "vg", "vbn", "vba", "vbb", "vbp", "vblo", "lgcm", "spcm", "dpcm", "ifcm")
+
+
+@dataclass
+class Characterisation:
+    wakeups: Toggle
+    first: list
+    second: list
+    fall_ns: float
+
+    @staticmethod
+    def slowest(nodes):
+        # None where no node settled
+        settled = [node for node in nodes if node.settled]
+        return max(settled, key=lambda node: node.settle_ns) if settled else None
+
+    @staticmethod
+    def unsettled(nodes):
+        return [node for node in nodes if not node.settled]
+
+    def report(self):
+        lines = [self.wakeups.report(), f"final_gain_db = {self.wakeups.first.final_gain_db:.4f}",
+                 f"end_gain_db = {self.wakeups.first.end_gain_db:.4f}",
+                 f"end_gain2_db = {self.wakeups.second.end_gain_db:.4f}"]
+        for node in self.first:
+            lines += [node.report(), f"{node.name}_final_v = {node.final_v:.4f}"]
+        lines += [node.report("2") for node in self.second]
+        for suffix, nodes in (("", self.first), ("2", self.second)):
+            slowest = self.slowest(nodes)
+            if slowest:
+                lines.append(f"slowest_settle{suffix}_ns = {slowest.settle_ns:.4f}")
+            lines.append(f"unsettled{suffix}_nodes = {len(self.unsettled(nodes))}")
+        return "\n".join(lines)
+
+
+def characterise(reference, record, nodes=NODES, band=SETTLE_BAND):
+    # A node that is not held within the band by the end of its part is recorded as such, with its offset
+    wakeups = toggle(reference, record)
+    first, second, fall = split_toggle(record)
+    return Characterisation(
+        wakeups,
+        [node_levels(reference, first, name, wakeups.first.edge_ns * 1e-9, band) for name in nodes],
+        [node_levels(reference, second, name, wakeups.second.edge_ns * 1e-9, band) for name in nodes],
+        fall * 1e9,
+    )
+
+
+def envelope(reference, record, slide=SLIDE):
+    # Gain less the reference's final gain against the end of each IF-period window, from each rising edge
+    final = window_gain_db(reference, reference.time[-1] - FINAL_WINDOW, FINAL_WINDOW)
+    tracks = []
+    for piece in split_toggle(record, slide)[:2]:
+        ends, gains = gain_track(piece, slide)
+        tracks.append((ends - en_edge(piece), gains - final))
+    return tracks
