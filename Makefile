@@ -86,6 +86,7 @@ ramps: $(PYTHON)
 # IIP2 against mismatch on the model at typical: the model's slopes, the quad's and loads' draws of 1,000 seeds, then
 # the record against the transistor samples of a sign-off run (VALUES, from `signoff run`, the same netlist)
 VALUES ?= build/signoff/jarmix/spec/values.csv
+VALUES_RUN ?=
 DRAW_SAMPLES ?= 1000
 
 iip2-records: $(PYTHON) layout
@@ -93,7 +94,7 @@ iip2-records: $(PYTHON) layout
 	$(SIGNOFF) sim $(CONFIG) model_iip2 --corner typical --out build/sim/iip2_model
 	$(SIGNOFF) sim $(CONFIG) model_draws --corner typical --samples $(DRAW_SAMPLES) -j $(JOBS) --out build/sim/iip2_draws
 	$(PYTHON) -m model.iip2_record build/sim/iip2_model/spec/model_iip2/typical build/sim/iip2_draws/spec/model_draws \
-	    $(VALUES) doc
+	    $(VALUES) doc --run "$(VALUES_RUN)"
 
 # The crossings of the specification's ranges, outside CI: every row of the crossing configuration,
 # then the IM2 block bench, which no row uses, at each of its corners

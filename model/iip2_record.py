@@ -89,27 +89,30 @@ def table(header, rows):
     return "\n".join(lines)
 
 
-def plot(path, with_injection, without, transistors, improvement):
+def plot(path, results, transistors, improvement):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     figure, (left, right) = plt.subplots(1, 2, figsize=(8.0, 3.2), dpi=100)
-    bins = np.linspace(min(with_injection.min(), without.min(), ROW_DBM) - 1, min(max(with_injection.max(),
-                                                                                      without.max()), 90), 45)
-    left.hist(without, bins=bins, histtype="step", label="model, injected AC removed")
-    left.hist(with_injection, bins=bins, histtype="step", label="model, with injection")
+    every = np.concatenate(list(results.values()))
+    bins = np.linspace(min(every.min(), ROW_DBM) - 1, min(every.max(), 90), 50)
+    for (kind, case), label in ((("estimate", "inj"), "estimate, with injection"),
+                                (("estimate", "plain"), "estimate, injected AC removed"),
+                                (("bound", "inj"), "bound, with injection")):
+        left.hist(results[kind, case], bins=bins, histtype="step", label=label)
     for value in transistors:
         left.axvline(value, color="black", linewidth=0.6, alpha=0.7)
     left.axvline(ROW_DBM, color="red", linestyle="--", linewidth=1)
     left.set_xlabel("IIP2 (dBm)")
-    left.set_ylabel("samples")
-    left.set_title("IIP2, model (1 per seed); lines: transistors, 8 seeds", fontsize=8)
+    left.set_ylabel("seeds")
+    left.set_title("model, one value a seed; black lines: transistors on 8 seeds", fontsize=8)
     left.legend(fontsize=7)
     right.hist(improvement, bins=40)
     right.axvline(GOAL_DB, color="red", linestyle="--", linewidth=1)
-    right.set_xlabel("improvement from injection (dB)")
-    right.set_title("improvement, model", fontsize=8)
+    right.set_xlabel("improvement from the injected AC (dB)")
+    right.set_ylabel("seeds")
+    right.set_title("improvement, estimate", fontsize=8)
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
@@ -121,7 +124,7 @@ def main(argv=None):
     parser.add_argument("draws", help="spec folder of the model_draws bench, one folder a sample")
     parser.add_argument("values", help="values.csv of a sign-off run")
     parser.add_argument("out", help="folder for iip2.md (under records/) and the plot")
-    parser.add_argument("--run", default="", help="what made the sign-off run, for the record")
+    parser.add_argument("--run", default="", help="what made the sign-off run, for the record, such as \", signoff run at commit c2dd4bc\"")
     args = parser.parse_args(argv)
 
     try:
@@ -132,80 +135,101 @@ def main(argv=None):
         print(f"iip2_record: {error}", file=sys.stderr)
         return 1
 
-    with_injection = model_iip2(model, deltas, "inj")
-    without = model_iip2(model, deltas, "plain")
-    improvement = with_injection - without
+    results = {(kind, case): model_iip2(model, deltas, case, bound=(kind == "bound"))
+               for kind in ("estimate", "bound") for case in ("inj", "plain")}
+    improvement = results["estimate", "inj"] - results["estimate", "plain"]
     common = sorted(set(transistors["iip2"]) & set(seeds))
     if len(common) < 8:
         print(f"iip2_record: only {len(common)} seeds hold both model draws and transistor samples", file=sys.stderr)
         return 1
 
-    rows, misses = [], []
+    # MODEL AGAINST THE TRANSISTORS, SEED BY SEED
+    rows, better = [], {"estimate": [], "bound": []}
     for seed in common:
         index = seeds.index(seed)
-        model_pair = (with_injection[index], without[index])
-        transistor_pair = (transistors["iip2"][seed], transistors["iip2_no_injection"][seed])
-        better = [m > t for m, t in zip(model_pair, transistor_pair)]
-        if any(better):
-            misses.append(seed)
-        rows.append([str(seed), f"{transistor_pair[0]:+.2f}", f"{model_pair[0]:+.2f}",
-                     f"{model_pair[0] - transistor_pair[0]:+.2f}", f"{transistor_pair[1]:+.2f}",
-                     f"{model_pair[1]:+.2f}", f"{model_pair[1] - transistor_pair[1]:+.2f}",
-                     "model better" if any(better) else "not better"])
-    worst_t = min(transistors["iip2"][seed] for seed in common)
-    worst_m = min(with_injection[seeds.index(seed)] for seed in common)
+        cells = [str(seed)]
+        for case, row in (("inj", "iip2"), ("plain", "iip2_no_injection")):
+            transistor = transistors[row][seed]
+            cells.append(f"{transistor:+.2f}")
+            for kind in ("estimate", "bound"):
+                value = results[kind, case][index]
+                cells.append(f"{value:+.2f} ({value - transistor:+.2f})")
+                if value > transistor and seed not in better[kind]:
+                    better[kind].append(seed)
+        rows.append(cells)
+    worst = {"transistors": min(transistors["iip2"][seed] for seed in common)}
+    for kind in ("estimate", "bound"):
+        worst[kind] = min(results[kind, "inj"][seeds.index(seed)] for seed in common)
 
-    groups_inj, groups_plain = worst_of_groups(with_injection), worst_of_groups(without)
+    def verdict(kind):
+        seeds_better = better[kind]
+        if not seeds_better:
+            return f"the {kind} is not better than the transistors on any of them"
+        return f"the {kind} is better than the transistors on seeds {', '.join(map(str, seeds_better))}"
+
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
     records = Path(args.out) / "records"
     records.mkdir(parents=True, exist_ok=True)
     png = Path(args.out) / "iip2_distribution.png"
-    plot(png, with_injection, without, [transistors["iip2"][seed] for seed in common], improvement)
+    plot(png, results, [transistors["iip2"][seed] for seed in common], improvement)
 
     def stats(values):
         return [f"{np.median(values):+.2f}", f"{np.percentile(values, 10):+.2f}", f"{np.percentile(values, 1):+.2f}",
                 f"{np.min(values):+.2f}", f"{100 * np.mean(values < ROW_DBM):.1f} %"]
 
+    distribution = []
+    for kind in ("estimate", "bound"):
+        for case, label in (("inj", "with injection"), ("plain", "injected AC removed")):
+            distribution.append([f"{kind.capitalize()}, {label}"] + stats(results[kind, case]))
+        distribution.append([f"{kind.capitalize()}, worst of each 8 consecutive seeds, with injection "
+                             f"({len(seeds) // 8} groups)"] + stats(worst_of_groups(results[kind, "inj"])))
+    currents = {key: abs(complex(*model["currents"][key])) * 1e6
+                for key in ("low_plain", "low_injected", "high_plain", "high_injected")}
+
     text = f"""<!-- Generated by `python3 -m model.iip2_record` (make iip2-records) at commit {commit}; do not edit. -->
 # IIP2 against mismatch, model record
 
-The model is `model/iip2_bench.py` run at typical on the netlist that the sign-off simulates (cg_pair, im2_injector
-and quad from their extracted layouts, the rest from their schematics): `{args.model}`. The draws of each seed come
-from `model/iip2_draws.py`, run on {len(seeds)} seeds (`{args.draws}`). The transistor samples are the sign-off's
-two-tone benches in `{args.values}` ({', '.join(sorted(netlists))} as signoff labels them){args.run}.
+The model is the command bench `model_iip2` run at typical on the netlist that the sign-off simulates (cg_pair,
+im2_injector and quad from their extracted layouts, the rest from their schematics), in `{args.model}`. The quad's
+and the loads' draws of each seed come from the bench `model_draws` on {len(seeds)} seeds, in `{args.draws}`. The
+transistor samples are the sign-off's two-tone benches in `{args.values}` ({', '.join(sorted(netlists))} as signoff
+labels them){args.run}.
 
-Input stage at typical, Norton currents into DP a side: f2 - f1 {abs(complex(*model['currents']['low_plain'])) * 1e6:.3f} uA
-plain and {abs(complex(*model['currents']['low_injected'])) * 1e6:.3f} uA injected, 2f1
-{abs(complex(*model['currents']['high_plain'])) * 1e6:.3f} uA plain and
-{abs(complex(*model['currents']['high_injected'])) * 1e6:.3f} uA injected.
+The estimate adds the terms of each part of the 20 MHz bin with their phases. The bound adds their magnitudes, the
+case of every term in phase, and so cannot read better than the model's own terms allow.
+
+Norton currents of the input stage into DP at typical, a side: f2 - f1 {currents['low_plain']:.3f} uA plain and
+{currents['low_injected']:.3f} uA injected, 2f1 {currents['high_plain']:.3f} uA plain and
+{currents['high_injected']:.3f} uA injected.
 
 ## The sign-off's 8 seeds
 
-{table(["Seed", "Transistors (dBm)", "Model (dBm)", "Model less transistors (dB)", "Transistors, no injected AC",
-        "Model, no injected AC", "Difference", "Model"], rows)}
+IIP2 in dBm, with the model less the transistors in parentheses.
 
-Worst of 8 with injection: transistors {worst_t:+.2f} dBm, model {worst_m:+.2f} dBm.
-The model must not be better than the transistors on these seeds: {"it is not better on any of them" if not misses
-else "it is better on seeds " + ", ".join(map(str, misses)) + ", a miss of this record"}.
+{table(["Seed", "Transistors", "Estimate", "Bound", "Transistors, no injected AC", "Estimate, no injected AC",
+        "Bound, no injected AC"], rows)}
+
+Worst of 8 with injection: transistors {worst['transistors']:+.2f} dBm, estimate {worst['estimate']:+.2f} dBm, bound
+{worst['bound']:+.2f} dBm. The model must not be better than the transistors on these seeds: {verdict('bound')}, and
+{verdict('estimate')}.
 
 ## Distribution over {len(seeds)} seeds
 
 | Case | Median (dBm) | 10 % | 1 % | Least | Below +40 dBm |
 |---|---|---|---|---|---|
-| With injection | {" | ".join(stats(with_injection))} |
-| Injected AC removed | {" | ".join(stats(without))} |
-| Worst of each 8 consecutive seeds, with injection ({len(groups_inj)} groups) | {" | ".join(stats(groups_inj))} |
-| The same, injected AC removed | {" | ".join(stats(groups_plain))} |
+{chr(10).join("| " + " | ".join(row) + " |" for row in distribution)}
 
-Improvement from the injected AC over the same seeds: median {np.median(improvement):+.2f} dB, 10 to 90 %
-{np.percentile(improvement, 10):+.2f} to {np.percentile(improvement, 90):+.2f} dB, largest {np.max(improvement):+.2f} dB;
+Improvement from the injected AC, estimate, over the same seeds: median {np.median(improvement):+.2f} dB, 10 to 90 %
+{np.percentile(improvement, 10):+.2f} to {np.percentile(improvement, 90):+.2f} dB, largest {np.max(improvement):+.2f} dB.
 {100 * np.mean(improvement >= GOAL_DB):.1f} % of the seeds reach the specification's {GOAL_DB:.0f} dB goal. The
-improvement of the worst of each 8 seeds: median {np.median(groups_inj - groups_plain):+.2f} dB.
+improvement of the worst of each 8 seeds has a median of
+{np.median(worst_of_groups(results['estimate', 'inj']) - worst_of_groups(results['estimate', 'plain'])):+.2f} dB.
 
 ![IIP2 distribution](../{png.name})
 """
     (records / "iip2.md").write_text(text)
-    print(f"iip2_record: {records / 'iip2.md'}, {png}; model better than transistors on seeds {misses or 'none'}")
+    print(f"iip2_record: {records / 'iip2.md'}, {png}; better than the transistors: estimate on seeds "
+          f"{better['estimate'] or 'none'}, bound on seeds {better['bound'] or 'none'}")
     return 0
 
 

@@ -270,7 +270,7 @@ The `bleed_loop` bench breaks the loop at VBP by holding it with 1 F in a second
 | ff_wcs_high_hot, highest loop gain | 14.3 | 56 | 73 |
 | ff_wcs_low_cold, lowest loop gain | 6.8 | 11 | 107 |
 
-The corner figures come from the bench's logs of the sign-off run (extracted core), and the crossing figures from its logs in the crossing run (schematic). The phase margin at every crossing is in the crossing table (`bleed_pm`). The wake-up bench also covers the loop's start from power-down, where VBP rests at VDD and the loop pulls it down within the wake-up time. The constant-gm core's own loop has no small-signal bench, and its settling is seen only in the start-up and wake-up transients.
+The corner figures come from the bench's logs of the sign-off run (extracted core), and the crossing figures from its logs in the crossing run (schematic). The phase margin at every crossing is in the crossing table (`bleed_pm`). The wake-up bench also covers the loop's start from power-down, where VBP rests at VDD. Where the bleed is on, the loop brings VBP to its level within 40 to 94 ns of the EN edge; at slow_cold and the four ss cold crossings the bleed is off and VBP stays near VDD (section Wake-up characterisation). The constant-gm core's own loop has no small-signal bench, and its settling is seen only in the start-up and wake-up transients.
 
 ## Layout
 

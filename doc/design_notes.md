@@ -193,7 +193,7 @@ The aims of 2 dB of gain and 100 ns of wake-up are met. S11 misses its aim of 4 
 
 The power-down current is the mean over 40 ns of a 100 ns transient with EN low and the LO running, at every corner, since an operating point alone can hide a state that is not held: 0.026, 0.005, 0.052 and 1.78 uA at typical, slow_cold, slow_hot and fast_hot (sign-off run at 6b7b38d). The fast_hot figure is 0.22 uA inside the stretch limit, and it was 1.81 uA before the bleed sources were added. At fast_hot most of it is the IF header (0.84 uA) and the off NMOS copy of the bleed replica, whose drain sits at VDD (0.42 uA for a 32 um copy tried on the way; the 8 um copy of the design was not probed), from a probe of the device currents at the end of the powerdown transient on an edited copy of the bench.
 
-EN was toggled twice in one run at each corner (`make toggle` at commit 6b7b38d, bench `wakeup_toggle`, schematic): EN rises at 20 ns, falls at 220 ns and rises again at 320 ns, and each wake-up is timed on its own part of the record against the reference run. The second wake-up matches the first within 0.05 ns, inside the 1 ns step of the window:
+EN was toggled twice in one run at each corner (`make toggle` at commit 6b7b38d, bench `wakeup_toggle`, schematic, a circuit before the bleed loop; the bench's edges have since moved, and the record on the final circuit is in section Wake-up characterisation): EN rises at 20 ns, falls at 220 ns and rises again at 320 ns, and each wake-up is timed on its own part of the record against the reference run. The second wake-up matches the first within 0.05 ns, inside the 1 ns step of the window:
 
 | Corner | First wake-up (ns) | Second wake-up (ns) |
 |---|---|---|
@@ -253,7 +253,7 @@ The replica and the core agree within 6 mV of headroom at the four corners (`op`
 | ff_wcs_low_hot | 12.1 | 42 | 82 |
 | ff_wcs_low_cold (lowest gain) | 6.8 | 11 | 107 |
 
-The row `bleed_pm` holds 45 degrees at typical, slow_hot and fast_hot in CI, and at every active crossing in the crossing configuration. The wake-up bench covers the loop's start from power-down: VBP rests at VDD, so the quad first takes the whole input current, and the loop pulls VBP down within the 70 to 94 ns wake-up of the sign-off run.
+The row `bleed_pm` holds 45 degrees at typical, slow_hot and fast_hot in CI, and at every active crossing in the crossing configuration. The wake-up bench covers the loop's start from power-down: VBP rests at VDD, so the quad first takes the whole input current, and where the bleed is on the loop brings VBP within 2 mV of its level 40 to 94 ns after the EN edge (typical, slow_hot and fast_hot, `make wakeup-records`, extracted core). At slow_cold and the four ss cold crossings the bleed is off, and VBP stays 0.24 to 0.43 V above its operating point for the whole 300 ns, which is where the loop leaves it anyway (section Wake-up characterisation).
 
 **Steps.** Each on edited copies through `signoff sim ... twotone --samples 0` (schematic, no mismatch), IIP3 in dBm:
 
@@ -297,6 +297,15 @@ Step 1's direct drive failed first: the pair's output at VBP sat below its commo
 The worst IIP3 is -1.97 dBm at ff_wcs_low_hot, 1.03 dB above the row, where the 1.08 V stack leaves the quad 1.07 mA a side (`op` on an edited copy of the same circuit) at 0.28 V of headroom. The lowest gain is 7.26 dB at ss_bcs_low_hot, the worst S11 -8.99 dB at ff_bcs_high_cold. The IM2 block bench ran at every crossing (`build/sim/crossings_im2`): the injector puts 0.007 to 0.044 uA into DP at 20 MHz and 0.031 to 0.149 uA at 4.82 GHz, lowest at the slow crossings with bcs passives at 85 C.
 
 **Results at the four corners** (sign-off run at c1295a8, schematic): IIP3 -0.15, -1.13, -0.41 and -0.65 dBm at typical, slow_cold, slow_hot and fast_hot, 1.87 dB above the row at worst, against an aim of 2 dB. Slow_cold is limited by the input current (1.31 mA, all of it in the quad), which the constant-gm core sets; a 1.4 times wider input stage moved it by 0.3 dB in the earlier corner work. Gain 9.34, 8.83, 8.12 and 9.36 dB, S11 -11.22, -12.79, -12.48 and -9.07 dB, wake-up 70, 94, 92 and 52 ns, power 8.33 mW, start-up current 6.93, 3.88, 5.61 and 11.14 mA, power-down current 0.026, 0.005, 0.050 and 1.84 uA. IIP2 worst of 8 is +47.43 dBm, and +47.43 dBm without the injected AC.
+
+## Wake-up characterisation
+
+Wake-up was characterised with EN toggled, rising at 20 ns, falling at 320 ns and rising again at 420 ns, at the four sign-off corners on the extracted core (`make wakeup-records` at 688a619) and at typical and the 16 crossings on the schematic (`make wakeup-crossings` at c220a6d). The generated tables are `doc/records/wakeup.md` and `doc/records/wakeup_crossings.md`, and the envelope plot is `doc/wakeup_envelope.png`.
+
+- The gain comes within 0.5 dB 51.9 to 94.9 ns after the EN edge at the sign-off corners, and a second edge after 100 ns of power-down wakes within one 1 ns window step of the first. Over the crossings the first wake-up is 51.9 to 93.9 ns and the second within -0.9 to +1.1 ns of it.
+- The slowest bias node to come within 2 mV of its level is VBA, the aux-pair gate, at 65 to 132 ns, so the injection's bias settles up to 37 ns after the gain. The band of 2 mV moves the signal path's current by at most 3.4 %, since the replica's sink, input device and switch run at gm/Id of at most 16.9 per V.
+- At slow_cold and the four ss cold crossings the bleed is off and VBP stays near VDD, 0.24 to 0.43 V above its operating point, for the whole 300 ns. The gain there is within 0.027 dB of its final value, so the wake-up does not wait for the bleed loop at those corners.
+- An extracted run takes about 15.5 CPU-minutes and a schematic run about 3.3.
 
 ## Layout
 
