@@ -102,7 +102,7 @@ Before any design work the mixer's plan (jarmix architecture) was read by review
      - A model built from DC derivatives sees an in-phase injection and predicts nearly full cancellation, and its only agreement row is on conversion gain.
      - high
      - At each corner the model is fed the injector's response measured at 20 MHz and 4.82 GHz, and a recorded run compares its IIP2 with the 8 transistor samples.
-     - Pending with the model.
+     - Bench ``model_iip2``, which takes the input stage's Norton currents with and without the injected AC; ``make iip2-records`` and its record in ``doc/records/iip2.md`` (typical, extracted core). The in-phase bound is not better than the transistors on any of the 8 seeds; the phase-true estimate is better on 4 of them and stays listed in ``signoff/pending``.
    * - R16
      - The quad's own IM2 defeats exact cancellation
      - With the quad's mismatch off IIP2 was about +70 dBm with or without injection, so the IF IM2 comes through the switch offset. An ideal source removing k times the DP common-mode current gave +2.4 to +3.2 dB on four seeds at k = 1 and +5.6 and +6.5 dB on the worst seed at k = 2 and 3.
@@ -195,7 +195,7 @@ Before any design work the mixer's plan (jarmix architecture) was read by review
      - An ideal squarer injection, fitted and checked on signoff's 8 seeds, gained +2.52 dB with single-instance switches and +0.62 dB with unit switches; the 1:8 mirror gains +0.02 dB, and -0.01 dB with the quad at its headroom (signoff run at c1295a8, +47.43 dBm both). Switch threshold, switch length and load mismatch each need their own injection gain.
      - high
      - None within the specification. The goal stays pending with its best figure and analysis, and the model is to draw the improvement's distribution over 1,000 samples.
-     - Goal ``iip2_improvement_db`` in ``signoff run`` (pending); the model's long record, pending with the model.
+     - Goal ``iip2_improvement_db`` in ``signoff run`` (pending); the model's record over 1,000 seeds (``make iip2-records``), where the injected AC moves IIP2 by -0.05 to +0.17 dB (10 to 90 %) and at most +0.82 dB.
    * - R31
      - Capacitance at DP and DN costs IIP3
      - 100 fF more at DP and DN took IIP3 from -1.80 to -2.72 dBm at slow_cold and cost 0.3 dB of gain (edited copies, ``twotone``, schematic); the quad's common-centroid wiring adds there.
@@ -228,4 +228,4 @@ Findings R11 to R15 stand in the project as follows:
 - R12 is still open and listed: the block bench now prints the injector's gain and phase error against the diagnostic's phasor (152 and 90 degrees off for the first cut, ``im2_block`` at typical, schematic), and the allowance was not set because the ideal null is too shallow to derive one.
 - R13 is handled in ``jarmix.twotone`` and tested by ``test_quadrature_parts_add_in_magnitude`` and ``test_parts_in_both_orders``.
 - R14 is handled in ``jarmix.wakeup`` and tested by ``test_slow_tail_raises`` and ``test_reference_gain_is_used``. The bias nodes are timed against the same reference run (``test_node_with_slow_tail_raises``).
-- R15 waits for the model.
+- R15 is handled by the bench ``model_iip2`` and its record (``doc/records/iip2.md``): the model's IIP2 takes the injector's measured currents at 20 MHz and 4.82 GHz, and the record sets it against the sign-off's 8 transistor samples seed by seed.

@@ -358,7 +358,24 @@ The model (`model/`) predicts conversion gain and the DSB noise figure from bloc
 
 On the schematic (runs of `signoff sim ... model` in the model's own work, before the layout keys), the model's gain minus the transistors' was -0.17, -0.42, -0.28 and +0.02 dB at typical, slow_cold, slow_hot and fast_hot, and the DSB noise figure 9.1, 8.3, 9.3 and 9.5 dB. On the extracted core at typical it is -0.22 dB (8.83 against 9.05 dB) and 9.34 dB (`signoff sim signoff/jarmix.toml model --corner typical`, at c2dd4bc). The noise budget at typical, in shares of the IF output noise: switches 33 %, IF load rppd 15 %, sinks 14 %, bleed sources 14 %, the source in the signal bands 12 %, input pair 9 %, injector 2 %, and the bias and LO port under 1 %, since their noise reaches the quad as common mode. The plan expected about 13 dB.
 
-IIP2 against mismatch, IIP3 and the long records (the IIP2 distribution over 1,000 samples, band sweeps, wake-up characterisation) are not built yet; gm', gm'' and the admittances are extracted and printed for them. The planted slip that moves a model figure is the core's rppd at half its length (`tests/faults/core_resistor_halved.patch`): it raises the bias currents and the input pair's gm, and power at typical reads 19.5 mW against 11 mW (`power`, schematic leaves of the bias).
+**IIP2 against mismatch.** The command bench `model_iip2` (`model/iip2_bench.py`) builds a linear model of the two parts of the 20 MHz bin, f2 - f1 and 2f1 - 2LO, from block runs on the netlist that the sign-off simulates:
+
+- The input stage (DC block, input pair, injector, bias and wire loads, as in the top) runs the two-tone with DP and DN held at their operating point, once with the injector and once with its aux pair on VSS. The hold currents are the stage's Norton currents into the quad: the two tones, and the common-mode f2 - f1 and 2f1 currents plain and injected (at typical 0.740 and 0.115 uA at 20 MHz, 2.390 and 0.101 uA at 4.82 GHz). This is where the injector's measured response enters the model.
+- .ac on the held nodes gives the admittance of the rest of DP. A per-side network, a conductance and a capacitor with a series RC beside them, is fitted to it at 20 MHz, 2.41 GHz and 4.82 GHz (within 3.5 % at typical). One conductance and one capacitor fitted at 2.41 GHz left the low-frequency common-mode admittance three times too high, and the switch slopes moved by up to 1.5 times between the two networks.
+- The quad with its gate network, IF load and baseband input is then driven by those currents with the LO running, nominal and with one slip of each deviation: 2 mV on a switch's threshold (a gate source), 2 % on a switch's width or length, and 2 % on the IFP load's length. Each run gives both parts with and without the injected AC, so each deviation has a complex slope.
+- The bench `model_draws` reads each quad device's drawn delvto, factuo, width and length and each load's resistance in the whole mixer at a seed, with the kit devices in the two-tone bench's order, so that a seed draws exactly what it draws in the sign-off's two-tone run (checked at seed 6 on four values to ten digits). Each switch takes the mean of its devices; factuo and width both scale beta.
+- The estimate adds the slopes times the deviations with their phases. The bound adds their magnitudes, every term in phase.
+
+`make iip2-records` runs both benches at typical (1,000 seeds) and writes `doc/records/iip2.md` and `doc/iip2_distribution.png` against the 8 transistor samples of a sign-off run. The record of this session used the runs `build/sim/iip2_model` and `build/sim/iip2_draws` at commit 4358c60 and the sign-off run at c2dd4bc, all on the extracted core:
+
+- Nominal: the model gives +61.6 dBm without mismatch against +61.4 dBm for the transistors, and its IF fundamental is 0.3 dB below theirs.
+- On the sign-off's 8 seeds the estimate reads -2.9 to +4.7 dB against the transistors, and it is better than them on seeds 1 to 4. The bound reads 1.6 to 13.8 dB below them, so it is not better on any seed. Worst of 8: transistors +45.08 dBm, estimate +43.85 dBm, bound +38.79 dBm.
+- Over 1,000 seeds the estimate has a median of +52.0 dBm, 1 % at +41.3 dBm and 0.4 % below +40 dBm; the worst of 8 falls below +40 dBm in 3.2 % of 125 groups. The bound has a median of +43.9 dBm and 6.8 % below +40 dBm.
+- The injected AC moves the estimate by -0.05 to +0.17 dB (10 to 90 %), at most +0.82 dB, and no seed comes near the 6 dB goal. This is the spread of R30's improvement on this quad.
+
+The estimate's miss on seeds 1 to 4 is the block's and not the linear sum's. The quad block run with a seed's full set of deviations at once gave +56.46, +58.84 and +44.96 dBm for seeds 2, 3 and 6, within 1.1 dB of the linear estimate and 5.0, 2.2 and -0.1 dB from the transistors (runs of the bench's functions in /tmp on the same inputs, not kept). The Norton drive leaves out the input pair's answer to the DP swing at the LO and its harmonics, and the input pair sits 21 mV above its vdss at typical, which is also why the slopes follow the DP network so closely. Three models were recorded: the single-RC network (estimate better than the transistors on 2 of 8 seeds, worst of 8 +42.99 dBm), the fitted network (4 of 8, +43.85 dBm) and its in-phase bound (0 of 8, +38.79 dBm). The bound is the model that the requirement accepts; the estimate's miss is listed in `signoff/pending`. Mismatch of the input pair, the injector, the bias and the LO coupling is not in the model; an earlier perturbation of the input pair and the sinks on the schematic moved the bin by under 0.02 uV (section IM2 injection target).
+
+The planted slip that moves a model figure is the core's rppd at half its length (`tests/faults/core_resistor_halved.patch`): it raises the bias currents and the input pair's gm, and power at typical reads 19.5 mW against 11 mW (`power`, schematic leaves of the bias).
 
 ## Failures and fixes
 
