@@ -1,4 +1,6 @@
 .include bench/twotone_sources.sp
+* The records carry the LO, so that the post script reads the tones where the deck put them
+.csparam flo_hz={flo}
 
 .control
 set wr_singlescale
@@ -21,7 +23,8 @@ print lo_gate_amp
 linearize
 let vif = v(IFP) - v(IFN)
 let vrf = v(RFP) - v(RFN)
-wrdata twotone_p0.txt vif vrf
+let lo = 0 * vif + flo_hz
+wrdata twotone_p0.txt vif vrf lo
 
 alterparam ph2=180
 reset
@@ -29,6 +32,7 @@ tran 2p 150n 0 5p
 linearize
 let vif = v(IFP) - v(IFN)
 let vrf = v(RFP) - v(RFN)
-wrdata twotone_p180.txt vif vrf
+let lo = 0 * vif + flo_hz
+wrdata twotone_p180.txt vif vrf lo
 shell sh $ROOT/bench/cpu_time.sh $$
 .endc

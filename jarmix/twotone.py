@@ -3,11 +3,9 @@ from dataclasses import dataclass, fields
 
 import numpy as np
 
-from jarmix.spectrum import RecordError, WindowError, db20, phasor, window_mean
+from jarmix.spectrum import RecordError, WindowError, db20, phasor, window_mean, window_samples
 
 LO = 2.4e9
-TONE1 = LO + 10e6
-TONE2 = LO + 30e6
 IF1 = 10e6
 IF2 = 30e6
 IM2 = 20e6  # f2 - f1, shares its bin with 2f1 - 2LO
@@ -36,14 +34,31 @@ class TwoTone:
         return "\n".join(f"{field.name} = {getattr(self, field.name):.4f}" for field in fields(self))
 
 
-def run_bins(record):
+def record_lo(*records):
+    """The LO that the deck wrote beside its samples, one value for every record."""
+    values = set()
+    for record in records:
+        lo = record["lo"]
+        if np.ptp(lo) != 0 or not lo[0] > 0:
+            raise RecordError(f"{record.source}: the lo column is not one positive frequency")
+        values.add(float(lo[0]))
+    if len(values) != 1:
+        raise RecordError(f"records at different LOs: {sorted(values)}")
+    return values.pop()
+
+
+def run_bins(record, lo=LO):
     time, vif, vrf = record.time, record["vif"], record["vrf"]
     start = time[-1] - WINDOW
     bins = {frequency: phasor(time, vif, frequency, start, WINDOW) for frequency in (IF1, IF2, IM2, IM3)}
-    bins["rf"] = phasor(time, vrf, TONE1, start, WINDOW)
+    bins["rf"] = phasor(time, vrf, lo + IF1, start, WINDOW)
     bins["offset"] = window_mean(time, vif, start, WINDOW)
-    if abs(bins["rf"]) == 0 or abs(bins[IF1]) == 0 or abs(bins[IF2]) == 0:
-        raise WindowError(f"{record.source}: no tone at 2.41 GHz on vrf or no fundamental on vif")
+
+    # Two equal tones have an RMS of one tone's amplitude, so a tone read at the wrong frequency falls far below
+    rms = math.sqrt(np.mean(window_samples(time, vrf, start, WINDOW)[1] ** 2))
+    if not abs(bins["rf"]) > 0.5 * rms or abs(bins[IF1]) == 0 or abs(bins[IF2]) == 0:
+        raise WindowError(f"{record.source}: no tone at {(lo + IF1) / 1e9:.6g} GHz on vrf "
+                          f"or no fundamental on vif")
     return bins
 
 
@@ -68,13 +83,13 @@ class Parts:
         return pin_dbm + db20(self.fundamental / (abs(self.im3) + abs(self.lo3))) / 2
 
 
-def split_bins(record_p0, record_p180):
+def split_bins(record_p0, record_p180, lo=LO):
     """Bins of both runs, and the parts that the 180 degree turn of tone 2 separates."""
     # Both runs must share the time origin, or the phasors of the two runs cannot be combined.
     step = record_p0.time[1] - record_p0.time[0]
     if abs(record_p0.time[0] - record_p180.time[0]) > 1e-3 * step:
         raise RecordError(f"{record_p0.source} and {record_p180.source} start at different times")
-    p0, p180 = run_bins(record_p0), run_bins(record_p180)
+    p0, p180 = run_bins(record_p0, lo), run_bins(record_p180, lo)
 
     if10 = (abs(p0[IF1]) + abs(p180[IF1])) / 2
     if30 = (abs(p0[IF2]) + abs(p180[IF2])) / 2
@@ -94,8 +109,8 @@ def parts(record_p0, record_p180):
     return split_bins(record_p0, record_p180)[2]
 
 
-def measure(record_p0, record_p180, pin_dbm=PIN_DBM):
-    p0, p180, split = split_bins(record_p0, record_p180)
+def measure(record_p0, record_p180, pin_dbm=PIN_DBM, lo=LO):
+    p0, p180, split = split_bins(record_p0, record_p180, lo)
     cg_runs = [db20(abs(run[IF1]) / abs(run["rf"])) for run in (p0, p180)]
     return TwoTone(
         cg_db=float(np.mean(cg_runs)),

@@ -7,6 +7,7 @@ import pytest
 
 import numpy as np
 
+from cases.make_cases import NOTE, twotone_pair
 from jarmix.spectrum import Record, write_record
 from test_wakeup import (EDGE, FINAL_DB, NODE_FINAL, NODE_TAU, expected_node_ns, expected_wake_ns,
                          reference_record, wake_record)
@@ -27,6 +28,23 @@ def test_twotone_post(twotone_cases):
     assert code == 0
     assert values["cg_db"] == pytest.approx(21.022, abs=1e-3)
     assert {"iip2_dbm", "iip3_dbm", "im2_part_dbv", "offset_p180_mv"} <= values.keys()
+
+
+def test_twotone_post_at_a_moved_lo(tmp_path):
+    for name, record in zip(("twotone_p0.txt", "twotone_p180.txt"), twotone_pair(lo=3e9)):
+        write_record(tmp_path / name, record, NOTE)
+    code, values, _ = run("twotone_post.py", tmp_path)
+    assert code == 0
+    assert values["cg_db"] == pytest.approx(21.022, abs=1e-3)
+
+
+def test_twotone_post_without_the_lo_fails(tmp_path):
+    for name, record in zip(("twotone_p0.txt", "twotone_p180.txt"), twotone_pair()):
+        del record["lo"]
+        write_record(tmp_path / name, record, NOTE)
+    code, values, message = run("twotone_post.py", tmp_path)
+    assert code != 0 and not values
+    assert "lo" in message
 
 
 def with_nodes(record, step_v=0.0, names=("lgp", "vblo", "dp")):

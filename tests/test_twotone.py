@@ -4,8 +4,8 @@ import numpy as np
 import pytest
 
 from cases.make_cases import IF10, IF30, RF_AMPLITUDE, twotone_pair
-from jarmix.spectrum import Record, RecordError, phasor, read_record
-from jarmix.twotone import measure
+from jarmix.spectrum import Record, RecordError, WindowError, phasor, read_record
+from jarmix.twotone import measure, record_lo
 
 FUNDAMENTAL = math.sqrt(IF10[0] * IF30[0])
 
@@ -90,3 +90,28 @@ def test_dead_output_raises():
         record["vif"] = np.zeros_like(record["time"])
     with pytest.raises(ValueError):
         measure(Record(p0), Record(p180))
+
+
+def test_moved_lo_reads_the_moved_tones():
+    p0, p180 = (Record(record, name) for record, name in zip(twotone_pair(step=50e-12, stop=100e-9, lo=0.8e9),
+                                                              ("p0", "p180")))
+    assert record_lo(p0, p180) == 0.8e9
+    result = measure(p0, p180, lo=0.8e9)
+    assert result.cg_db == pytest.approx(20 * math.log10(IF10[0] / RF_AMPLITUDE), abs=1e-4)
+    assert result.iip3_dbm == pytest.approx(expected_iip3(4e-5, 1e-5), abs=1e-3)
+
+
+def test_tone_read_at_the_wrong_lo_raises():
+    p0, p180 = twotone_pair(step=50e-12, stop=100e-9, lo=0.8e9)
+    with pytest.raises(WindowError, match="2.41"):
+        measure(Record(p0), Record(p180))
+
+
+def test_records_of_two_los_raise():
+    p0, _ = twotone_pair(step=50e-12, stop=100e-9, lo=0.8e9)
+    _, p180 = twotone_pair(step=50e-12, stop=100e-9)
+    with pytest.raises(RecordError, match="different LOs"):
+        record_lo(Record(p0), Record(p180))
+    del p0["lo"]
+    with pytest.raises(RecordError, match="lo"):
+        record_lo(Record(p0))

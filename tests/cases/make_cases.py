@@ -22,17 +22,17 @@ def tone(time, part, frequency):
 
 
 def twotone_pair(im2=(2e-4, 35.0), lo2=(5e-5, 110.0), im3=(4e-5, -60.0), lo3=(1e-5, 75.0),
-                 step=20e-12, stop=120e-9):
+                 step=20e-12, stop=120e-9, lo=LO):
     time = np.arange(round(stop / step) + 1) * step
     pair = []
     for sign in (1, -1):  # tone 2 at 0 and 180 degrees
         vif = (OFFSET + tone(time, IF10, 10e6) + sign * tone(time, IF30, 30e6)
                + sign * tone(time, im2, 20e6) + tone(time, lo2, 20e6)
                + tone(time, im3, 50e6) + sign * tone(time, lo3, 50e6)
-               + tone(time, (0.01, 45.0), LO))
-        vrf = (tone(time, (RF_AMPLITUDE, 0.0), LO + 10e6) + sign * tone(time, (RF_AMPLITUDE, 0.0), LO + 30e6)
-               + tone(time, (1e-3, 10.0), LO))
-        pair.append({"time": time, "vif": vif, "vrf": vrf})
+               + tone(time, (0.01, 45.0), lo))
+        vrf = (tone(time, (RF_AMPLITUDE, 0.0), lo + 10e6) + sign * tone(time, (RF_AMPLITUDE, 0.0), lo + 30e6)
+               + tone(time, (1e-3, 10.0), lo))
+        pair.append({"time": time, "vif": vif, "vrf": vrf, "lo": np.full_like(time, lo)})
     return pair
 
 
