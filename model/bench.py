@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from jarmix.spectrum import RecordError, WindowError, phasor, read_record, window_samples
-from model import decks, noise
+from model import decks, intercept, noise
 from model import equations as eq
 from model.spice import RawError, SimulationError, noise_densities, read_raw, run_deck
 
@@ -64,11 +64,11 @@ def expect_plot(plot, kind):
     return plot
 
 
-def extract(setup, folder, temperature):
-    frequencies = decks.RF * np.arange(1, decks.HARMONICS + 1)
+def extract(setup, folder, temperature, plan=decks.TODAY):
+    frequencies = plan.rf * np.arange(1, decks.HARMONICS + 1)
 
     # WHOLE MIXER AT REST
-    run_deck(folder, "rest", decks.mixer_rest(setup))
+    run_deck(folder, "rest", decks.mixer_rest(setup, plan))
     rest = read_raw(folder / "rest_op.raw")
     v_sp, v_dp, v_vg, v_vbn, v_vblo, v_if = (float(single(rest[f"v({net})"]))
                                              for net in ("sp", "dp", "vg", "vbn", "vblo", "ifp"))
@@ -88,12 +88,12 @@ def extract(setup, folder, temperature):
     device = eq.input_device(sweep.scale, sweep["id"], v_sp)
 
     # DC BLOCK
-    run_deck(folder, "dc_block", decks.dc_block(setup, v_sp))
+    run_deck(folder, "dc_block", decks.dc_block(setup, v_sp, plan))
     block = read_raw(folder / "dc_block.raw")
     z_block = block["v(rfp)"] / block["iblock"]
 
     # QUAD AT THE CROSSING
-    run_deck(folder, "quad", decks.quad_linear(setup, v_dp, v_vblo))
+    run_deck(folder, "quad", decks.quad_linear(setup, v_dp, v_vblo, plan))
     quad_op = read_raw(folder / "quad_op.raw")
     i_quad = float(single(quad_op["iq_p"]))
     if not i_quad > 0:
@@ -111,7 +111,7 @@ def extract(setup, folder, temperature):
     s_dc = eq.switching_function(high.scale, high["difference"], low["difference"], step)
 
     # QUAD OVER THE LO CYCLE
-    run_deck(folder, "cycle", decks.quad_cycle(setup, i_quad, v_dp, v_if, v_vblo, lo_amplitude))
+    run_deck(folder, "cycle", decks.quad_cycle(setup, i_quad, v_dp, v_if, v_vblo, lo_amplitude, plan))
     z_if_cycle, y_quad_cycle, s_rf_cycle, noise_if_cycle = [], [], [], []
     for k in range(decks.CYCLE_PHASES):
         z_if_cycle.append(single(per_side(read_raw(folder / f"cycle_if_{k}.raw"), "v(ifp)", "v(ifn)")))
@@ -207,14 +207,14 @@ def noise_budget(x, gain):
     return output, factor
 
 
-def transistor_gain(setup, folder):
-    run_deck(folder, "tone", decks.mixer_tone(setup))
+def transistor_gain(setup, folder, plan=decks.TODAY):
+    run_deck(folder, "tone", decks.mixer_tone(setup, plan))
     record = read_record(folder / "tone.txt")
     start = record.time[-1] - decks.WINDOW
     if start < decks.SETTLE * 0.99:
         raise WindowError(f"{record.source}: the window starts at {start * 1e9:.4g} ns, before the settling ends")
-    if_phasor = phasor(record.time, record["vif"], decks.IF, start, decks.WINDOW)
-    rf_phasor = phasor(record.time, record["vrf"], decks.RF, start, decks.WINDOW)
+    if_phasor = phasor(record.time, record["vif"], plan.intermediate, start, decks.WINDOW)
+    rf_phasor = phasor(record.time, record["vrf"], plan.rf, start, decks.WINDOW)
     _, gate = window_samples(record.time, record["vlo"], start, decks.WINDOW)
     return eq.db20(abs(if_phasor) / abs(rf_phasor)), float(gate.max() - gate.min()) / 2
 
@@ -274,6 +274,13 @@ def environment():
     return setup, Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_TEMP"])
 
 
+def check_load_noise(extraction):
+    # The rppd is 98 % of the IF load's resistance and the header the rest, so a silent rppd reads near 0.03
+    if not 0.9 <= extraction.rppd_noise_ratio <= 1.1:
+        raise ValueError(f"IF load noise is {extraction.rppd_noise_ratio:.3f} of 4kT Re(Z); "
+                         f"the rppd resistors make no proper noise in .noise")
+
+
 def cpu_seconds():
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     return time.process_time() + children.ru_utime + children.ru_stime
@@ -283,16 +290,14 @@ def main():
     try:
         setup, folder, temperature = environment()
         extraction = extract(setup, folder, temperature)
-
-        # The rppd is 98 % of the IF load's resistance and the header the rest, so a silent rppd reads near 0.03
-        if not 0.9 <= extraction.rppd_noise_ratio <= 1.1:
-            raise ValueError(f"IF load noise is {extraction.rppd_noise_ratio:.3f} of 4kT Re(Z); "
-                             f"the rppd resistors make no proper noise in .noise")
+        check_load_noise(extraction)
 
         gain = model_gain(extraction)
         output, factor = noise_budget(extraction, gain)
+        third = intercept.extract(setup, folder, extraction)
         cg_transistor_db, lo_gate_amp = transistor_gain(setup, folder)
         lines = figures(extraction, gain, output, factor, cg_transistor_db, lo_gate_amp)
+        lines += intercept.figures(extraction, third, intercept.predict(extraction, third))
     except (SimulationError, RawError, RecordError, WindowError, ValueError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -19,6 +19,24 @@ SWEEP_LO = 0.8  # switching sweep of the differential gate voltage, +- V
 CYCLE_PHASES = 16  # quasi-static points in a quarter LO period
 
 
+@dataclass(frozen=True)
+class Frequencies:
+    """LO and IF of one model point; the RF tone sits at LO + IF, the second two-tone tone at LO + 3 IF."""
+    lo: float = LO
+    intermediate: float = IF
+
+    @property
+    def rf(self):
+        return self.lo + self.intermediate
+
+    @property
+    def second_tone(self):
+        return self.lo + 3 * self.intermediate
+
+
+TODAY = Frequencies()
+
+
 @dataclass
 class Setup:
     header: Path
@@ -30,8 +48,13 @@ def number(value):
     return f"{value:.10g}"
 
 
-def rf_grid():
-    return f"ac lin {HARMONICS} {number(RF)} {number(HARMONICS * RF)}"
+def rf_grid(frequencies=TODAY):
+    rf = frequencies.rf
+    return f"ac lin {HARMONICS} {number(rf)} {number(HARMONICS * rf)}"
+
+
+def ac_point(frequency):
+    return f"ac lin 1 {number(frequency)} {number(frequency)}"
 
 
 def probe_top(text, nets=PROBED, name="jarmix_probe"):
@@ -75,7 +98,7 @@ cifn IFN 0 2p
 
 # WHOLE MIXER AT REST
 
-def mixer_rest(setup):
+def mixer_rest(setup, frequencies=TODAY):
     probe = probe_top(setup.top.read_text())
     return preamble("jarmix model: operating point, SP and DP admittances and input-stage noise, LO at rest",
                     setup) + probe + SUPPLY + BASEBAND + f"""
@@ -107,7 +130,7 @@ alter rsp = 1e12
 alter rsn = 1e12
 alter @isp[acmag] = 1
 alter @isn[acmag] = 1
-{rf_grid()}
+{rf_grid(frequencies)}
 write rest_sp.raw v(sp) v(sn)
 
 * DP ADMITTANCE, RF PINS TERMINATED
@@ -117,7 +140,7 @@ alter @isp[acmag] = 0
 alter @isn[acmag] = 0
 alter @idp[acmag] = 1
 alter @idn[acmag] = 1
-{rf_grid()}
+{rf_grid(frequencies)}
 write rest_dp.raw v(dp) v(dn)
 
 * RF DRIVE, 1 V DIFFERENTIAL
@@ -125,11 +148,11 @@ alter @idp[acmag] = 0
 alter @idn[acmag] = 0
 alter @vrfp[acmag] = 0.5
 alter @vrfn[acmag] = 0.5
-{rf_grid()}
+{rf_grid(frequencies)}
 write rest_rf.raw v(rfp) v(rfn) v(sp) v(sn) v(dp) v(dn)
 
 * NOISE AT DP
-noise v(dp,dn) vrfp lin {HARMONICS} {number(RF)} {number(HARMONICS * RF)} 1
+noise v(dp,dn) vrfp lin {HARMONICS} {number(frequencies.rf)} {number(HARMONICS * frequencies.rf)} 1
 * a noise sweep of several points ends on its integrated plot; the densities are the plot before
 setplot previous
 write rest_noise.raw
@@ -160,7 +183,7 @@ write input_sweep.raw id
 """
 
 
-def dc_block(setup, v_sp):
+def dc_block(setup, v_sp, frequencies=TODAY):
     return preamble("jarmix model: DC block into a held SP node", setup) + f"""
 xdc RFP RFN SP SN rf_dcblock
 vrfp RFP 0 dc 0 ac 1
@@ -170,7 +193,7 @@ vsn SN 0 dc {number(v_sp)}
 
 .control
 set filetype=ascii
-{rf_grid()}
+{rf_grid(frequencies)}
 let iblock = i(vsp)
 write dc_block.raw v(rfp) iblock
 .endc
@@ -217,7 +240,7 @@ def ac_test(node, magnitude):
     return "\n".join(f"alter @{source}[acmag] = {magnitude}" for source in pair)
 
 
-def quad_linear(setup, v_dp, v_vblo):
+def quad_linear(setup, v_dp, v_vblo, frequencies=TODAY):
     return preamble("jarmix model: quad at the LO crossing with its gate network and IF load", setup) \
         + quad_block(v_vblo) + f"""
 * DP HELD FOR THE OPERATING POINT, THEN FED BY CURRENT SOURCES
@@ -241,14 +264,14 @@ alter iqn dc = iq_n
 
 * QUAD ADMITTANCE
 {ac_test("dp", 1)}
-{rf_grid()}
+{rf_grid(frequencies)}
 write quad_y.raw v(dp) v(dn)
 
 * LO AT THE GATES, 1 V A SIDE
 {ac_test("dp", 0)}
 alter @vlop[acmag] = 1
 alter @vlon[acmag] = 1
-ac lin 1 {number(LO)} {number(LO)}
+{ac_point(frequencies.lo)}
 write quad_lo.raw v(lgp) v(lgn)
 .endc
 .end
@@ -286,12 +309,18 @@ write switch_low.raw difference
 """, 4 * step
 
 
+def if_products(frequencies):
+    """The IF bins of the two-tone products, 1 to 5 times the IF."""
+    intermediate = frequencies.intermediate
+    return f"ac lin 5 {number(intermediate)} {number(5 * intermediate)}"
+
+
 def cycle_phases(amplitude):
     """Differential gate voltages at the middle of CYCLE_PHASES equal steps of a quarter LO period."""
     return [amplitude * math.cos((k + 0.5) * math.pi / 2 / CYCLE_PHASES) for k in range(CYCLE_PHASES)]
 
 
-def quad_cycle(setup, i_quad, v_dp, v_if, v_vblo, amplitude):
+def quad_cycle(setup, i_quad, v_dp, v_if, v_vblo, amplitude, frequencies=TODAY):
     steps = []
     for k, v_lo in enumerate(cycle_phases(amplitude)):
         steps.append(f"""
@@ -299,16 +328,20 @@ def quad_cycle(setup, i_quad, v_dp, v_if, v_vblo, amplitude):
 alter vblop dc = {number(v_vblo + v_lo / 2)}
 alter vblon dc = {number(v_vblo - v_lo / 2)}
 {ac_test("if", 1)}
-ac lin 1 {number(IF)} {number(IF)}
+{ac_point(frequencies.intermediate)}
 write cycle_if_{k}.raw v(ifp) v(ifn)
-noise v(ifp,ifn) iip lin 1 {number(IF)} {number(IF)} 1
+noise v(ifp,ifn) iip lin 1 {number(frequencies.intermediate)} {number(frequencies.intermediate)} 1
 write cycle_noise_{k}.raw
 {ac_test("if", 0)}
 {ac_test("dp", 1)}
-ac lin 1 {number(RF)} {number(RF)}
+{ac_point(frequencies.rf)}
 let difference = i(vsensen) - i(vsensep)
 write cycle_rf_{k}.raw v(dp) v(dn) difference
-{ac_test("dp", 0)}""")
+{ac_test("dp", 0)}
+{ac_test("if", 1)}
+{if_products(frequencies)}
+write cycle_products_{k}.raw v(ifp) v(ifn)
+{ac_test("if", 0)}""")
     return preamble("jarmix model: quad, gate network and IF load at quasi-static points of the LO cycle", setup) \
         + quad_block(v_vblo) + f"""
 iqp DP 0 dc {number(i_quad)}
@@ -343,21 +376,163 @@ write load_noise.raw
 """
 
 
+# THIRD-ORDER BLOCKS
+
+def input_plane(setup, v_sp, v_dp, v_vg, v_vbn, span=0.04, step=0.002):
+    """Input devices and sinks of one side with SP and DP swept over a plane, gate and bias held."""
+    return preamble("jarmix model: input device and sink swept over SP and DP, gate and bias held", setup) + f"""
+xcg SP SN DP DN VG VBN 0 cg_pair
+vsp SP 0 dc {number(v_sp)}
+vsn SN 0 dc {number(v_sp)}
+vdp DP 0 dc {number(v_dp)}
+vdn DN 0 dc {number(v_dp)}
+vg VG 0 dc {number(v_vg)}
+vbn VBN 0 dc {number(v_vbn)}
+
+.control
+set filetype=ascii
+dc vsp {number(v_sp - span)} {number(v_sp + span)} {number(step)} vdp {number(v_dp - span)} {number(v_dp + span)} {number(step)}
+let isp = i(vsp)
+let idp = i(vdp)
+write input_plane.raw v(sp) v(dp) isp idp
+.endc
+.end
+"""
+
+
+def third_order_frequencies(frequencies):
+    """Products of the two tones f1 = LO + IF and f2 = LO + 3 IF: the third-order ones that reach the IF bin
+    at 5 IF (2f2 - f1 directly, 2f1 + f2 through the third LO harmonic), and the second-order ones inside them."""
+    f1, f2 = frequencies.rf, frequencies.second_tone
+    third = {"im3": 2 * f2 - f1, "lo3": 2 * f1 + f2}
+    second = {"difference": f2 - f1, "double_f2": 2 * f2, "double_f1": 2 * f1, "sum": f1 + f2}
+    return (f1, f2), third, second
+
+
+def mixer_network(setup, frequencies=TODAY):
+    """Whole mixer at rest: SP and DP driven from the RF port at the two tones, and their response to test
+    currents, differential at the third-order frequencies and common-mode at the second-order ones."""
+    tones, third, second = third_order_frequencies(frequencies)
+    saved = "v(sp) v(sn) v(dp) v(dn) v(vg)"
+    steps = ["* RF DRIVE AT THE TONES, 1 V A SIDE",
+             "alter @vrfp[acmag] = 1", "alter @vrfn[acmag] = 1"]
+    for k, frequency in enumerate(tones):
+        steps += [ac_point(frequency), f"write network_drive_{k}.raw {saved}"]
+    steps += ["alter @vrfp[acmag] = 0", "alter @vrfn[acmag] = 0"]
+    for mode, table, pairs in (("dm", third, {"sp": ("isp", "isn"), "dp": ("idp", "idn")}),
+                               ("cm", second, {"sp": ("icsp", "icsn"), "dp": ("icdp", "icdn")})):
+        steps.append(f"* {'DIFFERENTIAL' if mode == 'dm' else 'COMMON-MODE'} TEST CURRENTS")
+        for node, sources in pairs.items():
+            steps += [f"alter @{source}[acmag] = 1" for source in sources]
+            for name, frequency in table.items():
+                steps += [ac_point(frequency), f"write network_{mode}_{node}_{name}.raw {saved}"]
+            steps += [f"alter @{source}[acmag] = 0" for source in sources]
+    control = "\n".join(steps)
+
+    probe = probe_top(setup.top.read_text())
+    return preamble("jarmix model: SP and DP transfer at the two-tone product frequencies, LO at rest",
+                    setup) + probe + SUPPLY + BASEBAND + f"""
+* RF PORT, 50 OHM A SIDE
+vrfp rfsp 0 dc 0 ac 0
+vrfn rfsn 0 dc 0 ac 0 180
+rsp rfsp RFP 50
+rsn rfsn RFN 50
+
+* LO PORT AT REST
+rlop LOP 0 50
+rlon LON 0 50
+
+* DIFFERENTIAL AND COMMON-MODE TEST CURRENTS
+isp 0 SP dc 0 ac 0
+isn 0 SN dc 0 ac 0 180
+idp 0 DP dc 0 ac 0
+idn 0 DN dc 0 ac 0 180
+icsp 0 SP dc 0 ac 0
+icsn 0 SN dc 0 ac 0
+icdp 0 DP dc 0 ac 0
+icdn 0 DN dc 0 ac 0
+
+xdut VDD 0 EN RFP RFN LOP LON IFP IFN {' '.join(PROBED)} jarmix_probe
+
+.control
+set filetype=ascii
+{control}
+.endc
+.end
+"""
+
+
+def quad_twotone(setup, i_quad, v_dp, v_if, v_vblo, tail, y_other, frequencies=TODAY):
+    """Quad with its gate network and IF load, fed at DP and DN by the input stage's current at the two tones
+    (amplitude tail a side and tone) and loaded there by the rest of DP (y_other at f1, as R parallel C)."""
+    f1, f2 = frequencies.rf, frequencies.second_tone
+    omega = 2 * math.pi * f1
+    if not (y_other.real > 0 and y_other.imag > 0):
+        raise ValueError(f"DP load besides the quad is {y_other * 1e3:.4g} mS, not R parallel C")
+    runs = []
+    for phase in (0, 180):
+        runs += [f"alterparam ph2={phase}", "reset" if phase else "", f"tran 2p {number(SETTLE + WINDOW)} 0 5p",
+                 "linearize", "let vif = v(ifp) - v(ifn)", f"wrdata quad_twotone_p{phase}.txt vif"]
+    control = "\n".join(line for line in runs if line)
+    return preamble("jarmix model: quad, gate network and IF load fed with two tones at DP", setup) + f"""
+xq DP DN LGP LGN IFP IFN 0 quad
+xlb LOP LON LGP LGN VBLO 0 lo_bias
+vblo VBLO 0 dc {number(v_vblo)}
+xload IFP IFN PD VDD 0 if_load
+vdd VDD 0 {{vdd}}
+vpd PD 0 dc 0
+{BASEBAND}
+* LO SOURCE
+vlop losp 0 sin(0 {number(LO_AMPLITUDE)} {number(frequencies.lo)} 0 0 0)
+vlon losn 0 sin(0 {number(-LO_AMPLITUDE)} {number(frequencies.lo)} 0 0 0)
+rlop losp LOP 50
+rlon losn LON 50
+
+* INPUT STAGE AS A CURRENT, COSINE TONES
+.param ph2=0
+iqp DP 0 dc {number(i_quad)}
+iqn DN 0 dc {number(i_quad)}
+i1p DP 0 sin(0 {number(tail)} {number(f1)} 0 0 90)
+i2p DP 0 sin(0 {number(tail)} {number(f2)} 0 0 {{90 + ph2}})
+i1n DN 0 sin(0 {number(-tail)} {number(f1)} 0 0 90)
+i2n DN 0 sin(0 {number(-tail)} {number(f2)} 0 0 {{90 + ph2}})
+
+* REST OF DP
+* The resistive part goes through a DC block, so that it takes none of the quad's current
+rop DP xop {number(1 / y_other.real)}
+cbp xop 0 1n
+cop DP 0 {number(y_other.imag / omega)}
+ron DN xon {number(1 / y_other.real)}
+cbn xon 0 1n
+con DN 0 {number(y_other.imag / omega)}
+
+.nodeset v(DP)={number(v_dp)} v(DN)={number(v_dp)} v(IFP)={number(v_if)} v(IFN)={number(v_if)}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(ifp) v(ifn)
+{control}
+.endc
+.end
+"""
+
+
 # TRANSISTORS
 
-def mixer_tone(setup):
+def mixer_tone(setup, frequencies=TODAY):
     stop = SETTLE + WINDOW
     return preamble("jarmix model: one tone at LO+10 MHz through the whole mixer", setup) + f".include {setup.top}\n" \
         + SUPPLY + BASEBAND + f"""
 * RF SOURCE
-v1p rfsp 0 sin(0 {number(RF_AMPLITUDE)} {number(RF)} 0 0 0)
-v1n rfsn 0 sin(0 {number(-RF_AMPLITUDE)} {number(RF)} 0 0 0)
+v1p rfsp 0 sin(0 {number(RF_AMPLITUDE)} {number(frequencies.rf)} 0 0 0)
+v1n rfsn 0 sin(0 {number(-RF_AMPLITUDE)} {number(frequencies.rf)} 0 0 0)
 rsp rfsp RFP 50
 rsn rfsn RFN 50
 
 * LO SOURCE
-vlop losp 0 sin(0 {number(LO_AMPLITUDE)} {number(LO)} 0 0 0)
-vlon losn 0 sin(0 {number(-LO_AMPLITUDE)} {number(LO)} 0 0 0)
+vlop losp 0 sin(0 {number(LO_AMPLITUDE)} {number(frequencies.lo)} 0 0 0)
+vlon losn 0 sin(0 {number(-LO_AMPLITUDE)} {number(frequencies.lo)} 0 0 0)
 rlop losp LOP 50
 rlon losn LON 50
 

@@ -147,6 +147,94 @@ def conversion_gain(gm, divider, feedback, coefficient, z_if_side):
     return abs(coefficient / 2 * gm * divider * feedback * z_if_side)
 
 
+# THIRD ORDER
+# The nonlinear devices are node currents F(x) of the controlling node voltages x. Their linear part sits in
+# the .ac network, which maps injected node currents to node voltages (Z), so only the quadratic and cubic
+# parts of F are injected, as in the nonlinear current method of Volterra analysis.
+
+@dataclass
+class NodeCurrents:
+    hessian: np.ndarray  # [node, i, j]: d2F_node / dx_i dx_j
+    tensor: np.ndarray  # [node, i, j, k]: d3F_node / dx_i dx_j dx_k
+
+
+def plane_derivatives(x, y, z, center, span, degree=5):
+    """Gradient, Hessian and third-derivative tensor of z(x, y) at center, from a polynomial fit of total degree
+    `degree` over the square center +- span."""
+    x, y, z = (np.asarray(values, dtype=float) for values in (x, y, z))
+    if not x.shape == y.shape == z.shape or x.ndim != 1:
+        raise ValueError("plane sweep and response must be 1-D arrays of one length")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y)) and np.all(np.isfinite(z))):
+        raise ValueError("plane sweep holds a value that is not finite")
+
+    u, w = (x - center[0]) / span, (y - center[1]) / span
+    window = (np.abs(u) <= 1 + 1e-9) & (np.abs(w) <= 1 + 1e-9)
+    powers = [(i, j) for i in range(degree + 1) for j in range(degree + 1 - i)]
+    if np.count_nonzero(window) < 2 * len(powers):
+        raise ValueError(f"{np.count_nonzero(window)} plane points within {span} of {center}, "
+                         f"{2 * len(powers)} needed")
+    if min(u[window].min(), w[window].min()) > -0.9 or max(u[window].max(), w[window].max()) < 0.9:
+        raise ValueError(f"plane sweep does not cover {center} +- {span}")
+
+    basis = np.column_stack([u[window] ** i * w[window] ** j for i, j in powers])
+    coefficients = dict(zip(powers, np.linalg.lstsq(basis, z[window], rcond=None)[0]))
+
+    def derivative(*axes):
+        i, j = axes.count(0), axes.count(1)
+        return coefficients[(i, j)] * math.factorial(i) * math.factorial(j) / span ** (i + j)
+
+    gradient = np.array([derivative(a) for a in range(2)])
+    hessian = np.array([[derivative(a, b) for b in range(2)] for a in range(2)])
+    tensor = np.array([[[derivative(a, b, c) for c in range(2)] for b in range(2)] for a in range(2)])
+    return gradient, hessian, tensor
+
+
+def quadratic_current(currents, xa, xb):
+    """Second-order node currents of two first-order phasors (kernel, symmetric in xa and xb)."""
+    return 0.5 * np.einsum("kij,i,j->k", currents.hessian, xa, xb)
+
+
+def third_order_response(currents, first, z_pairs, z_total):
+    """Third-order node voltages of first-order phasors (xa, xb, xc) at fa, fb, fc.
+
+    z_pairs maps the pairs (0, 1), (0, 2), (1, 2) to the network's Z at the sum of their frequencies, where the
+    second-order voltages arise; z_total is the network's Z at fa + fb + fc. Two tones of amplitude A give
+    3/4 A^3 times this kernel at 2f2 - f1 for first = (x2, x2, conj(x1)).
+    """
+    first = [np.asarray(x, dtype=complex) for x in first]
+    second = {pair: np.asarray(z_pairs[pair]) @ quadratic_current(currents, first[pair[0]], first[pair[1]])
+              for pair in ((0, 1), (0, 2), (1, 2))}
+    direct = np.einsum("kijl,i,j,l->k", currents.tensor, *first) / 6
+    mixed = sum(np.einsum("kij,i,j->k", currents.hessian, first[3 - sum(pair)], x2)
+                for pair, x2 in second.items()) / 3
+    return np.asarray(z_total) @ (direct + mixed)
+
+
+def intercept_amplitude(fundamental, product):
+    """Input amplitude where the extrapolated product meets the fundamental; the fundamental is given for a unit
+    amplitude and the product for a unit amplitude cubed."""
+    if not abs(product) > 0:
+        raise ValueError("no third-order product")
+    return math.sqrt(abs(fundamental) / abs(product))
+
+
+def available_dbm(amplitude, resistance=50.0):
+    """Available power of a differential source, amplitude a side, behind resistance a side."""
+    return db10(amplitude ** 2 / (4 * resistance) / 1e-3)
+
+
+# INPUT MATCH
+
+def input_impedance(z_block, y_node):
+    """Impedance into the RF pin a side: the DC block in series with the SP node."""
+    return z_block + 1 / y_node
+
+
+def reflection(z_side, resistance=50.0):
+    """S11 of a differential input against a source of twice resistance."""
+    return (z_side - resistance) / (z_side + resistance)
+
+
 # NOISE
 
 def thermal_density(resistance, temperature_c):
@@ -174,3 +262,4 @@ def noise_factor(output_total, output_source):
     if output_total < output_source:
         raise ValueError("total noise is below the source's own")
     return output_total / output_source
+
