@@ -14,7 +14,7 @@ OTHER_CONFIGS = $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 SIM_LOG := build/sim/twotone_typical.log
 CORNERS = $(shell $(PYTHON) -c 'import tomllib; print(*(c["name"] for c in tomllib.load(open("signoff/jarmix.limits.toml", "rb"))["corner"]))')
 
-.PHONY: test sim vth im2 target toggle ramps crossings layout pictures clean
+.PHONY: test sim vth im2 target toggle ramps crossings band layout pictures clean
 
 test: $(PYTHON) layout
 	@status=0; $(PYTHON) -m pytest -q tests || status=$$?; \
@@ -72,6 +72,19 @@ crossings: $(PYTHON)
 	printf '%s\n' $(CROSSING_CORNERS) | xargs -P $(JOBS) -I{} \
 	    $(SIGNOFF) sim $(CROSSINGS) im2_block --corner {} --out build/sim/crossings_im2/{} || status=1; \
 	exit $$status
+
+# BAND SWEEP
+# The model from 0.8 to 3 GHz at every corner, and the transistor points at typical (the two-tone bench with its
+# LO at 0.8, 2.4 and 3 GHz, and the S11 sweep), two simulations at a time. The record is written in any case and
+# names each run that failed; the target fails with it.
+BAND := build/sim/band
+
+band: $(PYTHON) layout
+	@test -n "$(CORNERS)" || { echo "no corners read from the limits" >&2; exit 1; }
+	@rm -rf $(BAND) && mkdir -p $(BAND)
+	@$(PYTHON) bench/band_record.py jobs $(CORNERS) | xargs -P 2 -L 1 sh -c \
+	    'name=$$0; shift; $(SIGNOFF) sim $(CONFIG) "$$@" -j 1 --out $(BAND)/$$name > $(BAND)/$$name.log 2>&1; echo $$? > $(BAND)/$$name.rc'
+	$(PYTHON) bench/band_record.py record $(BAND) $(CORNERS)
 
 # LAYOUT
 # KLayout's Python with IHP's PCells draws each leaf of the core; GDS stays under build/

@@ -33,6 +33,13 @@ let s11_db = db(s11)
 meas ac s11_max_db max s11_db
 meas ac s11_at_800m_db find s11_db at=0.8g
 meas ac s11_at_3g_db find s11_db at=3g
+
+* THE CURVE, FOR THE BAND RECORD
+set wr_singlescale
+set wr_vecnames
+let s11_re = real(s11)
+let s11_im = imag(s11)
+wrdata s11.txt s11_re s11_im
 shell sh $ROOT/bench/cpu_time.sh $$
 .endc
 .end
