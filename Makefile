@@ -83,7 +83,7 @@ band: $(PYTHON) layout
 	@test -n "$(CORNERS)" || { echo "no corners read from the limits" >&2; exit 1; }
 	@rm -rf $(BAND) && mkdir -p $(BAND)
 	@$(PYTHON) bench/band_record.py jobs $(CORNERS) | xargs -P 2 -L 1 sh -c \
-	    'name=$$0; shift; $(SIGNOFF) sim $(CONFIG) "$$@" -j 1 --out $(BAND)/$$name > $(BAND)/$$name.log 2>&1; echo $$? > $(BAND)/$$name.rc'
+	    'name=$$0; $(SIGNOFF) sim $(CONFIG) "$$@" -j 1 --out $(BAND)/$$name > $(BAND)/$$name.log 2>&1; echo $$? > $(BAND)/$$name.rc'
 	$(PYTHON) bench/band_record.py record $(BAND) $(CORNERS)
 
 # LAYOUT

@@ -125,8 +125,8 @@ def read(folder, corners):
         code = status.read_text().strip()
         if code != "0":
             results.failures.append(f"{run.name}: signoff sim exited with {code}, see {folder / run.name}.log")
-        files = run.files(folder)
         try:
+            files = run.files(folder)
             readers[run.bench](run, files, results)
             results.netlists[run.name] = netlist_of(files / "cells.spice")
         except (OSError, ValueError, KeyError) as error:

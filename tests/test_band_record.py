@@ -112,6 +112,15 @@ def test_failed_point_and_missing_run_are_written_down(tmp_path):
     assert "signoff sim exited with 1" in text
 
 
+def test_run_without_its_folder_is_a_failure(tmp_path):
+    folder = tmp_path / "runs"
+    complete(folder)
+    (folder / "twotone_lo3000").rename(folder / "elsewhere")
+    results, met, _ = record(folder, tmp_path)
+    assert any("0 run folders of twotone_lo3000" in failure for failure in results.failures)
+    assert not met
+
+
 def test_twotone_at_the_wrong_lo_is_a_failure(tmp_path):
     folder = tmp_path / "runs"
     complete(folder, deck_lo=2.4e9)
