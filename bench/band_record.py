@@ -17,6 +17,7 @@ from model.band import FIGURES, LO_POINTS, RECORD  # noqa: E402
 
 CONFIG = "signoff/jarmix.toml"
 TRANSISTOR_LO = (800e6, 2400e6, 3000e6)
+SIGNOFF_LO = 2400e6
 GAIN_TOLERANCE_DB = 1.0
 TABLE = ROOT / "doc" / "records" / "band.md"
 GAIN_PLOT = ROOT / "doc" / "band_gain.png"
@@ -48,12 +49,18 @@ class Run:
         return found[0]
 
 
+def twotone(lo, corner="typical"):
+    suffix = "" if corner == "typical" else f"_{corner}"
+    return Run(f"twotone_lo{lo / 1e6:.0f}{suffix}", "twotone", corner, f"flo={lo / 1e9:g}e9")
+
+
 def runs(corners):
-    """The model first at typical, then the transistor points, then the model at the other corners."""
+    """The model first at typical, then the transistor points, then the model and the two-tone bench at the
+    sign-off LO at the other corners."""
     ordered = sorted(corners, key=lambda corner: corner != "typical")
     model = [Run(f"model_{corner}", "model_band", corner) for corner in ordered]
-    transistor = [Run(f"twotone_lo{lo / 1e6:.0f}", "twotone", "typical", f"flo={lo / 1e9:g}e9") for lo in TRANSISTOR_LO]
-    return model[:1] + transistor + [Run("s11_typical", "s11", "typical")] + model[1:]
+    transistor = [twotone(lo) for lo in TRANSISTOR_LO] + [Run("s11_typical", "s11", "typical")]
+    return model[:1] + transistor + model[1:] + [twotone(SIGNOFF_LO, corner) for corner in ordered[1:]]
 
 
 # READING
@@ -62,7 +69,7 @@ def runs(corners):
 class Results:
     failures: list = field(default_factory=list)
     model: dict = field(default_factory=dict)  # corner -> rows of band.csv
-    twotone: dict = field(default_factory=dict)  # LO -> figures of the post script
+    twotone: dict = field(default_factory=dict)  # (corner, LO) -> figures of the post script
     s11: tuple = None  # frequencies, complex S11
     netlists: dict = field(default_factory=dict)  # run name -> description of its cells
 
@@ -106,7 +113,7 @@ def read_twotone(run, files, results):
     for name in ("cg_db", "iip3_dbm"):
         if name not in figures:
             raise ValueError(f"{files / 'post.log'} has no {name}")
-    results.twotone[lo] = figures
+    results.twotone[(run.corner, lo)] = figures
 
 
 def read_s11(run, files, results):
@@ -178,7 +185,7 @@ def comparison(results):
     typical = results.model.get("typical", [])
     for lo in TRANSISTOR_LO:
         rf = lo + 10e6
-        figures = results.twotone.get(lo, {})
+        figures = results.twotone.get(("typical", lo), {})
         gain = (model_value(typical, lo, "cg_db"), figures.get("cg_db"))
         iip3 = (model_value(typical, lo, "iip3_dbm"), figures.get("iip3_dbm"))
         s11_transistor, at = transistor_s11(results, rf)
@@ -195,6 +202,20 @@ def comparison(results):
                     f"{number(differences[0])} | {number(iip3[0])} | {number(iip3[1])} | {number(differences[1])} | "
                     f"{number(s11[0])} | {number(s11[1])}{note} | {number(differences[2])} | {verdict} |")
     return rows, met
+
+
+def corner_comparison(corners, results):
+    """Gain and IIP3 at the sign-off LO at every corner, model against the two-tone bench."""
+    rows = []
+    for corner in sorted(corners, key=lambda corner: corner != "typical"):
+        model_rows = results.model.get(corner, [])
+        figures = results.twotone.get((corner, SIGNOFF_LO), {})
+        cells = []
+        for name, figure in (("cg_db", "cg_db"), ("iip3_dbm", "iip3_dbm")):
+            pair = (model_value(model_rows, SIGNOFF_LO, name), figures.get(figure))
+            cells += [*pair, None if None in pair else pair[0] - pair[1]]
+        rows.append(f"| {corner} | " + " | ".join(number(value) for value in cells) + " |")
+    return rows
 
 
 def write_table(folder, corners, results, table=TABLE):
@@ -228,6 +249,12 @@ def write_table(folder, corners, results, table=TABLE):
     rows, met = comparison(results)
     lines += rows
     lines += ["", "The S11 bench sweeps 0.8 to 3 GHz, so the point at 3.01 GHz takes its value at 3 GHz.", ""]
+    lines += [f"## Model against the transistors at {SIGNOFF_LO / 1e9:g} GHz, every corner", "",
+              "| Corner | Gain model (dB) | Gain transistors (dB) | Difference (dB) | IIP3 model (dBm) | "
+              "IIP3 transistors (dBm) | Difference (dB) |",
+              "|---|---|---|---|---|---|---|"]
+    lines += corner_comparison(corners, results)
+    lines.append("")
 
     for corner in sorted(results.model, key=lambda corner: corner != "typical"):
         lines += [f"## Model at {corner}", "",
@@ -276,7 +303,8 @@ def draw(results, folder, gain_plot=GAIN_PLOT, figure_plot=FIGURE_PLOT):
 
     figure, axis = plt.subplots(figsize=(6, 3.4), dpi=100)
     model_lines(axis, "cg_db")
-    points = [((lo + 10e6) / 1e9, figures["cg_db"]) for lo, figures in sorted(results.twotone.items())]
+    points = [((lo + 10e6) / 1e9, figures["cg_db"]) for (corner, lo), figures in sorted(results.twotone.items())
+              if corner == "typical"]
     if points:
         axis.plot(*zip(*points), "o", color="tab:red", label="transistors, typical (two-tone)")
     axis.set(xlabel="RF frequency (GHz)", ylabel="Conversion gain (dB)", xlim=(0.75, 3.05))
@@ -293,7 +321,8 @@ def draw(results, folder, gain_plot=GAIN_PLOT, figure_plot=FIGURE_PLOT):
         model_lines(axis, name)
         axis.set(xlabel="RF frequency (GHz)", ylabel=label, xlim=(0.75, 3.05))
         axis.grid(alpha=0.3)
-    points = [((lo + 10e6) / 1e9, figures["iip3_dbm"]) for lo, figures in sorted(results.twotone.items())]
+    points = [((lo + 10e6) / 1e9, figures["iip3_dbm"]) for (corner, lo), figures
+              in sorted(results.twotone.items()) if corner == "typical"]
     if points:
         axes[0].plot(*zip(*points), "o", color="tab:red", label="transistors, typical")
     if results.s11 is not None:

@@ -39,9 +39,9 @@ def model_run(folder, corner, gain=9.0, error_at=None):
     (folder / f"model_{corner}.rc").write_text("1\n" if error_at else "0\n")
 
 
-def twotone_run(folder, lo, gain=9.2, deck_lo=None):
-    name = f"twotone_lo{lo / 1e6:.0f}"
-    files = folder / name / "spec" / "twotone" / f"typical_flo_{lo:.1f}"
+def twotone_run(folder, lo, gain=9.2, deck_lo=None, corner="typical"):
+    name = f"twotone_lo{lo / 1e6:.0f}" + ("" if corner == "typical" else f"_{corner}")
+    files = folder / name / "spec" / "twotone" / f"{corner}_flo_{lo:.1f}"
     files.mkdir(parents=True)
     (files / "cells.spice").write_text(CELLS)
     for phase, record in zip((0, 180), twotone_pair(step=50e-12, stop=100e-9, lo=deck_lo or lo)):
@@ -66,6 +66,7 @@ def complete(folder, **changes):
         model_run(folder, corner, error_at=changes.get("error_at") if corner == "slow_cold" else None)
     for lo in band_record.TRANSISTOR_LO:
         twotone_run(folder, lo, gain=changes.get("gain", 9.2), deck_lo=changes.get("deck_lo"))
+    twotone_run(folder, band_record.SIGNOFF_LO, gain=8.7, corner="slow_cold")
     s11_run(folder)
 
 
@@ -79,7 +80,7 @@ def record(folder, tmp_path):
 def test_jobs_run_the_model_at_typical_first():
     names = [run.name for run in band_record.runs(["slow_cold", "typical"])]
     assert names == ["model_typical", "twotone_lo800", "twotone_lo2400", "twotone_lo3000", "s11_typical",
-                     "model_slow_cold"]
+                     "model_slow_cold", "twotone_lo2400_slow_cold"]
     assert band_record.runs(["typical"])[1].arguments()[-2:] == ["--at", "flo=0.8e9"]
 
 
@@ -92,6 +93,7 @@ def test_complete_runs_make_a_passing_record(tmp_path):
     assert "(at 3 GHz)" in text
     assert "extracted cg_pair; schematic bias" in text
     assert "None of the runs failed." in text
+    assert "| slow_cold | 9.00 | 8.70 | 0.30 | -0.50 | -0.30 | -0.20 |" in text
 
 
 def test_gain_beyond_a_decibel_fails(tmp_path):
