@@ -148,7 +148,10 @@ def db(value):
 
 
 def number(value, digits=2):
-    return "n/a" if value is None or (isinstance(value, float) and math.isnan(value)) else f"{value:.{digits}f}"
+    if value is None or math.isnan(value):
+        return "n/a"
+    # rounding first keeps -0.004 from printing as -0.00
+    return f"{round(value, digits) + 0.0:.{digits}f}"
 
 
 def model_value(rows, lo, name):
@@ -288,25 +291,35 @@ def curves(results, name):
     return out
 
 
+COLOURS = {"typical": "black", "slow_cold": "tab:blue", "slow_hot": "tab:orange", "fast_hot": "tab:green"}
+
+
 def draw(results, folder, gain_plot=GAIN_PLOT, figure_plot=FIGURE_PLOT):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     source = f"make band, runs in {shown(folder)}, commit {commit()}"
-    styles = {"typical": dict(color="black", linewidth=1.8)}
 
     def model_lines(axis, name):
         for corner, points in sorted(curves(results, name).items(), key=lambda item: item[0] == "typical"):
-            axis.plot(points[:, 0], points[:, 1], label=f"model, {corner}",
-                      **styles.get(corner, dict(linewidth=0.9, alpha=0.7)))
+            width = 1.8 if corner == "typical" else 0.9
+            axis.plot(points[:, 0], points[:, 1], label=f"model, {corner}", color=COLOURS.get(corner),
+                      linewidth=width)
+
+    def transistor_points(axis, name):
+        labelled = set()
+        for (corner, lo), figures in sorted(results.twotone.items()):
+            typical = corner == "typical"
+            label = "transistors, typical" if typical else "transistors, other corners"
+            axis.plot((lo + 10e6) / 1e9, figures[name], "o" if typical else "s",
+                      label=None if label in labelled else label, color="tab:red" if typical else COLOURS.get(corner),
+                      markeredgecolor="black", markeredgewidth=0.5)
+            labelled.add(label)
 
     figure, axis = plt.subplots(figsize=(6, 3.4), dpi=100)
     model_lines(axis, "cg_db")
-    points = [((lo + 10e6) / 1e9, figures["cg_db"]) for (corner, lo), figures in sorted(results.twotone.items())
-              if corner == "typical"]
-    if points:
-        axis.plot(*zip(*points), "o", color="tab:red", label="transistors, typical (two-tone)")
+    transistor_points(axis, "cg_db")
     axis.set(xlabel="RF frequency (GHz)", ylabel="Conversion gain (dB)", xlim=(0.75, 3.05))
     axis.grid(alpha=0.3)
     axis.legend(fontsize=7)
@@ -321,10 +334,7 @@ def draw(results, folder, gain_plot=GAIN_PLOT, figure_plot=FIGURE_PLOT):
         model_lines(axis, name)
         axis.set(xlabel="RF frequency (GHz)", ylabel=label, xlim=(0.75, 3.05))
         axis.grid(alpha=0.3)
-    points = [((lo + 10e6) / 1e9, figures["iip3_dbm"]) for (corner, lo), figures
-              in sorted(results.twotone.items()) if corner == "typical"]
-    if points:
-        axes[0].plot(*zip(*points), "o", color="tab:red", label="transistors, typical")
+    transistor_points(axes[0], "iip3_dbm")
     if results.s11 is not None:
         frequencies, s11 = results.s11
         axes[2].plot(frequencies / 1e9, 20 * np.log10(np.abs(s11)), color="tab:red", linewidth=1,
