@@ -51,6 +51,8 @@ All figures below come from one `signoff run signoff/jarmix.toml` at commit c2dd
 | Bleed loop phase margin (deg) | at least 45 (project's own) | 92 | loop off | 105 | 71 | met |
 | Stack margins, sink / input pair / switch / VBLO (mV) | at least 50 (project's own, stretch) | 43 / 21 / 134 / 67 | 27 / -10 / 252 / 39 | -7 / -26 / 134 / 19 | 63 / 79 / 110 / 86 | missed at 1.08 V and typical (design notes) |
 
+The datasheet (`doc/datasheet.md`) holds every row at every corner and crossing, the band sweeps, the model's IIP2 distribution over 1,000 seeds and the wake-up characterisation, each figure with its run.
+
 The crossings of the specification's ranges, all 16 of them, are run outside CI on the schematic (`make crossings`); at the final circuit every row held at every crossing, IIP3 at -1.97 dBm at worst, and the table is in the design notes.
 
 The planted injection fault (the aux sources wired to VSS) is no longer caught by the iip2 row, which it lowers from +47.43 to +42.29 dBm; it stays listed in `signoff/pending` (design notes, section Failures and fixes).

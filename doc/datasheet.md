@@ -98,7 +98,19 @@ Conversion gain is the differential voltage gain from the RF pins to the IF at R
 
 ## Band sweeps
 
-This section holds the band sweeps of gain, S11, IIP3 and noise over 0.8 to 3 GHz on the model, with their transistor points.
+The model runs its block extraction at 12 LO points from 0.8 to 3 GHz, with RF 10 MHz above the LO, at every sign-off corner, and the two-tone bench runs with its LO moved to 0.8, 2.4 and 3 GHz at typical (`make band` at 619b3be, runs in `build/sim/band`, extracted core). The record with every point is `doc/records/band.md`.
+
+| LO (GHz), typical | Gain, model / transistors (dB) | IIP3, model / transistors (dBm) | S11, model / transistors (dB) | DSB NF, model estimate (dB) |
+|---|---|---|---|---|
+| 0.8 | 8.38 / 8.76 | -0.66 / 0.00 | -10.98 / -10.98 | 9.28 |
+| 2.4 | 8.83 / 9.00 | -0.59 / -0.29 | -11.20 / -11.20 | 9.34 |
+| 3.0 | 8.71 / 8.78 | -0.52 / -0.45 | -10.46 / -10.47 at 3 GHz | 9.49 |
+
+The model meets the transistor points within 0.38 dB of gain, 0.67 dB of IIP3 and 0.01 dB of S11. Over the band at typical the model's gain stays between 8.38 and 8.87 dB, IIP3 between -0.68 and -0.52 dBm and the DSB noise figure between 9.21 and 9.49 dB. At 2.4 GHz at the other corners the model's IIP3 reads -1.29, -0.58 and -0.70 dBm at slow_cold, slow_hot and fast_hot against -2.00, -0.83 and -0.63 dBm from the transistors. The noise figure is an estimate from .noise of the input stage and quad plus a quasi-static switching term, because ngspice has no periodic noise analysis.
+
+![Model gain against RF frequency, with the transistor points](band_gain.png)
+
+![Model IIP3, noise figure and S11 against RF frequency](band_figures.png)
 
 ## IIP2 and the IM2 injection
 

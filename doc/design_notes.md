@@ -347,7 +347,7 @@ The planted layout slip, one switch 1 unit of the quad drained to IFN instead of
 
 ## Model
 
-The model (`model/`) predicts conversion gain and the DSB noise figure from block simulations that the `model` command bench makes at each corner on the netlist that sign-off simulates, the drawn leaves from their extraction. The bench also runs a one-tone transient of the whole mixer at LO+10 MHz, so the agreement row compares model and transistors at the same corner and on the same netlist.
+The model (`model/`) predicts conversion gain, the DSB noise figure and IIP3 from block simulations that the `model` command bench makes at each corner on the netlist that sign-off simulates, the drawn leaves from their extraction, and IIP2 against mismatch from the benches `model_iip2` and `model_draws`. The bench also runs a one-tone transient of the whole mixer at LO+10 MHz, so the agreement row compares model and transistors at the same corner and on the same netlist.
 
 - Input device: gm, gm' and gm'' from a DC sweep of its source with gate and drain held.
 - Input network: the DC block against the SP admittance, and the current division at DP, both from .ac runs at 2.41 GHz.
@@ -357,6 +357,8 @@ The model (`model/`) predicts conversion gain and the DSB noise figure from bloc
 - Noise: .noise of the input stage and quad with each source named, plus a quasi-static switching term and harmonic folding to the 5th LO harmonic. It is an estimate, because ngspice has no periodic noise analysis. The 5 kohm baseband inputs are left out as the next stage's noise. The rppd loads were checked to make noise: their total is 1.013 to 1.021 of 4kT Re(Z).
 
 On the schematic (runs of `signoff sim ... model` in the model's own work, before the layout keys), the model's gain minus the transistors' was -0.17, -0.42, -0.28 and +0.02 dB at typical, slow_cold, slow_hot and fast_hot, and the DSB noise figure 9.1, 8.3, 9.3 and 9.5 dB. On the extracted core at typical it is -0.22 dB (8.83 against 9.05 dB) and 9.34 dB (`signoff sim signoff/jarmix.toml model --corner typical`, at c2dd4bc). The noise budget at typical, in shares of the IF output noise: switches 33 %, IF load rppd 15 %, sinks 14 %, bleed sources 14 %, the source in the signal bands 12 %, input pair 9 %, injector 2 %, and the bias and LO port under 1 %, since their noise reaches the quad as common mode. The plan expected about 13 dB.
+
+**IIP3 and the band.** The model's IIP3 adds the input stage and the quad, and reads the 5 IF bin as the two-tone bench does. The input stage is a Volterra series of the input device and sink, from a DC sweep over the SP-DP plane, in the .ac network of the whole mixer at rest. That network is common mode at f2 - f1 and at the sums, where the device degenerates itself to about 1/gm, and alone it reads +6.7 dBm at typical. The quad's own products come from a two-tone run of the quad block fed with the input stage's current (+2.1 dBm alone), because the quasi-static dependence of the switching function on the tail current accounts for almost none of them. The model reads -0.59, -1.29, -0.58 and -0.70 dBm at typical, slow_cold, slow_hot and fast_hot, against -0.29, -2.00, -0.83 and -0.63 dBm from the two-tone bench on the extracted core. The injector's IM2 current and the VG motion are left out, and the input network is taken at rest. `make band` (at 619b3be, `doc/records/band.md`) runs the model at 12 LO points from 0.8 to 3 GHz at every corner and the two-tone bench at 0.8, 2.4 and 3 GHz at typical: the model's gain is within 0.38 dB of the transistors at all three points, IIP3 within 0.67 dB and S11 within 0.01 dB. The quad's two-tone run adds about 21 s of CPU to the `model` bench a corner, and is one more way for the `model_cg` row to fail.
 
 **IIP2 against mismatch.** The command bench `model_iip2` (`model/iip2_bench.py`) builds a linear model of the two parts of the 20 MHz bin, f2 - f1 and 2f1 - 2LO, from block runs on the netlist that the sign-off simulates:
 
