@@ -281,6 +281,13 @@ def check_load_noise(extraction):
                          f"the rppd resistors make no proper noise in .noise")
 
 
+def report(lines):
+    """Figures as signoff reads them, one NAME = VALUE a line, and the CPU time of the run."""
+    for name, value in lines:
+        print(f"{name} = {value:.6g}")
+    print(f"cpu_s = {cpu_seconds():.2f}")
+
+
 def cpu_seconds():
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     return time.process_time() + children.ru_utime + children.ru_stime
@@ -302,9 +309,7 @@ def main():
         print(f"model: {error}", file=sys.stderr)
         return 1
 
-    for name, value in lines:
-        print(f"{name} = {value:.6g}")
-    print(f"cpu_s = {cpu_seconds():.2f}")
+    report(lines)
     return 0
 
 

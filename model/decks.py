@@ -95,14 +95,8 @@ cifp IFP 0 2p
 cifn IFN 0 2p
 """
 
-
-# WHOLE MIXER AT REST
-
-def mixer_rest(setup, frequencies=TODAY):
-    probe = probe_top(setup.top.read_text())
-    return preamble("jarmix model: operating point, SP and DP admittances and input-stage noise, LO at rest",
-                    setup) + probe + SUPPLY + BASEBAND + f"""
-* RF PORT, 50 OHM A SIDE
+# RF port terminated, LO port at rest, and differential test currents at SP and DP, all off
+REST_PORTS = """* RF PORT, 50 OHM A SIDE
 vrfp rfsp 0 dc 0 ac 0
 vrfn rfsn 0 dc 0 ac 0 180
 rsp rfsp RFP 50
@@ -117,7 +111,16 @@ isp 0 SP dc 0 ac 0
 isn 0 SN dc 0 ac 0 180
 idp 0 DP dc 0 ac 0
 idn 0 DN dc 0 ac 0 180
+"""
 
+
+# WHOLE MIXER AT REST
+
+def mixer_rest(setup, frequencies=TODAY):
+    probe = probe_top(setup.top.read_text())
+    return preamble("jarmix model: operating point, SP and DP admittances and input-stage noise, LO at rest",
+                    setup) + probe + SUPPLY + BASEBAND + f"""
+{REST_PORTS}
 xdut VDD 0 EN RFP RFN LOP LON IFP IFN {' '.join(PROBED)} jarmix_probe
 
 .control
@@ -163,16 +166,21 @@ write rest_noise.raw
 
 # BLOCKS
 
-def input_sweep(setup, v_sp, v_dp, v_vg, v_vbn, span=0.08, step=0.002):
-    return preamble("jarmix model: input device swept at its source, gate and drain held", setup) + f"""
-xcg SP SN DP DN VG VBN 0 cg_pair
+def held_input(v_sp, v_dp, v_vg, v_vbn):
+    """The input pair and its sinks with SP, DP, the gate and the sink bias held by sources."""
+    return f"""xcg SP SN DP DN VG VBN 0 cg_pair
 vsp SP 0 dc {number(v_sp)}
 vsn SN 0 dc {number(v_sp)}
 vdp DP 0 dc {number(v_dp)}
 vdn DN 0 dc {number(v_dp)}
 vg VG 0 dc {number(v_vg)}
 vbn VBN 0 dc {number(v_vbn)}
+"""
 
+
+def input_sweep(setup, v_sp, v_dp, v_vg, v_vbn, span=0.08, step=0.002):
+    return preamble("jarmix model: input device swept at its source, gate and drain held", setup) + f"""
+{held_input(v_sp, v_dp, v_vg, v_vbn)}
 .control
 set filetype=ascii
 dc vsp {number(v_sp - span)} {number(v_sp + span)} {number(step)}
@@ -381,14 +389,7 @@ write load_noise.raw
 def input_plane(setup, v_sp, v_dp, v_vg, v_vbn, span=0.04, step=0.002):
     """Input devices and sinks of one side with SP and DP swept over a plane, gate and bias held."""
     return preamble("jarmix model: input device and sink swept over SP and DP, gate and bias held", setup) + f"""
-xcg SP SN DP DN VG VBN 0 cg_pair
-vsp SP 0 dc {number(v_sp)}
-vsn SN 0 dc {number(v_sp)}
-vdp DP 0 dc {number(v_dp)}
-vdn DN 0 dc {number(v_dp)}
-vg VG 0 dc {number(v_vg)}
-vbn VBN 0 dc {number(v_vbn)}
-
+{held_input(v_sp, v_dp, v_vg, v_vbn)}
 .control
 set filetype=ascii
 dc vsp {number(v_sp - span)} {number(v_sp + span)} {number(step)} vdp {number(v_dp - span)} {number(v_dp + span)} {number(step)}
@@ -432,21 +433,8 @@ def mixer_network(setup, frequencies=TODAY):
     probe = probe_top(setup.top.read_text())
     return preamble("jarmix model: SP and DP transfer at the two-tone product frequencies, LO at rest",
                     setup) + probe + SUPPLY + BASEBAND + f"""
-* RF PORT, 50 OHM A SIDE
-vrfp rfsp 0 dc 0 ac 0
-vrfn rfsn 0 dc 0 ac 0 180
-rsp rfsp RFP 50
-rsn rfsn RFN 50
-
-* LO PORT AT REST
-rlop LOP 0 50
-rlon LON 0 50
-
-* DIFFERENTIAL AND COMMON-MODE TEST CURRENTS
-isp 0 SP dc 0 ac 0
-isn 0 SN dc 0 ac 0 180
-idp 0 DP dc 0 ac 0
-idn 0 DN dc 0 ac 0 180
+{REST_PORTS}
+* COMMON-MODE TEST CURRENTS
 icsp 0 SP dc 0 ac 0
 icsn 0 SN dc 0 ac 0
 icdp 0 DP dc 0 ac 0

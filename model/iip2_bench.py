@@ -11,7 +11,7 @@ from scipy.optimize import least_squares
 from jarmix import twotone
 from jarmix.spectrum import RecordError, WindowError, phasor, read_record
 from model import decks, iip2_decks, mismatch
-from model.bench import cpu_seconds, environment, single
+from model.bench import environment, report, single
 from model.spice import RawError, SimulationError, read_raw, run_deck
 
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
@@ -234,9 +234,7 @@ def main():
         lines += [(f"iip2_model_median{suffix}_dbm", float(np.median(values))),
                   (f"iip2_model_p1{suffix}_dbm", float(np.percentile(values, 1)))]
     lines.append(("improvement_model_median_db", float(np.median(spread["inj"] - spread["plain"]))))
-    for name, value in lines:
-        print(f"{name} = {value:.6g}")
-    print(f"cpu_s = {cpu_seconds():.2f}")
+    report(lines)
     return 0
 
 

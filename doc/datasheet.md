@@ -329,3 +329,4 @@ The wiring puts 83 to 84 fF on DP and DN and 94 to 95 fF on SP and SN, summed ov
 - The improvement goal `iip2_improvement_db` reads +0.02 dB against 6 dB (sign-off run, extracted core). It is out of reach of the injection on this quad (section IIP2 and the IM2 injection) and stays pending with that analysis.
 - The stretch rows `margin_sink`, `margin_input` and `margin_vblo` miss 50 mV at slow_cold and slow_hot, and the sink and input pair margins miss it at typical too (sign-off run, extracted core). Over the crossings the worst are -22, -47 and 12 mV, all at ss_bcs_low_hot (crossing run, schematic). At 1.08 V the sink's and the input pair's vdss and the switch's Vgs at the crossing add up to the VBLO limit of VDD - 0.1 V, so the margin was given to the switches, whose `margin_switch` holds everywhere, and the binding rows hold at every corner and crossing with the input pair inside its vdss.
 - The planted injection slip (the aux sources wired to VSS) is not caught. It patches the injector's schematic, while the sign-off run simulates the drawn injector from its extraction, so the worst of 8 reads +45.08 dBm with and without it. On the schematic it lowered the worst of 8 from +47.43 to +42.29 dBm at c1295a8, still above the row, because the 1:8 mirror keeps every injector slip small.
+- The model's phase-true IIP2 estimate reads better than the transistors on 4 of the sign-off's 8 seeds, by +0.4 to +4.7 dB, although its worst of 8 is 1.2 dB below theirs. Its in-phase bound is below the transistors on every seed and is the model that the IIP2 distribution above rests on (section IIP2 distribution on the model).
