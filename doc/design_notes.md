@@ -407,6 +407,11 @@ The planted slip that moves a model figure is the core's rppd at half its length
 
 - An earlier operating point warned "singular matrix: check node xdut.xinj.gap" before gmin stepping. No run of the current circuit shows it: the run logs of the whole sign-off run and of the op bench at the four corners were searched for it. GAP and GAN reach DC only through their 10 kohm rppd from VBA, so a deck that leaves VBA undriven, as the bench of the first failure above did, has no DC path there. That deck no longer exists, so the cause was not reproduced. Runs that start in power-down (powerdown, the wake-up run) still pass through dynamic gmin stepping, because the replica nodes SR and DR float there, and it completes.
 
+- Model IIP2, first network: the rest of the DP node as one conductance and one capacitor fitted at 2.41 GHz left the 20 MHz common-mode admittance three times too high, and the estimate read better than the transistors on 2 of 8 seeds (worst of 8 +42.99 against +45.08 dBm). Fix: a per-side network with a series RC, fitted at 20 MHz, 2.41 GHz and 4.82 GHz. The estimate then read better on 4 of 8 seeds, and a run of the quad block with each seed's whole set of deviations agreed with the linear sum within 1.1 dB, so the miss lies in the block's Norton drive. The in-phase bound became the model of record and the estimate's miss is listed (section Model).
+- The held input-stage deck asked for two .ac points in one `ac lin 2` line and wrote one. Fix: one `ac lin 1` a frequency.
+- The first full `model_iip2` run stopped at signoff's 30-minute limit while three other workers shared the machine. Fix: the bench's limit is 60 minutes; alone it takes about 25 CPU-minutes.
+- A threshold slip renames the gates of its switch, and the next slip no longer found that switch's devices. Fix: a gate named GATE_SWITCH still belongs to its switch.
+
 ## Run time
 
 Each bench prints the CPU time of its ngspice run as `cpu_s`. In the sign-off run a two-tone pair (both tone-2 phases) took about 52 s at typical, the wake-up pair 92 to 96 s, and s11, power, power-down and start-up 0.4, 5.1, 9.9 and 1.8 s at typical. The IM2 block bench took 60 s with its three runs (`signoff sim`, typical). The IM2 target diagnostic took 185 to 195 s a seed for its four pairs, and `make target` about 3.5 minutes on 8 cores. The whole `signoff run signoff/jarmix.toml` took 3.7 minutes on 8 cores (26 CPU-minutes). One whole `.ci/run` in a fresh clone, with the shared folder beside it as CI has it, took 3 min 10 s on 8 cores (20 CPU-minutes), venv and packages included. That run was made on the circuit just before the last wake-up change of the bias, which added no bench time. With the IM2 target work and the unit quad, the whole sign-off run took 3.6 minutes (24 CPU-minutes), and one whole `.ci/run` in a fresh clone at commit 0d0d803 took 3 min 57 s (25 CPU-minutes), with 94 pytest tests passed and SIGNOFF OPEN. With the corner work and the planted fault, the sign-off run spends about 256 s on the rows and 74 to 89 s on the fault check, which reruns iip2 on its 8 seeds with the fault applied. One whole `.ci/run` in a fresh clone at commit b5d325f took 6 min 8 s on 8 cores, with 98 pytest tests passed and SIGNOFF OPEN. The design bench `wakeup_toggle` takes 180 to 200 s of CPU a corner, and the crossing run about 3.3 minutes for its rows plus 90 to 100 s a corner for the IM2 block bench. With the bleed loop, the whole sign-off run at c1295a8 took 9.8 minutes on 6 cores (42 CPU-minutes) while other simulations shared the machine; its fault check took 180 s. The `bleed_loop` bench takes under 1 s a corner.
