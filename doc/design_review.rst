@@ -18,7 +18,7 @@ Before any design work the mixer's plan (jarmix architecture) was read by review
      - At 20 MHz the sinks and the DC block leave only about 0.056 (58 degrees) of the input pair's IM2 at DP. Injecting the full square-law IM2 was 18 times too much, giving iip2 near +36 dBm and an improvement near -20 dB.
      - high
      - Ratio, polarity and bandwidth of the injection are set from a block bench that prints the common-mode current into DP with phase. The bleed gets its own reference (VBB), and the model carries the SP admittance.
-     - ``im2_block`` bench. Rows ``iip2`` and ``iip2_no_injection`` on 8 seeds. Goal ``iip2_improvement_db`` pending, separate bleed pending (R19), model pending.
+     - ``im2_block`` bench. Rows ``iip2`` and ``iip2_no_injection`` on 8 seeds. Goal ``iip2_improvement_db`` pending, separate bleed pending (R19). The model carries the SP admittance (bench ``model``) and the injector's measured currents (bench ``model_iip2``).
    * - R2
      - 2f1 - 2LO shares the IM2 bin
      - A switch offset gives the switching function a 2LO term, so the second harmonic of tone 1 lands at 20 MHz about 14 dB above the true IM2. With a 300 MHz mirror pole the injection improved that bin by only 1.6 to 4 dB.
@@ -36,7 +36,7 @@ Before any design work the mixer's plan (jarmix architecture) was read by review
      - The ideal formula gives 8.9 dB, but the DC block against the SP capacitance, the DP node and soft switching cost 0.8 to 1.05 dB, which gm, gm' and gm'' cannot show. The agreement row allows 1 dB.
      - high
      - The model reads the SP and DP admittances from an .ac run and the switching factor from a sweep of a switch pair, both at its own corner. The DC block grows to 12 pF.
-     - Row ``model_cg`` and a pytest of the divider term (0.44 dB for 8 pF, 300 fF and 20 mS at 2.41 GHz), both pending with the model.
+     - Row ``model_cg`` at every corner and ``test_divider_of_a_dc_block_into_a_matched_node`` (8 pF, 300 fF and 20 mS at 2.41 GHz).
    * - R5
      - DC path through the IF loads in power-down
      - With EN low, VDD still feeds the loads and the 5 kohm baseband input returned to 0.6 V. That draws 229 uA at typical and 277 uA at fast_hot against 2 uA.
@@ -60,7 +60,7 @@ Before any design work the mixer's plan (jarmix architecture) was read by review
      - A 230 ohm rppd 2 um wide (2 x 1.5 um) has a pair sigma of 1.27 % and 2.2 % worst of 8, 6.4 dB above the switch-offset term.
      - medium
      - Loads at least 4 um wide and 20 um2, placed as a pair, with a load term in the model.
-     - Row ``iip2`` on 8 seeds. Pytest of the model's load term against the kit's mismatch formula pending with the model.
+     - Row ``iip2`` on 8 seeds. The model's load term draws rsh, w and l as the kit's R3 model does, tested by ``test_drawn_spread_follows_the_area``; each seed's load resistance is read from the whole mixer by the bench ``model_draws``.
    * - R9
      - 2f1 + f2 - 3LO shares the IM3 bin
      - 2(LO + 10 MHz) + (LO + 30 MHz) - 3LO falls at 50 MHz, and the quad's third LO harmonic needs no mismatch. Depending on phase the IM3 bin reads +2.3 or -3.1 dB off.
