@@ -305,11 +305,16 @@ def goal_unit(first, second):
 
 # TABLES
 
-def corners_block(attributes):
+def run_inputs(attributes):
+    """The configuration, the run's figures and signoff's verdicts on them, and the files they came from."""
     config = load_config(attributes["config"])
     figures = read_values(attributes["values"], config)
     verdicts = read_table(attributes["values"], config)
-    sources = [attributes["values"], table_path(attributes["values"])]
+    return config, figures, verdicts, [attributes["values"], table_path(attributes["values"])]
+
+
+def corners_block(attributes):
+    config, figures, verdicts, sources = run_inputs(attributes)
     names = config["corners"]
     lines = []
     for name, spec in config["specs"].items():
@@ -355,10 +360,7 @@ def fewer_corners(config):
 
 
 def samples_block(attributes):
-    config = load_config(attributes["config"])
-    figures = read_values(attributes["values"], config)
-    verdicts = read_table(attributes["values"], config)
-    sources = [attributes["values"], table_path(attributes["values"])]
+    config, figures, verdicts, sources = run_inputs(attributes)
     specs = config["specs"]
     sampled = [name for name, spec in specs.items() if "samples" in spec]
     if not sampled:
@@ -396,9 +398,7 @@ def samples_block(attributes):
 
 
 def crossings_block(attributes):
-    config = load_config(attributes["config"])
-    figures = read_values(attributes["values"], config)
-    verdicts = read_table(attributes["values"], config)
+    config, figures, verdicts, sources = run_inputs(attributes)
     specs = config["specs"]
     names = list(specs)
     for name in names:
@@ -422,7 +422,7 @@ def crossings_block(attributes):
         out += ([""] if out else []) + table(head, lines)
 
     notes = fewer_corners(config)
-    return [attributes["values"], table_path(attributes["values"])], out + ([""] + notes if notes else [])
+    return sources, out + ([""] + notes if notes else [])
 
 
 def bench_block(attributes):

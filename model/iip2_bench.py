@@ -145,28 +145,12 @@ def slopes_of(nominal, perturbations):
 
 # REPORT
 
-def iip2_values(fundamental, parts):
-    im2, lo2 = (np.atleast_1d(np.asarray(part)) for part in parts)
-    return np.array([twotone.iip2_dbm(fundamental, a, b) for a, b in zip(im2, lo2)])
-
-
 def distribution(model, switches, load_width, load_length, count=SAMPLES, seed=SEED):
     rng = np.random.default_rng(seed)
     sigmas = mismatch.kit_sigmas(MODELS)
     deltas = mismatch.draw_switches(sigmas, switches, count, rng) \
         | mismatch.draw_loads(sigmas, load_width, load_length, count, rng)
-    return {case: iip2_values(model["fundamental"],
-                              mismatch.bin_parts(model["nominal"][case], model["slopes"][case], deltas))
-            for case in ("inj", "plain")}
-
-
-def load_size(text):
-    lines, start, end = mismatch.subcircuit(text, "if_load")
-    for index in range(start + 1, end):
-        tokens = lines[index].split()
-        if tokens[:1] == [mismatch.LOADS["load_p"]]:
-            return mismatch.parameter(tokens, "w"), mismatch.parameter(tokens, "l")
-    raise ValueError("if_load has no xrlp")
+    return {case: mismatch.model_iip2(model, deltas, case) for case in ("inj", "plain")}
 
 
 def complex_pairs(table):
@@ -178,7 +162,7 @@ def main():
         setup, folder, _ = environment()
         text = setup.netlist.read_text()
         switches = mismatch.quad_switches(text)
-        load_width, load_length = load_size(text)
+        load_width, load_length = mismatch.load_size(text)
 
         run_deck(folder, "rest", decks.mixer_rest(setup))
         rest = read_raw(folder / "rest_op.raw")
@@ -216,9 +200,10 @@ def main():
     }
     (folder / "iip2_model.json").write_text(json.dumps(record, indent=1))
 
+    no_mismatch = {name: 0.0 for name in slopes["inj"]}
     lines = [
-        ("iip2_nominal_model_dbm", float(iip2_values(model["fundamental"], model["nominal"]["inj"])[0])),
-        ("iip2_nominal_model_noinj_dbm", float(iip2_values(model["fundamental"], model["nominal"]["plain"])[0])),
+        ("iip2_nominal_model_dbm", float(mismatch.model_iip2(model, no_mismatch, "inj")[0])),
+        ("iip2_nominal_model_noinj_dbm", float(mismatch.model_iip2(model, no_mismatch, "plain")[0])),
         ("fundamental_mv", model["fundamental"] * 1e3),
         ("low_plain_ua", abs(currents["low_plain"]) * 1e6),
         ("low_injected_ua", abs(currents["low_injected"]) * 1e6),

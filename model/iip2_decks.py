@@ -1,18 +1,14 @@
 import math
 import re
 
-from model.decks import BASEBAND, SUPPLY, number, preamble
+from jarmix.twotone import IF1, IF2, LO, WINDOW
+from model.decks import BASEBAND, LO_AMPLITUDE, RF_AMPLITUDE, SUPPLY, number, preamble
 
-LO = 2.4e9
-TONE1 = LO + 10e6
-TONE2 = LO + 30e6
+TONE1 = LO + IF1
+TONE2 = LO + IF2
 LOW = TONE2 - TONE1  # f2 - f1
 HIGH = 2 * TONE1  # 2f1, brought to 20 MHz by twice the LO
-RF_AMPLITUDE = 25.1e-3  # a side, -25 dBm a tone from the 100 ohm differential source
-LO_AMPLITUDE = 0.2
 STOP = 150e-9
-WINDOW = 100e-9
-HOLD_TONES = (TONE1, TONE2, LOW, HIGH)
 
 
 def sine_phase(phasor_angle_deg):

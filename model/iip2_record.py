@@ -8,8 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from jarmix import twotone
-from model import mismatch
+from model.mismatch import model_iip2
 
 GOAL_DB = 6.0
 ROW_DBM = 40.0
@@ -30,7 +29,7 @@ def read_model(folder):
             "currents": record["currents"]}
 
 
-def read_draws(folder):
+def read_seed_draws(folder):
     """Deviations of every mismatch sample by seed, from the draws runs' folders."""
     draws = {}
     for path in sorted(Path(folder).glob("typical_sample_*/draws.json")):
@@ -67,13 +66,6 @@ def read_transistors(values_csv):
 
 
 # MODEL
-
-def model_iip2(model, deltas, case, bound=False):
-    """IIP2 of each sample; with bound, every term of both parts adds in phase."""
-    parts = (mismatch.bin_bound if bound else mismatch.bin_parts)(model["nominal"][case], model["slopes"][case], deltas)
-    im2, lo2 = (np.atleast_1d(part) for part in parts)
-    return np.array([twotone.iip2_dbm(model["fundamental"], a, b) for a, b in zip(im2, lo2)])
-
 
 def worst_of_groups(values, size=8):
     """Worst of each consecutive group of size samples, as signoff's row sees one group."""
@@ -129,7 +121,7 @@ def main(argv=None):
 
     try:
         model = read_model(args.model)
-        seeds, deltas = read_draws(args.draws)
+        seeds, deltas = read_seed_draws(args.draws)
         transistors, netlists = read_transistors(args.values)
     except (OSError, ValueError, KeyError, json.JSONDecodeError) as error:
         print(f"iip2_record: {error}", file=sys.stderr)

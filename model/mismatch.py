@@ -5,6 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
+from jarmix import twotone
+
 # The quad's four switches by gate and channel nets: S1 and S3 conduct on LGP, S2 and S4 on LGN
 SWITCHES = {
     "s1": ("lgp", {"dp", "ifp"}),
@@ -232,3 +234,21 @@ def bin_bound(nominal, slopes, deltas):
         raise ValueError(f"no deviation for {sorted(missing)}")
     return tuple(abs(nominal[k]) + sum(abs(slopes[name][k] * np.asarray(deltas[name])) for name in slopes)
                  for k in range(2))
+
+
+def model_iip2(model, deltas, case, bound=False):
+    """IIP2 of each sample of a linear model (fundamental, nominal parts and slopes); with bound, every term of
+    both parts adds in phase."""
+    parts = (bin_bound if bound else bin_parts)(model["nominal"][case], model["slopes"][case], deltas)
+    im2, lo2 = (np.atleast_1d(part) for part in parts)
+    return np.array([twotone.iip2_dbm(model["fundamental"], a, b) for a, b in zip(im2, lo2)])
+
+
+def load_size(text):
+    """Width and length of the IFP load in the netlist's if_load."""
+    lines, start, end = subcircuit(text, "if_load")
+    for index in range(start + 1, end):
+        tokens = lines[index].split()
+        if tokens[:1] == [LOADS["load_p"]]:
+            return parameter(tokens, "w"), parameter(tokens, "l")
+    raise ValueError(f"if_load has no {LOADS['load_p']}")

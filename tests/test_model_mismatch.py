@@ -8,8 +8,7 @@ import pytest
 from model import iip2_decks, mismatch
 from model.iip2_bench import dp_network, network_admittance
 from model.iip2_draws import read_draws
-from model.iip2_record import model_iip2, read_transistors, worst_of_groups
-from model.iip2_record import read_draws as read_record_draws
+from model.iip2_record import model_iip2, read_seed_draws, read_transistors, worst_of_groups
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -184,9 +183,9 @@ def test_draws_with_a_gap_raise(tmp_path):
         folder.mkdir()
         (folder / "draws.json").write_text('{"load": 0.001}')
     with pytest.raises(ValueError):
-        read_record_draws(tmp_path)
+        read_seed_draws(tmp_path)
     (tmp_path / "typical_sample_4").rename(tmp_path / "typical_sample_3")
-    seeds, deltas = read_record_draws(tmp_path)
+    seeds, deltas = read_seed_draws(tmp_path)
     assert seeds == [1, 2, 3] and deltas["load"] == pytest.approx([0.001] * 3)
 
 
