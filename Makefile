@@ -3,7 +3,9 @@ PYTHON := $(VENV)/bin/python3
 PACKAGES := numpy scipy matplotlib pytest
 SIGNOFF := signoff
 PYTHON_EXE ?= /opt/eda/bin/python3
-GDS := $(patsubst layout/%.py,build/gds/%.gds,$(filter-out layout/core.py layout/kit.py,$(wildcard layout/*.py)))
+DRAWN := cg_pair im2_injector quad
+GDS := $(DRAWN:%=build/gds/%.gds)
+MERGED := $(DRAWN:%=build/merged/%.spice)
 
 # The benches' post scripts call python3, which must be the venv's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -14,9 +16,9 @@ OTHER_CONFIGS = $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 SIM_LOG := build/sim/twotone_typical.log
 CORNERS = $(shell $(PYTHON) -c 'import tomllib; print(*(c["name"] for c in tomllib.load(open("signoff/jarmix.limits.toml", "rb"))["corner"]))')
 
-.PHONY: test sim vth im2 target toggle wakeup-records wakeup-crossings ramps crossings iip2-records band datasheet layout pictures clean
+.PHONY: test merged sim vth im2 target toggle wakeup-records wakeup-crossings ramps crossings iip2-records band datasheet layout pictures clean
 
-test: $(PYTHON) layout
+test: $(PYTHON) merged
 	@status=0; $(PYTHON) -m pytest -q tests || status=$$?; \
 	if [ $$status -eq 5 ]; then echo "pytest collected no test" >&2; fi; \
 	exit $$status
@@ -25,7 +27,7 @@ test: $(PYTHON) layout
 	    $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 
-sim: $(PYTHON) layout
+sim: $(PYTHON) merged
 	@mkdir -p $(dir $(SIM_LOG))
 	@status=0; $(SIGNOFF) sim $(CONFIG) twotone --corner typical > $(SIM_LOG) 2>&1 || status=$$?; \
 	if ! grep -E '^row (cg_typical|cg|iip2|iip3),' $(SIM_LOG); then cat $(SIM_LOG); exit 1; fi; \
@@ -68,11 +70,11 @@ define wakeup_runs
 	    '$(SIGNOFF) sim $(1) wakeup_toggle --corner {} --out $(3)/{} > $(3)/{}.log 2>&1; echo $$? > $(3)/{}.status'
 endef
 
-wakeup-records: $(PYTHON) layout
+wakeup-records: $(PYTHON) merged
 	$(call wakeup_runs,$(CONFIG),$(CORNERS),$(WAKEUP_RUNS))
 	$(PYTHON) bench/wakeup_records.py $(WAKEUP_RUNS) --table doc/records/wakeup.md --plot doc/wakeup_envelope.png
 
-wakeup-crossings: $(PYTHON)
+wakeup-crossings: $(PYTHON) merged
 	$(call wakeup_runs,$(CROSSINGS),$(CROSSING_CORNERS),$(WAKEUP_CROSSING_RUNS))
 	$(PYTHON) bench/wakeup_records.py $(WAKEUP_CROSSING_RUNS) --table doc/records/wakeup_crossings.md
 
@@ -89,7 +91,7 @@ VALUES ?= build/signoff/jarmix/spec/values.csv
 VALUES_RUN ?=
 DRAW_SAMPLES ?= 1000
 
-iip2-records: $(PYTHON) layout
+iip2-records: $(PYTHON) merged
 	@test -f $(VALUES) || { echo "no sign-off values at $(VALUES); run signoff run $(CONFIG) first" >&2; exit 1; }
 	$(SIGNOFF) sim $(CONFIG) model_iip2 --corner typical --out build/sim/iip2_model
 	$(SIGNOFF) sim $(CONFIG) model_draws --corner typical --samples $(DRAW_SAMPLES) -j $(JOBS) --out build/sim/iip2_draws
@@ -101,7 +103,7 @@ iip2-records: $(PYTHON) layout
 CROSSINGS := crossings/jarmix_crossings.toml
 CROSSING_CORNERS = $(shell $(PYTHON) -c 'import tomllib; print(*(c["name"] for c in tomllib.load(open("$(CROSSINGS)", "rb"))["corner"]))')
 
-crossings: $(PYTHON)
+crossings: $(PYTHON) merged
 	@test -n "$(CROSSING_CORNERS)" || { echo "no corners read from $(CROSSINGS)" >&2; exit 1; }
 	@status=0; $(SIGNOFF) run $(CROSSINGS) -j $(JOBS) || status=1; \
 	printf '%s\n' $(CROSSING_CORNERS) | xargs -P $(JOBS) -I{} \
@@ -114,7 +116,7 @@ crossings: $(PYTHON)
 # names each run that failed; the target fails with it.
 BAND := build/sim/band
 
-band: $(PYTHON) layout
+band: $(PYTHON) merged
 	@test -n "$(CORNERS)" || { echo "no corners read from the limits" >&2; exit 1; }
 	@rm -rf $(BAND) && mkdir -p $(BAND)
 	@$(PYTHON) bench/band_record.py jobs $(CORNERS) | xargs -P 2 -L 1 sh -c \
@@ -132,6 +134,15 @@ layout: $(GDS)
 
 build/gds/%.gds: layout/%.py
 	$(PYTHON_EXE) layout/core.py build/gds "" $*
+
+# MERGED EXTRACTION
+# Magic's netlist of each drawn leaf, from the leaf's own analog configuration, with the fingers of each device
+# merged back into the schematic's instance, so the sign-off draws mismatch once a device as the schematic does
+merged: $(MERGED)
+
+build/merged/%.spice: build/gds/%.gds ip/%.sp jarmix/fingers.py | $(PYTHON)
+	$(SIGNOFF) extract signoff/$*.toml $*
+	$(PYTHON) -m jarmix.fingers $* ip/$*.sp build/extracted/$*.spice $@
 
 # the pictures in doc/ are generated, and committed with their generator
 pictures:
