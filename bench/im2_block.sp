@@ -28,7 +28,7 @@ rsn rfsn RFN 50
 * INPUT STAGE AND INJECTOR
 * inj = 0 hands the aux pair VSS in place of SP and SN, which keeps its DC.
 * Ideal switches do this and not .if, because a subcircuit under .if draws other mismatch after reset.
-xdcblock RFP RFN SP SN rf_dcblock
+xdcblock RFP RFN SP SN 0 rf_dcblock
 xcg SP SN DP DN VG VBN 0 cg_pair
 rsap SP AP {inj ? 1m : 1e12}
 rsan SN AN {inj ? 1m : 1e12}

@@ -1,7 +1,7 @@
 * jarmix test copy: the aux pair senses VSS instead of SP and SN, so the injector keeps its DC and loses its AC
 * The instance order is the top's, so one seed draws the same mismatch in both.
 .subckt jarmix_noinj VDD VSS EN RFP RFN LOP LON IFP IFN
-xdcblock RFP RFN SP SN rf_dcblock
+xdcblock RFP RFN SP SN VSS rf_dcblock
 xcg SP SN DP DN VG VBN VSS cg_pair
 xinj VSS VSS DP DN VBA VBB VBP VDD VSS im2_injector
 xquad DP DN LGP LGN IFP IFN VSS quad

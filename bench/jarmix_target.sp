@@ -2,7 +2,7 @@
 * The aux pair senses VSS, so the injector keeps its DC and loses its AC; the ideal paths stand in for its AC.
 * The instance order is the top's and the ideal paths come last, so one seed draws the same mismatch as the top.
 .subckt jarmix_target VDD VSS EN RFP RFN LOP LON IFP IFN lf_re=0 lf_im=0 hf_re=0 hf_im=0
-xdcblock RFP RFN SP SN rf_dcblock
+xdcblock RFP RFN SP SN VSS rf_dcblock
 xcg SP SN DP DN VG VBN VSS cg_pair
 xinj VSS VSS DP DN VBA VBB VBP VDD VSS im2_injector
 xquad DP DN LGP LGN IFP IFN VSS quad

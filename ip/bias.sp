@@ -116,7 +116,7 @@ xcbb VBB VSS cap_cmim w=26u l=26u
 xcbp VBP VDD cap_cmim w=36u l=36u
 
 * WIRE ESTIMATES
-cwpg PG 0 20f
-cwng NG 0 10f
-cwpd PD 0 30f
+cwpg PG VSS 20f
+cwng NG VSS 10f
+cwpd PD VSS 30f
 .ends

@@ -13,8 +13,14 @@ xrln VL IFN VSS rppd w=5u l=5.0u
 * 0.5 pF across the IF filters the 2LO ripple and leaves 50 MHz almost flat
 xcif IFP IFN cap_cmim w=18u l=18u
 
+* BOTTOM-PLATE ESTIMATE
+* the kit's cap_rfcmim formulas at 18 x 18 um, until the leaf is drawn; 5 fF against the 2 pF baseband load
+coxif IFN BPIF 5.9f
+csubif BPIF VSS 60f
+rsubif BPIF VSS 571
+
 * WIRE ESTIMATES
-cwp IFP 0 15f
-cwn IFN 0 15f
-cwl VL 0 20f
+cwp IFP VSS 15f
+cwn IFN VSS 15f
+cwl VL VSS 20f
 .ends

@@ -1,6 +1,6 @@
 * jarmix top
 .subckt jarmix VDD VSS EN RFP RFN LOP LON IFP IFN
-xdcblock RFP RFN SP SN rf_dcblock
+xdcblock RFP RFN SP SN VSS rf_dcblock
 xcg SP SN DP DN VG VBN VSS cg_pair
 xinj SP SN DP DN VBA VBB VBP VDD VSS im2_injector
 xquad DP DN LGP LGN IFP IFN VSS quad

@@ -1,14 +1,23 @@
 * LO coupling and gate bias
 .subckt lo_bias LOP LON LGP LGN VBLO VSS
-* 3 pF against about 0.25 pF of quad gate keeps the LO loss near 0.7 dB
-xcp LOP LGP cap_cmim w=45u l=45u
-xcn LON LGN cap_cmim w=45u l=45u
+* 3 pF against about 0.25 pF of quad gate keeps the LO loss near 0.7 dB; bottom plate (second pin) on the LO pin
+xcp LGP LOP cap_cmim w=45u l=45u
+xcn LGN LON cap_cmim w=45u l=45u
 
 * 2 kohm with 3 pF is a 6 ns bias time constant, inside the wake-up budget
 xrp VBLO LGP VSS rppd w=1u l=7.5u
 xrn VBLO LGN VSS rppd w=1u l=7.5u
 
+* BOTTOM-PLATE ESTIMATES
+* the kit's cap_rfcmim formulas at 45 x 45 um, until the leaf is drawn
+coxp LOP BPP 21.5f
+csubp BPP VSS 75f
+rsubp BPP VSS 518
+coxn LON BPN 21.5f
+csubn BPN VSS 75f
+rsubn BPN VSS 518
+
 * WIRE ESTIMATES
-cwp LGP 0 20f
-cwn LGN 0 20f
+cwp LGP VSS 20f
+cwn LGN VSS 20f
 .ends

@@ -193,7 +193,7 @@ write input_sweep.raw id
 
 def dc_block(setup, v_sp, frequencies=TODAY):
     return preamble("jarmix model: DC block into a held SP node", setup) + f"""
-xdc RFP RFN SP SN rf_dcblock
+xdc RFP RFN SP SN 0 rf_dcblock
 vrfp RFP 0 dc 0 ac 1
 vrfn RFN 0 dc 0 ac 1 180
 vsp SP 0 dc {number(v_sp)}
