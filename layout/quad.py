@@ -1,11 +1,12 @@
-import os
 import sys
 
-from kit import db, picture
+from kit import Drawing, db, picture
 
-# LAYERS
-PSD, GATPOLY, METAL1, VIA1, METAL2, VIA2, METAL3 = (14, 0), (5, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
-TEXT = {METAL1: (8, 25), METAL3: (30, 25)}
+LAYERS = {
+    "pSD": (14, 0), "GatPoly": (5, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
+    "Metal3": (30, 0),
+}
+TEXT = {"Metal1": (8, 25), "Metal3": (30, 25)}
 
 # SWITCHES
 # drain, gate and source of each switch, as in the schematic
@@ -30,41 +31,13 @@ TRACKS = {"DP": (0.15, 1.05), "IFP": (1.42, 2.32), "IFN": (2.68, 3.58), "DN": (3
           "LGP": (5.6, 6.1), "LGN": (6.35, 6.85)}
 SWAP = {"DP": "DN", "DN": "DP", "IFP": "IFN", "IFN": "IFP", "LGP": "LGN", "LGN": "LGP"}
 
-layout = db.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
-top = layout.create_cell("quad")
+drawing = Drawing("quad", LAYERS, TEXT)
+top = drawing.top
+rect, label, pcell = drawing.rect, drawing.label, drawing.pcell
 
 
-def layer(spec):
-    return layout.layer(*spec)
-
-
-def rect(spec, x1, y1, x2, y2):
-    top.shapes(layer(spec)).insert(db.DBox(x1, y1, x2, y2))
-
-
-def label(spec, text, x, y):
-    top.shapes(layer(TEXT[spec])).insert(db.DText(text, db.DTrans(x, y)))
-
-
-def vias(spec, x1, y1, x2, y2, enclosure=0.05, size=0.19, space=0.22):
-    pitch = size + space
-    columns = max(1, int((x2 - x1 - 2 * enclosure + space) / pitch + 1e-6))
-    rows = max(1, int((y2 - y1 - 2 * enclosure + space) / pitch + 1e-6))
-    left = (x1 + x2 - columns * pitch + space) / 2
-    bottom = (y1 + y2 - rows * pitch + space) / 2
-    for i in range(columns):
-        for j in range(rows):
-            x, y = left + i * pitch, bottom + j * pitch
-            rect(spec, x, y, x + size, y + size)
-
-
-def pcell(name, params, x, y):
-    cell = layout.create_cell(name, "SG13_dev", params)
-    if cell is None or cell.bbox().empty():
-        sys.exit(f"quad.py: PCell {name} {params} drew nothing")
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
+def vias(name, x1, y1, x2, y2, enclosure=0.05):
+    drawing.vias(name, x1 + enclosure, y1 + enclosure, x2 - enclosure, y2 - enclosure)
 
 
 def track(net, row):
@@ -93,42 +66,41 @@ for row, switches in enumerate(PATTERN):
     for column, switch in enumerate(switches):
         x0 = column * PITCH
         drain, gate, source = SWITCHES[switch]
-        pcell("nmos", {"w": "15u", "l": "0.13u", "ng": 3}, x0, y0)
+        pcell("nmos", x0, y0, w="15u", l="0.13u", ng=3)
 
         # gate bar and contacts
-        rect(GATPOLY, x0 + 0.34, y0 + 5.18, x0 + 1.49, y0 + 5.48)
-        pcell("via_stack", {"b_layer": "GatPoly", "t_layer": "Metal1", "vn_columns": 3, "vn_rows": 1},
-              x0 + UNIT_WIDTH / 2, y0 + GATE_Y)
+        rect("GatPoly", x0 + 0.34, y0 + 5.18, x0 + 1.49, y0 + 5.48)
+        pcell("via_stack", x0 + UNIT_WIDTH / 2, y0 + GATE_Y, b_layer="GatPoly", t_layer="Metal1", vn_columns=3,
+              vn_rows=1)
         gate_bottom, gate_top = track(gate, row)
-        rect(METAL1, x0 + 0.81, y0 + 5.25, x0 + 1.02, (gate_bottom + gate_top) / 2 + 0.145)
-        vias(VIA1, x0 + 0.81, gate_bottom, x0 + 1.02, gate_top, enclosure=0.01)
+        rect("Metal1", x0 + 0.81, y0 + 5.25, x0 + 1.02, (gate_bottom + gate_top) / 2 + 0.145)
+        vias("Via1", x0 + 0.81, gate_bottom, x0 + 1.02, gate_top, enclosure=0.01)
 
         # source and drain strips to their tracks
         for strip, x in enumerate(STRIPS):
             bottom, top_edge = track(drain if strip % 2 else source, row)
             middle = (bottom + top_edge) / 2
-            rect(METAL1, x0 + x - 0.105, middle - 0.35, x0 + x + 0.105, middle + 0.35)
-            vias(VIA1, x0 + x - 0.105, middle - 0.35, x0 + x + 0.105, middle + 0.35, enclosure=0.01)
+            rect("Metal1", x0 + x - 0.105, middle - 0.35, x0 + x + 0.105, middle + 0.35)
+            vias("Via1", x0 + x - 0.105, middle - 0.35, x0 + x + 0.105, middle + 0.35, enclosure=0.01)
 
     # dummies, every terminal on VSS
     for x0, strap in ((-GAP - DUMMY_WIDTH, (ring_left, -GAP)), (SPAN + GAP, (SPAN + GAP + 0.07, ring_right))):
-        pcell("nmos", {"w": "5u", "l": "0.13u", "ng": 1}, x0, y0)
-        pcell("via_stack", {"b_layer": "GatPoly", "t_layer": "Metal1", "vn_columns": 1, "vn_rows": 1},
-              x0 + 0.405, y0 + GATE_Y)
-        rect(METAL1, strap[0], y0 + 4.6, strap[1], y0 + 5.41)
+        pcell("nmos", x0, y0, w="5u", l="0.13u", ng=1)
+        pcell("via_stack", x0 + 0.405, y0 + GATE_Y, b_layer="GatPoly", t_layer="Metal1", vn_columns=1, vn_rows=1)
+        rect("Metal1", strap[0], y0 + 4.6, strap[1], y0 + 5.41)
 
     # Metal2 tracks
     for net in ("DP", "DN", "IFP", "IFN"):
         bottom, top_edge = track(net, row)
-        rect(METAL2, -0.1, bottom, SPAN + 0.1, top_edge)
+        rect("Metal2", -0.1, bottom, SPAN + 0.1, top_edge)
     for net in ("LGP", "LGN"):
         bottom, top_edge = track(net, row)
-        rect(METAL2, trunk_x["LGP"][0], bottom, trunk_x["LGN"][1], top_edge)
+        rect("Metal2", trunk_x["LGP"][0], bottom, trunk_x["LGN"][1], top_edge)
 
     # trunk taps
     for net, (x1, x2) in trunk_x.items():
         bottom, top_edge = track(net, row)
-        vias(VIA2, x1, bottom, x2, top_edge)
+        vias("Via2", x1, bottom, x2, top_edge)
 
 # Metal3 trunks: DP and DN leave at the bottom, IF and LO at the top
 last = 3 * ROW + max(TRACKS["DP"][1], TRACKS["DN"][1])
@@ -138,30 +110,29 @@ spans = {"DP": (ring_bottom, last), "DN": (ring_bottom, last), "IFP": (first_if,
          "IFN": (first_if, ring_top), "LGP": (first_gate, ring_top), "LGN": (first_gate, ring_top)}
 for net, (x1, x2) in trunk_x.items():
     y1, y2 = spans[net]
-    rect(METAL3, x1, y1, x2, y2)
-    label(METAL3, net, (x1 + x2) / 2, y1 + 0.4 if y1 == ring_bottom else y2 - 0.4)
+    rect("Metal3", x1, y1, x2, y2)
+    label("Metal3", net, (x1 + x2) / 2, y1 + 0.4 if y1 == ring_bottom else y2 - 0.4)
 
 # SUBSTRATE RING
 width = ring_right - ring_left
 height = ring_top - ring_bottom
 side = height - 2 * RING - 0.6
-pcell("ptap1", {"w": f"{width:.3f}u", "l": f"{RING}u"}, ring_left, ring_bottom)
-pcell("ptap1", {"w": f"{width:.3f}u", "l": f"{RING}u"}, ring_left, ring_top - RING)
-pcell("ptap1", {"w": f"{RING}u", "l": f"{side:.3f}u"}, ring_left, ring_bottom + RING + 0.3)
-pcell("ptap1", {"w": f"{RING}u", "l": f"{side:.3f}u"}, ring_right - RING, ring_bottom + RING + 0.3)
-for metal in (PSD, METAL1):
-    grow = 0.03 if metal == PSD else 0  # pSD joins the four bars at the corners (pSD.b)
+pcell("ptap1", ring_left, ring_bottom, w=f"{width:.3f}u", l=f"{RING}u")
+pcell("ptap1", ring_left, ring_top - RING, w=f"{width:.3f}u", l=f"{RING}u")
+pcell("ptap1", ring_left, ring_bottom + RING + 0.3, w=f"{RING}u", l=f"{side:.3f}u")
+pcell("ptap1", ring_right - RING, ring_bottom + RING + 0.3, w=f"{RING}u", l=f"{side:.3f}u")
+for metal in ("pSD", "Metal1"):
+    grow = 0.03 if metal == "pSD" else 0  # pSD joins the four bars at the corners (pSD.b)
     rect(metal, ring_left - grow, ring_bottom - grow, ring_right + grow, ring_bottom + RING + grow)
     rect(metal, ring_left - grow, ring_top - RING - grow, ring_right + grow, ring_top + grow)
     rect(metal, ring_left - grow, ring_bottom - grow, ring_left + RING + grow, ring_top + grow)
     rect(metal, ring_right - RING - grow, ring_bottom - grow, ring_right + grow, ring_top + grow)
 
-label(METAL1, "VSS", ring_left + RING / 2, ring_bottom + RING / 2)
+label("Metal1", "VSS", ring_left + RING / 2, ring_bottom + RING / 2)
 
 # origin at the lower-left corner of the ring
-top.transform(db.DTrans(-ring_left, -ring_bottom))
-os.makedirs(os.path.dirname(os.path.abspath(sys.argv[1])), exist_ok=True)
-layout.write(sys.argv[1])
+top.transform(db.DTrans(db.DVector(-ring_left, -ring_bottom)))
+drawing.write(sys.argv[1])
 print(f"quad: {width:.2f} x {height:.2f} um, {width * height:.0f} um2")
 
 # PICTURE
