@@ -10,6 +10,10 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from jarmix.records import fixed, table  # noqa: E402
+
 SCRIPT = "doc/datasheet_tables.py"
 
 BEGIN = re.compile(r"^<!-- generated (\w+): (.*) -->$")
@@ -272,20 +276,12 @@ def shown(value, unit, most=None):
         decimals = 0 if value == 0 else max(0, 2 - math.floor(math.log10(abs(value))))
     if most is not None:
         decimals = min(decimals, most)
-    text = f"{value:.{decimals}f}"
-    if text.startswith("-") and float(text) == 0:
-        text = text[1:]
-    return text
+    return fixed(value, decimals)
 
 
 def figure_label(spec):
     short = re.split(r", |; | \(", spec["about"], maxsplit=1)[0]
     return f"{short} ({spec['unit']})" if spec.get("unit") else short
-
-
-def table(head, lines):
-    rows = [head, ["---"] * len(head)] + lines
-    return ["| " + " | ".join(cells) + " |" for cells in rows]
 
 
 def goal_terms(goal, config):
@@ -328,7 +324,7 @@ def corners_block(attributes):
             else:
                 cells.append(shown(values[0], spec["unit"]))
         lines.append([f"`{name}`", figure_label(spec), verdicts[name]["limit"]] + cells + [verdicts[name]["status"]])
-    out = table(["Row", "Figure", "Limit"] + names + ["Status"], lines)
+    out = table(["Row", "Figure", "Limit"] + names + ["Status"], lines, spaced=True)
 
     if config["goals"]:
         reached = read_goals(attributes["values"], config)
@@ -340,7 +336,7 @@ def corners_block(attributes):
             result = reached[goal["figure"]]
             lines.append([f"`{goal['figure']}`", f"worst `{first}` less worst `{second}` ({unit})",
                           limit_text(goal), shown(result["value"], unit), result["status"]])
-        out += [""] + table(["Goal", "Figure", "Limit", "Value", "Status"], lines)
+        out += [""] + table(["Goal", "Figure", "Limit", "Value", "Status"], lines, spaced=True)
 
     notes = fewer_corners(config)
     return sources, out + ([""] + notes if notes else [])
@@ -394,7 +390,7 @@ def samples_block(attributes):
     worst_cells = [f"worst of {count}"] + [shown(verdicts[name]["worst"], specs[name]["unit"]) for name in sampled]
     worst_cells += [shown(reached[figure]["value"], unit) for _, _, unit, figure in differences]
     where_cells = ["worst at"] + [verdicts[name]["where"] for name in sampled] + [""] * len(differences)
-    return sources, table(head, lines + [worst_cells, where_cells])
+    return sources, table(head, lines + [worst_cells, where_cells], spaced=True)
 
 
 def crossings_block(attributes):
@@ -419,7 +415,7 @@ def crossings_block(attributes):
         lines.append(["worst"] + [shown(verdicts[name]["worst"], specs[name]["unit"]) for name in part])
         lines.append(["worst at"] + [verdicts[name]["where"] for name in part])
         lines.append(["status"] + [verdicts[name]["status"] for name in part])
-        out += ([""] if out else []) + table(head, lines)
+        out += ([""] if out else []) + table(head, lines, spaced=True)
 
     notes = fewer_corners(config)
     return sources, out + ([""] + notes if notes else [])
@@ -452,7 +448,8 @@ def bench_block(attributes):
                 raise TableError(f"{path}: no finite figure {name}")
             cells.append(shown(found[name][0], unit_of(name), most=found[name][1]))
         lines.append(cells)
-    return [attributes["logs"]], table(["Corner"] + [f"`{name}` ({unit_of(name)})" for name in names], lines)
+    head = ["Corner"] + [f"`{name}` ({unit_of(name)})" for name in names]
+    return [attributes["logs"]], table(head, lines, spaced=True)
 
 
 # decimals as printed, so that a table shows no digit that the log does not hold
