@@ -76,12 +76,20 @@ wakeup-crossings: $(PYTHON)
 	$(call wakeup_runs,$(CROSSINGS),$(CROSSING_CORNERS),$(WAKEUP_CROSSING_RUNS))
 	$(PYTHON) bench/wakeup_records.py $(WAKEUP_CROSSING_RUNS) --table doc/records/wakeup_crossings.md
 
-# Supply ramps of 1 us and 100 us at each corner
-ramps: $(PYTHON)
+# SUPPLY RAMPS
+# The start-up bench with supply ramps of 1 us and 100 us at each corner, two corners at a time and one simulation
+# each, then the record of their figures. The record script fails on any run that failed or printed no figure.
+RAMPS := build/sim/ramps
+RAMP_TIMES := 1e-6,1e-4
+
+ramps: $(PYTHON) layout
 	@test -n "$(CORNERS)" || { echo "no corners read from the limits" >&2; exit 1; }
-	@status=0; for corner in $(CORNERS); do \
-	    $(SIGNOFF) sim $(CONFIG) startup --corner $$corner --at ramp=1e-6,1e-4 --out build/sim/ramps/$$corner || status=1; \
-	done; exit $$status
+	@rm -rf $(RAMPS) && mkdir -p $(RAMPS)
+	@printf 'config = %s\ncommit = %s\ncorners = %s\nramps = %s\n' $(CONFIG) "$$(git describe --always --dirty)" \
+	    "$(CORNERS)" $(RAMP_TIMES) > $(RAMPS)/about
+	@printf '%s\n' $(CORNERS) | xargs -P 2 -I{} sh -c \
+	    '$(SIGNOFF) sim $(CONFIG) startup --corner {} --at ramp=$(RAMP_TIMES) -j 1 --out $(RAMPS)/{} > $(RAMPS)/{}.log 2>&1; echo $$? > $(RAMPS)/{}.status'
+	$(PYTHON) bench/ramps_record.py $(RAMPS) --table doc/records/ramps.md
 
 # IIP2 against mismatch on the model at typical: the model's slopes, the quad's and loads' draws of 1,000 seeds, then
 # the record against the transistor samples of a sign-off run (VALUES, from `signoff run`, the same netlist)

@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from jarmix.records import described, fixed, last_words, leaves, printed, relative, table  # noqa: E402
+from jarmix.records import described, fixed, last_words, leaves, printed, read_about, relative, table  # noqa: E402
 from jarmix.spectrum import read_record  # noqa: E402
 from jarmix.wakeup import (NODES, REST_LEAD, SETTLE_BAND, SETTLE_DB, SETTLE_HOLD, characterise,  # noqa: E402
                            envelope)
@@ -68,22 +68,6 @@ class Run:
 
 
 # RUN FOLDERS
-
-def read_about(runs):
-    path = runs / "about"
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise RunError(f"{path}: cannot read ({error})") from None
-    about = dict(line.split(" = ", 1) for line in lines if " = " in line)
-    missing = {"config", "commit", "corners"} - about.keys()
-    if missing:
-        raise RunError(f"{path}: no {', '.join(sorted(missing))}")
-    about["corners"] = about["corners"].split()
-    if not about["corners"]:
-        raise RunError(f"{path}: no corner")
-    return about
-
 
 def netlist_kind(folder):
     # The deck's cells name each leaf that signoff took from its extraction
@@ -305,7 +289,7 @@ def main(argv=None):
 
     try:
         about = read_about(options.runs)
-    except RunError as error:
+    except ValueError as error:
         print(f"wakeup_records: {error}", file=sys.stderr)
         return 1
     records = [read_run(options.runs, corner) for corner in about["corners"]]

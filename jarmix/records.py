@@ -44,6 +44,23 @@ def last_words(path, count=3):
 
 # RUN FILES
 
+def read_about(runs, keys=()):
+    """The about file that a make target leaves beside its runs: config, commit, corners and any further keys."""
+    path = Path(runs) / "about"
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise ValueError(f"{path}: cannot read ({error})") from None
+    about = dict(line.split(" = ", 1) for line in lines if " = " in line)
+    missing = {"config", "commit", "corners", *keys} - about.keys()
+    if missing:
+        raise ValueError(f"{path}: no {', '.join(sorted(missing))}")
+    about["corners"] = about["corners"].split()
+    if not about["corners"]:
+        raise ValueError(f"{path}: no corner")
+    return about
+
+
 def leaves(path):
     """Each leaf of a run's cell file, in its order, and whether signoff took it from an extraction (Magic's or
     the project's own)."""
