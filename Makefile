@@ -84,7 +84,7 @@ wakeup-crossings: $(PYTHON) merged
 RAMPS := build/sim/ramps
 RAMP_TIMES := 1e-6,1e-4
 
-ramps: $(PYTHON) layout
+ramps: $(PYTHON) merged
 	@test -n "$(CORNERS)" || { echo "no corners read from the limits" >&2; exit 1; }
 	@rm -rf $(RAMPS) && mkdir -p $(RAMPS)
 	@printf 'config = %s\ncommit = %s\ncorners = %s\nramps = %s\n' $(CONFIG) "$$(git describe --always --dirty)" \
