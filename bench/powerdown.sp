@@ -1,4 +1,4 @@
-jarmix supply current with EN low, LO running
+jarmix current from every source with EN low, LO running
 .include ip/jarmix.sp
 
 * SUPPLY AND ENABLE
@@ -26,11 +26,28 @@ cifn IFN 0 2p
 xdut VDD 0 EN RFP RFN LOP LON IFP IFN jarmix
 
 .control
-save i(vdd)
+save i(vdd) i(vcm) i(ven) i(vlop) i(vlon)
 * taken from a transient, since an operating point alone can hide a state that is not held
 tran 5p 100n 0 10p
-meas tran idd_avg avg i(vdd) from=60n to=100n
-let idd_ua = -1e6 * idd_avg
+
+* MEAN OVER 96 LO PERIODS
+meas tran vdd_avg avg i(vdd) from=60n to=100n
+meas tran vcm_avg avg i(vcm) from=60n to=100n
+meas tran en_avg avg i(ven) from=60n to=100n
+meas tran lop_avg avg i(vlop) from=60n to=100n
+meas tran lon_avg avg i(vlon) from=60n to=100n
+
+* CURRENT DRAWN FROM EACH SOURCE
+* ngspice counts a source's current from its + node through it, so the current that it delivers is the negative.
+* The total adds magnitudes, because the baseband common-mode source can also take in what the IF header leaks
+* from VDD, and that must not cancel what it gives to the core.
+let idd_vdd_ua = -1e6 * vdd_avg
+let idd_vcm_ua = -1e6 * vcm_avg
+let idd_en_ua = -1e6 * en_avg
+let idd_lop_ua = -1e6 * lop_avg
+let idd_lon_ua = -1e6 * lon_avg
+let idd_ua = abs(idd_vdd_ua) + abs(idd_vcm_ua) + abs(idd_en_ua) + abs(idd_lop_ua) + abs(idd_lon_ua)
+print idd_vdd_ua idd_vcm_ua idd_en_ua idd_lop_ua idd_lon_ua
 print idd_ua
 shell sh $ROOT/bench/cpu_time.sh $$
 .endc
