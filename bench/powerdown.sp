@@ -38,15 +38,15 @@ meas tran lop_avg avg i(vlop) from=60n to=100n
 meas tran lon_avg avg i(vlon) from=60n to=100n
 
 * CURRENT DRAWN FROM EACH SOURCE
-* ngspice counts a source's current from its + node through it, so the current that it delivers is the negative.
-* The total adds magnitudes, because the baseband common-mode source can also take in what the IF header leaks
-* from VDD, and that must not cancel what it gives to the core.
+* ngspice counts a source's current from its + node through it, so the current drawn from it is the negative.
+* The total adds only what each source delivers, (x + |x|) / 2: the baseband common-mode source can take in
+* what the IF header leaks from VDD, and that current, already counted at VDD, must not cancel any other.
 let idd_vdd_ua = -1e6 * vdd_avg
 let idd_vcm_ua = -1e6 * vcm_avg
 let idd_en_ua = -1e6 * en_avg
 let idd_lop_ua = -1e6 * lop_avg
 let idd_lon_ua = -1e6 * lon_avg
-let idd_ua = abs(idd_vdd_ua) + abs(idd_vcm_ua) + abs(idd_en_ua) + abs(idd_lop_ua) + abs(idd_lon_ua)
+let idd_ua = (idd_vdd_ua + abs(idd_vdd_ua) + idd_vcm_ua + abs(idd_vcm_ua) + idd_en_ua + abs(idd_en_ua) + idd_lop_ua + abs(idd_lop_ua) + idd_lon_ua + abs(idd_lon_ua)) / 2
 print idd_vdd_ua idd_vcm_ua idd_en_ua idd_lop_ua idd_lon_ua
 print idd_ua
 shell sh $ROOT/bench/cpu_time.sh $$
