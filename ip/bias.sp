@@ -70,8 +70,8 @@ xpvg VG PG VDD VDD sg13_lv_pmos w=40u l=0.5u ng=8
 xrvg VG VG SR VSS sg13_lv_nmos w=6u l=0.18u ng=1
 * 460 uA through 0.45 kohm puts SR, and so SP, near 0.22 V, 50 mV above the sink's Vdsat
 xrsr SR SRX VSS rppd w=2u l=3.2u
-* foot of the replica stack, opened by NG until the core runs, so VG and VBLO wait at VDD
-* with no path to discharge them; about 30 mV at 460 uA, counted in SR
+* foot of the replica stack, opened by NG until the core runs, so VBLO waits at VDD
+* with no path to discharge it; about 30 mV at 460 uA, counted in SR
 xonsr SRX NG VSS VSS sg13_lv_nmos w=80u l=0.13u ng=16
 
 * LO GATE BIAS
@@ -96,9 +96,11 @@ xoffng NG PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xoffsu SU PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xoffbn VBN PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xoffbb VBB PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-* VG, VBLO and the LO gates rest at VDD, 0.2 to 0.4 V above their level, because the replica
-* diodes pull them down in a few ns once the foot closes, while the sources would need 30 to 80 ns to charge them from VSS
-xoffvg VG ENI VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+* VG is grounded, so the input pair is off: the IF pins sit at the baseband common mode, and with VG high
+* that reached SP through the quad and the input pair and leaked through the sinks, about 4 uA at fast_hot
+xoffvg VG PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+* VBLO and the LO gates rest at VDD, about 0.3 V above their level, because the replica diode pulls them down
+* in a few ns once the foot closes, while the sources would need far longer to charge 7 pF from VSS
 xoffbl VBLO ENI VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 xoffba VBA PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xoffbq BQ PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
