@@ -96,11 +96,11 @@ xoffng NG PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xoffsu SU PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xoffbn VBN PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xoffbb VBB PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-* VG is grounded, so the input pair is off: the IF pins sit at the baseband common mode, and with VG high
-* that reached SP through the quad and the input pair and leaked through the sinks, about 4 uA at fast_hot
+* VG is grounded to turn the input pair off. With VG high, the baseband common mode on the IF pins reached SP
+* through the quad and the input pair, and the sinks leaked about 4 uA from it at fast_hot
 xoffvg VG PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-* VBLO and the LO gates rest at VDD, about 0.3 V above their level, because the replica diode pulls them down
-* in a few ns once the foot closes, while the sources would need far longer to charge 7 pF from VSS
+* VBLO and the LO gates rest at VDD, 0.14 to 0.19 V above their level, because the replica diode pulls them down
+* in a few ns once the foot closes, while the sources would take far longer to charge the LO coupling from VSS
 xoffbl VBLO ENI VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 xoffba VBA PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xoffbq BQ PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
