@@ -51,10 +51,10 @@ The Vth(L) bench (`make vth`, the design bench `vth` at the four corners, schema
 
 | Device | Size | Reason |
 |---|---|---|
-| Input pair | 120/0.18 um, 2.1 mA | gm + gmb of 24 mS (41 ohm), Vdsat near 0.19 V |
-| Sinks | 240/0.3 um | Vdsat near 0.17 V, so SP sits at 0.22 V with 50 mV of margin |
+| Input pair | 120/0.18 um, 2.4 mA | gm + gmb near 26 mS (38 ohm), Vdsat near 0.2 V |
+| Sinks | 264/0.3 um | Vdsat near 0.17 V, so SP sits at 0.22 V; the extra 10 % over 240 um lifts the quad current at slow_cold |
 | Switches | 4 units of 15/0.13 um each | about 0.2 pF of gate per LO pin, lowest Vgs at the crossing; four units average the kit's length deviation, which it draws once an instance |
-| Loads | rppd 5 x 5.6 um | about 320 ohm with heads and header, 29 um2 for matching |
+| Loads | rppd 5 x 5.0 um | 274 ohm, 25 um2 for matching; the bias replica copies it at 24 times the resistance |
 | Bias PMOS sources | 40/0.5 um | low overdrive, so the VBLO source keeps headroom near VDD |
 
 ## Typical figures
@@ -328,7 +328,23 @@ Wiring capacitance of the RF nodes, from each leaf's extraction (total, coupling
 
 The 83 fF on DP is inside the 100 fF that R31 of the design review prices at about 1 dB of IIP3, and most of it is coupling to the IF nets and VDD rather than to VSS (DP to VSS 0.9, 17.8 and 2.7 fF in the three leaves). The inter-leaf wire estimates of `ip/jarmix.sp` (30 fF on DP and DN, 20 fF on SP and SN) stay until the top level is drawn. The injector's own estimates (10 fF on MD, 5 fF on TAIL) are gone with its layout; its extraction puts 23 fF on MD and 30 fF on TAIL, and the 20 MHz row moved by 4 % (0.1138 against 0.1184 uA at typical).
 
-The extraction gives one device a finger, 304 in the three leaves against 46 instances in their schematics, and each finger draws its own mismatch. A two-tone pair on the extracted core takes about 280 s of CPU where the schematic took 52 to 65 s.
+**Merged extraction.** Magic's extraction gives one device a finger: 304 MOS in the three leaves (26 of them dummies with every terminal on VSS or VDD) and 5 passives, against 33 devices in their schematics. The kit draws a device's length and width deviation once an instance whatever its size, so the finger netlist simulated another mismatch than the schematic's, and a two-tone pair on it took 300 to 360 s of CPU. The sign-off therefore simulates the project's own extraction, `build/merged/CELL.spice`, which `make merged` writes from Magic's netlist of each leaf (`signoff extract` on the leaf's own configuration) with `jarmix/fingers.py`:
+
+- The fingers are grouped by model, gate, bulk, length and their pair of channel nets, and each group is dealt to the schematic's devices on those nets, ng fingers each, in the schematic's order and under its names. Width, drain and source areas and perimeters are summed, each junction to the net it sits on.
+- Which finger of a group of parallel devices (the four units of a switch) goes to which device is not traced from the geometry. They share every net, so the simulation is the same whichever way.
+- Resistors and capacitors keep their extracted values and take the schematic's names. Every wiring capacitor is kept, and dummies with every terminal on one net are left out.
+- A finger of another width than the schematic's share, a device with too few fingers or an extracted device that belongs to no schematic device stops the build. signoff compares the merged netlist with the schematic and with Magic's capacitance before it simulates it.
+
+The three leaves merge to 33 devices (28 MOS), one a schematic device, so the sign-off draws mismatch once a device as the schematic does. A seed does not draw the same numbers as the schematic, though: the kit's MOS wrapper takes another branch where the junction areas are given, and a probe of the quad alone at one seed gave other delvto values with and without the areas (design bench, typical), while the draws of the IF loads, which come after the quad, were equal, so the count of draws is the same.
+
+One two-tone pair at typical, with its 8 mismatch samples, on the same circuit (design runs of `signoff sim signoff/jarmix.toml twotone --corner typical`, 8 simulations at once on 8 cores beside other work, at 5a615d3 and at 8d74fc1):
+
+| Netlist of the core | Devices in the three leaves | CPU of one pair (s) | Gain (dB) | IIP3 (dBm) | IIP2, worst of 8 (dBm) |
+|---|---|---|---|---|---|
+| Magic's, one device a finger | 309 | 303 to 361 | 9.00 | -0.29 | +45.08 |
+| merged | 33 | 74 to 78 | 9.20 | -0.19 | +47.05 |
+
+The merged netlist reads 0.2 dB more gain. A probe of one switch's drain admittance at 2.4 GHz with the LO gate at 1.0 V (design bench, typical, no mismatch) gave 40.3 fF for the merged 12-finger device and 51.4 fF for its 12 fingers with the same summed areas and perimeters, while the DC current, gm and gate capacitance of one 24-finger device and 24 one-finger devices agreed to the last digit. The kit's model reads the junction perimeters of a device of ng fingers otherwise than those of ng one-finger devices, so the two netlists differ by about 11 fF at each switch drain. The merged form is the one the kit's own schematic convention uses. Dropping the extracted areas so that the kit computes them from ng moved the gain by under 0.01 dB (9.193 against 9.190 dB).
 
 **Extracted core.** The sign-off run at commit c2dd4bc simulated every row with the three drawn leaves from their extraction (signoff's note lists only rf_dcblock, lo_bias, if_load and bias as not extracted; its table still labels the rows "on the schematic", since the top is not drawn). Every binding row holds. Against the schematic run at c1295a8:
 
