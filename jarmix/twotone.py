@@ -1,17 +1,91 @@
 import math
+import re
 from dataclasses import dataclass, fields
+from pathlib import Path
 
 import numpy as np
 
 from jarmix.spectrum import RecordError, WindowError, db20, phasor, window_mean, window_samples
 
-LO = 2.4e9
-IF1 = 10e6
-IF2 = 30e6
-IM2 = 20e6  # f2 - f1, shares its bin with 2f1 - 2LO
-IM3 = 50e6  # 2f2 - f1, shares its bin with 2f1 + f2 - 3LO
-WINDOW = 100e-9
-PIN_DBM = -25.0
+CONDITIONS_FILE = Path(__file__).resolve().parent.parent / "bench" / "twotone_conditions.sp"
+PARAMETERS = {"flo": "lo", "fif1": "if1", "fif2": "if2", "arf": "rf_amplitude", "alo": "lo_amplitude",
+              "settle": "settle", "window": "window"}
+SCALES = {"t": 12, "g": 9, "meg": 6, "k": 3, "": 0, "m": -3, "u": -6, "n": -9, "p": -12, "f": -15}
+SOURCE_RESISTANCE = 50.0  # a side
+
+
+# TEST CONDITIONS
+
+class ConditionsError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Conditions:
+    lo: float
+    if1: float  # tone 1 above the LO
+    if2: float  # tone 2 above the LO
+    rf_amplitude: float  # a side
+    lo_amplitude: float  # a side
+    settle: float
+    window: float
+
+    @property
+    def pin_dbm(self):
+        # Available power of the 100 ohm differential source, rounded to 0.1 dB because arf is -25 dBm rounded to
+        # 0.1 mV, which would otherwise read 0.017 dB low
+        return round(10 * math.log10(self.rf_amplitude ** 2 / (4 * SOURCE_RESISTANCE) / 1e-3), 1)
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+))(?:e([-+]?\d+))?(meg|[tgkmunpf]?)", text.lower())
+    if not match:
+        raise ConditionsError(f"{text!r} is not a number with an optional scale suffix")
+    return float(f"{match[1]}e{int(match[2] or 0) + SCALES[match[3]]}")
+
+
+def read_conditions(path=CONDITIONS_FILE):
+    """The .param lines of the conditions file, each parameter exactly once and every value a positive number."""
+    values = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() != ".param" or len(words) < 2:
+            raise ConditionsError(f"{path}:{number}: only .param lines and comments belong here, not {line.strip()!r}")
+        for word in words[1:]:
+            name, equals, text = word.partition("=")
+            name = name.lower()
+            if not equals or name not in PARAMETERS:
+                raise ConditionsError(f"{path}:{number}: {word!r} sets none of {', '.join(PARAMETERS)}")
+            if name in values:
+                raise ConditionsError(f"{path}:{number}: {name} is set twice")
+            try:
+                values[name] = spice_number(text)
+            except ConditionsError as error:
+                raise ConditionsError(f"{path}:{number}: {name}: {error}") from None
+            if not values[name] > 0:
+                raise ConditionsError(f"{path}:{number}: {name} is {text}, not positive")
+    missing = [name for name in PARAMETERS if name not in values]
+    if missing:
+        raise ConditionsError(f"{path}: no {', '.join(missing)}")
+    return Conditions(**{PARAMETERS[name]: value for name, value in values.items()})
+
+
+CONDITIONS = read_conditions()
+LO = CONDITIONS.lo
+IF1 = CONDITIONS.if1
+IF2 = CONDITIONS.if2
+IM2 = IF2 - IF1  # f2 - f1, shares its bin with 2f1 - 2LO
+IM3 = 2 * IF2 - IF1  # 2f2 - f1, shares its bin with 2f1 + f2 - 3LO
+RF_AMPLITUDE = CONDITIONS.rf_amplitude
+LO_AMPLITUDE = CONDITIONS.lo_amplitude
+SETTLE = CONDITIONS.settle
+WINDOW = CONDITIONS.window
+PIN_DBM = CONDITIONS.pin_dbm
+
+
+# TWO-TONE FIGURES
 
 
 @dataclass

@@ -1,0 +1,6 @@
+* A source has no place among the conditions
+.param flo=2.4g
+.param fif1=10meg fif2=30meg
+.param arf=25.1m alo=0.2
+.param settle=50n window=100n
+v1 a 0 dc 1
