@@ -9,7 +9,9 @@ jarmix IM2 block bench, common-mode current into the quad at 20 MHz and 4.82 GHz
 .include bench/im2_ideal.sp
 .include bench/im2_target_point.sp
 
-.param inj=1 ideal=0 arf=25.1m
+.include bench/twotone_conditions.sp
+.param inj=1 ideal=0
+.csparam stop={settle + window}
 
 * SUPPLY AND BIAS
 vdd VDD 0 {vdd}
@@ -18,11 +20,11 @@ ren ens EN 50
 xbias EN PD VG VBN VBA VBB VBP VBLO VDD 0 bias
 
 * RF SOURCE, TONES AT LO+10 AND LO+30 MHZ
-v1p s1p 0 sin(0 {arf} 2.41g 0 0 0)
-v2p rfsp s1p sin(0 {arf} 2.43g 0 0 0)
+v1p s1p 0 sin(0 {arf} {flo + fif1} 0 0 0)
+v2p rfsp s1p sin(0 {arf} {flo + fif2} 0 0 0)
 rsp rfsp RFP 50
-v1n s1n 0 sin(0 {-arf} 2.41g 0 0 0)
-v2n rfsn s1n sin(0 {-arf} 2.43g 0 0 0)
+v1n s1n 0 sin(0 {-arf} {flo + fif1} 0 0 0)
+v2n rfsn s1n sin(0 {-arf} {flo + fif2} 0 0 0)
 rsn rfsn RFN 50
 
 * INPUT STAGE AND INJECTOR
@@ -55,21 +57,21 @@ cifn IFN 0 2p
 set wr_singlescale
 set wr_vecnames
 save i(vmp) i(vmn)
-tran 2p 150n 0 5p
+tran 2p $&stop 0 5p
 linearize
 let icm = (i(vmp) + i(vmn)) / 2
 wrdata im2_block_inj.txt icm
 
 alterparam inj=0
 reset
-tran 2p 150n 0 5p
+tran 2p $&stop 0 5p
 linearize
 let icm = (i(vmp) + i(vmn)) / 2
 wrdata im2_block_plain.txt icm
 
 alterparam ideal=1
 reset
-tran 2p 150n 0 5p
+tran 2p $&stop 0 5p
 linearize
 let icm = (i(vmp) + i(vmn)) / 2
 wrdata im2_block_ideal.txt icm

@@ -21,7 +21,7 @@ set wr_vecnames
 save v(IFP) v(IFN) v(RFP) v(RFN) v(xdut.dp) v(xdut.dn)
 
 * ZERO
-tran 2p 150n 0 5p
+tran 2p $&stop 0 5p
 linearize
 let vif = v(IFP) - v(IFN)
 let vrf = v(RFP) - v(RFN)
@@ -29,7 +29,7 @@ let dp = v(xdut.dp)
 wrdata target_zero_p0.txt vif vrf dp
 alterparam ph2=180
 reset
-tran 2p 150n 0 5p
+tran 2p $&stop 0 5p
 linearize
 let vif = v(IFP) - v(IFN)
 let vrf = v(RFP) - v(RFN)
@@ -40,7 +40,7 @@ wrdata target_zero_p180.txt vif vrf dp
 alterparam on=1
 alterparam ph2=0
 reset
-tran 2p 150n 0 5p
+tran 2p $&stop 0 5p
 linearize
 let vif = v(IFP) - v(IFN)
 let vrf = v(RFP) - v(RFN)
@@ -48,7 +48,7 @@ let dp = v(xdut.dp)
 wrdata target_point_p0.txt vif vrf dp
 alterparam ph2=180
 reset
-tran 2p 150n 0 5p
+tran 2p $&stop 0 5p
 linearize
 let vif = v(IFP) - v(IFN)
 let vrf = v(RFP) - v(RFN)
@@ -59,7 +59,7 @@ wrdata target_point_p180.txt vif vrf dp
 alterparam dlf=0.02
 alterparam ph2=0
 reset
-tran 2p 150n 0 5p
+tran 2p $&stop 0 5p
 linearize
 let vif = v(IFP) - v(IFN)
 let vrf = v(RFP) - v(RFN)
@@ -67,7 +67,7 @@ let dp = v(xdut.dp)
 wrdata target_lf_p0.txt vif vrf dp
 alterparam ph2=180
 reset
-tran 2p 150n 0 5p
+tran 2p $&stop 0 5p
 linearize
 let vif = v(IFP) - v(IFN)
 let vrf = v(RFP) - v(RFN)
@@ -79,7 +79,7 @@ alterparam dlf=0
 alterparam dhf=0.05
 alterparam ph2=0
 reset
-tran 2p 150n 0 5p
+tran 2p $&stop 0 5p
 linearize
 let vif = v(IFP) - v(IFN)
 let vrf = v(RFP) - v(RFN)
@@ -87,7 +87,7 @@ let dp = v(xdut.dp)
 wrdata target_hf_p0.txt vif vrf dp
 alterparam ph2=180
 reset
-tran 2p 150n 0 5p
+tran 2p $&stop 0 5p
 linearize
 let vif = v(IFP) - v(IFN)
 let vrf = v(RFP) - v(RFN)

@@ -15,9 +15,9 @@ let vblo = v(xdut.vblo)
 let idd_ma = -1000 * i(vdd)
 print vds_sink vds_input vds_switch vblo idd_ma
 
-tran 2p 150n 0 5p
+tran 2p $&stop 0 5p
 let lo_gate = v(xdut.lgp) - v(xdut.lgn)
-meas tran lo_gate_pp pp lo_gate from=50n to=150n
+meas tran lo_gate_pp pp lo_gate from=$&settle to=$&stop
 let lo_gate_amp = lo_gate_pp / 2
 print lo_gate_amp
 linearize
@@ -28,7 +28,7 @@ wrdata twotone_p0.txt vif vrf lo
 
 alterparam ph2=180
 reset
-tran 2p 150n 0 5p
+tran 2p $&stop 0 5p
 linearize
 let vif = v(IFP) - v(IFN)
 let vrf = v(RFP) - v(RFN)

@@ -3,9 +3,9 @@ import math
 import numpy as np
 
 from jarmix.spectrum import RecordError, WindowError, db20, phasor
+from jarmix.twotone import IF1, IF2, LO, WINDOW
 
-BINS = {"20m": 20e6, "4g82": 4.82e9}  # f2 - f1, and 2f1, which twice the LO brings to 20 MHz
-WINDOW = 100e-9
+BINS = {"20m": IF2 - IF1, "4g82": 2 * (LO + IF1)}  # f2 - f1, and 2f1, which twice the LO brings to 20 MHz
 
 
 # PHASORS
