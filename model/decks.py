@@ -3,17 +3,13 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from jarmix.twotone import IF1, IF2, LO, LO_AMPLITUDE, RF_AMPLITUDE, SETTLE, WINDOW
+
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "ip" / "jarmix.sp"
 
-LO = 2.4e9
-RF = 2.41e9
-IF = 10e6
+IF = IF1
 HARMONICS = 5  # the RF grid runs n * RF for n = 1 to HARMONICS
-RF_AMPLITUDE = 25.1e-3  # a side, -25 dBm available from the 100 ohm differential source
-LO_AMPLITUDE = 0.2  # a side, 0.8 V peak-to-peak differential
-SETTLE = 50e-9
-WINDOW = 100e-9
 PROBED = ("SP", "SN", "DP", "DN", "VBLO", "VG", "VBN")
 SWEEP_LO = 0.8  # switching sweep of the differential gate voltage, +- V
 CYCLE_PHASES = 16  # quasi-static points in a quarter LO period
@@ -33,6 +29,10 @@ class Frequencies:
     def second_tone(self):
         return self.lo + 3 * self.intermediate
 
+
+# The model reads every two-tone product at a multiple of the IF, which needs tone 2 at three times its offset.
+if IF2 != 3 * IF:
+    raise ValueError(f"tone 2 sits {IF2 / 1e6:g} MHz above the LO, not three times the IF of {IF / 1e6:g} MHz")
 
 TODAY = Frequencies()
 

@@ -1,14 +1,14 @@
 import math
 import re
 
-from jarmix.twotone import IF1, IF2, LO, WINDOW
-from model.decks import BASEBAND, LO_AMPLITUDE, RF_AMPLITUDE, SUPPLY, number, preamble
+from jarmix.twotone import IF1, IF2, LO, LO_AMPLITUDE, RF_AMPLITUDE, SETTLE, WINDOW
+from model.decks import BASEBAND, SUPPLY, number, preamble
 
 TONE1 = LO + IF1
 TONE2 = LO + IF2
 LOW = TONE2 - TONE1  # f2 - f1
 HIGH = 2 * TONE1  # 2f1, brought to 20 MHz by twice the LO
-STOP = 150e-9
+STOP = SETTLE + WINDOW
 
 
 def sine_phase(phasor_angle_deg):
