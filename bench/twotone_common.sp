@@ -15,9 +15,11 @@ let vblo = v(xdut.vblo)
 let idd_ma = -1000 * i(vdd)
 print vds_sink vds_input vds_switch vblo idd_ma
 
-tran 2p $&stop 0 5p
+* Written out, not taken from the conditions' vectors, so that signoff can check that the measure ends inside the
+* run; a test holds these times to the settle time and window of bench/twotone_conditions.sp
+tran 2p 150n 0 5p
 let lo_gate = v(xdut.lgp) - v(xdut.lgn)
-meas tran lo_gate_pp pp lo_gate from=$&settle to=$&stop
+meas tran lo_gate_pp pp lo_gate from=50n to=150n
 let lo_gate_amp = lo_gate_pp / 2
 print lo_gate_amp
 linearize
@@ -28,7 +30,7 @@ wrdata twotone_p0.txt vif vrf lo
 
 alterparam ph2=180
 reset
-tran 2p $&stop 0 5p
+tran 2p 150n 0 5p
 linearize
 let vif = v(IFP) - v(IFN)
 let vrf = v(RFP) - v(RFN)

@@ -1,3 +1,4 @@
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -78,3 +79,13 @@ def test_ngspice_reads_the_same_values(tmp_path):
     conditions = read_conditions()
     expected = {name: getattr(conditions, field) for name, field in twotone.PARAMETERS.items()}
     assert read == pytest.approx(expected, rel=1e-9)
+
+
+def test_two_tone_deck_times_follow_the_conditions():
+    deck = (Path(__file__).resolve().parent.parent / "bench" / "twotone_common.sp").read_text()
+    stops = [spice_number(stop) for stop in re.findall(r"^tran 2p (\S+) 0 5p", deck, re.M)]
+    window = re.search(r"^meas tran lo_gate_pp pp lo_gate from=(\S+) to=(\S+)", deck, re.M)
+    assert len(stops) == 2 and window
+    assert stops == pytest.approx([twotone.SETTLE + twotone.WINDOW] * 2)
+    assert spice_number(window[1]) == pytest.approx(twotone.SETTLE)
+    assert spice_number(window[2]) == pytest.approx(twotone.SETTLE + twotone.WINDOW)
