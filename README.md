@@ -22,7 +22,7 @@ EN --> +------+ VG,VBN -> cg_pair  |                      ^ VBLO              |
 | Pin | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.2 V nominal, 1.08 to 1.32 V |
-| EN | input | CMOS enable, high is on; low cuts every DC path, the IF loads included |
+| EN | input | CMOS enable, high is on; low turns off the bias, the input pair and the IF load header |
 | RFP, RFN | input | RF, 100 ohm differential, DC-blocked on chip |
 | LOP, LON | input | LO, 2.4 GHz, 0.8 V peak-to-peak differential, AC-coupled |
 | IFP, IFN | output | IF, drives 5 kohm and 2 pF per side |
@@ -53,9 +53,9 @@ All figures below come from one `signoff run signoff/jarmix.toml` at commit c2dd
 
 The datasheet (`doc/datasheet.md`) holds every row at every corner and crossing, the band sweeps, the model's IIP2 distribution over 1,000 seeds and the wake-up characterisation, each figure with its run.
 
-The crossings of the specification's ranges, all 16 of them, are run outside CI on the schematic (`make crossings`); at the final circuit every row held at every crossing, IIP3 at -1.97 dBm at worst, and the table is in the design notes.
+The crossings of the specification's ranges, all 16 of them, are run outside CI on the merged extraction (`make crossings` at commit 8041a8c): every row held at every crossing, gain at 7.10 dB and IIP3 at -2.19 dBm at worst. IIP3 keeps under 1 dB of margin at ff transistors, wcs passives, 1.08 V and 85 C, and on signoff's 8 mismatch seeds its worst seed reads -2.86 dBm at slow_cold and -2.85 dBm at that crossing; this is listed in `signoff/pending` (design notes, section Crossings on the extracted core).
 
-The planted injection fault (the aux sources wired to VSS) is no longer caught by the iip2 row, which it lowers from +47.43 to +42.29 dBm; it stays listed in `signoff/pending` (design notes, section Failures and fixes).
+The planted injection fault (the aux sources tied to VSS in the drawn injector and its schematic) is caught by the injector's own 20 MHz injection row; the iip2 row does not see it (design notes, section Failures and fixes).
 
 Every row that is missed or not built stands in `signoff/pending` with its reason, and CI prints that list. The design notes (`doc/design_notes.md`) keep the sizing, the operating point, the corner work and each failure met on the way, and `doc/design_review.rst` keeps the findings of the plan's review with the test that covers each.
 
@@ -80,10 +80,11 @@ The project needs ngspice 45 or newer, the IHP SG13G2 PDK under `$PDK_ROOT/ihp-s
 ```
 make sim     # typical two-tone: conversion gain, IIP2 (worst of 8), IIP3
 make layout  # GDS of the drawn leaves under build/gds
+make merged  # their extraction with each device's fingers merged, which the sign-off simulates
 make test    # layout, pytest, then signoff run on every configuration in signoff/
 ```
 
-`.ci/run` installs what these need (apt packages and a venv with the Python packages) and then calls `make test`. `make vth`, `make im2` and `make target` run the design benches (the Vth(L) sweep, the IM2 block bench, and the IM2 target diagnostic on signoff's 8 seeds with its fit), which no row uses. `make target FIT=--write` also moves the diagnostic's point to the fitted one. `make wakeup-records` runs the wake-up with EN toggled twice at each corner and writes its record (`make wakeup-crossings` the same at the crossings), `make iip2-records` the model's IIP2 against mismatch over 1,000 seeds against the transistor samples of a sign-off run, `make band` the model's band sweep with its transistor points, `make datasheet` the datasheet's generated tables and plots, `make toggle` the older toggle runs into their own folders, `make ramps` the start-up with 1 us and 100 us supply ramps at each corner, and `make crossings` every row of `crossings/jarmix_crossings.toml` on the schematic at the 16 crossings of the specification's ranges, outside CI.
+`.ci/run` installs what these need (apt packages and a venv with the Python packages) and then calls `make test`. `make vth`, `make im2` and `make target` run the design benches (the Vth(L) sweep, the IM2 block bench, and the IM2 target diagnostic on signoff's 8 seeds with its fit), which no row uses. `make target FIT=--write` also moves the diagnostic's point to the fitted one. `make wakeup-records` runs the wake-up with EN toggled twice at each corner and writes its record (`make wakeup-crossings` the same at the crossings), `make iip2-records` the model's IIP2 against mismatch over 1,000 seeds against the transistor samples of a sign-off run, `make band` the model's band sweep with its transistor points, `make datasheet` the datasheet's generated tables and plots, `make toggle` the older toggle runs into their own folders, `make ramps` the start-up with 1 us and 100 us supply ramps at each corner and its record, and `make crossings` every row of `crossings/jarmix_crossings.toml` on the merged extraction at the 16 crossings of the specification's ranges, outside CI.
 
 ## Repository
 

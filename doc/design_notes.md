@@ -13,7 +13,7 @@ The bias leaf is a constant-gm core (a 1:4 NMOS pair at L 0.18 um over a 6.6 um 
 - VBA: an aux-pair replica on 2.3 kohm, so the injector tail sits near 0.27 V.
 - PD is EN inverted, and a second inverter gives ENI for the PMOS switches.
 
-In power-down every PMOS source is off (PG at VDD), the NMOS gate lines NG, VBN, VBB, VBA and the bleed mirror's BQ are grounded, and VG, VBLO and VBP are pulled to VDD. The bleed loop's tail, its replica sink and its REF sink hang on VBN, so the loop draws nothing either. The foot switch of the replica stack takes its gate from NG, so the stack stays open until the core runs and VG and VBLO have no path to discharge before their sources are on. Once it closes, the replica diodes pull VG and VBLO down to their levels in a few nanoseconds, from above, where the sources alone would need 30 to 80 ns to charge them from VSS. The LO gates follow VBLO through their 2 kohm resistors. Start-up is a weak PMOS (0.3/8 um) that pulls node SU high while NG is low, so that an NMOS injects current from the PMOS gate line into NG. Once the core runs, a sense NMOS holds SU near VSS.
+In power-down every PMOS source is off (PG at VDD), the NMOS gate lines NG, VBN, VBB, VBA and the bleed mirror's BQ are grounded, VG is grounded, and VBLO and VBP are pulled to VDD. VG is grounded so that the input pair is off: with VG at VDD the baseband's 0.6 V common mode reached the sinks through the IF pins, the switches and the input pair (section Start-up and power-down). The bleed loop's tail, its replica sink and its REF sink hang on VBN, so the loop draws nothing either. The foot switch of the replica stack takes its gate from NG, so the stack stays open until the core runs and VBLO has no path to discharge before its sources are on. Once it closes, the replica diode pulls VBLO down to its level in a few nanoseconds, from above, where the sources alone would need 30 to 80 ns to charge it from VSS. VG charges from VSS through its source. The LO gates follow VBLO through their 2 kohm resistors. Start-up is a weak PMOS (0.3/8 um) that pulls node SU high while NG is low, so that an NMOS injects current from the PMOS gate line into NG. Once the core runs, a sense NMOS holds SU near VSS.
 
 Operating point at typical with the LO at rest, so the quad is at the crossing (op bench in the sign-off run at commit c1295a8, schematic):
 
@@ -182,7 +182,7 @@ In step 2 the diode ran in moderate inversion, so its Vsg rose with the fast_hot
 
 The aims of 2 dB of gain and 100 ns of wake-up are met. S11 misses its aim of 4 dB of margin by 0.8 dB at fast_hot, where the input's gm is 32 mS, and IIP3 misses its aim of 3 dB at every corner, by 1.8 dB at worst. The worst-of-8 IIP2 was +42.50 dBm at 857dbeb and is +41.62 dBm here, on the same seeds, with the quad and the loads unchanged between the two and the bleed sources and their copy resized. IIP3 is also sensitive to mismatch. On the 8 seeds of one slow_cold design run (a variant with a 1.4 times wider input stage) it spread over 4.7 dB, from -6.1 to -1.4 dBm, and the part that the quad's third LO harmonic brings to 50 MHz varied over 13 dB against 6 dB for the IM3 part. The row is judged without mismatch, as the limits file sets it.
 
-**Start-up and power-down.** The start-up row holds at every corner (3.90 mA at slow_cold, after a 10 us ramp). Ramps of 1 us and 100 us were run once at each corner (`make ramps` at commit 6b7b38d, schematic). Every run ends at its operating current. On the 100 us ramps the core reaches half its current at 0.69 to 0.73 V of supply. On the 1 us ramps it lags the ramp and gets there at 53 to 91 % of it, latest at slow_cold:
+**Start-up and power-down.** The start-up row holds at every corner (3.90 mA at slow_cold, after a 10 us ramp). `make ramps` runs the start-up bench with ramps of 1 us and 100 us at each corner and writes `doc/records/ramps.md`, which gives the quad's current after start-up with the bleed loop, so a loop latched on either ramp would show. The table below is the first such run, at commit 6b7b38d on the schematic, before the bleed loop. Every run ends at its operating current. On the 100 us ramps the core reaches half its current at 0.69 to 0.73 V of supply. On the 1 us ramps it lags the ramp and gets there at 53 to 91 % of it, latest at slow_cold:
 
 | Corner | Core at half current, 1 us ramp (us) | Same, 100 us ramp (us) | Supply current at the end (mA) |
 |---|---|---|---|
@@ -191,7 +191,7 @@ The aims of 2 dB of gain and 100 ns of wake-up are met. S11 misses its aim of 4 
 | slow_hot | 0.72 | 64.6 | 5.69 |
 | fast_hot | 0.53 | 52.4 | 11.51 |
 
-The power-down current is the mean over 40 ns of a 100 ns transient with EN low and the LO running, at every corner, since an operating point alone can hide a state that is not held: 0.026, 0.005, 0.052 and 1.78 uA at typical, slow_cold, slow_hot and fast_hot (sign-off run at 6b7b38d). The fast_hot figure is 0.22 uA inside the stretch limit, and it was 1.81 uA before the bleed sources were added. At fast_hot most of it is the IF header (0.84 uA) and the off NMOS copy of the bleed replica, whose drain sits at VDD (0.42 uA for a 32 um copy tried on the way; the 8 um copy of the design was not probed), from a probe of the device currents at the end of the powerdown transient on an edited copy of the bench.
+The power-down current is the mean over 40 ns of a 100 ns transient with EN low and the LO running, at every corner, since an operating point alone can hide a state that is not held. The bench counts every source of the deck: VDD, the baseband common mode, EN and the two LO sources, each printed under its own name. The total adds what each source delivers, and a source that takes current in adds nothing, because that current was already drawn from another source (the IF header's leakage runs from VDD through the loads into the baseband common mode). Counted so, the circuit with VG pulled to VDD in power-down drew 0.13, 0.005, 0.27 and 5.84 uA at typical, slow_cold, slow_hot and fast_hot, 3.97 uA of it from the baseband common mode at fast_hot through the switches and the input pair into the sinks; grounded VG gives 0.045, 0.003, 0.059 and 1.77 uA (powerdown bench at the four corners, design runs at 794f64b and 3530e6b, Magic's extraction of the core). A sum of magnitudes would read 2.12 uA at fast_hot. The figures before this bench, VDD alone, were 0.026, 0.005, 0.052 and 1.78 uA (sign-off run at 6b7b38d). The fast_hot figure is 0.22 uA inside the stretch limit, and it was 1.81 uA before the bleed sources were added. At fast_hot most of it is the IF header (0.84 uA) and the off NMOS copy of the bleed replica, whose drain sits at VDD (0.42 uA for a 32 um copy tried on the way; the 8 um copy of the design was not probed), from a probe of the device currents at the end of the powerdown transient on an edited copy of the bench.
 
 EN was toggled twice in one run at each corner (`make toggle` at commit 6b7b38d, bench `wakeup_toggle`, schematic, a circuit before the bleed loop; the bench's edges have since moved, and the record on the final circuit is in section Wake-up characterisation): EN rises at 20 ns, falls at 220 ns and rises again at 320 ns, and each wake-up is timed on its own part of the record against the reference run. The second wake-up matches the first within 0.05 ns, inside the 1 ns step of the window:
 
@@ -298,6 +298,37 @@ The worst IIP3 is -1.97 dBm at ff_wcs_low_hot, 1.03 dB above the row, where the 
 
 **Results at the four corners** (sign-off run at c1295a8, schematic): IIP3 -0.15, -1.13, -0.41 and -0.65 dBm at typical, slow_cold, slow_hot and fast_hot, 1.87 dB above the row at worst, against an aim of 2 dB. Slow_cold is limited by the input current (1.31 mA, all of it in the quad), which the constant-gm core sets; a 1.4 times wider input stage moved it by 0.3 dB in the earlier corner work. Gain 9.34, 8.83, 8.12 and 9.36 dB, S11 -11.22, -12.79, -12.48 and -9.07 dB, wake-up 70, 94, 92 and 52 ns, power 8.33 mW, start-up current 6.93, 3.88, 5.61 and 11.14 mA, power-down current 0.026, 0.005, 0.050 and 1.84 uA. IIP2 worst of 8 is +47.43 dBm, and +47.43 dBm without the injected AC.
 
+## Crossings on the extracted core
+
+`make crossings` now runs on the sign-off's netlist, the three drawn leaves from their merged extraction. At commit 8041a8c (before VG was grounded in power-down, which moves only the power-down and wake-up figures) every row of the crossing configuration held at every one of its 17 corners, and the configuration ended SIGNOFF PASS. Its worst figures, with the finger netlist's figures at 5a615d3 for the same crossings:
+
+| Row | Worst, merged extraction | Where | Finger netlist, same crossing |
+|---|---|---|---|
+| Gain (dB), at least 6 | 7.10 | ss_bcs_low_hot | 6.89 |
+| IIP3 (dBm), at least -3 | -2.19 | ff_wcs_low_hot | -2.46 |
+| S11 (dB), at most -6 | -8.81 | ff_bcs_high_cold | |
+| Wake-up (ns), at most 300 | 94 | ss_wcs_low_cold | |
+
+IIP3 with mismatch, over signoff's 8 seeds (design runs of `signoff sim ... twotone --samples 8` at 8041a8c):
+
+| Corner | Nominal (dBm) | 8 seeds (dBm) | Gain over 8 seeds (dB) |
+|---|---|---|---|
+| slow_cold (ss_wcs_low_cold) | -1.60 | -2.86 to -0.41 | 7.97 to 9.42 |
+| ff_wcs_low_hot | -2.19 | -2.85 to -2.05 | 8.73 to 9.38 |
+
+With the LO at 3 GHz, IIP3 at slow_cold is -2.10 dBm and gain 8.41 dB (same run, `--at flo=3e9`).
+
+Gain keeps 1.10 dB at its worst crossing. IIP3 keeps 0.81 dB at ff_wcs_low_hot, 0.90 dB with the LO at 3 GHz at slow_cold, and with mismatch the worst seed keeps 0.14 dB at slow_cold and 0.15 dB at ff_wcs_low_hot. ff_wcs_low_hot carries the least quad current of any crossing, 1.07 mA a side (op bench), because the loop holds the switch headroom while the high-resistance loads at 1.08 V leave 0.34 V of drop. Three attempts to win the margin back were made on edited copies, each run at ss_wcs_low_cold, ff_wcs_low_hot, ss_bcs_low_hot and at ss_wcs_low_cold with the LO at 3 GHz (`signoff sim crossings/jarmix_crossings.toml twotone --samples 0`, merged extraction, on 8041a8c):
+
+| Attempt | IIP3 ss_wcs_low_cold | IIP3 ff_wcs_low_hot | Gain ss_bcs_low_hot | IIP3 slow_cold, LO 3 GHz |
+|---|---|---|---|---|
+| circuit as it stands | -1.60 | -2.19 | 7.10 | -2.10 |
+| 1. core rppd 6.6 to 6.0 um, about 20 % more bias current | -0.57 | -2.48 | 7.38 | -1.12 |
+| 2. LO coupling capacitors 45 to 55 um square | -1.65 | -2.22 | 7.18 | -2.15 |
+| 3. REF device 40 to 16 um, headroom about 25 mV lower | -1.60 | -2.26 | 6.88 | -2.10 |
+
+More bias current helps the slow corners, where the quad takes the whole input current, but squeezes the stack at 1.08 V and takes quad current away at ff_wcs_low_hot. Less headroom gives the quad more current and costs more through the switches than it gains, and the LO swing is not what limits. At 1.08 V the load drop and the switch headroom trade gain against IIP3 directly, so none of the three reaches 1 dB at ff_wcs_low_hot without giving up margin elsewhere. The circuit stays as it was, and the miss is listed in `signoff/pending` as `crossing_margins` with these figures.
+
 ## Wake-up characterisation
 
 Wake-up was characterised with EN toggled, rising at 20 ns, falling at 320 ns and rising again at 420 ns, at the four sign-off corners on the extracted core (`make wakeup-records` at 688a619) and at typical and the 16 crossings on the schematic (`make wakeup-crossings` at c220a6d). The generated tables are `doc/records/wakeup.md` and `doc/records/wakeup_crossings.md`, and the envelope plot is `doc/wakeup_envelope.png`.
@@ -402,7 +433,7 @@ The planted slip that moves a model figure is the core's rppd at half its length
 - The first bleed loop oscillated near 500 MHz with 13 mV at VBP (a step into FR on an edited copy of the `bleed_loop` bench, typical). Cause: the VBP diode, the PMOS mirror node and FR each put a pole between 200 and 400 MHz, with no dominant one. Fix: 2 pF from VBP to VDD as the dominant pole, and the VBP diode at L 0.3 um for more loop gain; the phase margin is now 71 degrees at the worst corner. The IIP3 steps made before this fix carry the ripple, and they are marked so in section Quad current by headroom.
 - A REF made as a core copy through an rppd held 0.08 V more headroom at the fast and hot corners than at typical, which left ff_wcs_low_hot at -3.39 dBm at best over the REF resistor (`twotone`, edited copies). Cause: I times R from a constant-gm core grows as 1/(mobility x R). Fix: REF a weak-inversion Vgs below VBLO, which follows the switches' threshold.
 - The first step-response version of the loop bench showed no loop gain. Cause: the hold capacitor of 1 F sat behind 1e12 ohm, and at that ratio of conductances ngspice pinned VBP. Fix: the hold capacitor's own value is the parameter (1 fF or 1 F), and the bench became an .ac one.
-- The planted injection slip is no longer caught (fault check of the signoff run at c1295a8). With the quad at its headroom, IIP2 rose from +41.62 to +47.43 dBm on the same 8 seeds, and the slip (aux sources to VSS) takes it to +42.29 dBm, above the row. Three other injection slips were tried on the 8 seeds (edited copies, `signoff sim ... twotone --samples 8`): four mirror outputs a side gave +45.68 dBm, both aux gates coupled from SP +47.54 dBm, and both mirror outputs into DP +47.60 dBm. Cause: the 1:8 mirror keeps every injector slip small against the quad's own IM2. Fix: none without weakening the design; the entry stays and is listed in `signoff/pending`. Since the injector is simulated from its extraction, the patch to its schematic no longer reaches the rows at all (+45.08 dBm with and without it, fault check of the signoff run at c2dd4bc).
+- The planted injection slip is no longer caught (fault check of the signoff run at c1295a8). With the quad at its headroom, IIP2 rose from +41.62 to +47.43 dBm on the same 8 seeds, and the slip (aux sources to VSS) takes it to +42.29 dBm, above the row. Three other injection slips were tried on the 8 seeds (edited copies, `signoff sim ... twotone --samples 8`): four mirror outputs a side gave +45.68 dBm, both aux gates coupled from SP +47.54 dBm, and both mirror outputs into DP +47.60 dBm. Cause: the 1:8 mirror keeps every injector slip small against the quad's own IM2. Fix: none without weakening the design; the entry stays and is listed in `signoff/pending`. Since the injector is simulated from its extraction, the patch to its schematic no longer reaches the rows at all (+45.08 dBm with and without it, fault check of the signoff run at c2dd4bc). The fault now patches what is simulated, the injector's schematic and its layout script together (a via array drops the TAIL plate onto the ptap strip beneath it), and is aimed at the shortest bench whose row sees it, `inj20` of the injector's own configuration: the 20 MHz injection falls to 0.0002 to 0.037 uA against its window of 0.04 to 0.18 uA at the four corners, and `signoff run signoff/im2_injector.toml` catches it in 89 s (at 8d74fc1). The iip2 row still does not see this slip, for the reason above.
 - Gain of 4.20 dB at fast_hot and IIP3 of -5.97 and -4.53 dBm at slow_cold and fast_hot (sign-off run at d582f05, schematic). Cause: the quad carried a fixed fraction of an input current that spans 3 to 1 over the corners. Fix: bleed sources whose gate is set by a replica of the load drop, a 1:8 injection mirror and sinks 10 % wider (section Corners). The rows now hold with 2.9 dB of gain and 1.2 dB of IIP3 to spare.
 - The first replica (one stage, an 8 um diode) left IIP3 at fast_hot at -5.15 dBm (twotone, fast_hot, schematic, edited copy). Cause: the diode carried the whole fast_hot bleed over 5, so it ran in strong inversion, its Vsg reached 0.83 V and the load drop target rose with it, leaving the switches at the edge of saturation. Fix: a second mirror stage, so the diode can be wide and near weak inversion.
 - Power-down current rose to 3.8 uA at fast_hot with the first bleed sources (powerdown, fast_hot, schematic). Cause: with EN low VBP rested one threshold below VDD through its diode, and the wide bleed sources leaked. Fix: a PMOS pulls VBP to VDD from ENI, and the current came back to 1.82 uA.
@@ -427,6 +458,11 @@ The planted slip that moves a model figure is the core's rppd at half its length
 - The held input-stage deck asked for two .ac points in one `ac lin 2` line and wrote one. Fix: one `ac lin 1` a frequency.
 - The first full `model_iip2` run stopped at signoff's 30-minute limit while three other workers shared the machine. Fix: the bench's limit is 60 minutes; alone it takes about 25 CPU-minutes.
 - A threshold slip renames the gates of its switch, and the next slip no longer found that switch's devices. Fix: a gate named GATE_SWITCH still belongs to its switch.
+
+- Power-down current of 5.84 uA at fast_hot once every source of the bench was counted (powerdown, design run at 794f64b, Magic's extraction of the core). Cause: VG rested at VDD in power-down, so the input pair stayed on, and the baseband's 0.6 V common mode drove 3.97 uA through the IF pins, the switches and the input pair into the 528 um of sinks at a gate of 0 V. The bench had counted only VDD. Fix: an NMOS grounds VG from PD, and the total is 1.77 uA; wake-up grew by 2 to 11 ns (81, 104, 104 and 54 ns against 71, 95, 93 and 52 ns).
+- The merged netlist was expected to draw the schematic's mismatch number for number, so that a seed could be compared between the two. It does not: a probe of the quad alone gave other delvto values at the same seed (design bench, typical). Cause: the kit's MOS wrapper takes another branch where the junction areas are given. Fix: none needed, since each device still draws once as in the schematic; the notes say that the numbers differ.
+- Two `make merged` builds started together in separate copies failed in IHP's PCell library, which writes and removes fixed files such as `/tmp/via_stack_code_pre.py` while it loads. Fix: build the layouts of separate copies one after the other; a single `make` in one copy, as CI runs it, draws the leaves in turn.
+- IIP3 margin at the crossings and under mismatch below 1 dB after three attempts (section Crossings on the extracted core). Listed.
 
 ## Run time
 
