@@ -84,6 +84,8 @@ make merged  # their extraction with each device's fingers merged, which the sig
 make test    # layout, pytest, then signoff run on every configuration in signoff/
 ```
 
+The two-tone conditions (LO, tone offsets, levels, settle time and window) are written once, in `bench/twotone_conditions.sp`, which the decks include and `jarmix.twotone` and the model read.
+
 `.ci/run` installs what these need (apt packages and a venv with the Python packages) and then calls `make test`. `make vth`, `make im2` and `make target` run the design benches (the Vth(L) sweep, the IM2 block bench, and the IM2 target diagnostic on signoff's 8 seeds with its fit), which no row uses. `make target FIT=--write` also moves the diagnostic's point to the fitted one. `make wakeup-records` runs the wake-up with EN toggled twice at each corner and writes its record (`make wakeup-crossings` the same at the crossings), `make iip2-records` the model's IIP2 against mismatch over 1,000 seeds against the transistor samples of a sign-off run, `make band` the model's band sweep with its transistor points, `make datasheet` the datasheet's generated tables and plots, `make toggle` the older toggle runs into their own folders, `make ramps` the start-up with 1 us and 100 us supply ramps at each corner and its record, and `make crossings` every row of `crossings/jarmix_crossings.toml` on the merged extraction at the 16 crossings of the specification's ranges, outside CI.
 
 ## Repository
