@@ -64,8 +64,11 @@ def read_about(runs, keys=()):
 def leaves(path):
     """Each leaf of a run's cell file, in its order, and whether signoff took it from an extraction (Magic's or
     the project's own)."""
-    names = re.findall(r"^\* (\w+)(, extracted by .+)?$", Path(path).read_text(), re.MULTILINE)
-    return [(name, bool(mark)) for name, mark in names]
+    found = {}
+    # the project's own extraction carries its own "* NAME" line under signoff's header, which is the same leaf
+    for name, mark in re.findall(r"^\* (\w+)(, extracted by .+)?$", Path(path).read_text(), re.MULTILINE):
+        found[name] = found.get(name, False) or bool(mark)
+    return list(found.items())
 
 
 def netlist(path):

@@ -69,6 +69,14 @@ def test_leaves_and_netlist(tmp_path):
     assert records.netlist(path) == "schematic"
 
 
+def test_own_extraction_counts_once(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text("* The cells of bench x\n* quad, extracted by the project\n* quad\n.subckt quad a\n.ends\n"
+                    "* bias\n.subckt bias a\n.ends\n")
+    assert records.leaves(path) == [("quad", True), ("bias", False)]
+    assert records.netlist(path) == "extracted quad; schematic bias"
+
+
 def test_printed_figures(tmp_path):
     log = tmp_path / "run.log"
     log.write_text("idd_end = -6.9e-03 from= 1e-05 to= 1.1e-05\nidd_ma = 6.9287450000e+00\n"
