@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work the mixer's plan (jarmix architecture) was read by reviewers who had no part in it and were given only the specification and the plan. Each finding is a fault they could show with a worked case. Three independent reads came first, each hunting one kind of failure (ordinary operation, limits and mode changes, and the budgets), and found R1 to R10. A second reading of the plan found R11 to R15. R16 and R17 are measurements on the first cut of the leaves at typical on eight mismatch seeds, simulated as schematic with an ideal replica bias in place of the bias leaf, so they are design data and not sign-off figures. R18 to R22 come from a review of the revised injection plan by hand estimates at typical, with nothing simulated. R23 to R27 come from the corner work: runs of the schematic at the four locked corners and at the crossings of the specification's ranges. R28 comes from a review of the bleed replica by a reader who was given only the specification, the plan and the change, and who worked the cases by hand and on edited copies of the leaves. R29 to R32 come from a read of the landed circuit at commit e4bb750 with runs outside CI at the crossings and on other seeds. R33 and R34 come from a review of the bleed loop at commit c1295a8 by a reader given only the specification, the plan and the change, who ran the schematic at the 20 corners of the grid and the locked corners: the operating point with the replica against the core (within 11 mV, and 27 mV on 8 mismatch seeds), the loop's phase margin (at least 71 degrees, 68 degrees on 8 seeds), the headroom of every loop device (at least 97 mV over vdss), start-up after 1, 10 and 100 us ramps, wake-up, a toggled EN, power-down, two-tone, S11 and the LO running against the LO at rest, and found no row of the specification failing. That reader did not run the whole sign-off, the IM2 benches, wake-up under mismatch, the noise or any extracted layout. It also found the README, the design notes and the pending list describing the previous bias, which were then brought up to date. That reading also worked start-up, power-down, wake-up, mismatch, noise and loops of the new branch by hand and found no failing case there. It did not rerun the wake-up, start-up or mismatch benches. The fixes are in jarmix architecture, sections "Budgets", "Corners and signoff" and "Planted faults", and no limit of the specification was relaxed. In the last column, pending means that the bench, row or test is not built yet or its figure is not met yet.
+Before any design work the mixer's plan (jarmix architecture) was read by reviewers who had no part in it and were given only the specification and the plan. Each finding is a fault they could show with a worked case. Three independent reads came first, each hunting one kind of failure (ordinary operation, limits and mode changes, and the budgets), and found R1 to R10. A second reading of the plan found R11 to R15. R16 and R17 are measurements on the first cut of the leaves at typical on eight mismatch seeds, simulated as schematic with an ideal replica bias in place of the bias leaf, so they are design data and not sign-off figures. R18 to R22 come from a review of the revised injection plan by hand estimates at typical, with nothing simulated. R23 to R27 come from the corner work: runs of the schematic at the four locked corners and at the crossings of the specification's ranges. R28 comes from a review of the bleed replica by a reader who was given only the specification, the plan and the change, and who worked the cases by hand and on edited copies of the leaves. R29 to R32 come from a read of the landed circuit at commit e4bb750 with runs outside CI at the crossings and on other seeds. R33 and R34 come from a review of the bleed loop at commit c1295a8 by a reader given only the specification, the plan and the change, who ran the schematic at the 20 corners of the grid and the locked corners: the operating point with the replica against the core (within 11 mV, and 27 mV on 8 mismatch seeds), the loop's phase margin (at least 71 degrees, 68 degrees on 8 seeds), the headroom of every loop device (at least 97 mV over vdss), start-up after 1, 10 and 100 us ramps, wake-up, a toggled EN, power-down, two-tone, S11 and the LO running against the LO at rest, and found no row of the specification failing. That reader did not run the whole sign-off, the IM2 benches, wake-up under mismatch, the noise or any extracted layout. It also found the README, the design notes and the pending list describing the previous bias, which were then brought up to date. That reading also worked start-up, power-down, wake-up, mismatch, noise and loops of the new branch by hand and found no failing case there. It did not rerun the wake-up, start-up or mismatch benches. R35 to R39 come from a read of the landed design at commit 5a615d3 (netlists, benches, records and the datasheet), ``.ci/run`` in a fresh clone with an empty HOME, an independent reader of the netlists and benches, and runs outside CI on the extracted core: the crossings, the band edges, 16 mismatch seeds under three ways of netlisting the quad, and 8 other seeds. The fixes are in jarmix architecture, sections "Budgets", "Corners and signoff" and "Planted faults", and no limit of the specification was relaxed. In the last column, pending means that the bench, row or test is not built yet or its figure is not met yet.
 
 .. list-table::
    :header-rows: 1
@@ -221,6 +221,37 @@ Before any design work the mixer's plan (jarmix architecture) was read by review
      - low
      - None: gain and IIP3 hold at every corner and crossing with the input pair at that margin. The stretch rows stay listed.
      - Stretch rows ``margin_input`` and ``margin_sink``, pending row ``stack_margins``.
+
+   * - R35
+     - The count of netlisted devices sets part of the IIP2 spread
+     - The kit draws a MOS's length and width deviation once an instance whatever its size. On 16 seeds at the four CI corners (schematic) the worst IIP2 was +45.93 dBm with four units a switch, +43.14 dBm with one device a switch and +40.97 dBm with Magic's 12 fingers a switch.
+     - medium
+     - The sign-off simulates the project's own extraction with each device's fingers merged back into the schematic's device (``make merged``, ``jarmix/fingers.py``), 33 devices in the three leaves against Magic's 309, so it draws mismatch once a device as the schematic does. Worst of 8 on signoff's seeds: +47.00 dBm signed, and +46.64 dBm with one device a switch. The trim of the quad's IM2 that would give the row margin however mismatch is counted is not built.
+     - ``test_three_fingers_become_one``, ``test_two_parallel_instances_stay_two`` and the other tests of ``jarmix.fingers``; row ``iip2`` on the merged extraction; the design run with one device a switch (design notes, section Layout). The trim: pending row ``iip2_trim``.
+   * - R36
+     - CI no longer fits a smaller machine
+     - ``.ci/run`` took 368 CPU-minutes at 5a615d3; an extracted two-tone pair cost 300 to 900 s of CPU against about 60 s on the schematic, and the injection fault reran 8 extracted two-tone pairs that its patch could not change.
+     - medium
+     - The merged extraction brings a two-tone pair back to 73 to 78 s of CPU. The injection fault patches the drawn injector's schematic and layout script together and is aimed at ``inj20`` of the injector's own configuration, where it is caught in 89 s. No row, corner or seed was dropped. The whole ``signoff run signoff/jarmix.toml`` took 39 CPU-minutes at 7e447a8.
+     - ``time bash .ci/run`` in a fresh clone, recorded in the design notes, section Run time; fault ``aux_sources_grounded`` of ``signoff/im2_injector.toml``.
+   * - R37
+     - Power-down counted only VDD
+     - With VG and VBLO at VDD in power-down the baseband's 0.6 V common mode drove current through the IF pins, the switches and the input pair into the sinks: 5.84 uA at fast_hot with every source counted, against 2 uA.
+     - medium
+     - The power-down bench counts every source, each under its own name, and adds what each delivers. VG is grounded in power-down, which turns the input pair off: 1.76 uA at fast_hot. Wake-up grew to 81, 104, 104 and 53 ns. The pin table now says what EN low turns off.
+     - Row ``pd_current`` at every corner in ``signoff run`` and ``make crossings``; row ``wakeup``.
+   * - R38
+     - Crossings and IIP3 with mismatch were closed on the schematic only
+     - On the finger extraction, gain at ss_bcs_low_hot was 6.89 dB and IIP3 at ff_wcs_low_hot -2.46 dBm; IIP3 had never been judged with mismatch.
+     - medium
+     - ``make crossings`` runs on the merged extraction: gain 7.10 dB at ss_bcs_low_hot and IIP3 -2.19 dBm at ff_wcs_low_hot, every row met. On signoff's 8 seeds IIP3 reads -2.86 to -0.41 dBm at slow_cold and -2.85 to -2.05 dBm at ff_wcs_low_hot. Three recorded attempts to win IIP3 margin (more bias current, larger LO coupling, less switch headroom) each lost margin elsewhere, so the miss of the 1 dB aim is listed.
+     - ``make crossings``; the seed runs and attempts in the design notes, section Crossings on the extracted core; pending row ``crossing_margins``.
+   * - R39
+     - The undrawn leaves carry no plate parasitics
+     - The 12 pF DC blocks and the 3 pF LO coupling capacitors had their bottom plates on SP, SN, LGP and LGN with no estimate of their substrate load, and the undrawn leaves' wire estimates returned to node 0.
+     - low
+     - Each DC block and LO coupling capacitor has its bottom plate on its pin, with the kit's cap_rfcmim estimate of oxide, substrate capacitance and substrate resistance (66 fF, 100 fF and 446 ohm at 89 um square); the IF capacitor's bottom plate has its estimate too, and every wire estimate returns to VSS. S11 at fast_hot reads -8.88 dB and gain at slow_hot 7.92 dB on the merged extraction.
+     - Rows ``s11`` and ``cg`` in ``signoff run``. The whole mixer drawn and extracted is not built yet.
 
 Findings R11 to R15 stand in the project as follows:
 

@@ -182,7 +182,7 @@ In step 2 the diode ran in moderate inversion, so its Vsg rose with the fast_hot
 
 The aims of 2 dB of gain and 100 ns of wake-up are met. S11 misses its aim of 4 dB of margin by 0.8 dB at fast_hot, where the input's gm is 32 mS, and IIP3 misses its aim of 3 dB at every corner, by 1.8 dB at worst. The worst-of-8 IIP2 was +42.50 dBm at 857dbeb and is +41.62 dBm here, on the same seeds, with the quad and the loads unchanged between the two and the bleed sources and their copy resized. IIP3 is also sensitive to mismatch. On the 8 seeds of one slow_cold design run (a variant with a 1.4 times wider input stage) it spread over 4.7 dB, from -6.1 to -1.4 dBm, and the part that the quad's third LO harmonic brings to 50 MHz varied over 13 dB against 6 dB for the IM3 part. The row is judged without mismatch, as the limits file sets it.
 
-**Start-up and power-down.** The start-up row holds at every corner (3.90 mA at slow_cold, after a 10 us ramp). `make ramps` runs the start-up bench with ramps of 1 us and 100 us at each corner and writes `doc/records/ramps.md`, which gives the quad's current after start-up with the bleed loop, so a loop latched on either ramp would show. The table below is the first such run, at commit 6b7b38d on the schematic, before the bleed loop. Every run ends at its operating current. On the 100 us ramps the core reaches half its current at 0.69 to 0.73 V of supply. On the 1 us ramps it lags the ramp and gets there at 53 to 91 % of it, latest at slow_cold:
+**Start-up and power-down.** The start-up row holds at every corner (3.90 mA at slow_cold, after a 10 us ramp). `make ramps` runs the start-up bench with ramps of 1 us and 100 us at each corner and writes `doc/records/ramps.md`, which gives the quad's current after start-up with the bleed loop, so a loop latched on either ramp would show. On the final circuit (`make ramps` at 7459e5c, merged extraction) every run ends at its operating current, and after either ramp the quad carries what it carries after the 10 us one (1.60, 1.25, 1.29 and 1.55 mA a side at typical, slow_cold, slow_hot and fast_hot). The table below is the first such run, at commit 6b7b38d on the schematic, before the bleed loop. Every run ends at its operating current. On the 100 us ramps the core reaches half its current at 0.69 to 0.73 V of supply. On the 1 us ramps it lags the ramp and gets there at 53 to 91 % of it, latest at slow_cold:
 
 | Corner | Core at half current, 1 us ramp (us) | Same, 100 us ramp (us) | Supply current at the end (mA) |
 |---|---|---|---|
