@@ -31,23 +31,23 @@ The top subcircuit is `jarmix VDD VSS EN RFP RFN LOP LON IFP IFN` in `ip/jarmix.
 
 ## Results
 
-All figures below come from one `signoff run signoff/jarmix.toml` at commit c2dd4bc, whose circuit and benches are those of the final main, at the limits' corners typical (tt, 1.2 V, 27 C), slow_cold and slow_hot (ss, 1.08 V, -40 and 85 C) and fast_hot (ff, 1.32 V, 85 C). The input pair, the injector and the quad are simulated from their extracted layouts (capacitance only), and the other four leaves and the top from their schematics with estimated wire loads; signoff's table labels these rows "on the schematic", because the top is not drawn. IIP2 is the worst of 8 fixed-seed mismatch samples at typical, and power is bounded at typical only.
+All figures below come from one `signoff run signoff/jarmix.toml` at commit 7e447a8, at the limits' corners typical (tt, 1.2 V, 27 C), slow_cold and slow_hot (ss, 1.08 V, -40 and 85 C) and fast_hot (ff, 1.32 V, 85 C). The input pair, the injector and the quad are simulated from their merged extraction: Magic's extraction of each drawn leaf (capacitance only) with the fingers of each device merged back into the schematic's device, so that mismatch is drawn once a device as in the schematic. The other four leaves and the top are simulated from their schematics with estimated wire loads; signoff's table labels these rows "on the schematic", because the top is not drawn. IIP2 is the worst of 8 fixed-seed mismatch samples at typical, and power is bounded at typical only. Later commits moved the two-tone conditions into one file, which left every printed figure unchanged at typical.
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_hot | Status |
 |---|---|---|---|---|---|---|
-| Conversion gain (dB) | at least 6 | 9.00 | 8.43 | 7.71 | 9.01 | met |
-| S11, 0.8 to 3 GHz (dB) | at most -6 | -10.47 | -10.85 | -10.67 | -8.93 | met |
-| IIP3 (dBm) | at least -3 | -0.29 | -2.00 | -0.83 | -0.63 | met |
-| IIP2, worst of 8 (dBm) | at least +40 | +45.08 | | | | met |
-| IIP2 without injected AC, worst of 8 (dBm) | reference | +45.07 | | | | |
-| IIP2 improvement (dB) | at least 6 | +0.02 | | | | missed; out of reach of the injection by the IM2 target diagnostic (design notes) |
-| Wake-up (ns) | at most 300 | 71 | 95 | 93 | 52 | met |
+| Conversion gain (dB) | at least 6 | 9.19 | 8.64 | 7.92 | 9.22 | met |
+| S11, 0.8 to 3 GHz (dB) | at most -6 | -10.74 | -11.38 | -11.16 | -8.88 | met |
+| IIP3 (dBm) | at least -3 | -0.14 | -1.60 | -0.56 | -0.57 | met |
+| IIP2, worst of 8 (dBm) | at least +40 | +47.00 | | | | met |
+| IIP2 without injected AC, worst of 8 (dBm) | reference | +46.95 | | | | |
+| IIP2 improvement (dB) | at least 6 | +0.05 | | | | missed; out of reach of the injection by the IM2 target diagnostic (design notes) |
+| Wake-up (ns) | at most 300 | 81 | 104 | 104 | 53 | met |
 | Power, enabled (mW) | at most 11 | 8.33 | | | | met |
 | Start-up supply current (mA) | at least 1 | 6.93 | 3.88 | 5.61 | 11.14 | met |
 | Quad current after start-up, a side (mA) | at least 0.5 (project's own) | 1.60 | 1.25 | 1.29 | 1.55 | met |
-| Model gain minus transistor gain (dB) | within 1 | -0.22 | -0.44 | -0.30 | -0.05 | met |
-| DSB noise figure, model estimate (dB) | at most 14 (stretch) | 9.34 | 8.57 | 9.56 | 9.69 | met |
-| Power-down current (uA) | at most 2 (stretch) | 0.03 | 0.003 | 0.05 | 1.84 | met |
+| Model gain minus transistor gain (dB) | within 1 | -0.25 | -0.47 | -0.34 | -0.07 | met |
+| DSB noise figure, model estimate (dB) | at most 14 (stretch) | 9.28 | 8.49 | 9.48 | 9.64 | met |
+| Power-down current, every source (uA) | at most 2 (stretch) | 0.04 | 0.12 | 0.18 | 1.76 | met |
 | Bleed loop phase margin (deg) | at least 45 (project's own) | 92 | loop off | 105 | 71 | met |
 | Stack margins, sink / input pair / switch / VBLO (mV) | at least 50 (project's own, stretch) | 43 / 21 / 134 / 67 | 27 / -10 / 252 / 39 | -7 / -26 / 134 / 19 | 63 / 79 / 110 / 86 | missed at 1.08 V and typical (design notes) |
 
@@ -61,7 +61,7 @@ Every row that is missed or not built stands in `signoff/pending` with its reaso
 
 ## Layout
 
-The core's three leaves are drawn from IHP's PCells by `layout/*.py` (`make layout`), and each passes DRC, LVS and extraction in its own analog configuration. The sign-off rows simulate their extraction.
+The core's three leaves are drawn from IHP's PCells by `layout/*.py` (`make layout`), and each passes DRC, LVS and extraction in its own analog configuration. The sign-off rows simulate their merged extraction (`make merged`): 33 devices in the three leaves, one a schematic device, against 309 in Magic's netlist of one device a finger.
 
 | Leaf | Area (um2) | Wiring (fF) | Own row, worst corner (extracted) |
 |---|---|---|---|
