@@ -53,7 +53,7 @@ All figures below come from one `signoff run signoff/jarmix.toml` at commit 7e44
 
 The datasheet (`doc/datasheet.md`) holds every row at every corner and crossing, the band sweeps, the model's IIP2 distribution over 1,000 seeds and the wake-up characterisation, each figure with its run.
 
-The crossings of the specification's ranges, all 16 of them, are run outside CI on the merged extraction (`make crossings` at commit 8041a8c): every row held at every crossing, gain at 7.10 dB and IIP3 at -2.19 dBm at worst. IIP3 keeps under 1 dB of margin at ff transistors, wcs passives, 1.08 V and 85 C, and on signoff's 8 mismatch seeds its worst seed reads -2.86 dBm at slow_cold and -2.85 dBm at that crossing; this is listed in `signoff/pending` (design notes, section Crossings on the extracted core).
+The crossings of the specification's ranges, all 16 of them, are run outside CI on the merged extraction (`make crossings` at commits 8041a8c and 7459e5c): every row held at every crossing, gain at 7.10 dB and IIP3 at -2.19 dBm at worst. IIP3 keeps under 1 dB of margin at ff transistors, wcs passives, 1.08 V and 85 C, and on signoff's 8 mismatch seeds its worst seed reads -2.86 dBm at slow_cold and -2.85 dBm at that crossing; this is listed in `signoff/pending` (design notes, section Crossings on the extracted core).
 
 The planted injection fault (the aux sources tied to VSS in the drawn injector and its schematic) is caught by the injector's own 20 MHz injection row; the iip2 row does not see it (design notes, section Failures and fixes).
 

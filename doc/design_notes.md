@@ -300,7 +300,7 @@ The worst IIP3 is -1.97 dBm at ff_wcs_low_hot, 1.03 dB above the row, where the 
 
 ## Crossings on the extracted core
 
-`make crossings` now runs on the sign-off's netlist, the three drawn leaves from their merged extraction. At commit 8041a8c (before VG was grounded in power-down, which moves only the power-down and wake-up figures) every row of the crossing configuration held at every one of its 17 corners, and the configuration ended SIGNOFF PASS. Its worst figures, with the finger netlist's figures at 5a615d3 for the same crossings:
+`make crossings` now runs on the sign-off's netlist, the three drawn leaves from their merged extraction. At commit 8041a8c (before VG was grounded in power-down, which moves only the power-down and wake-up figures) every row of the crossing configuration held at every one of its 17 corners, and the configuration ended SIGNOFF PASS. The run was repeated at 7459e5c, with VG grounded: gain, IIP3 and S11 read the same to the last digit, wake-up is 104 ns at worst (ss_wcs_low_cold), power-down 1.76 uA at worst (ff_wcs_high_hot), and it ended SIGNOFF PASS again. The datasheet's crossing tables are generated from that run. Its worst figures, with the finger netlist's figures at 5a615d3 for the same crossings:
 
 | Row | Worst, merged extraction | Where | Finger netlist, same crossing |
 |---|---|---|---|
@@ -467,6 +467,8 @@ The planted slip that moves a model figure is the core's rppd at half its length
 ## Run time
 
 Each bench prints the CPU time of its ngspice run as `cpu_s`. In the sign-off run a two-tone pair (both tone-2 phases) took about 52 s at typical, the wake-up pair 92 to 96 s, and s11, power, power-down and start-up 0.4, 5.1, 9.9 and 1.8 s at typical. The IM2 block bench took 60 s with its three runs (`signoff sim`, typical). The IM2 target diagnostic took 185 to 195 s a seed for its four pairs, and `make target` about 3.5 minutes on 8 cores. The whole `signoff run signoff/jarmix.toml` took 3.7 minutes on 8 cores (26 CPU-minutes). One whole `.ci/run` in a fresh clone, with the shared folder beside it as CI has it, took 3 min 10 s on 8 cores (20 CPU-minutes), venv and packages included. That run was made on the circuit just before the last wake-up change of the bias, which added no bench time. With the IM2 target work and the unit quad, the whole sign-off run took 3.6 minutes (24 CPU-minutes), and one whole `.ci/run` in a fresh clone at commit 0d0d803 took 3 min 57 s (25 CPU-minutes), with 94 pytest tests passed and SIGNOFF OPEN. With the corner work and the planted fault, the sign-off run spends about 256 s on the rows and 74 to 89 s on the fault check, which reruns iip2 on its 8 seeds with the fault applied. One whole `.ci/run` in a fresh clone at commit b5d325f took 6 min 8 s on 8 cores, with 98 pytest tests passed and SIGNOFF OPEN. The design bench `wakeup_toggle` takes 180 to 200 s of CPU a corner, and the crossing run about 3.3 minutes for its rows plus 90 to 100 s a corner for the IM2 block bench. With the bleed loop, the whole sign-off run at c1295a8 took 9.8 minutes on 6 cores (42 CPU-minutes) while other simulations shared the machine; its fault check took 180 s. The `bleed_loop` bench takes under 1 s a corner.
+
+**Merged extraction and the CI budget.** At 5a615d3 one `.ci/run` in a fresh clone took 368 CPU-minutes (38 minutes on 8 cores), most of it in extracted two-tone pairs of 300 to 900 s and in the injection fault, which reran 8 of them. With the merged extraction a two-tone pair takes 73 to 78 s of CPU at typical, the wake-up pair 131 to 136 s and the model bench 53 to 57 s a corner (sign-off run at 7e447a8), and the injection fault runs the injector's own inj bench in 85 to 89 s of wall time. The whole `signoff run signoff/jarmix.toml` at 7e447a8 took 5 min 23 s on 8 cores and 39 CPU-minutes. One whole `.ci/run` in a fresh clone at 8359861, with a read-only copy of the shared folder beside it, an empty HOME and CI=true, exited 0 after 12 min 19 s on 8 cores while a crossing run shared the machine, and took 50.4 CPU-minutes (user 49 min 46 s, sys 40 s of `time bash .ci/run`), against the budget of 120 CPU-minutes. No row, corner or seed was dropped.
 
 ## Open design problems
 
