@@ -472,7 +472,8 @@ Each bench prints the CPU time of its ngspice run as `cpu_s`. In the sign-off ru
 
 ## Open design problems
 
-- IIP3 holds its row at every corner with 1.0 dB to spare at worst on the extracted core (slow_cold, signoff run at c2dd4bc) and 1.87 dB on the schematic (c1295a8), against an aim of 2 dB before the core was drawn, and moves by several dB with mismatch (section Corners). Slow_cold is limited by the input current that the constant-gm core gives there. S11 has 3.1 dB to spare at fast_hot against an aim of 4 dB.
+- IIP3 holds its row at every corner with 1.40 dB to spare at worst on the merged extraction (slow_cold, sign-off run at 7e447a8; 1.0 dB on Magic's finger netlist at c2dd4bc), but only 0.81 dB at the crossing ff_wcs_low_hot, and the worst of signoff's 8 mismatch seeds comes within 0.15 dB of the row there and at slow_cold (section Crossings on the extracted core). At 1.08 V the load drop and the switch headroom trade gain against IIP3. S11 has 2.9 dB to spare at fast_hot against an aim of 4 dB.
 - The stack margins miss 50 mV at the 1.08 V corners (section Operating point). A switch with a lower Vgs at the crossing would free the room.
 - The constant-gm core's current rises 21 % over the supply range. The bleed loop keeps it from the quad, but the input pair still sees it.
-- The IIP2 improvement from injection is out of reach of an injector into DP and DN on this quad (section "IM2 injection target"). The IIP2 row itself is met with 5.1 dB to spare on signoff's seeds (signoff run at c2dd4bc, extracted core; 7.4 dB on the schematic at c1295a8). With the mirror at 1:8 the injector carries an eighth of the first cut's current, and the improvement measured +0.02 dB (-0.01 dB on the schematic).
+- The IIP2 improvement from injection is out of reach of an injector into DP and DN on this quad (section "IM2 injection target"). The IIP2 row itself is met with 7.0 dB to spare on signoff's seeds (sign-off run at 7e447a8, merged extraction), +46.64 dBm with one device a switch, and the improvement measured +0.05 dB. A per-part trim of the quad's IM2 is not built.
+- Power-down keeps 0.24 uA to the 2 uA stretch limit at fast_hot with every source counted, most of it the IF header's leakage.
