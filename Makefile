@@ -3,7 +3,7 @@ PYTHON := $(VENV)/bin/python3
 PACKAGES := numpy scipy matplotlib pytest
 SIGNOFF := signoff
 PYTHON_EXE ?= /opt/eda/bin/python3
-DRAWN := cg_pair im2_injector quad
+DRAWN := $(patsubst layout/%.py,%,$(filter-out layout/core.py layout/kit.py,$(wildcard layout/*.py)))
 GDS := $(DRAWN:%=build/gds/%.gds)
 MERGED := $(DRAWN:%=build/merged/%.spice)
 
@@ -148,7 +148,7 @@ build/gds/%.gds: layout/%.py
 # merged back into the schematic's instance, so the sign-off draws mismatch once a device as the schematic does
 merged: $(MERGED)
 
-build/merged/%.spice: build/gds/%.gds ip/%.sp jarmix/fingers.py | $(PYTHON)
+build/merged/%.spice: build/gds/%.gds ip/%.sp jarmix/fingers.py jarmix/spice_values.py | $(PYTHON)
 	$(SIGNOFF) extract signoff/$*.toml $*
 	$(PYTHON) -m jarmix.fingers $* ip/$*.sp build/extracted/$*.spice $@
 

@@ -5,10 +5,11 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from jarmix.spice_values import spice_number
+
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 KIT = MOS + ("rppd", "cap_cmim")
 TERMINALS = {"sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "rppd": 3, "cap_cmim": 2}
-SCALE = {"meg": 1e6, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "g": 1e9, "t": 1e12}
 
 # a finger's width may differ from the schematic's share by the grid, as 1.335 um against 32/24 um does
 WIDTH_TOLERANCE = 0.01
@@ -19,10 +20,10 @@ class MergeError(ValueError):
 
 
 def number(text):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*", text.strip().lower())
-    if not match:
-        raise MergeError(f"cannot read the number '{text}'")
-    return float(match[1]) * SCALE.get(match[2] or "", 1.0)
+    try:
+        return spice_number(text)
+    except ValueError:
+        raise MergeError(f"cannot read the number '{text}'") from None
 
 
 @dataclass

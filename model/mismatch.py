@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from jarmix import twotone
+from jarmix.spice_values import spice_number
 
 # The quad's four switches by gate and channel nets: S1 and S3 conduct on LGP, S2 and S4 on LGN
 SWITCHES = {
@@ -15,16 +16,6 @@ SWITCHES = {
     "s4": ("lgn", {"dn", "ifp"}),
 }
 LOADS = {"load_p": "xrlp", "load_n": "xrln"}
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-
-
-def spice_number(token):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", token.strip().lower())
-    if not match:
-        raise ValueError(f"{token!r} is not a SPICE number")
-    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
-
-
 # NETLIST
 
 @dataclass

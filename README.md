@@ -94,7 +94,7 @@ The two-tone conditions (LO, tone offsets, levels, settle time and window) are w
 |---|---|
 | `ip/` | the top and its seven leaves |
 | `bench/` | ngspice testbenches and the scripts that measure their records |
-| `jarmix/` | measurement code (phasors, two-tone split, wake-up timing, Vth, IM2 block) |
+| `jarmix/` | measurement code (phasors, two-tone conditions and split, wake-up timing, Vth, IM2 block), the finger merge of the drawn leaves' extraction, and the record writers' shared helpers |
 | `model/` | the Python model of gain, noise, IIP3 and IIP2 against mismatch, with its command benches and record scripts |
 | `tests/` | pytest tests, with the records that the project writes in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
