@@ -1,6 +1,8 @@
 .include bench/twotone_sources.sp
-* The records carry the LO, so that the post script reads the tones where the deck put them
+* The records carry the LO and the tone amplitude, so that the post script reads the tones where the deck put them
+* and refers the products to the level that drove them
 .csparam flo_hz={flo}
+.csparam arf_v={arf}
 
 .control
 set wr_singlescale
@@ -26,7 +28,8 @@ linearize
 let vif = v(IFP) - v(IFN)
 let vrf = v(RFP) - v(RFN)
 let lo = 0 * vif + flo_hz
-wrdata twotone_p0.txt vif vrf lo
+let arf = 0 * vif + arf_v
+wrdata twotone_p0.txt vif vrf lo arf
 
 alterparam ph2=180
 reset
@@ -35,6 +38,7 @@ linearize
 let vif = v(IFP) - v(IFN)
 let vrf = v(RFP) - v(RFN)
 let lo = 0 * vif + flo_hz
-wrdata twotone_p180.txt vif vrf lo
+let arf = 0 * vif + arf_v
+wrdata twotone_p180.txt vif vrf lo arf
 shell sh $ROOT/bench/cpu_time.sh $$
 .endc

@@ -6,7 +6,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from jarmix.spectrum import read_record  # noqa: E402
-from jarmix.twotone import measure, record_lo  # noqa: E402
+from jarmix.twotone import measure, record_lo, record_pin_dbm  # noqa: E402
 
 
 def main():
@@ -15,7 +15,7 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or ".")
     try:
         records = [read_record(folder / f"{prefix}_p{phase}.txt") for phase in (0, 180)]
-        result = measure(*records, lo=record_lo(*records))
+        result = measure(*records, pin_dbm=record_pin_dbm(*records), lo=record_lo(*records))
     except ValueError as error:
         print(f"twotone_post: {error}", file=sys.stderr)
         return 1

@@ -32,9 +32,13 @@ class Conditions:
 
     @property
     def pin_dbm(self):
-        # Available power of the 100 ohm differential source, rounded to 0.1 dB because arf is -25 dBm rounded to
-        # 0.1 mV, which would otherwise read 0.017 dB low
-        return round(10 * math.log10(self.rf_amplitude ** 2 / (4 * SOURCE_RESISTANCE) / 1e-3), 1)
+        return available_dbm(self.rf_amplitude)
+
+
+def available_dbm(amplitude):
+    """Available power of one tone from the 100 ohm differential source, for its EMF amplitude a side."""
+    # Rounded to 0.1 dB because arf is -25 dBm rounded to 0.1 mV, which would otherwise read 0.017 dB low
+    return round(10 * math.log10(amplitude ** 2 / (4 * SOURCE_RESISTANCE) / 1e-3), 1)
 
 
 def spice_number(text):
@@ -108,17 +112,26 @@ class TwoTone:
         return "\n".join(f"{field.name} = {getattr(self, field.name):.4f}" for field in fields(self))
 
 
-def record_lo(*records):
-    """The LO that the deck wrote beside its samples, one value for every record."""
+def record_constant(records, column, what, plural):
+    """A value that the deck wrote beside its samples, one positive constant for every record."""
     values = set()
     for record in records:
-        lo = record["lo"]
-        if np.ptp(lo) != 0 or not lo[0] > 0:
-            raise RecordError(f"{record.source}: the lo column is not one positive frequency")
-        values.add(float(lo[0]))
+        samples = record[column]
+        if np.ptp(samples) != 0 or not samples[0] > 0:
+            raise RecordError(f"{record.source}: the {column} column is not one positive {what}")
+        values.add(float(samples[0]))
     if len(values) != 1:
-        raise RecordError(f"records at different LOs: {sorted(values)}")
+        raise RecordError(f"records at different {plural}: {sorted(values)}")
     return values.pop()
+
+
+def record_lo(*records):
+    return record_constant(records, "lo", "frequency", "LOs")
+
+
+def record_pin_dbm(*records):
+    """Available power of each tone, from the amplitude a side that the deck wrote as arf."""
+    return available_dbm(record_constant(records, "arf", "amplitude", "levels"))
 
 
 def run_bins(record, lo=LO):

@@ -47,6 +47,29 @@ def test_twotone_post_without_the_lo_fails(tmp_path):
     assert "lo" in message
 
 
+def test_twotone_post_reads_the_level_of_its_records(tmp_path):
+    # the same products at -15 dBm a tone read 10 dB higher intercepts than at -25 dBm
+    for name, record in zip(("twotone_p0.txt", "twotone_p180.txt"), twotone_pair(arf=79.4e-3)):
+        write_record(tmp_path / name, record, NOTE)
+    code, louder, _ = run("twotone_post.py", tmp_path)
+    for name, record in zip(("twotone_p0.txt", "twotone_p180.txt"), twotone_pair()):
+        write_record(tmp_path / name, record, NOTE)
+    _, plain, _ = run("twotone_post.py", tmp_path)
+    assert code == 0
+    assert louder["iip2_dbm"] - plain["iip2_dbm"] == pytest.approx(10.0, abs=1e-3)
+    assert louder["iip3_dbm"] - plain["iip3_dbm"] == pytest.approx(10.0, abs=1e-3)
+    assert louder["cg_db"] == pytest.approx(plain["cg_db"], abs=1e-9)
+
+
+def test_twotone_post_without_the_level_fails(tmp_path):
+    for name, record in zip(("twotone_p0.txt", "twotone_p180.txt"), twotone_pair()):
+        del record["arf"]
+        write_record(tmp_path / name, record, NOTE)
+    code, values, message = run("twotone_post.py", tmp_path)
+    assert code != 0 and not values
+    assert "arf" in message
+
+
 def with_nodes(record, step_v=0.0, names=("lgp", "vblo", "dp")):
     after = np.clip(record.time - EDGE, 0.0, None)
     level = NODE_FINAL - step_v * np.exp(-after / NODE_TAU)

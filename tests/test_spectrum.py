@@ -59,7 +59,7 @@ def test_bad_window_raises(frequency, start, duration):
 
 def test_reads_generated_pair(twotone_cases):
     record = read_record(twotone_cases / "twotone_p0.txt")
-    assert list(record.columns) == ["time", "vif", "vrf", "lo"]
+    assert list(record.columns) == ["time", "vif", "vrf", "lo", "arf"]
     assert len(record.time) == 6001
     assert record.time[-1] == pytest.approx(120e-9)
 

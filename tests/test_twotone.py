@@ -5,7 +5,7 @@ import pytest
 
 from cases.make_cases import IF10, IF30, RF_AMPLITUDE, twotone_pair
 from jarmix.spectrum import Record, RecordError, WindowError, phasor, read_record
-from jarmix.twotone import measure, record_lo
+from jarmix.twotone import measure, record_lo, record_pin_dbm
 
 FUNDAMENTAL = math.sqrt(IF10[0] * IF30[0])
 
@@ -115,3 +115,28 @@ def test_records_of_two_los_raise():
     del p0["lo"]
     with pytest.raises(RecordError, match="lo"):
         record_lo(Record(p0))
+
+
+def test_level_comes_from_the_record():
+    # -15 dBm a tone (79.4 mV a side), 10 dB above the conditions file; the products are the same voltages
+    p0, p180 = (Record(record, name) for record, name in zip(twotone_pair(step=50e-12, stop=100e-9, arf=79.4e-3),
+                                                              ("p0", "p180")))
+    pin_dbm = record_pin_dbm(p0, p180)
+    assert pin_dbm == -15.0
+    result = measure(p0, p180, pin_dbm=pin_dbm)
+    assert result.iip2_dbm == pytest.approx(expected_iip2(2e-4, 5e-5) + 10, abs=1e-3)
+    assert result.iip3_dbm == pytest.approx(expected_iip3(4e-5, 1e-5) + 10, abs=1e-3)
+    assert record_pin_dbm(*pair()) == -25.0
+
+
+def test_records_of_two_levels_or_none_raise():
+    p0, _ = twotone_pair(step=50e-12, stop=100e-9, arf=79.4e-3)
+    _, p180 = twotone_pair(step=50e-12, stop=100e-9)
+    with pytest.raises(RecordError, match="different levels"):
+        record_pin_dbm(Record(p0), Record(p180))
+    p180["arf"][5] = 0.03
+    with pytest.raises(RecordError, match="not one positive amplitude"):
+        record_pin_dbm(Record(p180))
+    del p0["arf"]
+    with pytest.raises(RecordError, match="arf"):
+        record_pin_dbm(Record(p0))
