@@ -145,12 +145,14 @@ build/gds/%.gds: layout/%.py
 
 # MERGED EXTRACTION
 # Magic's netlist of each drawn leaf, from the leaf's own analog configuration, with the fingers of each device
-# merged back into the schematic's instance, so the sign-off draws mismatch once a device as the schematic does
+# merged back into the schematic's instance, so the sign-off draws mismatch once a device as the schematic does.
+# The quad's wiring capacitance is printed with its mismatch under the quad's two symmetries.
 merged: $(MERGED)
 
 build/merged/%.spice: build/gds/%.gds ip/%.sp jarmix/fingers.py jarmix/spice_values.py | $(PYTHON)
 	$(SIGNOFF) extract signoff/$*.toml $*
 	$(PYTHON) -m jarmix.fingers $* ip/$*.sp build/extracted/$*.spice $@
+	$(if $(filter quad,$*),$(PYTHON) -m jarmix.couplings $@)
 
 # the pictures in doc/ are generated, and committed with their generator
 pictures:
