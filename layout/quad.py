@@ -42,7 +42,7 @@ CENTRE = SPAN / 2
 # tracks over the active, counted from the end away from the gate; DP and DN sit inside and the IF nets outside,
 # so no source track lies beside a gate channel
 TRACKS = [(0.15, 1.05), (1.42, 2.32), (2.68, 3.58), (3.95, 4.85)]
-ORDER = [["IFP", "DP", "DN", "IFN"], ["IFN", "DN", "DP", "IFP"]]
+ORDER = [["IFP", "DP", "DN", "IFN"], ["IFP", "DN", "DP", "IFN"]]
 ORDER += [[SWAP_GATE[net] for net in ORDER[1 - row]] for row in range(2)]
 GATE_TRACKS = {"LGP": (5.75, 6.25), "LGN": (6.5, 7.0)}    # channel of rows 0 and 1
 
