@@ -246,4 +246,4 @@ print(f"quad: {width:.2f} x {height:.2f} um, {width * height:.0f} um2")
 
 # PICTURE
 if len(sys.argv) > 2:
-    picture(sys.argv[1], sys.argv[2], 520, 900)
+    picture(sys.argv[1], sys.argv[2], 620, 700)
