@@ -67,7 +67,7 @@ The core's three leaves are drawn from IHP's PCells by `layout/*.py` (`make layo
 |---|---|---|---|
 | cg_pair | 1037 | 229 | input conductance 13.1 mS at slow_cold (6.7 to 60 mS) |
 | im2_injector | 1697 | 113 | 20 MHz injection 0.052 uA at slow_hot (0.04 to 0.18 uA) |
-| quad | 564 | 120 | switch on-resistance 22.4 ohm at slow_hot (at most 28 ohm) |
+| quad | 792 | 138 | switch on-resistance 22.4 ohm at slow_hot (at most 28 ohm) |
 
 ![cg_pair](doc/layout_cg_pair.png) ![im2_injector](doc/layout_im2_injector.png) ![quad](doc/layout_quad.png)
 

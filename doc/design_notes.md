@@ -340,24 +340,24 @@ Wake-up was characterised with EN toggled, rising at 20 ns, falling at 320 ns an
 
 ## Layout
 
-The three core leaves are drawn from IHP's PCells by one script a leaf, `layout/cg_pair.py`, `layout/im2_injector.py` and `layout/quad.py`, which `layout/core.py` runs in turn (`make layout`, with KLayout's Python). GDS is built under `build/gds` and never committed. Each leaf has its own configuration of kind analog (`signoff/cg_pair.toml`, `signoff/im2_injector.toml`, `signoff/quad.toml`) with DRC, LVS, capacitance extraction and one row on the leaf alone, and in `signoff/jarmix.toml` each carries its layout key, so every row simulates the extracted core. The three analog runs below were made at commit 1b61ed8 plus the removal of the injector's wire estimates, and each ended SIGNOFF PASS.
+The three core leaves are drawn from IHP's PCells by one script a leaf, `layout/cg_pair.py`, `layout/im2_injector.py` and `layout/quad.py`, which `layout/core.py` runs in turn (`make layout`, with KLayout's Python). GDS is built under `build/gds` and never committed. Each leaf has its own configuration of kind analog (`signoff/cg_pair.toml`, `signoff/im2_injector.toml`, `signoff/quad.toml`) with DRC, LVS, capacitance extraction and one row on the leaf alone, and in `signoff/jarmix.toml` each carries its layout key, so every row simulates the extracted core. The three analog runs below were made at commit 1b61ed8 plus the removal of the injector's wire estimates, and each ended SIGNOFF PASS. The quad has since been redrawn, and its row and wiring come from `signoff run signoff/quad.toml` at commit d685a39, which ended SIGNOFF PASS.
 
 | Leaf | Size (um) | Area (um2) | Wiring (fF) | Matching | Row (worst corner, extracted) |
 |---|---|---|---|---|---|
 | cg_pair | 39.06 x 26.55 | 1037 | 229 | input pair in eight six-finger islands ABBABAAB, sinks in two-finger groups ABBA and BAAB on either side of a VSS tap strip, dummies at the row ends | input conductance at 2.4 GHz with fixed bias, 6.7 to 60 mS: 13.1 mS at slow_cold |
 | im2_injector | 46.20 x 36.73 | 1697 | 113 | aux pair's 16 fingers ABBA, bleed sources in two mirrored rows of 24 fingers ABBAABBAABBA, mirror outputs side by side, dummies at the ends, tail capacitor beside the tail | 20 MHz even-order current into DP, 0.04 to 0.18 uA: 0.052 uA at slow_hot |
-| quad | 18.01 x 31.30 | 564 | 120 | 4 x 4 units in a common centroid (rows 1234, 3412, 2143, 4321), a one-finger dummy at each row end, ptap ring | on-resistance of a switch at the LO peak, at most 28 ohm: 22.4 ohm at slow_hot |
+| quad | 26.55 x 29.82 | 792 | 138 | 4 x 4 units in a common centroid (rows 1243, 3421, 4312, 2134), drawn as mirror images about both axes (section Symmetric quad), a one-finger dummy at each row end, ptap ring | on-resistance of a switch at the LO peak, at most 28 ohm: 22.4 ohm at slow_hot |
 
 Wiring capacitance of the RF nodes, from each leaf's extraction (total, couplings included):
 
 | Net | cg_pair (fF) | im2_injector (fF) | quad (fF) | Sum (fF) |
 |---|---|---|---|---|
-| DP | 28.2 | 17.8 | 37.0 | 83.0 |
-| DN | 28.3 | 17.4 | 37.8 | 83.5 |
+| DP | 28.2 | 17.8 | 36.4 | 82.4 |
+| DN | 28.3 | 17.4 | 36.4 | 82.1 |
 | SP | 91.0 | 3.9 | | 94.9 |
 | SN | 89.8 | 3.8 | | 93.6 |
 
-The 83 fF on DP is inside the 100 fF that R31 of the design review prices at about 1 dB of IIP3, and most of it is coupling to the IF nets and VDD rather than to VSS (DP to VSS 0.9, 17.8 and 2.7 fF in the three leaves). The inter-leaf wire estimates of `ip/jarmix.sp` (30 fF on DP and DN, 20 fF on SP and SN) stay until the top level is drawn. The injector's own estimates (10 fF on MD, 5 fF on TAIL) are gone with its layout; its extraction puts 23 fF on MD and 30 fF on TAIL, and the 20 MHz row moved by 4 % (0.1138 against 0.1184 uA at typical).
+The 82 fF on DP is inside the 100 fF that R31 of the design review prices at about 1 dB of IIP3, and most of it is coupling to the IF nets and VDD rather than to VSS (DP to VSS 0.9, 17.8 and 2.6 fF in the three leaves). The inter-leaf wire estimates of `ip/jarmix.sp` (30 fF on DP and DN, 20 fF on SP and SN) stay until the top level is drawn. The injector's own estimates (10 fF on MD, 5 fF on TAIL) are gone with its layout; its extraction puts 23 fF on MD and 30 fF on TAIL, and the 20 MHz row moved by 4 % (0.1138 against 0.1184 uA at typical).
 
 **Merged extraction.** Magic's extraction gives one device a finger: 304 MOS in the three leaves (26 of them dummies with every terminal on VSS or VDD) and 5 passives, against 33 devices in their schematics. The kit draws a device's length and width deviation once an instance whatever its size, so the finger netlist simulated another mismatch than the schematic's, and a two-tone pair on it took 300 to 360 s of CPU. The sign-off therefore simulates the project's own extraction, `build/merged/CELL.spice`, which `make merged` writes from Magic's netlist of each leaf (`signoff extract` on the leaf's own configuration) with `jarmix/fingers.py`:
 
@@ -391,6 +391,65 @@ The merged netlist reads 0.2 dB more gain. A probe of one switch's drain admitta
 The extraction cost 0.9 dB of IIP3 at slow_cold, as R31 of the design review priced the 83 fF of DP wiring, and 0.4 dB of gain. IIP3 keeps 1.0 dB above its row at the worst corner, short of the 2 dB aim before drawing, which the slow_cold input current limits (section Quad current by headroom). The IIP2 samples moved because the extraction draws one mismatch a finger.
 
 The planted layout slip, one switch 1 unit of the quad drained to IFN instead of IFP (`tests/faults/quad_drain_swapped.patch`, applied by the `[[fault]]` of `signoff/quad.toml`), is caught by LVS: 5 devices against 4 on one net, and port IFN with an extra source or drain.
+
+### Symmetric quad
+
+The quad has two symmetries that leave the circuit unchanged: DP with DN and IFP with IFN (drain-source swap), and LGP with LGN and IFP with IFN (gate swap). With the rest of the mixer balanced, a nominal part whose quad wiring keeps either one exactly has no differential IM2, because the swapped circuit is the same circuit with the RF or the LO inverted, which leaves the IM2 as it is while the swap inverts the IF. The first drawing kept neither, and it set an IIP2 floor 30 dB under the schematic's (failure below). The quad is now drawn as mirror images about both axes of the array:
+
+- The unit pattern (rows from the bottom 1243, 3421, 4312, 2134) maps onto itself with the drain-source swap when mirrored left to right, and with the gate swap when mirrored top to bottom, so every switch keeps its centroid at the array centre. The units of the right half have their source and drain strips exchanged, which makes them true mirror images of the left half.
+- Rows 1 and 3 are flipped. Rows 0 and 1 share one gate channel and rows 2 and 3 another, and one Metal1 riser a column joins the gate contacts of both rows and drops onto its Metal2 gate track.
+- Each row has four Metal2 tracks over the active area. DP and DN sit inside and the IF nets outside, so no source track lies beside a gate channel, and both rows of a channel put the same IF net beside it (IFN in the lower channel, IFP in the upper).
+- DP and DN run on Metal3 trunks of 2 um, mirrored about the centre over the full height. The IF trunks (1.2 um, one at each side) and the gate trunks (0.8 um) sit at both edges.
+- An IF or gate net cannot cross an axis of its own swap on one layer, so each edge pair changes trunks at the middle height, one net stepping over on Metal2 and the other on Metal4. The right IF crossing is the mirror of the left one, and the right gate crossing is the left one turned by 180 degrees, so each net of a pair takes the Metal2 step on one side and the Metal4 step on the other.
+- Every port reaches the bottom and the top edge on Metal3.
+
+Wiring capacitance of the quad from its merged extraction (`make merged`, `python3 -m jarmix.couplings build/merged/quad.spice`), before at commit d10e19e and after at d685a39:
+
+| Pair | Image under the swap | Before (fF) | After (fF) |
+|---|---|---|---|
+| DP-LGP | DN-LGP, DP-LGN | 2.45 against 2.35, 2.35 | 1.04 against 1.04, 1.04 |
+| DN-LGN | DP-LGN, DN-LGP | 3.32 against 2.35, 2.35 | 1.04 against 1.04, 1.04 |
+| LGP-VSS | LGN-VSS | 7.94 against 7.30 | 8.06 against 8.06 |
+| DP-VSS | DN-VSS | 2.72 against 2.35 | 2.58 against 2.57 |
+| DP-IFP | DN-IFN | 16.93 against 17.08 | 11.63 against 11.63 |
+| DP-IFP | DP-IFN (gate swap) | 16.93 against 9.57 | 11.63 against 11.63 |
+| LGP-IFP | LGP-IFN (drain-source swap) | 1.33 against 1.30 | 3.74 against 3.54 |
+| LGP-IFP | LGN-IFN (gate swap) | 1.33 against 1.32 | 3.74 against 3.75 |
+| IFP-VSS | IFN-VSS | 1.85 against 1.84 | 6.64 against 6.63 |
+| DP-DN | | 2.99 | 8.49 |
+| DP total | DN total | 37.0 against 37.8 | 36.4 against 36.4 |
+| LGP total | LGN total | 28.2 against 28.4 | 34.3 against 34.3 |
+
+Every pair now matches within 0.02 fF except each gate net's coupling to IFP against IFN, which differs by 0.2 fF (5 %), mostly at the edge crossings. The gate nets carry 6 fF more than before (the shared channels and the edge trunks), and DP and DN carry 0.6 and 1.4 fF less in total but 5.5 fF more between them. The cell grew from 564 to 792 um2.
+
+Nominal figures on the merged extraction (`signoff sim signoff/jarmix.toml twotone --corner C --samples 0 -j 1 --out build/sim/...`, and the `s11` bench the same way; no mismatch; before at d10e19e, after at d685a39):
+
+| Corner | IIP2 before (dBm) | IIP2 after (dBm) | Gain before / after (dB) | IIP3 before / after (dBm) | S11 before / after (dB) |
+|---|---|---|---|---|---|
+| typical | +61.66 | +91.51 | 9.190 / 9.166 | -0.141 / -0.156 | -10.741 / -10.736 |
+| slow_cold | +58.17 | +85.56 | 8.636 / 8.617 | -1.603 / -1.572 | -11.385 / -11.380 |
+| slow_hot | +59.73 | +87.95 | 7.925 / 7.899 | -0.564 / -0.557 | -11.158 / -11.151 |
+| fast_hot | +60.57 | +92.28 | 9.218 / 9.191 | -0.568 / -0.582 | -8.885 / -8.884 |
+| typical, LO at 5 GHz | +56.68 | +89.65 | 8.251 / 8.195 | -0.480 / -0.458 | |
+
+The nominal IIP2 now reaches the schematic's +91.2 dBm at typical and at least +85.5 dBm at every CI corner. Gain fell by at most 0.03 dB at 2.4 GHz and 0.06 dB at 5 GHz, as the gate nets' extra load lowers the LO at the gates by 0.4 % (0.366 against 0.368 V), and IIP3 and S11 moved by at most 0.03 and 0.01 dB.
+
+**Input pair and injector.** The same table for the other two leaves (`python3 -m jarmix.couplings build/merged/cg_pair.spice`, likewise for the injector, at d685a39) shows their P and N sides apart by up to 1.8 fF:
+
+| Leaf | Pair | Image | fF |
+|---|---|---|---|
+| cg_pair | SP-VSS | SN-VSS | 34.62 against 32.80 |
+| cg_pair | DP-SN | DN-SP | 2.21 against 0.48 |
+| cg_pair | DN-VSS | DP-VSS | 2.32 against 0.96 |
+| cg_pair | DN-VG | DP-VG | 3.51 against 2.62 |
+| cg_pair | SP-VBN | SN-VBN | 11.77 against 11.00 |
+| im2_injector | DP-VBP | DN-VBP | 2.22 against 1.62 |
+| im2_injector | DN-VSS | DP-VSS | 0.67 against 0.41 |
+| im2_injector | SN-VSS | SP-VSS | 1.99 against 1.84 |
+
+On edited copies of the merged netlists under `build/`, each pair averaged with its image under the swap of SP with SN, DP with DN (and GAP with GAN in the injector), the nominal IIP2 at typical with the new quad was +91.53 dBm with the averaged input pair and +91.51 dBm with the averaged injector, against +91.51 dBm with both as drawn (twotone, typical, no mismatch, d685a39). These asymmetries cost no nominal IIP2 that the simulation can resolve, so the input pair is left as drawn.
+
+**Failure and fix.** The first quad drawing gave a nominal IIP2 of +61.7 dBm at typical on the merged extraction against +91.2 dBm on the schematic, and +56.7 dBm with the LO at 5 GHz. Cause: its wiring kept neither symmetry of the quad. DN coupled 0.97 fF more to LGN than DP did, LGP carried 0.64 fF more to VSS than LGN, and the tracks of DP and DN lay beside the gate channel in alternate rows; averaging the extracted capacitances under either swap restored about +91 dBm. Fix: the drawing above, whose mirror images fix every pair by construction except at the edge crossings.
 
 ## Model
 
