@@ -39,8 +39,8 @@ HEIGHT = BASES[3] + ACTIVE
 MIDDLE = HEIGHT / 2
 CENTRE = SPAN / 2
 
-# tracks over the active, counted from the end away from the gate; DP and DN sit inside and the IF nets outside,
-# so no source track lies beside a gate channel
+# Tracks over the active are counted from the end away from the gate. DP and DN sit inside and the IF nets outside,
+# so no source track lies beside a gate channel.
 TRACKS = [(0.15, 1.05), (1.42, 2.32), (2.68, 3.58), (3.95, 4.85)]
 ORDER = [["IFP", "DP", "DN", "IFN"], ["IFP", "DN", "DP", "IFN"]]
 ORDER += [[SWAP_GATE[net] for net in ORDER[1 - row]] for row in range(2)]
