@@ -432,7 +432,7 @@ Nominal figures on the merged extraction (`signoff sim signoff/jarmix.toml twoto
 | fast_hot | +60.57 | +92.28 | 9.218 / 9.191 | -0.568 / -0.582 | -8.885 / -8.884 |
 | typical, LO at 5 GHz | +56.68 | +89.65 | 8.251 / 8.195 | -0.480 / -0.458 | |
 
-The nominal IIP2 now reaches the schematic's +91.2 dBm at typical and at least +85.5 dBm at every CI corner. Gain fell by at most 0.03 dB at 2.4 GHz and 0.06 dB at 5 GHz, as the gate nets' extra load lowers the LO at the gates by 0.4 % (0.366 against 0.368 V), and IIP3 and S11 moved by at most 0.03 and 0.01 dB.
+The nominal IIP2 now reaches the schematic's +91.2 dBm at typical and at least +85.5 dBm at every CI corner. Gain fell by at most 0.03 dB at 2.4 GHz and 0.06 dB at 5 GHz, as the gate nets' extra load lowers the LO at the gates by 0.4 % (0.366 against 0.368 V), and IIP3 and S11 moved by at most 0.03 and 0.01 dB. Over signoff's 8 mismatch seeds at typical the worst IIP2 is +47.99 dBm (`signoff sim signoff/jarmix.toml twotone --corner typical --samples 8 -j 2` at ed2f2d3), against +47.00 dBm in the sign-off run at 7e447a8 with the first drawing.
 
 **Input pair and injector.** The same table for the other two leaves (`python3 -m jarmix.couplings build/merged/cg_pair.spice`, likewise for the injector, at d685a39) shows their P and N sides apart by up to 1.8 fF:
 
