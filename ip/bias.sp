@@ -11,7 +11,7 @@ xenp ENI PD VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 * wide PMOS at low overdrive, so the VBLO source still has headroom 0.17 V below VDD
 xcp1 NG PG VDD VDD sg13_lv_pmos w=40u l=0.5u ng=8
 xcp2 PG PG VDD VDD sg13_lv_pmos w=40u l=0.5u ng=8
-* L 0.18 um as in the input pair; 130 uA a branch at typical
+* 130 uA a branch at typical
 xcn1 NG NG VSS VSS sg13_lv_nmos w=4u l=0.18u ng=1
 * four times the width of xcn1, as four copies for matching, so gm of xcn1 is near 1/Rs
 xcn2a PG NG NS VSS sg13_lv_nmos w=4u l=0.18u ng=1
@@ -39,7 +39,7 @@ xdbb VBB VBB VSS VSS sg13_lv_nmos w=9u l=0.3u ng=2
 * device, load) stands on VBN, VG and VBLO. The loop holds its switch drain FR 60 to 80 mV above REF, the pair's
 * offset at its steered share, so the bleed takes what the quad's headroom leaves
 xqsk SXR VBN VSS VSS sg13_lv_nmos w=11u l=0.3u ng=2
-xqin DX VG SXR VSS sg13_lv_nmos w=5u l=0.18u ng=1
+xqin DX VG SXR VSS sg13_lv_nmos w=5u l=0.13u ng=1
 xqsw FR VBLO DX VSS sg13_lv_nmos w=5u l=0.13u ng=1
 xqld VDD FR VSS rppd w=1u l=25.3u
 xqbl DX VBP VDD VDD sg13_lv_pmos w=1.333u l=0.15u ng=1
@@ -67,7 +67,7 @@ xdbp VBP VBP VDD VDD sg13_lv_pmos w=1.333u l=0.3u ng=1
 * an input-pair replica stands on SR, which carries the VG and VBLO branches; I times an rppd
 * tracks Vdsat under a constant-gm bias, so SP follows the sink's Vdsat
 xpvg VG PG VDD VDD sg13_lv_pmos w=40u l=0.5u ng=8
-xrvg VG VG SR VSS sg13_lv_nmos w=6u l=0.18u ng=1
+xrvg VG VG SR VSS sg13_lv_nmos w=6u l=0.13u ng=1
 * 460 uA through 0.45 kohm puts SR, and so SP, near 0.22 V, 50 mV above the sink's Vdsat
 xrsr SR SRX VSS rppd w=2u l=3.2u
 * foot of the replica stack, opened by NG until the core runs, so VBLO waits at VDD
