@@ -51,7 +51,7 @@ The Vth(L) bench (`make vth`, the design bench `vth` at the four corners, schema
 
 | Device | Size | Reason |
 |---|---|---|
-| Input pair | 120/0.18 um, 2.4 mA | gm + gmb near 26 mS (38 ohm), Vdsat near 0.2 V |
+| Input pair | 120/0.13 um, 2.4 mA | gm near 30 mS at typical (model bench), Vdsat near 0.2 V; minimum L for the 1.08 V stack and the 5 GHz gain (section Margin at 1.08 V) |
 | Sinks | 264/0.3 um | Vdsat near 0.17 V, so SP sits at 0.22 V; the extra 10 % over 240 um lifts the quad current at slow_cold |
 | Switches | 4 units of 15/0.13 um each | about 0.2 pF of gate per LO pin, lowest Vgs at the crossing; four units average the kit's length deviation, which it draws once an instance |
 | Loads | rppd 5 x 5.0 um | 274 ohm, 25 um2 for matching; the bias replica copies it at 24 times the resistance |
@@ -235,7 +235,7 @@ A longer rppd moves current from the quad to the bleed everywhere, which fast_ho
 
 **Fix.** The bias now holds the headroom above DP directly (`ip/bias.sp`, section BLEED GATE):
 
-- A replica of one core side at 1/24 stands on the bias lines: a sink (11/0.3 um on VBN), an input device (5/0.18 um on VG), one switch for the side's two (5/0.13 um on VBLO), a load rppd of 24 times the IF load (1 x 25.3 um) and a bleed source (1.333/0.15 um on VBP). Its node DX stands for DP and FR for the IF common mode.
+- A replica of one core side at 1/24 stands on the bias lines: a sink (11/0.3 um on VBN), an input device (5 um on VG, at the input pair's length), one switch for the side's two (5/0.13 um on VBLO), a load rppd of 24 times the IF load (1 x 25.3 um) and a bleed source (1.333/0.15 um on VBP). Its node DX stands for DP and FR for the IF common mode.
 - REF is VBLO less the Vgs of a switch-length device (40/0.13 um) at 0.1 uA/um. A weak-inversion pair (20/0.5 um, tail a 48th of a sink) compares FR with REF and steers its tail into a PMOS and an NMOS mirror that feed the bleed's diode at VBP. FR low, which is too much quad current, pulls VBP down and opens the bleed.
 - The bleed sources are 32/0.15 um (24 fingers of 1.333 um, as the replica's one). They are narrow, so they add little capacitance at DP, and their gm at typical is 4.7 mS against 6.3 mS for the previous 80/0.3 um sources, mostly because they carry 0.69 mA where those carried 1.07 mA. VBP is decoupled to VDD by 2 pF, which sets the loop's dominant pole.
 - The IF loads are 5 x 5.0 um (274 ohm), 10 % below the previous 300 ohm, so the same headroom carries 10 % more current.
@@ -328,6 +328,104 @@ Gain keeps 1.10 dB at its worst crossing. IIP3 keeps 0.81 dB at ff_wcs_low_hot, 
 | 3. REF device 40 to 16 um, headroom about 25 mV lower | -1.60 | -2.26 | 6.88 | -2.10 |
 
 More bias current helps the slow corners, where the quad takes the whole input current, but squeezes the stack at 1.08 V and takes quad current away at ff_wcs_low_hot. Less headroom gives the quad more current and costs more through the switches than it gains, and the LO swing is not what limits. At 1.08 V the load drop and the switch headroom trade gain against IIP3 directly, so none of the three reaches 1 dB at ff_wcs_low_hot without giving up margin elsewhere. The circuit stays as it was, and the miss is listed in `signoff/pending` as `crossing_margins` with these figures.
+
+## Margin at 1.08 V
+
+The aim is 1 dB above the gain and IIP3 rows (gain at least 7 dB, IIP3 at least -2 dBm) at every crossing, with the LO at 2.4 and at 5 GHz, and IIP3 at -2.5 dBm or better on signoff's 8 seeds at slow_cold. At commit 1a0671a the two crossings that set it are ss_bcs_low_hot with the LO at 5 GHz (gain 6.18 dB, 0.18 dB of margin) and ff_wcs_low_hot at 2.4 GHz (IIP3 -2.19 dBm, 0.81 dB). Every run of this section is `signoff sim crossings/jarmix_crossings.toml twotone --corner C --samples 0 [--at flo=5e9]` on the merged extraction of the core, the other leaves on their schematic, no mismatch, unless it says otherwise. Edited copies of the worktree under `build/try/` carry the changes, and none of them was committed. A copy that deleted wiring capacitors from the merged netlists was refused by signoff, which holds a merged leaf to at least half of Magic's wiring, so the budget copies leave the leaves alone and cancel their wiring with negative capacitors in the top.
+
+**Stack at 1.08 V** (`op` on the crossing configuration at 1a0671a, merged extraction). Margins are Vds less the model's vdss.
+
+| Part of the stack (mV) | ss_bcs_low_hot | ff_wcs_low_hot |
+|---|---|---|
+| Header and load drop | 423 | 343 |
+| Switch Vds (IF - DP), vdss, margin | 309, 184, 126 | 280, 182, 98 |
+| Input pair Vds, vdss, margin | 174, 220, -47 | 243, 220, 23 |
+| Sink Vds, vdss, margin | 174, 196, -22 | 214, 195, 19 |
+| VBLO below VDD - 0.1 V | 12 | 33 |
+| Quad / bleed / input current a side (mA) | 1.59 / 0.76 / 2.45 | 1.07 / 1.32 / 2.50 |
+
+At ss_bcs_low_hot VBLO sits at its ceiling, so DP (VBLO less the switch's Vgs at the crossing) cannot rise, and the input pair and the sink are both in triode while the switches keep 126 mV. At ff_wcs_low_hot every margin is small, and the high-resistance loads turn the 343 mV of drop into the least quad current of any crossing. A supply 60 mV higher (`--at vdd=1.14`) is worth 0.40 dB of gain at ss_bcs_low_hot with the LO at 5 GHz, and 0.30 dB of gain and 0.22 dB of IIP3 at ff_wcs_low_hot, so each 10 mV of the whole stack is worth about 0.07 dB of gain and 0.04 dB of IIP3 there. The switch headroom alone is worth much more at ff_wcs_low_hot: 17 mV more costs 0.42 dB of IIP3 (attempt 3 below) and 25 mV less cost 0.07 dB (the third attempt of section Crossings on the extracted core), so the loop already holds it near the best point for IIP3.
+
+**Budget.** Each copy removes one loss.
+
+| Loss removed | Gain, ss_bcs_low_hot, LO 5 GHz (dB) | IIP3 there (dBm) | Gain, ff_wcs_low_hot, 2.4 GHz (dB) | IIP3 there (dBm) |
+|---|---|---|---|---|
+| none (1a0671a) | 6.18 | +0.42 | 8.97 | -2.19 |
+| DP wiring: the three leaves' 83 fF a side, their 12.8 fF from DP to DN and the 30 fF estimate of the top, cancelled by negative capacitors in the top | 7.03 | +0.62 | 9.39 | -1.40 |
+| DC block 10 times larger (280 um square) | 6.56 | +0.20 | | |
+| the same, plus the SP wiring (95 fF a side, 25 fF from SP to SN, 35 fF of estimates) | 6.57 | -0.04 | 9.35 | -2.30 |
+| IF capacitor and IF wiring | 6.18 | +0.39 | | |
+| LO 1.5 times larger at the source (`--at alo=0.3`, outside the specification) | 7.00 | -0.71 | 9.45 | -3.35 |
+
+Where the gain goes at ss_bcs_low_hot with the LO at 5 GHz:
+- The DP pole takes most of it. The wiring alone is 0.86 dB, about 0.6 dB a 100 fF, and at ff_wcs_low_hot it also costs 0.79 dB of IIP3. The devices add about 220 fF a side at the LO crossing (a `show` of the devices at ss_bcs_low_hot on the schematic): the input pair's drain 87 fF (50 fF of it gate overlap to VG), the switch sources 114 fF, the bleed's drain 18 fF and the mirror's 2 fF. By the same slope they are worth about 1.3 dB, which is most of the 0.92 dB between 2.4 and 5 GHz and more.
+- The SP divider takes 0.39 dB, the DC block's reactance against the SP capacitance (about 560 fF a side: the sink's drain 198 fF, the input pair's source 134 fF, the aux coupling about 50 fF, the wiring). Its loss goes as the ratio of the two capacitances, so it is nearly the same at 2.4 GHz. The SP capacitance itself costs no gain, because the gain is taken from the RF pins and the input pair's current follows the SP voltage.
+- The LO reaches the gates at 0.355 V of the 0.4 V differential amplitude, and 1.5 times more LO gives 0.82 dB of gain at 5 GHz. At ff_wcs_low_hot it takes 1.16 dB of IIP3, because DP rises with the gate peaks and the on switch leaves saturation. The switches' overlap was not separated from the LO amplitude.
+- The IF costs nothing measurable at 10 MHz. The load (266 ohm at bcs) against the 5 kohm input takes 0.45 dB by calculation.
+
+Whatever raises the RF current into the quad costs IIP3 at ff_wcs_low_hot nearly as much as it gives gain (the DC block: +0.39 dB of gain, -0.22 dB of IIP3), because the quad is where the third-order products are made. Only the DP capacitance, the quad's current and the stack lift both.
+
+**Attempts.** Each is built on the one before it, except where the table says otherwise.
+
+| Attempt | Gain ss_bcs_low_hot, 2.4 / 5 GHz (dB) | IIP3 ff_wcs_low_hot, 2.4 / 5 GHz (dBm) | IIP3 ss_wcs_low_cold, 2.4 GHz (dBm) | Gain ff_wcs_low_hot, 2.4 / 5 GHz (dB) |
+|---|---|---|---|---|
+| circuit at 1a0671a | 7.10 / 6.18 | -2.19 / -2.15 | -1.60 | 8.97 / 7.76 |
+| 1. input pair at L 0.13 um (120 um, 24 fingers), its replicas in the bias likewise | 7.92 / 7.01 | -2.49 / -2.49 | -1.74 | 9.54 / 8.36 |
+| 2. as 1, DC block 24 pF (126 um square) | 8.20 / 7.22 | -2.55 / -2.57 | -1.76 | 9.75 / 8.53 |
+| 3. as 2, REF device 100 um, headroom 17 mV higher | 8.34 / 7.35 | -2.97 / -2.68 | -1.76 | 9.83 / 8.61 |
+
+- Attempt 1 lowers the input pair's vdss at 1.08 V (220 to 208 mV at ss_bcs_low_hot, input margin -47 to -31 mV) and raises its gm at the same current, which also moves the match. The replica of VG (xrvg) and the bleed loop's input device (xqin) follow the pair's length, so SP and the replica's headroom stay where they were (SP 171 against 174 mV, headroom 310 mV). Gain rises by 0.83 dB at the worst crossing, and IIP3 falls by 0.30 to 0.34 dB at ff_wcs_low_hot, because more RF current reaches the same quad.
+- Attempt 2 takes back 0.21 dB of the SP divider for 0.06 dB of IIP3 and 16,000 um2 more MIM.
+- Attempt 3 moves quad current to the bleed (5 % at ff_wcs_low_hot) for more switch headroom, and IIP3 falls there by 0.42 dB.
+
+We keep attempt 1. Its smallest margin to the aim is 0.51 dB (IIP3 at ff_wcs_low_hot), against 0.18 dB before it (gain at ss_bcs_low_hot, 5 GHz) and 0.45 dB for attempt 2, whose larger DC block adds half the area of the macro. IIP3 at ff_wcs_low_hot stays under its 1 dB aim at both LO frequencies. The input pair is a drawn leaf, so the change reaches the rows only once `layout/cg_pair.py` draws it (IN_L 0.13 instead of 0.18, the finger pitch following); the runs above used an edited copy of `build/merged/cg_pair.spice` with the same change.
+
+**Attempt 1 at the crossings** (the same runs, 16 crossings, edited copy at 1a0671a):
+
+| Crossing | Gain 2.4 / 5 GHz (dB) | IIP3 2.4 / 5 GHz (dBm) |
+|---|---|---|
+| ss_wcs_low_cold (slow_cold) | 8.71 / 7.62 | -1.74 / -2.03 |
+| ss_wcs_low_hot (slow_hot) | 8.63 / 7.47 | -0.94 / -1.34 |
+| ss_wcs_high_cold | 10.11 / 9.21 | +0.75 / -0.47 |
+| ss_wcs_high_hot | 9.79 / 8.76 | -0.53 / -0.72 |
+| ss_bcs_low_cold | 8.36 / 7.52 | +0.68 / -0.54 |
+| ss_bcs_low_hot | 7.92 / 7.01 | +0.06 / -0.05 |
+| ss_bcs_high_cold | 9.53 / 8.85 | +1.72 / +1.06 |
+| ss_bcs_high_hot | 9.09 / 8.27 | -0.12 / +0.15 |
+| ff_wcs_low_cold | 9.67 / 8.63 | -1.05 / -1.91 |
+| ff_wcs_low_hot | 9.54 / 8.36 | -2.49 / -2.49 |
+| ff_wcs_high_cold | 10.70 / 9.85 | -0.15 / -0.61 |
+| ff_wcs_high_hot | 10.55 / 9.50 | -1.54 / -1.74 |
+| ff_bcs_low_cold | 9.19 / 8.36 | -0.38 / -0.83 |
+| ff_bcs_low_hot | 8.89 / 7.97 | -1.13 / -1.23 |
+| ff_bcs_high_cold | 10.14 / 9.47 | -0.10 / -0.09 |
+| ff_bcs_high_hot (fast_hot) | 9.87 / 9.06 | -0.85 / -0.70 |
+
+Gain keeps at least 1.01 dB above its row at every crossing at both LO frequencies. IIP3 keeps at least 1 dB everywhere except at ff_wcs_low_hot (0.51 dB at both frequencies) and at ss_wcs_low_cold with the LO at 5 GHz (0.97 dB, against 1.10 dB before). On signoff's 8 seeds at slow_cold (`signoff sim signoff/jarmix.toml twotone --corner slow_cold --samples 8`, edited copy) IIP3 spans -2.96 to -0.52 dBm and gain 8.01 to 9.55 dB, against -2.86 to -0.41 dBm before, so the worst seed stays short of -2.5 dBm.
+
+**Attempt 1 at the CI corners** (`signoff sim signoff/jarmix.toml BENCH --corner C`, edited copy at 1a0671a, merged extraction with the input pair at L 0.13 um). The s11 deck of the copy swept 0.8 to 5 GHz and printed the maximum over both bands.
+
+| Row | typical | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|
+| Gain, LO 2.4 GHz (dB) | 9.57 | 8.71 | 8.63 | 9.87 |
+| Gain, LO 5 GHz (dB) | 8.65 | 7.62 | 7.47 | 9.06 |
+| IIP3, LO 2.4 GHz (dBm) | -0.31 | -1.74 | -0.94 | -0.85 |
+| IIP3, LO 5 GHz (dBm) | -0.72 | -2.03 | -1.34 | -0.70 |
+| S11, 0.8 to 3 GHz (dB) | -10.55 | -11.80 | -11.41 | -8.28 |
+| S11, 0.8 to 5 GHz (dB) | -8.75 | -8.75 | -8.66 | -7.85 |
+| IIP2, worst of signoff's 8 seeds (dBm) | +46.90 | | | |
+| Wake-up (ns) | | 111 | | |
+| Power (mW) | 8.31 | | | |
+| Power-down, every source (uA) | | | | 1.73 |
+| Start-up supply current (mA) | 6.91 | 3.87 | 5.59 | 11.12 |
+| Quad current after start-up (mA) | 1.60 | 1.25 | 1.29 | 1.55 |
+| Bleed loop phase margin (deg) | 92 | loop off | 105 | 71 |
+| Model gain minus transistor gain (dB) | -0.17 | -0.41 | | |
+| Sink / input pair / switch / VBLO margin (mV) | 39 / 26 / 134 / 67 | 24 / -9 / 254 / 40 | -10 / -13 / 135 / 19 | 60 / 92 / 111 / 86 |
+
+Every binding row holds. Against the sign-off run at 7e447a8 IIP2 moves from +47.00 to +46.90 dBm, the gain rises by 0.38 to 1.07 dB, IIP3 falls by 0.14 to 0.38 dB, S11 at fast_hot moves from -8.88 to -8.28 dB, and wake-up at slow_cold from 104 to 111 ns. The input pair's margin gains 5 to 13 mV at every 1.08 V corner, and the sink loses 3 to 4 mV. The model's input gm at typical is 30.1 mS against 25.8 mS before.
+
+**Drawing it.** In `layout/cg_pair.py` only IN_L changes, from 0.18 to 0.13, for the 48 fingers of the input pair and its dummies, so IN_PITCH falls from 0.56 to 0.51 um and the input row, with it the cell, narrows by 52 pitches of 0.05 um (2.6 um). The fingers, islands, drain and source columns and the sinks stay as drawn. Until the leaf is drawn so, `make merged` stops, because no drawn finger matches the schematic's length. Once it is drawn, the leaf needs its DRC and LVS in its own configuration, and the runs above must be repeated on its merged extraction, because the shorter row moves the DP and SP wiring.
 
 ## Wake-up characterisation
 
