@@ -344,7 +344,7 @@ The aim is 1 dB above the gain and IIP3 rows (gain at least 7 dB, IIP3 at least 
 | VBLO below VDD - 0.1 V | 12 | 33 |
 | Quad / bleed / input current a side (mA) | 1.59 / 0.76 / 2.45 | 1.07 / 1.32 / 2.50 |
 
-At ss_bcs_low_hot VBLO sits at its ceiling, so DP (VBLO less the switch's Vgs at the crossing) cannot rise, and the input pair and the sink are both in triode while the switches keep 126 mV. At ff_wcs_low_hot every margin is small, and the high-resistance loads turn the 343 mV of drop into the least quad current of any crossing. A supply 60 mV higher (`--at vdd=1.14`) is worth 0.40 dB of gain at ss_bcs_low_hot with the LO at 5 GHz, and 0.30 dB of gain and 0.22 dB of IIP3 at ff_wcs_low_hot, so each 10 mV of the whole stack is worth about 0.07 dB of gain and 0.04 dB of IIP3 there. The switch headroom alone is worth much more at ff_wcs_low_hot: 17 mV more costs 0.42 dB of IIP3 (attempt 3 below) and 25 mV less cost 0.07 dB (the third attempt of section Crossings on the extracted core), so the loop already holds it near the best point for IIP3.
+At ss_bcs_low_hot VBLO sits at its ceiling, so DP (VBLO less the switch's Vgs at the crossing) cannot rise, and the input pair and the sink are both in triode while the switches keep 126 mV. At ff_wcs_low_hot every margin is small, and the high-resistance loads turn the 343 mV of drop into the least quad current of any crossing. A supply 60 mV higher (`--at vdd=1.14`) is worth 0.40 dB of gain at ss_bcs_low_hot with the LO at 5 GHz, and 0.30 dB of gain and 0.22 dB of IIP3 at ff_wcs_low_hot, so each 10 mV of the whole stack is worth about 0.07 dB of gain at the first, and 0.05 dB of gain and 0.04 dB of IIP3 at the second. The switch headroom alone is worth much more at ff_wcs_low_hot: 17 mV more costs 0.42 dB of IIP3 (attempt 3 below) and 25 mV less cost 0.07 dB (the third attempt of section Crossings on the extracted core), so the loop already holds it near the best point for IIP3.
 
 **Budget.** Each copy removes one loss.
 
@@ -358,10 +358,10 @@ At ss_bcs_low_hot VBLO sits at its ceiling, so DP (VBLO less the switch's Vgs at
 | LO 1.5 times larger at the source (`--at alo=0.3`, outside the specification) | 7.00 | -0.71 | 9.45 | -3.35 |
 
 Where the gain goes at ss_bcs_low_hot with the LO at 5 GHz:
-- The DP pole takes most of it. The wiring alone is 0.86 dB, about 0.6 dB a 100 fF, and at ff_wcs_low_hot it also costs 0.79 dB of IIP3. The devices add about 220 fF a side at the LO crossing (a `show` of the devices at ss_bcs_low_hot on the schematic): the input pair's drain 87 fF (50 fF of it gate overlap to VG), the switch sources 114 fF, the bleed's drain 18 fF and the mirror's 2 fF. By the same slope they are worth about 1.3 dB, which is most of the 0.92 dB between 2.4 and 5 GHz and more.
+- The DP pole takes most of it. The wiring alone is 0.86 dB, about 0.6 dB a 100 fF, and at ff_wcs_low_hot it also costs 0.79 dB of IIP3. The devices add about 220 fF a side at the LO crossing (a `show` of the devices at ss_bcs_low_hot on the schematic): the input pair's drain 87 fF (50 fF of it gate overlap to VG), the switch sources 114 fF, the bleed's drain 18 fF and the mirror's 2 fF. By the same slope they would be worth about 1.3 dB, an estimate, since no copy removed them. The gain falls by 0.92 dB from 2.4 to 5 GHz at this crossing.
 - The SP divider takes 0.39 dB, the DC block's reactance against the SP capacitance (about 560 fF a side: the sink's drain 198 fF, the input pair's source 134 fF, the aux coupling about 50 fF, the wiring). Its loss goes as the ratio of the two capacitances, so it is nearly the same at 2.4 GHz. The SP capacitance itself costs no gain, because the gain is taken from the RF pins and the input pair's current follows the SP voltage.
-- The LO reaches the gates at 0.355 V of the 0.4 V differential amplitude, and 1.5 times more LO gives 0.82 dB of gain at 5 GHz. At ff_wcs_low_hot it takes 1.16 dB of IIP3, because DP rises with the gate peaks and the on switch leaves saturation. The switches' overlap was not separated from the LO amplitude.
-- The IF costs nothing measurable at 10 MHz. The load (266 ohm at bcs) against the 5 kohm input takes 0.45 dB by calculation.
+- The LO reaches the gates at 0.355 V of the 0.4 V differential amplitude, and 1.5 times more LO gives 0.82 dB of gain at 5 GHz. At ff_wcs_low_hot it takes 1.16 dB of IIP3, probably because DP rises with the gate peaks and the on switch nears triode, which was not probed. The switches' overlap was not separated from the LO amplitude.
+- The IF costs nothing measurable at 10 MHz. The load (247 ohm at bcs) against the 5 kohm input takes 0.42 dB by calculation.
 
 Whatever raises the RF current into the quad costs IIP3 at ff_wcs_low_hot nearly as much as it gives gain (the DC block: +0.39 dB of gain, -0.22 dB of IIP3), because the quad is where the third-order products are made. Only the DP capacitance, the quad's current and the stack lift both.
 
@@ -376,9 +376,9 @@ Whatever raises the RF current into the quad costs IIP3 at ff_wcs_low_hot nearly
 
 - Attempt 1 lowers the input pair's vdss at 1.08 V (220 to 208 mV at ss_bcs_low_hot, input margin -47 to -31 mV) and raises its gm at the same current, which also moves the match. The replica of VG (xrvg) and the bleed loop's input device (xqin) follow the pair's length, so SP and the replica's headroom stay where they were (SP 171 against 174 mV, headroom 310 mV). Gain rises by 0.83 dB at the worst crossing, and IIP3 falls by 0.30 to 0.34 dB at ff_wcs_low_hot, because more RF current reaches the same quad.
 - Attempt 2 takes back 0.21 dB of the SP divider for 0.06 dB of IIP3 and 16,000 um2 more MIM.
-- Attempt 3 moves quad current to the bleed (5 % at ff_wcs_low_hot) for more switch headroom, and IIP3 falls there by 0.42 dB.
+- Attempt 3 moves quad current to the bleed (about 5 % at ff_wcs_low_hot, 17 mV over its 320 ohm of load drop) for more switch headroom, and IIP3 falls there by 0.42 dB.
 
-We keep attempt 1. Its smallest margin to the aim is 0.51 dB (IIP3 at ff_wcs_low_hot), against 0.18 dB before it (gain at ss_bcs_low_hot, 5 GHz) and 0.45 dB for attempt 2, whose larger DC block adds half the area of the macro. IIP3 at ff_wcs_low_hot stays under its 1 dB aim at both LO frequencies. The input pair is a drawn leaf, so the change reaches the rows only once `layout/cg_pair.py` draws it (IN_L 0.13 instead of 0.18, the finger pitch following); the runs above used an edited copy of `build/merged/cg_pair.spice` with the same change.
+We keep attempt 1. Its smallest margin to the aim is 0.51 dB (IIP3 at ff_wcs_low_hot), against 0.18 dB before it (gain at ss_bcs_low_hot, 5 GHz) and 0.43 dB for attempt 2 (IIP3 at ff_wcs_low_hot, 5 GHz), whose larger DC block adds half the area of the macro. IIP3 at ff_wcs_low_hot stays under its 1 dB aim at both LO frequencies. The input pair is a drawn leaf, so the change reaches the rows only once `layout/cg_pair.py` draws it (IN_L 0.13 instead of 0.18, the finger pitch following); the runs above used an edited copy of `build/merged/cg_pair.spice` with the same change.
 
 **Attempt 1 at the crossings** (the same runs, 16 crossings, edited copy at 1a0671a):
 
