@@ -9,7 +9,7 @@ LAYERS = {
 TEXT = {"Metal1": (8, 25), "Metal3": (30, 25)}
 
 # DEVICES
-IN_W, IN_L, IN_FINGERS = 5.0, 0.18, 6      # one finger group of xinp or xinn
+IN_W, IN_L, IN_FINGERS = 5.0, 0.13, 6      # one finger group of xinp or xinn
 SINK_W, SINK_L, SINK_FINGERS = 5.5, 0.3, 2  # one finger group of xsinkp or xsinkn
 IN_PITCH = IN_L + 0.38  # contact and its gate spacing on both sides
 SINK_PITCH = SINK_L + 0.38
@@ -32,8 +32,12 @@ IN_BASE = CHANNEL_FLOOR + 3.9
 HEIGHT = IN_BASE + IN_W + 1.0 + RING
 ROW_X = RING + 0.42
 IN_LENGTH = 2 * IN_DUMMY + len(IN_ORDER) * IN_GROUP + (len(IN_ORDER) + 1) * IN_GAP
-WIDTH = ROW_X + IN_LENGTH + 0.4 + RING
-SINK_X = ROW_X + (IN_LENGTH - (len(SINK_ORDERS[0]) + 2) * SINK_GROUP - 0.3) / 2
+SINK_LENGTH = (len(SINK_ORDERS[0]) + 2) * SINK_GROUP + 0.3
+# the sink rows are the longer ones at L 0.13 um, so the input row is centred over them
+ROW_LENGTH = max(IN_LENGTH, SINK_LENGTH + 0.96)
+WIDTH = ROW_X + ROW_LENGTH + 0.4 + RING
+IN_X = ROW_X + (ROW_LENGTH - IN_LENGTH) / 2
+SINK_X = ROW_X + (ROW_LENGTH - SINK_LENGTH) / 2
 
 # buses over the active area, in the row's own frame
 IN_BUS = {"DP": (0.45, 2.2), "DN": (2.8, 4.55)}
@@ -95,8 +99,8 @@ def strap(row, x1, x2, y1, y2, step=0.6):
 # INPUT PAIR
 # Islands of six fingers in the order ABBABAAB, a shorted dummy at each end
 input_row = Row(IN_BASE, IN_W)
-x = ROW_X
-input_dummies = [x, ROW_X + IN_LENGTH - IN_DUMMY]
+x = IN_X
+input_dummies = [x, IN_X + IN_LENGTH - IN_DUMMY]
 input_groups = []
 x += IN_DUMMY + IN_GAP
 for side in IN_ORDER:
