@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work the mixer's plan (jarmix architecture) was read by reviewers who had no part in it and were given only the specification and the plan. Each finding is a fault they could show with a worked case. Three independent reads came first, each hunting one kind of failure (ordinary operation, limits and mode changes, and the budgets), and found R1 to R10. A second reading of the plan found R11 to R15. R16 and R17 are measurements on the first cut of the leaves at typical on eight mismatch seeds, simulated as schematic with an ideal replica bias in place of the bias leaf, so they are design data and not sign-off figures. R18 to R22 come from a review of the revised injection plan by hand estimates at typical, with nothing simulated. R23 to R27 come from the corner work: runs of the schematic at the four locked corners and at the crossings of the specification's ranges. R28 comes from a review of the bleed replica by a reader who was given only the specification, the plan and the change, and who worked the cases by hand and on edited copies of the leaves. R29 to R32 come from a read of the landed circuit at commit e4bb750 with runs outside CI at the crossings and on other seeds. R33 and R34 come from a review of the bleed loop at commit c1295a8 by a reader given only the specification, the plan and the change, who ran the schematic at the 20 corners of the grid and the locked corners: the operating point with the replica against the core (within 11 mV, and 27 mV on 8 mismatch seeds), the loop's phase margin (at least 71 degrees, 68 degrees on 8 seeds), the headroom of every loop device (at least 97 mV over vdss), start-up after 1, 10 and 100 us ramps, wake-up, a toggled EN, power-down, two-tone, S11 and the LO running against the LO at rest, and found no row of the specification failing. That reader did not run the whole sign-off, the IM2 benches, wake-up under mismatch, the noise or any extracted layout. It also found the README, the design notes and the pending list describing the previous bias, which were then brought up to date. That reading also worked start-up, power-down, wake-up, mismatch, noise and loops of the new branch by hand and found no failing case there. It did not rerun the wake-up, start-up or mismatch benches. R35 to R39 come from a read of the landed design at commit 5a615d3 (netlists, benches, records and the datasheet), ``.ci/run`` in a fresh clone with an empty HOME, an independent reader of the netlists and benches, and runs outside CI on the extracted core: the crossings, the band edges, 16 mismatch seeds under three ways of netlisting the quad, and 8 other seeds. The fixes are in jarmix architecture, sections "Budgets", "Corners and signoff" and "Planted faults", and no limit of the specification was relaxed. In the last column, pending means that the bench, row or test is not built yet or its figure is not met yet.
+Before any design work the mixer's plan (jarmix architecture) was read by reviewers who had no part in it and were given only the specification and the plan. Each finding is a fault they could show with a worked case. Three independent reads came first, each hunting one kind of failure (ordinary operation, limits and mode changes, and the budgets), and found R1 to R10. A second reading of the plan found R11 to R15. R16 and R17 are measurements on the first cut of the leaves at typical on eight mismatch seeds, simulated as schematic with an ideal replica bias in place of the bias leaf, so they are design data and not sign-off figures. R18 to R22 come from a review of the revised injection plan by hand estimates at typical, with nothing simulated. R23 to R27 come from the corner work: runs of the schematic at the four locked corners and at the crossings of the specification's ranges. R28 comes from a review of the bleed replica by a reader who was given only the specification, the plan and the change, and who worked the cases by hand and on edited copies of the leaves. R29 to R32 come from a read of the landed circuit at commit e4bb750 with runs outside CI at the crossings and on other seeds. R33 and R34 come from a review of the bleed loop at commit c1295a8 by a reader given only the specification, the plan and the change, who ran the schematic at the 20 corners of the grid and the locked corners: the operating point with the replica against the core (within 11 mV, and 27 mV on 8 mismatch seeds), the loop's phase margin (at least 71 degrees, 68 degrees on 8 seeds), the headroom of every loop device (at least 97 mV over vdss), start-up after 1, 10 and 100 us ramps, wake-up, a toggled EN, power-down, two-tone, S11 and the LO running against the LO at rest, and found no row of the specification failing. That reader did not run the whole sign-off, the IM2 benches, wake-up under mismatch, the noise or any extracted layout. It also found the README, the design notes and the pending list describing the previous bias, which were then brought up to date. That reading also worked start-up, power-down, wake-up, mismatch, noise and loops of the new branch by hand and found no failing case there. It did not rerun the wake-up, start-up or mismatch benches. R35 to R39 come from a read of the landed design at commit 5a615d3 (netlists, benches, records and the datasheet), ``.ci/run`` in a fresh clone with an empty HOME, an independent reader of the netlists and benches, and runs outside CI on the extracted core: the crossings, the band edges, 16 mismatch seeds under three ways of netlisting the quad, and 8 other seeds. R40 to R45 come from a read of the landed design at commit 1a0671a with ``.ci/run`` in a fresh clone, a reader of the plan beyond the specification (the trim, the band to 5 GHz, the whole macro), and runs outside CI on the merged extraction: the 16 crossings, the band edges, a weak LO, larger tones, the LO at 5 GHz, and the quad's capacitances made symmetric on an edited copy. The fixes are in jarmix architecture, sections "Budgets", "Corners and signoff" and "Planted faults", and no limit of the specification was relaxed. In the last column, pending means that the bench, row or test is not built yet or its figure is not met yet.
 
 .. list-table::
    :header-rows: 1
@@ -252,6 +252,43 @@ Before any design work the mixer's plan (jarmix architecture) was read by review
      - low
      - Each DC block and LO coupling capacitor has its bottom plate on its pin, with the kit's cap_rfcmim estimate of oxide, substrate capacitance and substrate resistance (66 fF, 100 fF and 446 ohm at 89 um square); the IF capacitor's bottom plate has its estimate too, and every wire estimate returns to VSS. S11 at fast_hot reads -8.88 dB and gain at slow_hot 7.92 dB on the merged extraction.
      - Rows ``s11`` and ``cg`` in ``signoff run``. The whole mixer drawn and extracted is not built yet.
+
+   * - R40
+     - The two-tone level came from the conditions file
+     - A design run with the tones at -15 dBm printed IIP3 -10.87 dBm and IIP2 +48.94 dBm, both referred to -25 dBm; at the run's own level they are -0.87 and +58.94 dBm.
+     - medium
+     - The two-tone decks write their tone amplitude beside the samples as ``arf``, and the post script refers both intercepts to it. At -15 dBm IIP3 reads -0.87 dBm against -0.14 dBm at -25 dBm (typical, design runs at d10e19e).
+     - ``test_level_comes_from_the_record``, ``test_records_of_two_levels_or_none_raise``, ``test_twotone_post_reads_the_level_of_its_records`` and ``test_twotone_post_without_the_level_fails``; the design run in the design notes, section Failures and fixes.
+   * - R41
+     - The drawn quad set an IIP2 floor 30 dB under the schematic's
+     - With no mismatch IIP2 at typical was +61.7 dBm on the quad's merged extraction against +91.2 dBm on its schematic. DN coupled 3.32 fF to LGN against 2.34 to 2.45 fF for the other three drain-to-gate pairs.
+     - high
+     - The quad is redrawn as mirror images about both axes, with shared gate channels and the IF and gate trunks crossing at mid-height, so every symmetric pair of couplings matches within 0.02 fF except each gate's coupling to IFP against IFN (0.2 fF). ``jarmix.couplings`` prints the table at every ``make merged``. Nominal IIP2 is +85.6 to +92.3 dBm at the four corners.
+     - Row ``iip2_nominal`` (at least +75 dBm, every corner) in ``signoff run``; ``tests/test_couplings.py``.
+   * - R42
+     - A trim DAC into the gate nets has no headroom at 1.08 V
+     - At slow_hot the gate nets swing 66 mV above VDD about VBLO, so a PMOS source into a gate's bias resistor leaves saturation; an rppd-fed DAC leaves about 30 % of a threshold error at the corners.
+     - medium
+     - Belongs to the IIP2 trim, which weighs this against a trim of the loads' balance.
+     - Pending ``iip2_trim`` until the trim is built.
+   * - R43
+     - Trimmed rows at other corners need the same mismatch draw
+     - The codes found at typical are reused at slow_cold and fast_hot. The reading showed a seed draws the same switch and load mismatch at every corner.
+     - low
+     - Codes are a generated file keyed by seed, read by the trimmed rows.
+     - Pending ``iip2_trim`` until the trim is built.
+   * - R44
+     - Trimmed rows and rows at 5 GHz push CI toward its limit
+     - A two-tone pair took 76 to 110 s of CPU under a whole run; trimmed rows at three corners and 5 GHz rows would add about 43 CPU-minutes to 66.
+     - medium
+     - The 5 GHz rows add four two-tone pairs at the CI corners; the 5 GHz seeds and crossings run outside CI (``make band5``). The trim search runs outside CI.
+     - ``time bash .ci/run`` in a fresh clone, in the design notes, section Run time.
+   * - R45
+     - At 5 GHz the gain margin was gone at ss_bcs_low_hot
+     - With the LO at 5 GHz gain was 6.18 dB at ss_bcs_low_hot on the merged extraction, 0.18 dB above the row.
+     - high
+     - The budget showed the DP node as the main loss and the only one that raises gain and IIP3 together. The input pair runs at L 0.13 um (attempt 1 of three, design notes, section Margin at 1.08 V): gain at least 7.01 dB at every crossing at 2.4 and 5 GHz. IIP3 at ff_wcs_low_hot fell to -2.48 dBm, so the 1 dB aim on IIP3 is missed there and listed.
+     - Rows ``cg_5g``, ``iip3_5g`` and ``s11_5g`` at the CI corners; ``make band5`` at the crossings; pending ``crossing_margins``.
 
 Findings R11 to R15 stand in the project as follows:
 
