@@ -1,4 +1,4 @@
-jarmix differential S11, 0.8 to 3 GHz, LO at rest so the quad sits at the crossing
+jarmix differential S11, 0.8 to 5 GHz, LO at rest so the quad sits at the crossing
 .include ip/jarmix.sp
 
 * SUPPLY AND ENABLE
@@ -27,12 +27,16 @@ cifn IFN 0 2p
 xdut VDD 0 EN RFP RFN LOP LON IFP IFN jarmix
 
 .control
-ac lin 221 0.8g 3g
+ac lin 421 0.8g 5g
 let s11 = 2 * (v(RFP) - v(RFN)) - 1
 let s11_db = db(s11)
-meas ac s11_max_db max s11_db
+
+* WORST IN THE SPECIFICATION'S BAND AND TO 5 GHZ
+meas ac s11_max_db max s11_db from=0.8g to=3g
+meas ac s11_5g_max_db max s11_db from=0.8g to=5g
 meas ac s11_at_800m_db find s11_db at=0.8g
 meas ac s11_at_3g_db find s11_db at=3g
+meas ac s11_at_5g_db find s11_db at=5g
 
 * THE CURVE, FOR THE BAND RECORD
 set wr_singlescale
