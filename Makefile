@@ -16,7 +16,7 @@ OTHER_CONFIGS = $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 SIM_LOG := build/sim/twotone_typical.log
 CORNERS = $(shell $(PYTHON) -c 'import tomllib; print(*(c["name"] for c in tomllib.load(open("signoff/jarmix.limits.toml", "rb"))["corner"]))')
 
-.PHONY: test merged sim vth im2 target toggle wakeup-records wakeup-crossings ramps crossings iip2-records band datasheet layout pictures clean
+.PHONY: test merged sim vth im2 target toggle wakeup-records wakeup-crossings ramps crossings iip2-records band band5 datasheet layout pictures clean
 
 test: $(PYTHON) merged
 	@status=0; $(PYTHON) -m pytest -q tests || status=$$?; \
@@ -130,6 +130,20 @@ band: $(PYTHON) merged
 	@$(PYTHON) bench/band_record.py jobs $(CORNERS) | xargs -P 2 -L 1 sh -c \
 	    'name=$$0; $(SIGNOFF) sim $(CONFIG) "$$@" -j 1 --out $(BAND)/$$name > $(BAND)/$$name.log 2>&1; echo $$? > $(BAND)/$$name.rc'
 	$(PYTHON) bench/band_record.py record $(BAND) $(CORNERS)
+
+# BAND TO 5 GHZ
+# Outside CI: IIP2 at LO 5 GHz over signoff's 8 seeds at typical, and gain and IIP3 at every corner of the crossing
+# configuration with the LO at 5 GHz and at 2.4 GHz, two simulations at a time. The record is written in any case and
+# names each run that failed or row that was missed; the target fails with it.
+BAND5 := build/sim/band5
+
+band5: $(PYTHON) merged
+	@rm -rf $(BAND5) && mkdir -p $(BAND5)
+	@printf 'config = %s %s\ncommit = %s\ncorners = %s\n' $(CONFIG) $(CROSSINGS) "$$(git describe --always --dirty)" \
+	    "$$($(PYTHON) bench/band5_record.py corners)" > $(BAND5)/about
+	@$(PYTHON) bench/band5_record.py jobs | xargs -P 2 -L 1 sh -c \
+	    'name=$$0; $(SIGNOFF) sim "$$@" -j 1 --out $(BAND5)/$$name > $(BAND5)/$$name.log 2>&1; echo $$? > $(BAND5)/$$name.rc'
+	$(PYTHON) bench/band5_record.py record $(BAND5)
 
 # The datasheet's tables and plots, from the sign-off run and the crossing run left under build/
 datasheet: $(PYTHON)

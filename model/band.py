@@ -6,8 +6,8 @@ from model import bench, decks, intercept
 from model import equations as eq
 from model.spice import RawError, SimulationError
 
-# 0.8 to 3 GHz in steps of 0.2 GHz; RF sits 10 MHz above each LO
-LO_POINTS = [round(0.8e9 + 0.2e9 * k) for k in range(12)]
+# 0.8 to 5 GHz in steps of 0.2 GHz; RF sits 10 MHz above each LO
+LO_POINTS = [round(0.8e9 + 0.2e9 * k) for k in range(22)]
 FIGURES = ("cg_db", "s11_db", "iip3_dbm", "nf_dsb_db")
 RECORD = "band.csv"
 
