@@ -97,6 +97,7 @@ class Results:
     failures: list = field(default_factory=list)
     crossings: dict = field(default_factory=dict)  # (corner, LO) -> Point
     seeds: list = field(default_factory=list)
+    nominal: Point = None  # the seeds' corner without mismatch
     netlists: dict = field(default_factory=dict)  # run name -> description of its cells
 
 
@@ -158,6 +159,9 @@ def read(folder, corners):
             results.failures.append(f"{run.name}: {error}")
             continue
         if run.samples:
+            if len(nominal) == 1:
+                results.nominal = Point(f"{run.name}: no mismatch", nominal[0])
+                read_point(results.nominal, run.lo, results)
             for number, path in sorted(samples.items()):
                 point = Point(f"{run.name}: sample {number}", path)
                 read_point(point, run.lo, results)
@@ -295,6 +299,9 @@ def markdown(folder, about, corners, results, bounds):
              number(margin(figure(point, "iip2_dbm"), bounds.iip2_dbm), True), number(figure(point, "cg_db")),
              number(figure(point, "iip3_dbm"))] for point in results.seeds]
     lines += table(["Seed", "IIP2 (dBm)", "Margin (dB)", "Gain (dB)", "IIP3 (dBm)"], rows)
+    if results.nominal is not None and results.nominal.figures is not None:
+        lines += ["", f"Without mismatch the same run gives IIP2 {number(figure(results.nominal, 'iip2_dbm'), True)} "
+                      f"dBm at typical."]
 
     lines += ["", "## Failures", ""]
     lines += [f"- {failure}" for failure in results.failures] or ["None of the runs failed."]
