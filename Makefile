@@ -119,8 +119,8 @@ crossings: $(PYTHON) merged
 	exit $$status
 
 # BAND SWEEP
-# The model from 0.8 to 3 GHz at every corner, and the transistor points at typical (the two-tone bench with its
-# LO at 0.8, 2.4 and 3 GHz, and the S11 sweep), two simulations at a time. The record is written in any case and
+# The model from 0.8 to 5 GHz at every corner, and the transistor points at typical (the two-tone bench with its
+# LO at 0.8, 2.4, 3 and 5 GHz, and the S11 sweep), two simulations at a time. The record is written in any case and
 # names each run that failed; the target fails with it.
 BAND := build/sim/band
 

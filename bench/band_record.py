@@ -16,7 +16,7 @@ from jarmix.spectrum import RecordError, read_record  # noqa: E402
 from model.band import FIGURES, LO_POINTS, RECORD  # noqa: E402
 
 CONFIG = "signoff/jarmix.toml"
-TRANSISTOR_LO = (800e6, 2400e6, 3000e6)
+TRANSISTOR_LO = (800e6, 2400e6, 3000e6, 5000e6)
 SIGNOFF_LO = 2400e6
 GAIN_TOLERANCE_DB = 1.0
 TABLE = ROOT / "doc" / "records" / "band.md"
@@ -154,6 +154,18 @@ def transistor_s11(results, rf):
     return db(value), at
 
 
+def s11_note(results):
+    if results.s11 is None:
+        return "The S11 bench was not read, so no S11 is compared."
+    start, stop = results.s11[0][0], results.s11[0][-1]
+    beyond = [lo + 10e6 for lo in TRANSISTOR_LO if not start <= lo + 10e6 <= stop]
+    text = f"The S11 bench sweeps {start / 1e9:.3g} to {stop / 1e9:.3g} GHz"
+    if not beyond:
+        return text + ", which holds every point."
+    points = ", ".join(f"{rf / 1e9:.3g}" for rf in beyond)
+    return text + f", so the points at {points} GHz take the value at the nearer end of the sweep."
+
+
 def comparison(results):
     rows, met = [], True
     typical = results.model.get("typical", [])
@@ -218,7 +230,7 @@ def write_table(folder, corners, results, path=TABLE):
     lines += table(["LO (GHz)", "RF (GHz)", "Gain model (dB)", "Gain transistors (dB)", "Difference (dB)",
                     "IIP3 model (dBm)", "IIP3 transistors (dBm)", "Difference (dB)", "S11 model (dB)",
                     "S11 transistors (dB)", "Difference (dB)", f"Gain within {GAIN_TOLERANCE_DB:g} dB"], rows)
-    lines += ["", "The S11 bench sweeps 0.8 to 3 GHz, so the point at 3.01 GHz takes its value at 3 GHz.", ""]
+    lines += ["", s11_note(results), ""]
     lines += [f"## Model against the transistors at {SIGNOFF_LO / 1e9:g} GHz, every corner", ""]
     lines += table(["Corner", "Gain model (dB)", "Gain transistors (dB)", "Difference (dB)", "IIP3 model (dBm)",
                     "IIP3 transistors (dBm)", "Difference (dB)"], corner_comparison(corners, results))
@@ -285,7 +297,7 @@ def draw(results, folder, gain_plot=GAIN_PLOT, figure_plot=FIGURE_PLOT):
     figure, axis = plt.subplots(figsize=(6, 3.4), dpi=100)
     model_lines(axis, "cg_db")
     transistor_points(axis, "cg_db")
-    axis.set(xlabel="RF frequency (GHz)", ylabel="Conversion gain (dB)", xlim=(0.75, 3.05))
+    axis.set(xlabel="RF frequency (GHz)", ylabel="Conversion gain (dB)", xlim=(0.75, 5.05))
     axis.grid(alpha=0.3)
     axis.legend(fontsize=7)
     figure.text(0.01, 0.01, source, fontsize=6, color="gray")
@@ -297,7 +309,7 @@ def draw(results, folder, gain_plot=GAIN_PLOT, figure_plot=FIGURE_PLOT):
     for axis, name, label in zip(axes, ("iip3_dbm", "nf_dsb_db", "s11_db"),
                                  ("IIP3 (dBm)", "DSB noise figure (dB)", "S11 (dB)")):
         model_lines(axis, name)
-        axis.set(xlabel="RF frequency (GHz)", ylabel=label, xlim=(0.75, 3.05))
+        axis.set(xlabel="RF frequency (GHz)", ylabel=label, xlim=(0.75, 5.05))
         axis.grid(alpha=0.3)
     transistor_points(axes[0], "iip3_dbm")
     if results.s11 is not None:

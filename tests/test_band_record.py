@@ -54,7 +54,7 @@ def s11_run(folder):
     files = folder / "s11_typical" / "spec" / "s11" / "typical"
     files.mkdir(parents=True)
     (files / "cells.spice").write_text(CELLS)
-    frequency = np.linspace(0.8e9, 3e9, 221)
+    frequency = np.linspace(0.8e9, 5e9, 421)
     s11 = np.full_like(frequency, 10 ** (-10.5 / 20))
     lines = [" frequency s11_re s11_im"] + [f" {f:.8e} {value:.8e} 0.0" for f, value in zip(frequency, s11)]
     (files / "s11.txt").write_text("\n".join(lines) + "\n")
@@ -79,7 +79,8 @@ def record(folder, tmp_path):
 
 def test_jobs_run_the_model_at_typical_first():
     names = [run.name for run in band_record.runs(["slow_cold", "typical"])]
-    assert names == ["model_typical", "twotone_lo800", "twotone_lo2400", "twotone_lo3000", "s11_typical",
+    assert names == ["model_typical", "twotone_lo800", "twotone_lo2400", "twotone_lo3000", "twotone_lo5000",
+                     "s11_typical",
                      "model_slow_cold", "twotone_lo2400_slow_cold"]
     assert band_record.runs(["typical"])[1].arguments()[-2:] == ["--at", "flo=0.8e9"]
 
@@ -90,7 +91,8 @@ def test_complete_runs_make_a_passing_record(tmp_path):
     results, met, text = record(folder, tmp_path)
     assert met and not results.failures
     assert "| 2.40 | 2.41 | 9.00 | 9.20 | -0.20 | -0.50 | -0.30 | -0.20 | -11.00 | -10.50 | -0.50 | pass |" in text
-    assert "(at 3 GHz)" in text
+    assert "(at 5 GHz)" in text
+    assert "the points at 5.01 GHz take the value at the nearer end of the sweep" in text
     assert "extracted cg_pair; schematic bias" in text
     assert "None of the runs failed." in text
     assert "| slow_cold | 9.00 | 8.70 | 0.30 | -0.50 | -0.30 | -0.20 |" in text
@@ -154,3 +156,16 @@ def test_unreadable_twotone_is_a_failure(tmp_path, missing):
     results, met, _ = record(folder, tmp_path)
     assert any(failure.startswith("twotone_lo2400:") for failure in results.failures)
     assert not met
+
+
+def test_five_gigahertz_point_is_compared_on_its_own(tmp_path):
+    folder = tmp_path / "runs"
+    complete(folder)
+    post = next((folder / "twotone_lo5000").rglob("post.log"))
+    post.write_text("cg_db = 7.6\niip3_dbm = -0.3\n")
+    _, met, text = record(folder, tmp_path)
+    assert not met
+    assert "| 5.00 | 5.01 | 9.00 | 7.60 | 1.40 | -0.50 | -0.30 | -0.20 | -11.00 | -10.50 (at 5 GHz) | -0.50 | fail |" \
+        in text
+    # 3.01 GHz lies inside the sweep now, and passes
+    assert "| 3.00 | 3.01 | 9.00 | 9.20 | -0.20 | -0.50 | -0.30 | -0.20 | -11.00 | -10.50 | -0.50 | pass |" in text
