@@ -65,6 +65,7 @@ def expect_plot(plot, kind):
 
 
 def extract(setup, folder, temperature, plan=decks.TODAY):
+    decks.check_plan(plan)
     frequencies = plan.rf * np.arange(1, decks.HARMONICS + 1)
 
     # WHOLE MIXER AT REST

@@ -13,6 +13,8 @@ HARMONICS = 5  # the RF grid runs n * RF for n = 1 to HARMONICS
 PROBED = ("SP", "SN", "DP", "DN", "VBLO", "VG", "VBN")
 SWEEP_LO = 0.8  # switching sweep of the differential gate voltage, +- V
 CYCLE_PHASES = 16  # quasi-static points in a quarter LO period
+MAX_STEP = 5e-12  # transient step bound, as in the two-tone bench
+STEPS_PER_LO = 40  # at least, in one LO period; 5 GHz has 40
 
 
 @dataclass(frozen=True)
@@ -35,6 +37,20 @@ if IF2 != 3 * IF:
     raise ValueError(f"tone 2 sits {IF2 / 1e6:g} MHz above the LO, not three times the IF of {IF / 1e6:g} MHz")
 
 TODAY = Frequencies()
+
+
+def check_plan(frequencies):
+    """The transient runs read their bins over one window, which must hold whole periods of the LO and both tones,
+    and the step bound must resolve the LO."""
+    for name, frequency in (("LO", frequencies.lo), ("tone 1", frequencies.rf), ("tone 2", frequencies.second_tone)):
+        periods = frequency * WINDOW
+        if abs(periods - round(periods)) > 1e-6 * periods:
+            raise ValueError(f"the {WINDOW * 1e9:g} ns window holds {periods:.6g} periods of {name} at "
+                             f"{frequency / 1e9:.6g} GHz, not a whole number")
+    steps = 1 / (frequencies.lo * MAX_STEP)
+    if steps < STEPS_PER_LO * (1 - 1e-9):
+        raise ValueError(f"a {MAX_STEP * 1e12:g} ps step bound leaves {steps:.3g} steps in an LO period at "
+                         f"{frequencies.lo / 1e9:.6g} GHz, fewer than {STEPS_PER_LO}")
 
 
 @dataclass
@@ -459,7 +475,7 @@ def quad_twotone(setup, i_quad, v_dp, v_if, v_vblo, tail, y_other, frequencies=T
         raise ValueError(f"DP load besides the quad is {y_other * 1e3:.4g} mS, not R parallel C")
     runs = []
     for phase in (0, 180):
-        runs += [f"alterparam ph2={phase}", "reset" if phase else "", f"tran 2p {number(SETTLE + WINDOW)} 0 5p",
+        runs += [f"alterparam ph2={phase}", "reset" if phase else "", f"tran 2p {number(SETTLE + WINDOW)} 0 {number(MAX_STEP)}",
                  "linearize", "let vif = v(ifp) - v(ifn)", f"wrdata quad_twotone_p{phase}.txt vif"]
     control = "\n".join(line for line in runs if line)
     return preamble("jarmix model: quad, gate network and IF load fed with two tones at DP", setup) + f"""
@@ -530,7 +546,7 @@ xdut VDD 0 EN RFP RFN LOP LON IFP IFN jarmix
 set wr_singlescale
 set wr_vecnames
 save v(ifp) v(ifn) v(rfp) v(rfn) v(xdut.lgp) v(xdut.lgn)
-tran 2p {number(stop)} 0 5p
+tran 2p {number(stop)} 0 {number(MAX_STEP)}
 linearize
 let vif = v(ifp) - v(ifn)
 let vrf = v(rfp) - v(rfn)
