@@ -163,6 +163,8 @@ def s11_note(results):
     if not beyond:
         return text + ", which holds every point."
     points = ", ".join(f"{rf / 1e9:.3g}" for rf in beyond)
+    if len(beyond) == 1:
+        return text + f", so the point at {points} GHz takes the value at the nearer end of the sweep."
     return text + f", so the points at {points} GHz take the value at the nearer end of the sweep."
 
 

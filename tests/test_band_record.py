@@ -92,7 +92,7 @@ def test_complete_runs_make_a_passing_record(tmp_path):
     assert met and not results.failures
     assert "| 2.40 | 2.41 | 9.00 | 9.20 | -0.20 | -0.50 | -0.30 | -0.20 | -11.00 | -10.50 | -0.50 | pass |" in text
     assert "(at 5 GHz)" in text
-    assert "the points at 5.01 GHz take the value at the nearer end of the sweep" in text
+    assert "the point at 5.01 GHz takes the value at the nearer end of the sweep" in text
     assert "extracted cg_pair; schematic bias" in text
     assert "None of the runs failed." in text
     assert "| slow_cold | 9.00 | 8.70 | 0.30 | -0.50 | -0.30 | -0.20 |" in text
