@@ -127,6 +127,7 @@ BAND := build/sim/band
 band: $(PYTHON) merged
 	@test -n "$(CORNERS)" || { echo "no corners read from the limits" >&2; exit 1; }
 	@rm -rf $(BAND) && mkdir -p $(BAND)
+	@printf 'config = %s\ncommit = %s\ncorners = %s\n' $(CONFIG) "$$(git describe --always --dirty)" "$(CORNERS)" > $(BAND)/about
 	@$(PYTHON) bench/band_record.py jobs $(CORNERS) | xargs -P 2 -L 1 sh -c \
 	    'name=$$0; $(SIGNOFF) sim $(CONFIG) "$$@" -j 1 --out $(BAND)/$$name > $(BAND)/$$name.log 2>&1; echo $$? > $(BAND)/$$name.rc'
 	$(PYTHON) bench/band_record.py record $(BAND) $(CORNERS)

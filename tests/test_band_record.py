@@ -62,6 +62,8 @@ def s11_run(folder):
 
 
 def complete(folder, **changes):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "about").write_text(f"config = signoff/jarmix.toml\ncommit = 1a0671a\ncorners = {' '.join(CORNERS)}\n")
     for corner in CORNERS:
         model_run(folder, corner, error_at=changes.get("error_at") if corner == "slow_cold" else None)
     for lo in band_record.TRANSISTOR_LO:
@@ -95,6 +97,7 @@ def test_complete_runs_make_a_passing_record(tmp_path):
     assert "the point at 5.01 GHz takes the value at the nearer end of the sweep" in text
     assert "extracted cg_pair; schematic bias" in text
     assert "None of the runs failed." in text
+    assert "run at commit 1a0671a" in text
     assert "| slow_cold | 9.00 | 8.70 | 0.30 | -0.50 | -0.30 | -0.20 |" in text
 
 
@@ -169,3 +172,12 @@ def test_five_gigahertz_point_is_compared_on_its_own(tmp_path):
         in text
     # 3.01 GHz lies inside the sweep now, and passes
     assert "| 3.00 | 3.01 | 9.00 | 9.20 | -0.20 | -0.50 | -0.30 | -0.20 | -11.00 | -10.50 | -0.50 | pass |" in text
+
+
+def test_record_without_its_about_file_fails(tmp_path):
+    folder = tmp_path / "runs"
+    complete(folder)
+    (folder / "about").unlink()
+    results = band_record.read(folder, CORNERS)
+    with pytest.raises(ValueError, match="about"):
+        band_record.write_table(folder, CORNERS, results, tmp_path / "band.md")
