@@ -98,15 +98,20 @@ Conversion gain is the differential voltage gain from the RF pins to the IF at R
 
 ## Band sweeps
 
-The model runs its block extraction at 12 LO points from 0.8 to 3 GHz, with RF 10 MHz above the LO, at every sign-off corner, and the two-tone bench runs with its LO moved to 0.8, 2.4 and 3 GHz at typical (`make band` at 619b3be, runs in `build/sim/band`, extracted core). The record with every point is `doc/records/band.md`.
+The model runs its block extraction at 22 LO points from 0.8 to 5 GHz, with RF 10 MHz above the LO, at every sign-off corner, and the two-tone bench runs with its LO moved to 0.8, 2.4, 3 and 5 GHz at typical (`make band`, runs at 0848571 in `build/sim/band`, merged extraction of the core). The record with every point is `doc/records/band.md`. The specification's band ends at 3 GHz, and the figures at 5 GHz are the project's own.
 
 | LO (GHz), typical | Gain, model / transistors (dB) | IIP3, model / transistors (dBm) | S11, model / transistors (dB) | DSB NF, model estimate (dB) |
 |---|---|---|---|---|
-| 0.8 | 8.38 / 8.76 | -0.66 / 0.00 | -10.98 / -10.98 | 9.28 |
-| 2.4 | 8.83 / 9.00 | -0.59 / -0.29 | -11.20 / -11.20 | 9.34 |
-| 3.0 | 8.71 / 8.78 | -0.52 / -0.45 | -10.46 / -10.47 at 3 GHz | 9.49 |
+| 0.8 | 8.49 / 8.86 | -0.62 / 0.08 | -11.02 / -10.96 | 9.25 |
+| 2.4 | 8.99 / 9.19 | -0.56 / -0.14 | -11.44 / -11.38 | 9.28 |
+| 3.0 | 8.91 / 9.03 | -0.51 / -0.28 | -10.78 / -10.73 | 9.40 |
+| 5.0 | 8.39 / 8.25 | -0.16 / -0.48 | -8.54 / -8.52 at 5 GHz | 10.00 |
 
-The model meets the transistor points within 0.38 dB of gain, 0.67 dB of IIP3 and 0.01 dB of S11. Over the band at typical the model's gain stays between 8.38 and 8.87 dB, IIP3 between -0.68 and -0.52 dBm and the DSB noise figure between 9.21 and 9.49 dB. At 2.4 GHz at the other corners the model's IIP3 reads -1.29, -0.58 and -0.70 dBm at slow_cold, slow_hot and fast_hot against -2.00, -0.83 and -0.63 dBm from the transistors. The noise figure is an estimate from .noise of the input stage and quad plus a quasi-static switching term, because ngspice has no periodic noise analysis.
+The model meets the transistor points within 0.37 dB of gain, 0.69 dB of IIP3 and 0.06 dB of S11. Over 0.8 to 5 GHz at typical the model's gain stays between 8.39 and 9.02 dB, IIP3 between -0.64 and -0.16 dBm and the DSB noise figure between 9.17 and 10.00 dB. At 2.4 GHz at the other corners the model's IIP3 reads -1.00, -0.59 and -0.69 dBm at slow_cold, slow_hot and fast_hot against -1.60, -0.56 and -0.57 dBm from the transistors. The noise figure is an estimate from .noise of the input stage and quad plus a quasi-static switching term, because ngspice has no periodic noise analysis.
+
+The S11 bench, with the quad at the LO crossing, reads at worst -8.52, -8.32, -8.19 and -7.96 dB over 0.8 to 5 GHz at typical, slow_cold, slow_hot and fast_hot (`signoff sim signoff/jarmix.toml s11 --corner C` at 0d24ed6, merged extraction), each at 5 GHz.
+
+With the LO at 5 GHz, `make band5` (runs at 0a48c08, merged extraction, record `doc/records/band5.md`) gives IIP2 of +45.30 dBm worst of signoff's 8 seeds at typical, and over the 17 crossings gain of at least 6.17 dB (ss_bcs_low_hot) and IIP3 of at least -2.15 dBm (ff_wcs_low_hot), without mismatch.
 
 ![Model gain against RF frequency, with the transistor points](band_gain.png)
 

@@ -329,6 +329,33 @@ Gain keeps 1.10 dB at its worst crossing. IIP3 keeps 0.81 dB at ff_wcs_low_hot, 
 
 More bias current helps the slow corners, where the quad takes the whole input current, but squeezes the stack at 1.08 V and takes quad current away at ff_wcs_low_hot. Less headroom gives the quad more current and costs more through the switches than it gains, and the LO swing is not what limits. At 1.08 V the load drop and the switch headroom trade gain against IIP3 directly, so none of the three reaches 1 dB at ff_wcs_low_hot without giving up margin elsewhere. The circuit stays as it was, and the miss is listed in `signoff/pending` as `crossing_margins` with these figures.
 
+## Band to 5 GHz
+
+The band is extended to 5 GHz with the circuit unchanged, and every figure below comes from the merged extraction of the core with the other leaves schematic.
+
+**S11.** The S11 bench sweeps 0.8 to 5 GHz on the same 10 MHz grid (421 points) and prints three figures: `s11_max_db`, the worst over 0.8 to 3 GHz that the sign-off row reads, `s11_5g_max_db`, the worst over 0.8 to 5 GHz, and `s11_at_5g_db`. The old deck and the new one give the same `s11_max_db` at typical to the printed digits (-10.74108 dB, `signoff sim signoff/jarmix.toml s11 --corner typical`, with the deck of 0d24ed6 and with an edited copy of the deck before it). At every corner the worst up to 5 GHz is the value at 5 GHz (`signoff sim signoff/jarmix.toml s11 --corner C` at 0d24ed6):
+
+| Corner | Worst 0.8 to 3 GHz (dB) | Worst 0.8 to 5 GHz (dB) | At 5 GHz (dB) |
+|---|---|---|---|
+| typical | -10.74 | -8.52 | -8.52 |
+| slow_cold | -11.38 | -8.32 | -8.32 |
+| slow_hot | -11.16 | -8.19 | -8.19 |
+| fast_hot | -8.88 | -7.96 | -7.96 |
+
+**The model at 5 GHz.** Each model point puts the RF 10 MHz above its LO, its .ac grid at 1 to 5 times the RF (25.05 GHz at 5 GHz), the third-order network at 2f2 - f1, 2f1 + f2, 2f1, 2f2 and f1 + f2, and the quad's two-tone run over the same 50 ns settle and 100 ns window as the two-tone bench. `model.decks.check_plan` refuses a point whose window does not hold whole periods of the LO and of both tones, or whose 5 ps step bound leaves fewer than 40 steps in an LO period. The band's 22 points pass, and 5 GHz sits exactly at 40 steps. The step bound was checked at 5 GHz and typical with half the step on edited copies under `build/` (2.5 ps): the two-tone bench moved by +0.001 dB of gain, -0.02 dB of IIP3 and -0.07 dB of IIP2 (8.25 dB, -0.50 dBm and +56.61 dBm), and the model's 5 GHz point by under 0.001 dB of gain and -0.01 dB of IIP3. At 5 GHz the model reads 8.39 dB, -0.16 dBm and -8.54 dB against 8.25 dB, -0.48 dBm and -8.52 dB from the transistors.
+
+**Crossings and seeds.** `make band5` runs outside CI and writes `doc/records/band5.md`: IIP2 over signoff's 8 seeds at typical with the LO at 5 GHz, and gain and IIP3 at the 17 corners of the crossing configuration at LO 5 GHz and 2.4 GHz, two simulations at a time. The 2.4 GHz figures are run by the same target rather than read from a `make crossings` run, so that one record holds both LOs from one commit and one netlist. The run at 0a48c08 took 33 minutes of wall time (43 two-tone pairs of 64 to 80 s of CPU each) and gave:
+
+| Figure | Worst | Where | Margin (dB) | Against the 1 dB aim (dB) |
+|---|---|---|---|---|
+| Gain at LO 5 GHz (dB), at least 6 | 6.17 | ss_bcs_low_hot | +0.17 | -0.83 |
+| IIP3 at LO 5 GHz (dBm), at least -3 | -2.15 | ff_wcs_low_hot | +0.85 | -0.15 |
+| Gain at LO 2.4 GHz (dB), at least 6 | 7.10 | ss_bcs_low_hot | +1.10 | +0.10 |
+| IIP3 at LO 2.4 GHz (dBm), at least -3 | -2.19 | ff_wcs_low_hot | +0.81 | -0.19 |
+| IIP2 at LO 5 GHz (dBm), worst of 8, at least +40 | +45.30 | seed 2 | +5.30 | |
+
+Every row holds at 5 GHz, but the gain at ss_bcs_low_hot (and ss_wcs_low_hot, +0.75 dB) and IIP3 at ff_wcs_low_hot keep less than the 1 dB aim. No lever has been tried yet, so the band's gain and IIP3 aims stay open.
+
 ## Wake-up characterisation
 
 Wake-up was characterised with EN toggled, rising at 20 ns, falling at 320 ns and rising again at 420 ns, at the four sign-off corners on the extracted core (`make wakeup-records` at 688a619) and at typical and the 16 crossings on the schematic (`make wakeup-crossings` at c220a6d). The generated tables are `doc/records/wakeup.md` and `doc/records/wakeup_crossings.md`, and the envelope plot is `doc/wakeup_envelope.png`.
@@ -405,7 +432,7 @@ The model (`model/`) predicts conversion gain, the DSB noise figure and IIP3 fro
 
 On the schematic (runs of `signoff sim ... model` in the model's own work, before the layout keys), the model's gain minus the transistors' was -0.17, -0.42, -0.28 and +0.02 dB at typical, slow_cold, slow_hot and fast_hot, and the DSB noise figure 9.1, 8.3, 9.3 and 9.5 dB. On the extracted core at typical it is -0.22 dB (8.83 against 9.05 dB) and 9.34 dB (`signoff sim signoff/jarmix.toml model --corner typical`, at c2dd4bc). The noise budget at typical, in shares of the IF output noise: switches 33 %, IF load rppd 15 %, sinks 14 %, bleed sources 14 %, the source in the signal bands 12 %, input pair 9 %, injector 2 %, and the bias and LO port under 1 %, since their noise reaches the quad as common mode. The plan expected about 13 dB.
 
-**IIP3 and the band.** The model's IIP3 adds the input stage and the quad, and reads the 5 IF bin as the two-tone bench does. The input stage is a Volterra series of the input device and sink, from a DC sweep over the SP-DP plane, in the .ac network of the whole mixer at rest. That network is common mode at f2 - f1 and at the sums, where the device degenerates itself to about 1/gm, and alone it reads +6.7 dBm at typical. The quad's own products come from a two-tone run of the quad block fed with the input stage's current (+2.1 dBm alone), because the quasi-static dependence of the switching function on the tail current accounts for almost none of them. The model reads -0.59, -1.29, -0.58 and -0.70 dBm at typical, slow_cold, slow_hot and fast_hot, against -0.29, -2.00, -0.83 and -0.63 dBm from the two-tone bench on the extracted core. The injector's IM2 current and the VG motion are left out, and the input network is taken at rest. `make band` (at 619b3be, `doc/records/band.md`) runs the model at 12 LO points from 0.8 to 3 GHz at every corner and the two-tone bench at 0.8, 2.4 and 3 GHz at typical: the model's gain is within 0.38 dB of the transistors at all three points, IIP3 within 0.67 dB and S11 within 0.01 dB. The quad's two-tone run adds about 21 s of CPU to the `model` bench a corner, and is one more way for the `model_cg` row to fail.
+**IIP3 and the band.** The model's IIP3 adds the input stage and the quad, and reads the 5 IF bin as the two-tone bench does. The input stage is a Volterra series of the input device and sink, from a DC sweep over the SP-DP plane, in the .ac network of the whole mixer at rest. That network is common mode at f2 - f1 and at the sums, where the device degenerates itself to about 1/gm, and alone it reads +6.7 dBm at typical. The quad's own products come from a two-tone run of the quad block fed with the input stage's current (+2.1 dBm alone), because the quasi-static dependence of the switching function on the tail current accounts for almost none of them. The model reads -0.59, -1.29, -0.58 and -0.70 dBm at typical, slow_cold, slow_hot and fast_hot, against -0.29, -2.00, -0.83 and -0.63 dBm from the two-tone bench on the extracted core. The injector's IM2 current and the VG motion are left out, and the input network is taken at rest. `make band` (runs at 0848571, `doc/records/band.md`) runs the model at 22 LO points from 0.8 to 5 GHz at every corner and the two-tone bench at 0.8, 2.4, 3 and 5 GHz at typical, on the merged extraction: the model's gain is within 0.37 dB of the transistors at all four points, IIP3 within 0.69 dB and S11 within 0.06 dB (section Band to 5 GHz). The quad's two-tone run adds about 21 s of CPU to the `model` bench a corner, and is one more way for the `model_cg` row to fail.
 
 **IIP2 against mismatch.** The command bench `model_iip2` (`model/iip2_bench.py`) builds a linear model of the two parts of the 20 MHz bin, f2 - f1 and 2f1 - 2LO, from block runs on the netlist that the sign-off simulates:
 
