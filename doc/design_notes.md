@@ -425,7 +425,7 @@ Gain keeps at least 1.01 dB above its row at every crossing at both LO frequenci
 
 Every binding row holds. Against the sign-off run at 7e447a8 IIP2 moves from +47.00 to +46.90 dBm, the gain rises by 0.38 to 1.07 dB, IIP3 falls by 0.14 to 0.38 dB, S11 at fast_hot moves from -8.88 to -8.28 dB, and wake-up at slow_cold from 104 to 111 ns. The input pair's margin gains 5 to 13 mV at every 1.08 V corner, and the sink loses 3 to 4 mV. The model's input gm at typical is 30.1 mS against 25.8 mS before.
 
-**Drawing it.** In `layout/cg_pair.py` only IN_L changes, from 0.18 to 0.13, for the 48 fingers of the input pair and its dummies, so IN_PITCH falls from 0.56 to 0.51 um and the input row, with it the cell, narrows by 52 pitches of 0.05 um (2.6 um). The fingers, islands, drain and source columns and the sinks stay as drawn. Until the leaf is drawn so, `make merged` stops, because no drawn finger matches the schematic's length. Once it is drawn, the leaf needs its DRC and LVS in its own configuration, and the runs above must be repeated on its merged extraction, because the shorter row moves the DP and SP wiring.
+**Drawing it.** In `layout/cg_pair.py` IN_L goes from 0.18 to 0.13 um for the 48 fingers of the input pair and its dummies, so IN_PITCH falls from 0.56 to 0.51 um and the input row shortens by 2.6 um. The sink rows are then the longer ones. Narrowing the cell with the input row put the sinks on the ring's poly and contacts (DRC of `signoff run signoff/cg_pair.toml` failed on Gat.f, Cnt.f and the ContBar rules at both ends), so the cell keeps its outline and the input row is centred over the sinks. The leaf then passed DRC, LVS and its row (`signoff run signoff/cg_pair.toml` at 8e64967, SIGNOFF PASS, 1037 um2). On its merged extraction (`signoff sim signoff/jarmix.toml twotone --samples 0` and `signoff sim crossings/jarmix_crossings.toml twotone --corner ss_bcs_low_hot,ff_wcs_low_hot --samples 0`, at 8e64967 with the symmetric quad) gain is 9.54, 8.69, 8.59 and 9.84 dB at typical, slow_cold, slow_hot and fast_hot (8.57, 7.54, 7.38 and 8.98 dB with the LO at 5 GHz), and at the two worst crossings 7.89 dB (ss_bcs_low_hot) and IIP3 -2.48 dBm (ff_wcs_low_hot), as on the edited copy.
 
 ## Band to 5 GHz
 
