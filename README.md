@@ -1,6 +1,6 @@
 # jarmix-sg13
 
-jarmix is a double-balanced active downconversion mixer for a duty-cycled wideband zero-IF receiver on IHP SG13G2. It covers 0.8 to 3 GHz from a 1.2 V supply, with an enable pin for fast wake-up. The RF input is an inductorless common-gate NMOS pair matched by its own transconductance. A pseudo-differential auxiliary pair senses the input voltage, and a PMOS mirror injects its even-order current into the input pair's drains to cancel the common-mode IM2 that the switching quad would leak to the IF. PMOS bleed sources carry the part of the input current that the quad's headroom leaves: a loop in the bias around a one-24th replica of a core side holds the IF common mode about 0.3 V above DP, so the quad carries what its load can drop at every corner and crossing. The technique follows the IM2 injection of "A Wideband Low-Noise Inductorless CMOS Active Mixer With Improved Linearity" (H. Abbasi, M. Yavari), Section II.B.
+jarmix is a double-balanced active downconversion mixer for a duty-cycled wideband zero-IF receiver on IHP SG13G2. It covers 0.8 to 3 GHz from a 1.2 V supply, and its band reaches 5 GHz with rows of the project's own, with an enable pin for fast wake-up. The RF input is an inductorless common-gate NMOS pair matched by its own transconductance. A pseudo-differential auxiliary pair senses the input voltage, and a PMOS mirror injects its even-order current into the input pair's drains to cancel the common-mode IM2 that the switching quad would leak to the IF. PMOS bleed sources carry the part of the input current that the quad's headroom leaves: a loop in the bias around a one-24th replica of a core side holds the IF common mode about 0.3 V above DP, so the quad carries what its load can drop at every corner and crossing. The technique follows the IM2 injection of "A Wideband Low-Noise Inductorless CMOS Active Mixer With Improved Linearity" (H. Abbasi, M. Yavari), Section II.B.
 
 Every device is sg13_lv MOS, rppd or cap_cmim. The circuits are hand-written SPICE subcircuits under `ip/`, one leaf a file.
 
@@ -86,7 +86,7 @@ make test    # layout, pytest, then signoff run on every configuration in signof
 
 The two-tone conditions (LO, tone offsets, levels, settle time and window) are written once, in `bench/twotone_conditions.sp`, which the decks include and `jarmix.twotone` and the model read.
 
-`.ci/run` installs what these need (apt packages and a venv with the Python packages) and then calls `make test`. `make vth`, `make im2` and `make target` run the design benches (the Vth(L) sweep, the IM2 block bench, and the IM2 target diagnostic on signoff's 8 seeds with its fit), which no row uses. `make target FIT=--write` also moves the diagnostic's point to the fitted one. `make wakeup-records` runs the wake-up with EN toggled twice at each corner and writes its record (`make wakeup-crossings` the same at the crossings), `make iip2-records` the model's IIP2 against mismatch over 1,000 seeds against the transistor samples of a sign-off run, `make band` the model's band sweep with its transistor points, `make datasheet` the datasheet's generated tables and plots, `make toggle` the older toggle runs into their own folders, `make ramps` the start-up with 1 us and 100 us supply ramps at each corner and its record, and `make crossings` every row of `crossings/jarmix_crossings.toml` on the merged extraction at the 16 crossings of the specification's ranges, outside CI.
+`.ci/run` installs what these need (apt packages and a venv with the Python packages) and then calls `make test`. `make vth`, `make im2` and `make target` run the design benches (the Vth(L) sweep, the IM2 block bench, and the IM2 target diagnostic on signoff's 8 seeds with its fit), which no row uses. `make target FIT=--write` also moves the diagnostic's point to the fitted one. `make wakeup-records` runs the wake-up with EN toggled twice at each corner and writes its record (`make wakeup-crossings` the same at the crossings), `make iip2-records` the model's IIP2 against mismatch over 1,000 seeds against the transistor samples of a sign-off run, `make band` the model's band sweep from 0.8 to 5 GHz with its transistor points, `make band5` IIP2 on signoff's 8 seeds with the LO at 5 GHz and gain and IIP3 at every crossing at 2.4 and 5 GHz, with its record `doc/records/band5.md`, `make datasheet` the datasheet's generated tables and plots, `make toggle` the older toggle runs into their own folders, `make ramps` the start-up with 1 us and 100 us supply ramps at each corner and its record, and `make crossings` every row of `crossings/jarmix_crossings.toml` on the merged extraction at the 16 crossings of the specification's ranges, outside CI.
 
 ## Repository
 
@@ -94,7 +94,7 @@ The two-tone conditions (LO, tone offsets, levels, settle time and window) are w
 |---|---|
 | `ip/` | the top and its seven leaves |
 | `bench/` | ngspice testbenches and the scripts that measure their records |
-| `jarmix/` | measurement code (phasors, two-tone conditions and split, wake-up timing, Vth, IM2 block), the finger merge of the drawn leaves' extraction, and the record writers' shared helpers |
+| `jarmix/` | measurement code (phasors, two-tone conditions and split, wake-up timing, Vth, IM2 block), the finger merge of the drawn leaves' extraction, the coupling table of a drawn leaf's signal nets, and the record writers' shared helpers |
 | `model/` | the Python model of gain, noise, IIP3 and IIP2 against mismatch, with its command benches and record scripts |
 | `tests/` | pytest tests, with the records that the project writes in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
