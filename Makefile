@@ -137,12 +137,13 @@ band: $(PYTHON) merged
 # configuration with the LO at 5 GHz and at 2.4 GHz, two simulations at a time. The record is written in any case and
 # names each run that failed or row that was missed; the target fails with it.
 BAND5 := build/sim/band5
+BAND5_JOBS ?= 2
 
 band5: $(PYTHON) merged
 	@rm -rf $(BAND5) && mkdir -p $(BAND5)
 	@printf 'config = %s %s\ncommit = %s\ncorners = %s\n' $(CONFIG) $(CROSSINGS) "$$(git describe --always --dirty)" \
 	    "$$($(PYTHON) bench/band5_record.py corners)" > $(BAND5)/about
-	@$(PYTHON) bench/band5_record.py jobs | xargs -P 2 -L 1 sh -c \
+	@$(PYTHON) bench/band5_record.py jobs | xargs -P $(BAND5_JOBS) -L 1 sh -c \
 	    'name=$$0; $(SIGNOFF) sim "$$@" -j 1 --out $(BAND5)/$$name > $(BAND5)/$$name.log 2>&1; echo $$? > $(BAND5)/$$name.rc'
 	$(PYTHON) bench/band5_record.py record $(BAND5)
 
