@@ -442,17 +442,17 @@ The band is extended to 5 GHz with the circuit unchanged, and every figure below
 
 **The model at 5 GHz.** Each model point puts the RF 10 MHz above its LO, its .ac grid at 1 to 5 times the RF (25.05 GHz at 5 GHz), the third-order network at 2f2 - f1, 2f1 + f2, 2f1, 2f2 and f1 + f2, and the quad's two-tone run over the same 50 ns settle and 100 ns window as the two-tone bench. `model.decks.check_plan` refuses a point whose window does not hold whole periods of the LO and of both tones, or whose 5 ps step bound leaves fewer than 40 steps in an LO period. The band's 22 points pass, and 5 GHz sits exactly at 40 steps. The step bound was checked at 5 GHz and typical with half the step on edited copies under `build/` (2.5 ps): the two-tone bench moved by +0.001 dB of gain, -0.02 dB of IIP3 and -0.07 dB of IIP2 (8.25 dB, -0.50 dBm and +56.61 dBm), and the model's 5 GHz point by under 0.001 dB of gain and -0.01 dB of IIP3. At 5 GHz the model reads 8.39 dB, -0.16 dBm and -8.54 dB against 8.25 dB, -0.48 dBm and -8.52 dB from the transistors.
 
-**Crossings and seeds.** `make band5` runs outside CI and writes `doc/records/band5.md`: IIP2 over signoff's 8 seeds at typical with the LO at 5 GHz, and gain and IIP3 at the 17 corners of the crossing configuration at LO 5 GHz and 2.4 GHz, two simulations at a time. The 2.4 GHz figures are run by the same target rather than read from a `make crossings` run, so that one record holds both LOs from one commit and one netlist. The run at 0a48c08 took 33 minutes of wall time (43 two-tone pairs of 64 to 80 s of CPU each) and gave:
+**Crossings and seeds.** `make band5` runs outside CI and writes `doc/records/band5.md`: IIP2 over signoff's 8 seeds at typical with the LO at 5 GHz, and gain and IIP3 at the 17 corners of the crossing configuration at LO 5 GHz and 2.4 GHz, two simulations at a time. The 2.4 GHz figures are run by the same target rather than read from a `make crossings` run, so that one record holds both LOs from one commit and one netlist. The first run, at 0a48c08 with the old quad and the input pair at L 0.18 um, took 33 minutes of wall time (43 two-tone pairs of 64 to 80 s of CPU each). The run at 69f708f, with the symmetric quad and the input pair at L 0.13 um (section Margin at 1.08 V), three simulations at a time, gave:
 
-| Figure | Worst | Where | Margin (dB) | Against the 1 dB aim (dB) |
-|---|---|---|---|---|
-| Gain at LO 5 GHz (dB), at least 6 | 6.17 | ss_bcs_low_hot | +0.17 | -0.83 |
-| IIP3 at LO 5 GHz (dBm), at least -3 | -2.15 | ff_wcs_low_hot | +0.85 | -0.15 |
-| Gain at LO 2.4 GHz (dB), at least 6 | 7.10 | ss_bcs_low_hot | +1.10 | +0.10 |
-| IIP3 at LO 2.4 GHz (dBm), at least -3 | -2.19 | ff_wcs_low_hot | +0.81 | -0.19 |
-| IIP2 at LO 5 GHz (dBm), worst of 8, at least +40 | +45.30 | seed 2 | +5.30 | |
+| Figure | 0a48c08 | 69f708f | Where | Margin at 69f708f (dB) | Against the 1 dB aim (dB) |
+|---|---|---|---|---|---|
+| Gain at LO 5 GHz (dB), at least 6 | 6.17 | 6.93 | ss_bcs_low_hot | +0.93 | -0.07 |
+| IIP3 at LO 5 GHz (dBm), at least -3 | -2.15 | -2.48 | ff_wcs_low_hot | +0.52 | -0.48 |
+| Gain at LO 2.4 GHz (dB), at least 6 | 7.10 | 7.89 | ss_bcs_low_hot | +1.89 | +0.89 |
+| IIP3 at LO 2.4 GHz (dBm), at least -3 | -2.19 | -2.48 | ff_wcs_low_hot | +0.52 | -0.48 |
+| IIP2 at LO 5 GHz (dBm), worst of 8, at least +40 | +45.30 | +46.16 | seed 2, then seed 5 | +6.16 | |
 
-Every row holds at 5 GHz, but the gain at ss_bcs_low_hot (and ss_wcs_low_hot, +0.75 dB) and IIP3 at ff_wcs_low_hot keep less than the 1 dB aim. No lever has been tried yet, so the band's gain and IIP3 aims stay open.
+Every row holds at 5 GHz. The gain at ss_bcs_low_hot with the LO at 5 GHz keeps 0.93 dB, 0.08 dB less than on the edited copy of the margin work, because the symmetric quad adds about 0.05 dB of loss there, and IIP3 at ff_wcs_low_hot keeps 0.52 dB at both LOs. Both are listed in `signoff/pending` as `crossing_margins` after the three recorded attempts of section Margin at 1.08 V.
 
 ## Wake-up characterisation
 
