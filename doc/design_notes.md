@@ -452,7 +452,7 @@ The band is extended to 5 GHz with the circuit unchanged, and every figure below
 | IIP3 at LO 2.4 GHz (dBm), at least -3 | -2.19 | -2.48 | ff_wcs_low_hot | +0.52 | -0.48 |
 | IIP2 at LO 5 GHz (dBm), worst of 8, at least +40 | +45.30 | +46.16 | seed 2, then seed 5 | +6.16 | |
 
-Every row holds at 5 GHz. The gain at ss_bcs_low_hot with the LO at 5 GHz keeps 0.93 dB, 0.08 dB less than on the edited copy of the margin work, because the symmetric quad adds about 0.05 dB of loss there, and IIP3 at ff_wcs_low_hot keeps 0.52 dB at both LOs. Both are listed in `signoff/pending` as `crossing_margins` after the three recorded attempts of section Margin at 1.08 V.
+Every row holds at 5 GHz. The gain at ss_bcs_low_hot with the LO at 5 GHz keeps 0.93 dB, 0.08 dB less than on the edited copy of the margin work, which still had the old quad (the symmetric quad costs 0.06 dB of gain at 5 GHz at typical, section Layout), and IIP3 at ff_wcs_low_hot keeps 0.52 dB at both LOs. Both are listed in `signoff/pending` as `crossing_margins` after the three recorded attempts of section Margin at 1.08 V.
 
 ## Wake-up characterisation
 
