@@ -16,7 +16,7 @@ OTHER_CONFIGS = $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 SIM_LOG := build/sim/twotone_typical.log
 CORNERS = $(shell $(PYTHON) -c 'import tomllib; print(*(c["name"] for c in tomllib.load(open("signoff/jarmix.limits.toml", "rb"))["corner"]))')
 
-.PHONY: test merged sim vth im2 target toggle wakeup-records wakeup-crossings ramps crossings iip2-records band datasheet layout pictures clean
+.PHONY: test merged sim vth im2 target trim toggle wakeup-records wakeup-crossings ramps crossings iip2-records band datasheet layout pictures clean
 
 test: $(PYTHON) merged
 	@status=0; $(PYTHON) -m pytest -q tests || status=$$?; \
@@ -48,6 +48,21 @@ im2: $(PYTHON)
 target: $(PYTHON)
 	$(SIGNOFF) sim $(CONFIG) im2_target --corner typical --samples 8 -j 8 --out build/sim/im2_target
 	$(PYTHON) bench/im2_target_fit.py build/sim/im2_target/spec/im2_target $(FIT)
+
+# IIP2 TRIM
+# The trim search on signoff's 8 seeds at typical writes each seed's code to bench/trim_codes.txt and its record;
+# the trimmed rows then run with those codes at typical and at the corners that reuse them
+TRIM_RUNS := build/sim/trim
+TRIM_CORNERS := typical slow_cold fast_hot
+
+trim: $(PYTHON) merged
+	@rm -rf $(TRIM_RUNS) && mkdir -p $(TRIM_RUNS)
+	$(SIGNOFF) sim $(CONFIG) trim_search --corner typical --samples 8 -j 2 --out $(TRIM_RUNS)/search
+	$(PYTHON) -m jarmix.trim codes $(TRIM_RUNS)/search/spec/trim_search bench/trim_codes.txt --record doc/records/trim.md \
+	    --about "make trim at $$(git describe --always --dirty), typical, signoff's 8 seeds"
+	@status=0; for corner in $(TRIM_CORNERS); do \
+	    $(SIGNOFF) sim $(CONFIG) trimmed --corner $$corner --samples 8 -j 2 --out $(TRIM_RUNS)/$$corner || status=1; \
+	done; exit $$status
 
 # EN toggled twice in one run, at each corner
 toggle: $(PYTHON)

@@ -19,7 +19,8 @@ rifn IFN vcm 5k
 cifp IFP 0 2p
 cifn IFN 0 2p
 
-xdut VDD 0 EN RFP RFN LOP LON IFP IFN jarmix
+.include bench/trim_pins.sp
+xdut VDD 0 EN RFP RFN LOP LON IFP IFN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIMS jarmix
 
 * PROBE
 * An AC current into FR. The second run holds VBP to VDD with 1 F, which zeroes the bleed's controlled current and

@@ -12,7 +12,8 @@ jarmix IM2 target diagnostic: ideal IM2 paths into DP and DN on the no-injection
 .include bench/twotone_sources.sp
 
 .param on=0 dlf=0 dhf=0
-xdut VDD 0 EN RFP RFN LOP LON IFP IFN jarmix_target
+.include bench/trim_pins.sp
+xdut VDD 0 EN RFP RFN LOP LON IFP IFN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIMS jarmix_target
 + lf_re={on * (p_lf_re + dlf)} lf_im={on * p_lf_im} hf_re={on * (p_hf_re + dhf)} hf_im={on * p_hf_im}
 
 .control

@@ -10,7 +10,8 @@ ren ens EN 50
 
 .include bench/wakeup_sources.sp
 
-xdut VDD 0 EN RFP RFN LOP LON IFP IFN jarmix
+.include bench/trim_pins.sp
+xdut VDD 0 EN RFP RFN LOP LON IFP IFN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIMS jarmix
 
 .control
 set wr_singlescale

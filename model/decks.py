@@ -3,6 +3,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from jarmix.trim import PINS as TRIM_PINS
 from jarmix.twotone import IF1, IF2, LO, LO_AMPLITUDE, RF_AMPLITUDE, SETTLE, WINDOW
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -13,6 +14,7 @@ HARMONICS = 5  # the RF grid runs n * RF for n = 1 to HARMONICS
 PROBED = ("SP", "SN", "DP", "DN", "VBLO", "VG", "VBN")
 SWEEP_LO = 0.8  # switching sweep of the differential gate voltage, +- V
 CYCLE_PHASES = 16  # quasi-static points in a quarter LO period
+TRIM_ZERO = " ".join("0" for _ in TRIM_PINS)  # every TRIM pin at VSS, the untrimmed loads
 
 
 @dataclass(frozen=True)
@@ -121,7 +123,7 @@ def mixer_rest(setup, frequencies=TODAY):
     return preamble("jarmix model: operating point, SP and DP admittances and input-stage noise, LO at rest",
                     setup) + probe + SUPPLY + BASEBAND + f"""
 {REST_PORTS}
-xdut VDD 0 EN RFP RFN LOP LON IFP IFN {' '.join(PROBED)} jarmix_probe
+xdut VDD 0 EN RFP RFN LOP LON IFP IFN {TRIM_ZERO} {' '.join(PROBED)} jarmix_probe
 
 .control
 set filetype=ascii
@@ -440,7 +442,7 @@ icsn 0 SN dc 0 ac 0
 icdp 0 DP dc 0 ac 0
 icdn 0 DN dc 0 ac 0
 
-xdut VDD 0 EN RFP RFN LOP LON IFP IFN {' '.join(PROBED)} jarmix_probe
+xdut VDD 0 EN RFP RFN LOP LON IFP IFN {TRIM_ZERO} {' '.join(PROBED)} jarmix_probe
 
 .control
 set filetype=ascii
@@ -524,7 +526,7 @@ vlon losn 0 sin(0 {number(-LO_AMPLITUDE)} {number(frequencies.lo)} 0 0 0)
 rlop losp LOP 50
 rlon losn LON 50
 
-xdut VDD 0 EN RFP RFN LOP LON IFP IFN jarmix
+xdut VDD 0 EN RFP RFN LOP LON IFP IFN {TRIM_ZERO} jarmix
 
 .control
 set wr_singlescale

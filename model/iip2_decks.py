@@ -2,7 +2,7 @@ import math
 import re
 
 from jarmix.twotone import IF1, IF2, LO, LO_AMPLITUDE, RF_AMPLITUDE, SETTLE, WINDOW
-from model.decks import BASEBAND, SUPPLY, number, preamble
+from model.decks import BASEBAND, SUPPLY, TRIM_ZERO, number, preamble
 
 TONE1 = LO + IF1
 TONE2 = LO + IF2
@@ -72,7 +72,7 @@ vhn DN 0 dc {number(v_dp)} ac 0
 vqp DPQ 0 dc {number(v_dp)}
 vqn DNQ 0 dc {number(v_dp)}
 
-xdut VDD 0 EN RFP RFN LOP LON IFP IFN SP SN AP AN DP DN DPQ DNQ jarmix_held
+xdut VDD 0 EN RFP RFN LOP LON IFP IFN {TRIM_ZERO} SP SN AP AN DP DN DPQ DNQ jarmix_held
 
 .control
 set filetype=ascii
@@ -225,7 +225,7 @@ rsp RFP 0 50
 rsn RFN 0 50
 rlop LOP 0 50
 rlon LON 0 50
-xdut VDD 0 EN RFP RFN LOP LON IFP IFN jarmix
+xdut VDD 0 EN RFP RFN LOP LON IFP IFN {TRIM_ZERO} jarmix
 
 .control
 op

@@ -73,7 +73,7 @@ def test_probe_top_refuses_unknown_nets():
 
 def test_probe_of_the_real_top():
     text = decks.probe_top(decks.TOP.read_text())
-    assert text.startswith(".subckt jarmix_probe VDD VSS EN RFP RFN LOP LON IFP IFN SP SN DP DN")
+    assert text.startswith(".subckt jarmix_probe VDD VSS EN RFP RFN LOP LON IFP IFN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIMS SP SN DP DN")
 
 
 # NGSPICE
