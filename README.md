@@ -26,8 +26,10 @@ EN --> +------+ VG,VBN -> cg_pair  |                      ^ VBLO              |
 | RFP, RFN | input | RF, 100 ohm differential, DC-blocked on chip |
 | LOP, LON | input | LO, 2.4 GHz, 0.8 V peak-to-peak differential, AC-coupled |
 | IFP, IFN | output | IF, drives 5 kohm and 2 pF per side |
+| TRIM0 to TRIM5 | input | CMOS, static, IIP2 trim magnitude (TRIM0 the least step, 0.05 % of one IF load's conductance); no current with EN low |
+| TRIMS | input | CMOS, static, trim sign: low trims the IFP load, high the IFN load |
 
-The top subcircuit is `jarmix VDD VSS EN RFP RFN LOP LON IFP IFN` in `ip/jarmix.sp`.
+The top subcircuit is `jarmix VDD VSS EN RFP RFN LOP LON IFP IFN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIMS` in `ip/jarmix.sp`. Every TRIM pin at VSS is code 0, the untrimmed circuit.
 
 ## Results
 
@@ -48,6 +50,8 @@ All figures below come from one `signoff run signoff/jarmix.toml` at commit 7e44
 | Model gain minus transistor gain (dB) | within 1 | -0.25 | -0.47 | -0.34 | -0.07 | met |
 | DSB noise figure, model estimate (dB) | at most 14 (stretch) | 9.28 | 8.49 | 9.48 | 9.64 | met |
 | Power-down current, every source (uA) | at most 2 (stretch) | 0.04 | 0.12 | 0.18 | 1.76 | met |
+| IIP2 trimmed, worst of 8 (dBm) | at least +60 (project's own) | +55.24 | | | | missed; trim search at a8159c5, merged extraction, not the sign-off run; one real code cannot null both parts of the 20 MHz bin on every seed (design notes, section IIP2 trim) |
+| IIP2 trimmed with the typical codes, worst of 8 (dBm) | at least +55 (project's own) | | not run | | not run | pending |
 | Bleed loop phase margin (deg) | at least 45 (project's own) | 92 | loop off | 105 | 71 | met |
 | Stack margins, sink / input pair / switch / VBLO (mV) | at least 50 (project's own, stretch) | 43 / 21 / 134 / 67 | 27 / -10 / 252 / 39 | -7 / -26 / 134 / 19 | 63 / 79 / 110 / 86 | missed at 1.08 V and typical (design notes) |
 
@@ -86,7 +90,7 @@ make test    # layout, pytest, then signoff run on every configuration in signof
 
 The two-tone conditions (LO, tone offsets, levels, settle time and window) are written once, in `bench/twotone_conditions.sp`, which the decks include and `jarmix.twotone` and the model read.
 
-`.ci/run` installs what these need (apt packages and a venv with the Python packages) and then calls `make test`. `make vth`, `make im2` and `make target` run the design benches (the Vth(L) sweep, the IM2 block bench, and the IM2 target diagnostic on signoff's 8 seeds with its fit), which no row uses. `make target FIT=--write` also moves the diagnostic's point to the fitted one. `make wakeup-records` runs the wake-up with EN toggled twice at each corner and writes its record (`make wakeup-crossings` the same at the crossings), `make iip2-records` the model's IIP2 against mismatch over 1,000 seeds against the transistor samples of a sign-off run, `make band` the model's band sweep with its transistor points, `make datasheet` the datasheet's generated tables and plots, `make toggle` the older toggle runs into their own folders, `make ramps` the start-up with 1 us and 100 us supply ramps at each corner and its record, and `make crossings` every row of `crossings/jarmix_crossings.toml` on the merged extraction at the 16 crossings of the specification's ranges, outside CI.
+`.ci/run` installs what these need (apt packages and a venv with the Python packages) and then calls `make test`. `make vth`, `make im2` and `make target` run the design benches (the Vth(L) sweep, the IM2 block bench, and the IM2 target diagnostic on signoff's 8 seeds with its fit), which no row uses. `make target FIT=--write` also moves the diagnostic's point to the fitted one. `make wakeup-records` runs the wake-up with EN toggled twice at each corner and writes its record (`make wakeup-crossings` the same at the crossings), `make iip2-records` the model's IIP2 against mismatch over 1,000 seeds against the transistor samples of a sign-off run, `make band` the model's band sweep with its transistor points, `make datasheet` the datasheet's generated tables and plots, `make toggle` the older toggle runs into their own folders, `make ramps` the start-up with 1 us and 100 us supply ramps at each corner and its record, and `make trim` the IIP2 trim search on signoff's 8 seeds at typical, which writes `bench/trim_codes.txt` and `doc/records/trim.md` and then runs the trimmed rows at typical, slow_cold and fast_hot, and `make crossings` every row of `crossings/jarmix_crossings.toml` on the merged extraction at the 16 crossings of the specification's ranges, outside CI.
 
 ## Repository
 

@@ -13,10 +13,11 @@ The RF input is an inductorless common-gate NMOS pair, matched to the 100 ohm di
 | LO bias | `lo_bias` | 3 pF LO coupling, 2 kohm rppd from VBLO to each gate |
 | IF load | `if_load` | 274 ohm rppd loads, 0.5 pF across the IF, PMOS power-down header |
 | Bias | `bias` | constant-gm core with start-up, replica levels, bleed loop, EN inverters |
+| IIP2 trim | `if_trim` | two banks of six binary-weighted rppd conductances, one in parallel with each IF load, set by the TRIM pins (section Trim) |
 
 ## Pins
 
-The top subcircuit is `jarmix VDD VSS EN RFP RFN LOP LON IFP IFN` in `ip/jarmix.sp`.
+The top subcircuit is `jarmix VDD VSS EN RFP RFN LOP LON IFP IFN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIMS` in `ip/jarmix.sp`; the TRIM pins are in section Trim.
 
 | Pin | Direction | Function |
 |---|---|---|
@@ -328,9 +329,45 @@ The input pair, the injector and the quad are drawn from IHP's PCells by `layout
 
 The wiring puts 83 to 84 fF on DP and DN and 94 to 95 fF on SP and SN, summed over the three leaves. The inter-leaf wire estimates of `ip/jarmix.sp` stay until the top level is drawn, and the other four leaves are not drawn; the DC blocks, the LO coupling and the IF capacitor carry the kit's estimate of their bottom-plate load on the pin side.
 
+## Trim
+
+The IIP2 trim sets the balance of the two IF loads per part. A static code on the TRIM pins connects binary-weighted rppd conductances in parallel with one load or the other, so that the quad's IM2 of that part passes through a null. The pins are CMOS inputs, held at VDD or VSS, and they draw no current in either state with EN low, because the banks hang from their own header cut by PD.
+
+| Pin | Level | Function |
+|---|---|---|
+| TRIM0 to TRIM5 | CMOS, static | code magnitude, TRIM0 the least step |
+| TRIMS | CMOS, static | sign: low lowers the IFP load, high the IFN load |
+
+| Quantity | Value |
+|---|---|
+| Code range | -63 to +63, sign and magnitude |
+| Step | 0.05 % of one load's conductance (548 kohm against 274 ohm), about 0.18 mV of IF offset at typical |
+| Full range | 3.15 % of one load's conductance, 11.2 mV of IF offset at typical |
+| Code 0 | every pin at VSS, the untrimmed circuit |
+
+Step and range come from `signoff sim signoff/jarmix.toml op --corner typical --at code=...` (merged extraction of the core, other leaves schematic, no mismatch).
+
+The code of each part is found by a search over the two-tone bench: codes 0, +16 and -16, a straight-line fit of both complex parts of the 20 MHz bin in the code, then the fitted code and its neighbours, at most seven two-tone pairs a part. On signoff's 8 seeds at typical the search gave:
+
+| Seed | IIP2 at code 0 (dBm) | Fitted code | Fitted IIP2 (dBm) | Code | Trimmed IIP2 (dBm) | Pairs |
+|---|---|---|---|---|---|---|
+| 1 | +47.96 | -10 | +66.26 | -10 | +67.35 | 6 |
+| 2 | +48.35 | 15 | +55.35 | 16 | +55.24 | 5 |
+| 3 | +62.94 | 1 | +63.61 | 1 | +63.21 | 5 |
+| 4 | +63.18 | -3 | +65.93 | -4 | +65.57 | 6 |
+| 5 | +48.62 | 10 | +67.44 | 10 | +65.93 | 6 |
+| 6 | +50.15 | -6 | +63.71 | -7 | +64.91 | 6 |
+| 7 | +55.44 | -6 | +62.44 | -6 | +61.50 | 6 |
+| 8 | +52.22 | 7 | +63.14 | 8 | +62.34 | 6 |
+
+These come from the trim search, `signoff sim signoff/jarmix.toml trim_search --corner typical --samples 8 -j 2` at commit a8159c5 (merged extraction of the core, other leaves schematic). The worst of 8 rises from +47.96 to +55.24 dBm. Seed 2 keeps +55.24 dBm, because its two parts of the 20 MHz bin reach their nulls at different codes and one real code cannot null both.
+
+The trimmed distribution over the model's 1,000 seeds, and the trimmed rows at slow_cold and fast_hot, have not been run yet.
+
 ## Rows not met
 
 - The improvement goal `iip2_improvement_db` reads +0.05 dB against 6 dB (sign-off run, merged extraction). It is out of reach of the injection on this quad (section IIP2 and the IM2 injection) and stays pending with that analysis.
 - The stretch rows `margin_sink`, `margin_input` and `margin_vblo` miss 50 mV at slow_cold and slow_hot, and the sink and input pair margins miss it at typical too (sign-off run, merged extraction). Over the crossings the worst are -22, -47 and 12 mV, all at ss_bcs_low_hot (crossing run). At 1.08 V the sink's and the input pair's vdss and the switch's Vgs at the crossing add up to the VBLO limit of VDD - 0.1 V, so the margin was given to the switches, whose `margin_switch` holds everywhere, and the binding rows hold at every corner and crossing with the input pair inside its vdss.
 - IIP3 keeps under 1 dB above its row at the crossing ff_wcs_low_hot, and on signoff's 8 mismatch seeds its worst seed comes within 0.15 dB of it at slow_cold and at that crossing (section Crossings). Three recorded attempts to win margin each lost it elsewhere, and the aim of 1 dB stays on the pending list.
+- The trimmed IIP2 at typical reads +55.24 dBm worst of 8 against the project's own row of +60 dBm (section Trim), and the trimmed rows at slow_cold and fast_hot have not been run.
 - The model's phase-true IIP2 estimate reads better than the transistors on 4 of the sign-off's 8 seeds, by +0.4 to +4.7 dB, although its worst of 8 is 1.2 dB below theirs. Its in-phase bound is below the transistors on every seed and is the model that the IIP2 distribution above rests on (section IIP2 distribution on the model).

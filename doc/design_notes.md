@@ -451,6 +451,64 @@ On edited copies of the merged netlists under `build/`, each pair averaged with 
 
 **Failure and fix.** The first quad drawing gave a nominal IIP2 of +61.7 dBm at typical on the merged extraction against +91.2 dBm on the schematic, and +56.7 dBm with the LO at 5 GHz. Cause: its wiring kept neither symmetry of the quad. DN coupled 0.97 fF more to LGN than DP did, LGP carried 0.64 fF more to VSS than LGN, and the tracks of DP and DN lay beside the gate channel in alternate rows; averaging the extracted capacitances under either swap restored about +91 dBm. Fix: the drawing above, whose mirror images fix every pair by construction except at the edge crossings.
 
+## IIP2 trim
+
+With the symmetric quad the nominal IIP2 sits above +85 dBm at every CI corner, so the mismatch seeds set the row (worst of signoff's 8 at typical +47.99 dBm). The trim mode sets the balance of the two IF loads per part from a static code, so that the quad's IM2 of that part passes through a null.
+
+**Lever.** A design probe on the merged extraction of the old quad (`signoff sim signoff/jarmix.toml twotone --corner typical --samples 2 --at dlt=...`, one IF load's length scaled by 1 + dlt on an edited copy) gave these IIP2 figures:
+
+| dlt | -1 % | -0.4 % | 0 | +0.4 % | +1 % |
+|---|---|---|---|---|---|
+| seed 1 (dBm) | +39.4 | +43.8 | +48.9 | +61.0 | +48.0 |
+| seed 2 (dBm) | +52.8 | +50.1 | +47.0 | +43.8 | +40.2 |
+
+A load imbalance of about 1 % moves the worst seeds through a null, and the null is sharp, so the step must be near 0.05 %. The load acts mostly through the IF offset that it sets on the switches' Vds (section IM2 injection target), which a current into one IF node would also set. We chose the load balance over such a current DAC for these reasons:
+
+- A conductance in parallel with one load is ratiometric with it. A DAC current from the constant-gm core follows the core's current, which spans 1.31 to 3.88 mA in the input pair from slow_cold to fast_hot (section Operating point), so a code found at typical would be off by up to a factor of 3 at the corners.
+- The switches' gate bias by pair needs four gate nets in the quad and its layout, which is too large a change for a first cut.
+
+**Circuit.** The leaf `if_trim` (`ip/if_trim.sp`) holds two banks of six binary-weighted rppd resistors, one bank from a trim header to IFP and one to IFN. TRIMS selects the bank and TRIM0 to TRIM5 the bits, so a code runs from -63 to +63. A positive code lowers the IFP load, a negative one the IFN load, and code 0 connects nothing. The leaf is instanced last in the top (and in both test copies), so every kit device ahead of it draws what it drew before.
+
+| Device | Size | Reason |
+|---|---|---|
+| Trim header | PMOS 20/0.13 um, cut by PD | the banks draw nothing with EN low; 38 uA at the largest code drop about 2 mV |
+| Code inverters | 0.3/0.13 um NMOS and PMOS, seven | static, so only leakage with EN low |
+| Sign switches | PMOS 20/0.13 um | about 90 ohm, 1 % of the whole bank at the largest code |
+| Bit switches | PMOS 0.15 to 4.8 um at 0.13 um, doubling with the bit | each adds the same 2 to 3 % to its resistor, at every corner |
+| Bit resistors | rppd 0.5 um wide, 548 kohm for bit 0, halved for each bit up to 17.1 kohm | bit 0 is 0.05 % of the 274 ohm load's conductance; rppd like the load, folded in segments under 20 um |
+
+The resistor bodies take 1,050 um2 a bank, 2,100 um2 in all, about 7 % of the macro's 0.03 mm2, before spacing. Each bank puts about 50 fF of body capacitance on its IF node, against the 2 pF of the baseband input.
+
+Checks on the schematic leaf, merged extraction of the core, at the commit of this section:
+
+- Code 0 keeps each seed's draw. The `op` bench at signoff's seeds 1 and 2 (`signoff sim signoff/jarmix.toml op --corner typical --samples 2`) printed the same 37 figures as the commit before the trim to 7 significant digits or better. The largest difference was 46 nV of IF common mode and 0.8 nA of supply current, which is the trim circuit itself.
+- Step size. `signoff sim signoff/jarmix.toml op --corner typical --at code=-63,-1,0,1,32,63` moved IFP by +0.19, +5.80 and +11.17 mV at codes 1, 32 and 63 (about 0.18 mV a step, 3.6 % of the 310 mV load drop at code 63). Code -63 moved IFP by 2.1 mV through the common-mode loop, while its own bank lowers IFN.
+
+**Search.** The command bench `trim_search` (`python3 -m jarmix.trim search`) runs, for each seed, the two-tone pair of the `twotone` bench at codes 0, +16 and -16 in one ngspice run, so the seed keeps one draw through `alterparam` and `reset`. It fits a straight line in the code to both complex parts of the 20 MHz bin, f2 - f1 and 2f1 - 2LO, and picks the code whose fitted |A| + |B| is least. It then runs that code and its two neighbours, refits on the three codes nearest the fitted one, runs that refit's code if it is new, and keeps the best measured code. A seed therefore costs at most seven pairs. `make trim` runs it on signoff's 8 seeds at typical, writes `bench/trim_codes.txt` and `doc/records/trim.md` (both generated by `python3 -m jarmix.trim codes`), and then runs the `trimmed` bench with those codes at typical, slow_cold and fast_hot.
+
+The bench `trimmed` (`python3 -m jarmix.trim rows`) reads the seed, takes its code from `bench/trim_codes.txt`, and runs the two-tone pair at that code. A seed missing from the file, a garbled line or a code outside +-63 fails the bench. A code file that no longer fits the circuit shows as a trimmed IIP2 below its row. The rows `iip2_trimmed` (typical, at least +60 dBm) and `iip2_trimmed_corners` (slow_cold and fast_hot, at least +55 dBm) are judged on it.
+
+**First search.** `signoff sim signoff/jarmix.toml trim_search --corner typical --samples 8 -j 2` at commit a8159c5 (merged extraction of the core, other leaves schematic) gave these codes, recorded in `doc/records/trim.md`:
+
+| Seed | IIP2 at code 0 (dBm) | Fitted code | Fitted IIP2 (dBm) | Code | Trimmed IIP2 (dBm) | Pairs |
+|---|---|---|---|---|---|---|
+| 1 | +47.96 | -10 | +66.26 | -10 | +67.35 | 6 |
+| 2 | +48.35 | 15 | +55.35 | 16 | +55.24 | 5 |
+| 3 | +62.94 | 1 | +63.61 | 1 | +63.21 | 5 |
+| 4 | +63.18 | -3 | +65.93 | -4 | +65.57 | 6 |
+| 5 | +48.62 | 10 | +67.44 | 10 | +65.93 | 6 |
+| 6 | +50.15 | -6 | +63.71 | -7 | +64.91 | 6 |
+| 7 | +55.44 | -6 | +62.44 | -6 | +61.50 | 6 |
+| 8 | +52.22 | 7 | +63.14 | 8 | +62.34 | 6 |
+
+The worst of 8 rises from +47.96 to +55.24 dBm, and seven of the eight seeds reach +61.50 dBm or more. Seed 2 misses the row of +60 dBm. The search took 5 or 6 pairs a seed and 528 to 636 s of CPU a seed on a shared machine (about 105 s a pair). Code 0 reads +47.96 dBm on seed 1 against +47.99 dBm worst of 8 from the `twotone` bench at ed2f2d3, which is the load of the trim banks on the IF nodes. Over codes -16 to +16 the gain moves by at most 0.022 dB and IIP3 by at most 0.075 dB on seeds 1 to 3 (the same records), and the IF offset by 0.19 mV a step.
+
+The fit is linear within 1.9 % of the largest part over codes -16 to +16 on every seed. Seed 1 has its f2 - f1 null at code -9.3 - 0.3j and its 2f1 - 2LO null at -12.2 + 0.6j, so one code nulls both and the trim gains 19.4 dB. Seed 2 has them at +16.9 + 3.3j and +5.6 - 4.3j. No real code comes near both, so the trim gains only 6.9 dB there, and the row misses on that seed. This is the limit of a single real lever, for the same reason that no common injection nulls the seeds (section IM2 injection target): each kind of quad mismatch gives its own ratio of the two parts, and the load balance moves them along one direction only.
+
+**Attempts and what is left.** The first attempt is the load balance above. A second lever that moves the two parts in another ratio, such as the switches' gate bias by pair, would give a second real code and can null both parts. That lever is the next attempt, and the trimmed row at typical stays pending until three attempts are recorded. Not yet run: the trimmed rows at slow_cold and fast_hot, the check that the largest code moves no other row by more than 0.3 dB at any corner (to be made as `signoff sim ... BENCH --corner C --at code=N` against code 0 for each row's bench), power-down with the largest code, and the model's trimmed distribution over 1,000 seeds. The model can take the trim's slope from its existing slope for the IFP load (2 % of length), scaled to -0.05 % a step.
+
+**Fault.** `tests/faults/trim_bit_stuck.patch` ties the gate of bit 4's switch in the IFP bank to VSS, so that every code that selects that bank carries 16 steps more. Its entry fails `spec:iip2_trimmed`. While that row misses on its own, the fault check cannot show that the row sees the fault.
+
 ## Model
 
 The model (`model/`) predicts conversion gain, the DSB noise figure and IIP3 from block simulations that the `model` command bench makes at each corner on the netlist that sign-off simulates, the drawn leaves from their extraction, and IIP2 against mismatch from the benches `model_iip2` and `model_draws`. The bench also runs a one-tone transient of the whole mixer at LO+10 MHz, so the agreement row compares model and transistors at the same corner and on the same netlist.
@@ -536,5 +594,6 @@ Each bench prints the CPU time of its ngspice run as `cpu_s`. In the sign-off ru
 - IIP3 holds its row at every corner with 1.40 dB to spare at worst on the merged extraction (slow_cold, sign-off run at 7e447a8; 1.0 dB on Magic's finger netlist at c2dd4bc), but only 0.81 dB at the crossing ff_wcs_low_hot, and the worst of signoff's 8 mismatch seeds comes within 0.15 dB of the row there and at slow_cold (section Crossings on the extracted core). At 1.08 V the load drop and the switch headroom trade gain against IIP3. S11 has 2.9 dB to spare at fast_hot against an aim of 4 dB.
 - The stack margins miss 50 mV at the 1.08 V corners (section Operating point). A switch with a lower Vgs at the crossing would free the room.
 - The constant-gm core's current rises 21 % over the supply range. The bleed loop keeps it from the quad, but the input pair still sees it.
-- The IIP2 improvement from injection is out of reach of an injector into DP and DN on this quad (section "IM2 injection target"). The IIP2 row itself is met with 7.0 dB to spare on signoff's seeds (sign-off run at 7e447a8, merged extraction), +46.64 dBm with one device a switch, and the improvement measured +0.05 dB. A per-part trim of the quad's IM2 is not built.
+- The IIP2 trim reaches +55.24 dBm worst of 8 at typical, against its aim of +60 dBm, because one real code cannot null both parts of the 20 MHz bin on seed 2 (section IIP2 trim).
+- The IIP2 improvement from injection is out of reach of an injector into DP and DN on this quad (section "IM2 injection target"). The IIP2 row itself is met with 7.0 dB to spare on signoff's seeds (sign-off run at 7e447a8, merged extraction), +46.64 dBm with one device a switch, and the improvement measured +0.05 dB.
 - Power-down keeps 0.24 uA to the 2 uA stretch limit at fast_hot with every source counted, most of it the IF header's leakage.
