@@ -3,6 +3,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from jarmix.trim import PINS as TRIM_PINS
 from jarmix.twotone import IF1, IF2, LO, LO_AMPLITUDE, RF_AMPLITUDE, SETTLE, WINDOW
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -15,6 +16,7 @@ SWEEP_LO = 0.8  # switching sweep of the differential gate voltage, +- V
 CYCLE_PHASES = 16  # quasi-static points in a quarter LO period
 MAX_STEP = 5e-12  # transient step bound, as in the two-tone bench
 STEPS_PER_LO = 40  # at least, in one LO period; 5 GHz has 40
+TRIM_ZERO = " ".join("0" for _ in TRIM_PINS)  # every TRIM pin at VSS, the untrimmed loads
 
 
 @dataclass(frozen=True)
@@ -137,7 +139,7 @@ def mixer_rest(setup, frequencies=TODAY):
     return preamble("jarmix model: operating point, SP and DP admittances and input-stage noise, LO at rest",
                     setup) + probe + SUPPLY + BASEBAND + f"""
 {REST_PORTS}
-xdut VDD 0 EN RFP RFN LOP LON IFP IFN {' '.join(PROBED)} jarmix_probe
+xdut VDD 0 EN RFP RFN LOP LON IFP IFN {TRIM_ZERO} {' '.join(PROBED)} jarmix_probe
 
 .control
 set filetype=ascii
@@ -456,7 +458,7 @@ icsn 0 SN dc 0 ac 0
 icdp 0 DP dc 0 ac 0
 icdn 0 DN dc 0 ac 0
 
-xdut VDD 0 EN RFP RFN LOP LON IFP IFN {' '.join(PROBED)} jarmix_probe
+xdut VDD 0 EN RFP RFN LOP LON IFP IFN {TRIM_ZERO} {' '.join(PROBED)} jarmix_probe
 
 .control
 set filetype=ascii
@@ -540,7 +542,7 @@ vlon losn 0 sin(0 {number(-LO_AMPLITUDE)} {number(frequencies.lo)} 0 0 0)
 rlop losp LOP 50
 rlon losn LON 50
 
-xdut VDD 0 EN RFP RFN LOP LON IFP IFN jarmix
+xdut VDD 0 EN RFP RFN LOP LON IFP IFN {TRIM_ZERO} jarmix
 
 .control
 set wr_singlescale
