@@ -62,7 +62,7 @@ trim: $(PYTHON) merged
 	$(PYTHON) -m jarmix.trim codes $(TRIM_RUNS)/search/spec/trim_search bench/trim_codes.txt --record doc/records/trim.md \
 	    --about "make trim at $$(git describe --always --dirty), typical, signoff's 8 seeds"
 	@status=0; for corner in $(TRIM_CORNERS); do \
-	    $(SIGNOFF) sim $(CONFIG) trimmed --corner $$corner --samples 8 -j 2 --out $(TRIM_RUNS)/$$corner || status=1; \
+	    $(SIGNOFF) sim $(CONFIG) trimmed --corner $$corner --samples 8 -j $(TRIM_JOBS) --out $(TRIM_RUNS)/$$corner || status=1; \
 	done; exit $$status
 
 # EN toggled twice in one run, at each corner

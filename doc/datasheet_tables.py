@@ -22,6 +22,7 @@ HEADER = ["row", "where", "value", "unit", "netlist"]
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 RULE = re.compile(r"^:?-+:?$")
 SAMPLE = re.compile(r"^(\S+) sample (\d+)$")
+AT = re.compile(r"^(\S+)((?: \w+=\S+)+)$")
 GOAL = re.compile(r"^spec\.(\w+) - spec\.(\w+)$")
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
@@ -144,11 +145,30 @@ def finite(text, where):
 def place(where, spec, corners, context):
     match = SAMPLE.match(where)
     corner, sample = (match[1], int(match[2])) if match else (where, 0)
+    corner = strip_at(corner, spec, context)
     if corner not in corners:
         raise TableError(f"{context}: corner {corner!r} is not in the configuration")
     if ("samples" in spec) != bool(match):
         raise TableError(f"{context}: {where!r} does not fit the samples of row {spec['name']}")
     return corner, sample
+
+
+def strip_at(where, spec, context):
+    """The corner of a row run at set parameters (signoff writes 'typical flo=5e9'), checked against its at."""
+    wanted = spec.get("at", {})
+    match = AT.match(where)
+    if not match:
+        if wanted:
+            raise TableError(f"{context}: {where!r} lacks the parameters {wanted} of row {spec['name']}")
+        return where
+    found = dict(word.split("=", 1) for word in match[2].split())
+    try:
+        same = found.keys() == wanted.keys() and all(float(found[key]) == float(wanted[key]) for key in found)
+    except ValueError:
+        same = False
+    if not same:
+        raise TableError(f"{context}: {where!r} does not fit the parameters {wanted} of row {spec['name']}")
+    return match[1]
 
 
 # SIGNOFF'S TABLE AND REPORT

@@ -303,3 +303,32 @@ def test_broken_document_fails(tmp_path, text, message):
     assert done.returncode != 0
     assert message in done.stderr
     assert path.read_text() == text
+
+
+def tables_module():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("datasheet_tables", SCRIPT)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_row_at_set_parameters_takes_its_corner():
+    tables = tables_module()
+    row = {"name": "cg_5g", "at": {"flo": "5e9"}}
+    assert tables.strip_at("typical flo=5e9", row, "case") == "typical"
+    assert tables.strip_at("slow_cold flo=5000000000.0", row, "case") == "slow_cold"
+    assert tables.strip_at("typical", {"name": "cg"}, "case") == "typical"
+
+
+@pytest.mark.parametrize("where, row, message", [
+    ("typical flo=2.4e9", {"name": "cg_5g", "at": {"flo": "5e9"}}, "does not fit"),
+    ("typical flo=5e9 vdd=1.1", {"name": "cg_5g", "at": {"flo": "5e9"}}, "does not fit"),
+    ("typical flo=fast", {"name": "cg_5g", "at": {"flo": "5e9"}}, "does not fit"),
+    ("typical", {"name": "cg_5g", "at": {"flo": "5e9"}}, "lacks the parameters"),
+    ("typical flo=5e9", {"name": "cg"}, "does not fit"),
+])
+def test_row_at_other_parameters_fails(where, row, message):
+    tables = tables_module()
+    with pytest.raises(tables.TableError, match=message):
+        tables.strip_at(where, row, "case")
