@@ -54,8 +54,8 @@ All figures below come from one `signoff run signoff/jarmix.toml` at commit ba20
 | Model gain minus transistor gain (dB) | within 1 | -0.22 | -0.45 | -0.26 | -0.04 | met |
 | DSB noise figure, model estimate (dB) | at most 14 (stretch) | 9.14 | 8.44 | 9.17 | 9.41 | met |
 | Power-down current, every source (uA) | at most 2 (stretch) | 0.17 | 0.11 | 0.16 | 1.87 | met |
-| IIP2 trimmed, worst of 8 (dBm) | at least +60 (project's own) | +55.24 | | | | missed; trim search at a8159c5, merged extraction, not the sign-off run; one real code cannot null both parts of the 20 MHz bin on every seed (design notes, section IIP2 trim) |
-| IIP2 trimmed with the typical codes, worst of 8 (dBm) | at least +55 (project's own) | | not run | | not run | pending |
+| IIP2 trimmed, worst of 8 (dBm) | at least +60 (project's own) | +54.87 | | | | missed; make trim at b1c618e, merged extraction; one real code cannot null both parts of the 20 MHz bin on every seed (design notes, section IIP2 trim) |
+| IIP2 trimmed with the typical codes, worst of 8 (dBm) | at least +55 (project's own) | | +48.17 | | +51.39 | missed; make trim at b1c618e, outside CI |
 | Bleed loop phase margin (deg) | at least 45 (project's own) | 92 | loop off | 105 | 71 | met |
 | Stack margins, sink / input pair / switch / VBLO (mV) | at least 50 (project's own, stretch) | 39 / 26 / 134 / 67 | 24 / -9 / 254 / 40 | -10 / -13 / 135 / 19 | 60 / 92 / 111 / 86 | missed at 1.08 V and typical (design notes) |
 

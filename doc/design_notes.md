@@ -630,9 +630,22 @@ The worst of 8 rises from +47.96 to +55.24 dBm, and seven of the eight seeds rea
 
 The fit is linear within 1.9 % of the largest part over codes -16 to +16 on every seed. Seed 1 has its f2 - f1 null at code -9.3 - 0.3j and its 2f1 - 2LO null at -12.2 + 0.6j, so one code nulls both and the trim gains 19.4 dB. Seed 2 has them at +16.9 + 3.3j and +5.6 - 4.3j. No real code comes near both, so the trim gains only 6.9 dB there, and the row misses on that seed. This is the limit of a single real lever, for the same reason that no common injection nulls the seeds (section IM2 injection target): each kind of quad mismatch gives its own ratio of the two parts, and the load balance moves them along one direction only.
 
-**Attempts and what is left.** The first attempt is the load balance above. A second lever that moves the two parts in another ratio, such as the switches' gate bias by pair, would give a second real code and can null both parts. That lever is the next attempt, and the trimmed row at typical stays pending until three attempts are recorded. Not yet run: the trimmed rows at slow_cold and fast_hot, the check that the largest code moves no other row by more than 0.3 dB at any corner (to be made as `signoff sim ... BENCH --corner C --at code=N` against code 0 for each row's bench), power-down with the largest code, and the model's trimmed distribution over 1,000 seeds. The model can take the trim's slope from its existing slope for the IFP load (2 % of length), scaled to -0.05 % a step.
+**Search on the final core.** `make trim TRIM_JOBS=7` at b1c618e, after the input pair moved to L 0.13 um, found the same codes on every seed: worst of 8 +47.94 dBm at code 0 and +54.87 dBm trimmed (seed 2 at code 16), the other seven +61.52 dBm or more (`doc/records/trim.md`, `bench/trim_codes.txt`). The trimmed row at typical reads the same figures in `signoff run`.
 
-**Fault.** `tests/faults/trim_bit_stuck.patch` ties the gate of bit 4's switch in the IFP bank to VSS, so that every code that selects that bank carries 16 steps more. Its entry fails `spec:iip2_trimmed`. While that row misses on its own, the fault check cannot show that the row sees the fault.
+**The codes at the other corners.** The same target ran the bench `trimmed` with the typical codes at slow_cold and fast_hot (`signoff sim signoff/jarmix.toml trimmed --corner C --samples 8`, merged extraction):
+
+| Seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|
+| Code | -10 | 16 | 1 | -4 | 10 | -7 | -6 | 8 |
+| slow_cold, code 0 (dBm) | +56.64 | +47.63 | +49.65 | +68.14 | +53.65 | +53.66 | +55.71 | +49.01 |
+| slow_cold, trimmed (dBm) | +56.70 | +48.17 | +49.62 | +67.23 | +53.74 | +59.39 | +54.43 | +48.97 |
+| fast_hot, trimmed (dBm) | +57.68 | +51.39 | +67.37 | +58.36 | +62.18 | +59.20 | +56.56 | +58.50 |
+
+The code 0 figures at slow_cold come from `signoff sim signoff/jarmix.toml twotone --corner slow_cold --samples 8` at 0eb1b56, the same circuit without the trim banks. The worst of 8 is +48.17 dBm at slow_cold and +51.39 dBm at fast_hot against the aim of +55 dBm. At slow_cold the typical codes move no seed by more than 5.7 dB, so a load balance that nulls a seed's IM2 at typical does not null it at slow_cold: the parts of the 20 MHz bin that the mismatch kinds make change their ratio with the corner, while the trim moves one of them. These rows run in `make trim` outside CI, as the CPU budget of CI asks (section Run time).
+
+**Attempts and what is left.** The first attempt is the load balance above. A second lever that moves the two parts in another ratio, such as the switches' gate bias by pair, would give a second real code and can null both parts. That lever is the next attempt, and the trimmed rows stay pending until three attempts are recorded. Not yet run: the model's trimmed distribution over 1,000 seeds, the check that the largest code moves no other row by more than 0.3 dB at every corner (the search's own records on seeds 1 to 3 moved gain by at most 0.022 dB and IIP3 by at most 0.075 dB over codes up to 16), and power-down at the largest code.
+
+**Fault.** `tests/faults/trim_bit_stuck.patch` ties the gate of bit 4's switch in the IFP bank to VSS, so that every code that selects that bank carries 16 steps more. It is meant to fail `spec:iip2_trimmed`. While that row misses on its own, a fault check cannot show that the row sees the fault, so the patch is not entered as a `[[fault]]` yet and stands in `signoff/pending`.
 
 ## Model
 
