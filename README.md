@@ -33,28 +33,28 @@ The top subcircuit is `jarmix VDD VSS EN RFP RFN LOP LON IFP IFN TRIM0 TRIM1 TRI
 
 ## Results
 
-All figures below come from one `signoff run signoff/jarmix.toml` at commit ba20fd2, at the limits' corners typical (tt, 1.2 V, 27 C), slow_cold and slow_hot (ss, 1.08 V, -40 and 85 C) and fast_hot (ff, 1.32 V, 85 C). The input pair, the injector and the quad are simulated from their merged extraction: Magic's extraction of each drawn leaf (capacitance only) with the fingers of each device merged back into the schematic's device, so that mismatch is drawn once a device as in the schematic. The other four leaves and the top are simulated from their schematics with estimated wire loads; signoff's table labels these rows "on the schematic", because the top is not drawn. IIP2 is the worst of 8 fixed-seed mismatch samples at typical, and power is bounded at typical only. The rows at 5 GHz and the nominal IIP2 are the project's own.
+All figures below come from one `signoff run signoff/jarmix.toml` at commit e0ad401, at the limits' corners typical (tt, 1.2 V, 27 C), slow_cold and slow_hot (ss, 1.08 V, -40 and 85 C) and fast_hot (ff, 1.32 V, 85 C). The input pair, the injector and the quad are simulated from their merged extraction: Magic's extraction of each drawn leaf (capacitance only) with the fingers of each device merged back into the schematic's device, so that mismatch is drawn once a device as in the schematic. The other four leaves and the top are simulated from their schematics with estimated wire loads; signoff's table labels these rows "on the schematic", because the top is not drawn. IIP2 is the worst of 8 fixed-seed mismatch samples at typical, and power is bounded at typical only. The rows at 5 GHz and the nominal IIP2 are the project's own.
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_hot | Status |
 |---|---|---|---|---|---|---|
-| Conversion gain (dB) | at least 6 | 9.54 | 8.69 | 8.59 | 9.84 | met |
+| Conversion gain (dB) | at least 6 | 9.54 | 8.68 | 8.59 | 9.84 | met |
 | S11, 0.8 to 3 GHz (dB) | at most -6 | -10.55 | -11.80 | -11.42 | -8.29 | met |
-| IIP3 (dBm) | at least -3 | -0.33 | -1.73 | -0.94 | -0.86 | met |
-| IIP2, worst of 8 (dBm) | at least +40 | +47.98 | | | | met |
-| IIP2 without injected AC, worst of 8 (dBm) | reference | +47.97 | | | | |
+| IIP3 (dBm) | at least -3 | -0.31 | -1.72 | -0.93 | -0.85 | met |
+| IIP2, worst of 8 (dBm) | at least +40 | +47.94 | | | | met |
+| IIP2 without injected AC, worst of 8 (dBm) | reference | +47.93 | | | | |
 | IIP2 improvement (dB) | at least 6 | +0.01 | | | | missed; out of reach of the injection by the IM2 target diagnostic (design notes) |
-| IIP2 with no mismatch (dBm) | at least +75 (project's own) | +91.46 | +86.56 | +88.75 | +92.21 | met |
-| Conversion gain, LO at 5 GHz (dB) | at least 6 (project's own) | 8.57 | 7.55 | 7.38 | 8.99 | met |
-| IIP3, LO at 5 GHz (dBm) | at least -3 (project's own) | -0.70 | -2.02 | -1.33 | -0.69 | met |
+| IIP2 with no mismatch (dBm) | at least +75 (project's own) | +84.32 | +82.18 | +84.02 | +85.52 | met; +91.46, +86.56, +88.75 and +92.21 dBm before the trim banks (sign-off run at ba20fd2) |
+| Conversion gain, LO at 5 GHz (dB) | at least 6 (project's own) | 8.57 | 7.54 | 7.38 | 8.98 | met |
+| IIP3, LO at 5 GHz (dBm) | at least -3 (project's own) | -0.69 | -2.01 | -1.31 | -0.68 | met |
 | S11, 0.8 to 5 GHz (dB) | at most -6 (project's own) | -8.76 | -8.74 | -8.67 | -7.87 | met |
 | Wake-up (ns) | at most 300 | 81 | 111 | 105 | 53 | met |
 | Power, enabled (mW) | at most 11 | 8.31 | | | | met |
 | Start-up supply current (mA) | at least 1 | 6.91 | 3.87 | 5.59 | 11.12 | met |
 | Quad current after start-up, a side (mA) | at least 0.5 (project's own) | 1.60 | 1.25 | 1.29 | 1.55 | met |
-| Model gain minus transistor gain (dB) | within 1 | -0.22 | -0.45 | -0.26 | -0.04 | met |
+| Model gain minus transistor gain (dB) | within 1 | -0.21 | -0.44 | -0.26 | -0.03 | met |
 | DSB noise figure, model estimate (dB) | at most 14 (stretch) | 9.14 | 8.44 | 9.17 | 9.41 | met |
-| Power-down current, every source (uA) | at most 2 (stretch) | 0.17 | 0.11 | 0.16 | 1.87 | met |
-| IIP2 trimmed, worst of 8 (dBm) | at least +60 (project's own) | +54.87 | | | | missed; make trim at b1c618e, merged extraction; one real code cannot null both parts of the 20 MHz bin on every seed (design notes, section IIP2 trim) |
+| Power-down current, every source (uA) | at most 2 (stretch) | 0.17 | 0.11 | 0.16 | 1.89 | met |
+| IIP2 trimmed, worst of 8 (dBm) | at least +60 (project's own) | +54.87 | | | | missed; also make trim at b1c618e; one real code cannot null both parts of the 20 MHz bin on every seed (design notes, section IIP2 trim) |
 | IIP2 trimmed with the typical codes, worst of 8 (dBm) | at least +55 (project's own) | | +48.17 | | +51.39 | missed; make trim at b1c618e, outside CI |
 | Bleed loop phase margin (deg) | at least 45 (project's own) | 92 | loop off | 105 | 71 | met |
 | Stack margins, sink / input pair / switch / VBLO (mV) | at least 50 (project's own, stretch) | 39 / 26 / 134 / 67 | 24 / -9 / 254 / 40 | -10 / -13 / 135 / 19 | 60 / 92 / 111 / 86 | missed at 1.08 V and typical (design notes) |

@@ -632,6 +632,8 @@ The fit is linear within 1.9 % of the largest part over codes -16 to +16 on ever
 
 **Search on the final core.** `make trim TRIM_JOBS=7` at b1c618e, after the input pair moved to L 0.13 um, found the same codes on every seed: worst of 8 +47.94 dBm at code 0 and +54.87 dBm trimmed (seed 2 at code 16), the other seven +61.52 dBm or more (`doc/records/trim.md`, `bench/trim_codes.txt`). The trimmed row at typical reads the same figures in `signoff run`.
 
+**Cost at code 0.** The trim banks lower the nominal IIP2 (no mismatch) from +91.46, +86.56, +88.75 and +92.21 dBm to +84.32, +82.18, +84.02 and +85.52 dBm at typical, slow_cold, slow_hot and fast_hot (sign-off runs at ba20fd2 and e0ad401, merged extraction), still above the row of +75 dBm. Every other row moved by under 0.03 dB, and power-down at fast_hot by 0.02 uA. Code 0 leaves the IFP bank's sign switch on and the IFN bank's off, so the two IF nodes see different junctions; this cause was not probed. A code 0 that leaves both sides alike would remove it.
+
 **The codes at the other corners.** The same target ran the bench `trimmed` with the typical codes at slow_cold and fast_hot (`signoff sim signoff/jarmix.toml trimmed --corner C --samples 8`, merged extraction):
 
 | Seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
