@@ -729,6 +729,8 @@ Each bench prints the CPU time of its ngspice run as `cpu_s`. In the sign-off ru
 
 **Merged extraction and the CI budget.** At 5a615d3 one `.ci/run` in a fresh clone took 368 CPU-minutes (38 minutes on 8 cores), most of it in extracted two-tone pairs of 300 to 900 s and in the injection fault, which reran 8 of them. With the merged extraction a two-tone pair takes 73 to 78 s of CPU at typical, the wake-up pair 131 to 136 s and the model bench 53 to 57 s a corner (sign-off run at 7e447a8), and the injection fault runs the injector's own inj bench in 85 to 89 s of wall time. The whole `signoff run signoff/jarmix.toml` at 7e447a8 took 5 min 23 s on 8 cores and 39 CPU-minutes. One whole `.ci/run` in a fresh clone at 8359861, with a read-only copy of the shared folder beside it, an empty HOME and CI=true, exited 0 after 12 min 19 s on 8 cores while a crossing run shared the machine, and took 50.4 CPU-minutes (user 49 min 46 s, sys 40 s of `time bash .ci/run`), against the budget of 120 CPU-minutes. No row, corner or seed was dropped.
 
+**Symmetric quad, band to 5 GHz and trim.** The rows at 5 GHz add four two-tone pairs at the CI corners, the nominal IIP2 row reuses the corner runs, and the typical trimmed row adds 8 pairs. The trim search and the trimmed rows at slow_cold and fast_hot run in `make trim` outside CI, and the 5 GHz seeds and crossings in `make band5`. One whole `.ci/run` in a fresh clone at 2bbf94e, with a read-only copy of the shared folder beside it, an empty HOME and CI=true, exited 0 after 13 min 42 s on 8 cores and took 82.9 CPU-minutes (user 81 min 52 s, sys 59 s of `time bash .ci/run`), against the budget of 120 CPU-minutes: 400 pytest tests passed, jarmix ended SIGNOFF OPEN (the improvement goal and the trimmed row, both pending) and cg_pair, im2_injector and quad SIGNOFF PASS. No row, corner or seed was dropped.
+
 ## Open design problems
 
 - IIP3 holds its row at every corner with 1.27 dB to spare at worst on the merged extraction (slow_cold, sign-off run at ba20fd2), but only 0.52 dB at the crossing ff_wcs_low_hot at 2.4 and at 5 GHz, and the worst of signoff's 8 mismatch seeds at slow_cold reads -2.95 dBm, 0.05 dB from the row (section Margin at 1.08 V). The budget puts the rest on the DP capacitance of the drawn leaves, which only a redraw of the input pair, the injector and the quad can lower. S11 has 2.3 dB to spare at fast_hot over 0.8 to 3 GHz and 1.9 dB over 0.8 to 5 GHz.
