@@ -1,10 +1,10 @@
 """Wiring capacitance between the signal nets of a drawn leaf, and its mismatch under the leaf's symmetries."""
 import argparse
-import re
 import sys
 from itertools import combinations
 from pathlib import Path
 
+from jarmix import fingers
 from jarmix.spice_values import spice_number
 
 # nets to tabulate, and the swaps that leave the circuit unchanged, for each drawn leaf
@@ -21,16 +21,12 @@ class CouplingError(ValueError):
 
 
 def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = re.split(r"\s\$", raw)[0].strip()
-        if line.startswith("+"):
-            if not lines:
-                raise CouplingError(f"continuation with nothing before it: '{raw}'")
-            lines[-1] += " " + line[1:].strip()
-        elif line and not line.startswith("*"):
-            lines.append(line)
-    return lines
+    """The netlist's lines with continuations joined, less blank and comment lines."""
+    try:
+        lines = fingers.logical_lines(text)
+    except fingers.MergeError as error:
+        raise CouplingError(str(error)) from None
+    return [line.strip() for line in lines if line.strip() and not line.strip().startswith("*")]
 
 
 def read(text, cell=None):
