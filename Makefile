@@ -16,7 +16,7 @@ OTHER_CONFIGS = $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 SIM_LOG := build/sim/twotone_typical.log
 CORNERS = $(shell $(PYTHON) -c 'import tomllib; print(*(c["name"] for c in tomllib.load(open("signoff/jarmix.limits.toml", "rb"))["corner"]))')
 
-.PHONY: test merged sim vth im2 target trim toggle wakeup-records wakeup-crossings ramps crossings iip2-records band band5 datasheet layout pictures clean
+.PHONY: test merged sim vth im2 target trim trim-rows toggle wakeup-records wakeup-crossings ramps crossings iip2-records band band5 datasheet layout pictures clean
 
 test: $(PYTHON) merged
 	@status=0; $(PYTHON) -m pytest -q tests || status=$$?; \
@@ -64,6 +64,23 @@ trim: $(PYTHON) merged
 	@status=0; for corner in $(TRIM_CORNERS); do \
 	    $(SIGNOFF) sim $(CONFIG) trimmed --corner $$corner --samples 8 -j $(TRIM_JOBS) --out $(TRIM_RUNS)/$$corner || status=1; \
 	done; exit $$status
+
+# Every bench with a row, at TRIM codes 0, +63 and -63 and no mismatch, at each corner and at the crossing
+# where the gain margin is least, then the record of how far each row moves from code 0
+TRIM_ROW_RUNS := build/sim/trim_rows
+TRIM_ROW_BENCHES := twotone s11 wakeup power op
+TRIM_ROW_CROSSING := ss_bcs_low_hot
+
+trim-rows: $(PYTHON) merged
+	@test -n "$(CORNERS)" || { echo "no corners read from the limits" >&2; exit 1; }
+	@rm -rf $(TRIM_ROW_RUNS) && mkdir -p $(TRIM_ROW_RUNS)
+	@printf 'config = %s\ncrossings = %s\ncommit = %s\ncorners = %s\n' $(CONFIG) $(CROSSINGS) \
+	    "$$(git describe --always --dirty)" "$(CORNERS)" > $(TRIM_ROW_RUNS)/about
+	@{ for corner in $(CORNERS); do for bench in $(TRIM_ROW_BENCHES); do echo "$(CONFIG) $$bench $$corner"; done; done; \
+	    echo "$(CROSSINGS) twotone $(TRIM_ROW_CROSSING)"; } | xargs -P $(TRIM_JOBS) -L 1 sh -c \
+	    '$(SIGNOFF) sim $$0 $$1 --corner $$2 --at code=0,63,-63 -j 1 --out $(TRIM_ROW_RUNS)/$$1_$$2 \
+	    > $(TRIM_ROW_RUNS)/$$1_$$2.log 2>&1; echo $$? > $(TRIM_ROW_RUNS)/$$1_$$2.status'
+	$(PYTHON) bench/trim_rows_record.py $(TRIM_ROW_RUNS) --table doc/records/trim_rows.md
 
 # EN toggled twice in one run, at each corner
 toggle: $(PYTHON)

@@ -28,6 +28,7 @@ let idd_ma = -1000 * i(vdd)
 let v_sp = v(xdut.sp)
 let v_dp = v(xdut.dp)
 let v_if = v(IFP)
+let offset_if_mv = 1000 * (v(IFP) - v(IFN))
 let v_vg = v(xdut.vg)
 let v_vbn = v(xdut.vbn)
 let v_vblo = v(xdut.vblo)
@@ -74,6 +75,7 @@ let headroom_replica_mv = 1000 * (v_fr - v_dx)
 let headroom_core_mv = 1000 * (v_if - v_dp)
 print margin_sink_mv margin_input_mv margin_switch_mv margin_vblo_mv headroom_replica_mv headroom_core_mv
 print i_quad i_in_replica i_bleed_replica i_core vdsat_in vdsat_sink vdsat_sw
+print offset_if_mv
 print idd_ma v_sp v_dp v_if v_vg v_vbn v_vblo v_vba v_vbb v_ng v_pg v_su v_pd v_sr v_srx v_dr v_vbp v_fr v_dx i_steered i_tail i_vblo i_vg vdsat_feed
 shell sh $ROOT/bench/cpu_time.sh $$
 .endc
