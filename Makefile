@@ -114,13 +114,17 @@ ramps: $(PYTHON) merged
 VALUES ?= build/signoff/jarmix/spec/values.csv
 VALUES_RUN ?=
 DRAW_SAMPLES ?= 1000
+# the gate lever of the trimmed distribution, such as --gate-step 0.5 --gate-limit 31 (mV a code, +- codes)
+IIP2_TRIM ?=
 
 iip2-records: $(PYTHON) merged
 	@test -f $(VALUES) || { echo "no sign-off values at $(VALUES); run signoff run $(CONFIG) first" >&2; exit 1; }
 	$(SIGNOFF) sim $(CONFIG) model_iip2 --corner typical --out build/sim/iip2_model
 	$(SIGNOFF) sim $(CONFIG) model_draws --corner typical --samples $(DRAW_SAMPLES) -j $(JOBS) --out build/sim/iip2_draws
+	@printf 'config = %s\ncommit = %s\ncorners = %s\n' $(CONFIG) "$$(git describe --always --dirty)" typical \
+	    > build/sim/iip2_model/about
 	$(PYTHON) -m model.iip2_record build/sim/iip2_model/spec/model_iip2/typical build/sim/iip2_draws/spec/model_draws \
-	    $(VALUES) doc --run "$(VALUES_RUN)"
+	    $(VALUES) doc --run "$(VALUES_RUN)" --about build/sim/iip2_model $(IIP2_TRIM)
 
 # The crossings of the specification's ranges, outside CI: every row of the crossing configuration,
 # then the IM2 block bench, which no row uses, at each of its corners
