@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from jarmix.records import commit, netlist, read_about, table
+from jarmix.records import commit, netlist, read_about, relative, table
 from jarmix.trim import CODES_FILE, TrimError, read_codes
 from model import iip2_trim
 from model.mismatch import model_iip2
@@ -325,7 +325,7 @@ The model is the command bench `model_iip2` run at typical at commit {about['com
 sign-off simulates ({model_netlist}), in `{args.model}`. The quad's and the loads' draws of each seed come from the
 bench `model_draws` on {len(seeds)} seeds of the same commit, in `{args.draws}`. The transistor samples are the
 sign-off's two-tone benches in `{args.values}` ({', '.join(sorted(netlists))} as signoff labels them){run}, and the
-transistors' trim codes are read from `{args.codes}`.
+transistors' trim codes are read from `{relative(args.codes)}`.
 
 The estimate adds the terms of each part of the 20 MHz bin with their phases. The bound adds their magnitudes, the
 case of every term in phase, and so cannot read better than the model's own terms allow.
