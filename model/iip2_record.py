@@ -232,7 +232,7 @@ def plot(path, results, transistors, improvement, trim):
     third.set_xlabel("IIP2 (dBm)")
     third.set_ylabel("share of seeds at or below")
     third.set_title("trimmed, estimate, best code a seed", fontsize=8)
-    third.legend(fontsize=7)
+    third.legend(fontsize=7, loc="upper left")
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
