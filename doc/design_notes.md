@@ -672,14 +672,48 @@ On the schematic (runs of `signoff sim ... model` in the model's own work, befor
 - The bench `model_draws` reads each quad device's drawn delvto, factuo, width and length and each load's resistance in the whole mixer at a seed, with the kit devices in the two-tone bench's order, so that a seed draws exactly what it draws in the sign-off's two-tone run (checked at seed 6 on four values to ten digits). Each switch takes the mean of its devices; factuo and width both scale beta.
 - The estimate adds the slopes times the deviations with their phases. The bound adds their magnitudes, every term in phase.
 
-`make iip2-records` runs both benches at typical (1,000 seeds) and writes `doc/records/iip2.md` and `doc/iip2_distribution.png` against the 8 transistor samples of a sign-off run. The record of this session used the runs `build/sim/iip2_model` and `build/sim/iip2_draws` at commit 4358c60 and the sign-off run at c2dd4bc, all on the extracted core:
+`make iip2-records` runs both benches at typical (1,000 seeds) and writes `doc/records/iip2.md` and `doc/iip2_distribution.png` against the 8 transistor samples of a sign-off run. The record now comes from `make iip2-records VALUES=build/ci_479d7dc/values.csv JOBS=2` at commit 021228b (runs `build/sim/iip2_model` and `build/sim/iip2_draws`, merged extraction of the core with the symmetric quad and the trim banks), against the sign-off values of the fresh-clone CI run at 479d7dc on the same netlist. No step of the target needed a change for the trim banks, which come last in the top, and the 1,000 seeds' draws were all read.
 
-- Nominal: the model gives +61.6 dBm without mismatch against +61.4 dBm for the transistors, and its IF fundamental is 0.3 dB below theirs.
-- On the sign-off's 8 seeds the estimate reads -2.9 to +4.7 dB against the transistors, and it is better than them on seeds 1 to 4. The bound reads 1.6 to 13.8 dB below them, so it is not better on any seed. Worst of 8: transistors +45.08 dBm, estimate +43.85 dBm, bound +38.79 dBm.
-- Over 1,000 seeds the estimate has a median of +52.0 dBm, 1 % at +41.3 dBm and 0.4 % below +40 dBm; the worst of 8 falls below +40 dBm in 3.2 % of 125 groups. The bound has a median of +43.9 dBm and 6.8 % below +40 dBm.
-- The injected AC moves the estimate by -0.05 to +0.17 dB (10 to 90 %), at most +0.82 dB, and no seed comes near the 6 dB goal. This is the spread of R30's improvement on this quad.
+- Nominal: the model gives +91.5 dBm without mismatch. Its quad block carries no trim banks, so it compares with the +91.46 dBm of the transistors without them (sign-off run at ba20fd2) rather than with the +84.32 dBm at code 0 (section IIP2 trim).
+- On the sign-off's 8 seeds the estimate reads -8.95 to +1.33 dB against the transistors, and it is better than them on seeds 1, 2 and 6. The bound reads 4.31 to 16.37 dB below them, so it is not better on any seed. Worst of 8: transistors +47.94 dBm, estimate +47.97 dBm, bound +41.44 dBm.
+- Over 1,000 seeds the estimate has a median of +52.0 dBm, 1 % at +40.8 dBm and 0.6 % below +40 dBm. The worst of 8 falls below +40 dBm in 4.8 % of 125 groups. The bound has a median of +44.3 dBm and 6.6 % below +40 dBm.
+- The injected AC moves the estimate by -0.05 to +0.15 dB (10 to 90 %), at most +0.41 dB, and no seed comes near the 6 dB goal.
 
-The estimate's miss on seeds 1 to 4 is the block's and not the linear sum's. The quad block run with a seed's full set of deviations at once gave +56.46, +58.84 and +44.96 dBm for seeds 2, 3 and 6, within 1.1 dB of the linear estimate and 5.0, 2.2 and -0.1 dB from the transistors (runs of the bench's functions in /tmp on the same inputs, not kept). The Norton drive leaves out the input pair's answer to the DP swing at the LO and its harmonics, and the input pair sits 21 mV above its vdss at typical, which is also why the slopes follow the DP network so closely. Three models were recorded: the single-RC network (estimate better than the transistors on 2 of 8 seeds, worst of 8 +42.99 dBm), the fitted network (4 of 8, +43.85 dBm) and its in-phase bound (0 of 8, +38.79 dBm). The bound is the model that the requirement accepts; the estimate's miss is listed in `signoff/pending`. Mismatch of the input pair, the injector, the bias and the LO coupling is not in the model; an earlier perturbation of the input pair and the sinks on the schematic moved the bin by under 0.02 uV (section IM2 injection target).
+The first record, at 4358c60 on Magic's finger netlist of the old quad against the sign-off run at c2dd4bc, gave +61.6 dBm nominal against +61.4 dBm, an estimate 2.9 dB below to 4.7 dB above the transistors (better on seeds 1 to 4), worst of 8 +45.08, +43.85 and +38.79 dBm for the transistors, the estimate and the bound, and a median of +52.0 dBm over 1,000 seeds.
+
+On the old quad the estimate's miss on seeds 1 to 4 was the block's and not the linear sum's. The quad block run with a seed's full set of deviations at once gave +56.46, +58.84 and +44.96 dBm for seeds 2, 3 and 6, within 1.1 dB of the linear estimate and 5.0, 2.2 and -0.1 dB from the transistors (runs of the bench's functions in /tmp on the same inputs, not kept). The Norton drive leaves out the input pair's answer to the DP swing at the LO and its harmonics, and the input pair sits 21 mV above its vdss at typical, which is also why the slopes follow the DP network so closely. Three models were recorded: the single-RC network (estimate better than the transistors on 2 of 8 seeds, worst of 8 +42.99 dBm), the fitted network (4 of 8, +43.85 dBm) and its in-phase bound (0 of 8, +38.79 dBm). The bound is the model that the requirement accepts; the estimate's miss is listed in `signoff/pending`. Mismatch of the input pair, the injector, the bias and the LO coupling is not in the model; an earlier perturbation of the input pair and the sinks on the schematic moved the bin by under 0.02 uV (section IM2 injection target).
+
+**Trimmed distribution.** The same record trims every seed of the estimate (`model/iip2_trim.py`). A lever moves both complex parts of the 20 MHz bin by a fixed phasor a code, taken from the model's own slopes:
+
+- The load lever is the slope of the load deviation times minus half its step. A positive code adds 0.05 % to the IFP load's conductance, and the IFP load's deviation from the pair's mean falls by half of that. Per code it moves the f2 - f1 part by 0.87 uV at +167 degrees and the 2f1 - 2LO part by 0.46 uV at +151 degrees.
+- The gate lever is the slope of s1's threshold times minus its step, because an offset +d on s1's gate (LGP, on DP) is its threshold lowered by d. At 0.25 mV a code it moves the two parts by 0.16 uV at -159 degrees and 0.10 uV at +38 degrees. Its step and range are a study (0.25 mV and +-63 codes by default, set through `IIP2_TRIM` of the make target).
+
+Each seed takes the code with the least |f2 - f1| + |2f1 - 2LO| over every integer code, and for both levers together over the whole grid of both codes, in numpy. The bound is not trimmed, because a trim works by cancelling phasors. Over the 1,000 seeds (estimate with injection, same run, IIP2 in dBm):
+
+| Case | Median | 1 % | Least | Below +60 dBm | Worst of 8, median | Worst of 8 below +60 dBm, of 125 groups |
+|---|---|---|---|---|---|---|
+| Untrimmed | +51.98 | +40.81 | +38.60 | 88.2 % | +44.75 | 100 % |
+| Load lever (the circuit's, 0.05 %, +-63) | +61.89 | +53.32 | +51.06 | 33.4 % | +56.22 | 94.4 % |
+| Gate lever (0.25 mV, +-63) | +53.40 | +41.76 | +39.52 | 77.6 % | +46.13 | 100 % |
+| Both levers | +68.14 | +57.50 | +55.28 | 6.5 % | +60.56 | 41.6 % |
+
+- The load lever alone lifts the median by 9.9 dB, but a third of the seeds stay below +60 dBm, and so does the worst of 8 in 94 % of the groups. The model thus agrees with the transistor search that one real code does not reach the trimmed row.
+- The gate lever alone gains 1.4 dB at the median. The load term is the largest of the model on the symmetric quad (7.5 uV of f2 - f1 per standard deviation of the load draw, against 0.8 to 1.5 uV for each switch's threshold, width or length), so a seed's 2f1 - 2LO part over its f2 - f1 part sits near the load's ratio of 0.53 at -16 degrees (median over the seeds 0.52 at -12 degrees). The load lever moves the parts in that ratio, and the gate lever in the threshold's, 0.59 at -164 degrees.
+- Both levers together leave 6.5 % of the seeds and 42 % of the groups of 8 below +60 dBm (least +55.3 dBm). Two real codes cannot null the four real numbers of two complex parts, so every seed keeps a residue. The gate step hardly matters: 0.5 and 1 mV a code, at +-63 or +-31 codes, moved every figure of the table by under 0.3 dB, and 0.125 mV over +-63 codes left the both-lever figures within 0.01 dB (the record's generator with `--gate-step` and `--gate-limit` on the same runs, not kept). At 0.25 mV 2.8 % of the seeds end at the edge of the range with the gate lever alone, and none with both.
+
+Against the transistor search on the sign-off's seeds (`doc/records/trim.md`, and the `trimmed` bench in the fresh-clone CI run at 479d7dc), the model's load code has the transistors' sign on all 8 seeds and lies -6 to +4 codes from theirs:
+
+| Seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|
+| Transistor code | -10 | +16 | +1 | -4 | +10 | -7 | -6 | +8 |
+| Model code | -10 | +10 | +5 | -2 | +11 | -7 | -8 | +10 |
+| Transistors, trimmed (dBm) | +67.48 | +54.87 | +62.83 | +65.54 | +65.97 | +65.05 | +61.52 | +62.11 |
+| Model at its own code (dBm) | +69.25 | +56.29 | +65.67 | +65.10 | +67.76 | +65.22 | +61.55 | +63.36 |
+| Model at the transistor code (dBm) | +69.25 | +49.96 | +55.47 | +60.31 | +67.52 | +65.22 | +59.61 | +60.80 |
+| Model, both levers: load, gate code | -10, +1 | +7, +22 | +6, -8 | -2, -4 | +11, -3 | -7, -2 | -9, +4 | +11, -10 |
+| Model, both levers (dBm) | +69.46 | +67.82 | +75.56 | +67.54 | +70.55 | +65.78 | +61.60 | +67.78 |
+
+Trimmed at its own codes the model reads 0.44 dB below to 2.85 dB above the transistors, and seed 2 is the worst of 8 in both (+56.29 against +54.87 dBm). So the model is optimistic by up to 2.9 dB after trim, while its untrimmed estimate is within 1.3 dB of the transistors on seeds 1, 2, 5 and 6. At the transistors' codes it reads 7.4 dB below to 1.8 dB above them, because a null is sharp and a few codes apart cost several dB. The model leaves out the trim banks' imbalance at code 0 (the circuit's nominal +84.3 dBm against the block's +91.5 dBm), the bit switches' share of each step (2 to 3 %), and any bend of the gate lever beyond the 2 mV slip that its slope comes from, whereas the gate codes picked on these seeds reach 10 mV alone and 5.5 mV with the load lever. With both levers the model puts the worst of these 8 seeds at +61.60 dBm (seed 7), which no transistor run has checked yet.
 
 The planted slip that moves a model figure is the core's rppd at half its length (`tests/faults/core_resistor_halved.patch`): it raises the bias currents and the input pair's gm, and power at typical reads 19.5 mW against 11 mW (`power`, schematic leaves of the bias).
 
