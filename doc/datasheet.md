@@ -373,7 +373,16 @@ The code of each part is found by a search over the two-tone bench: codes 0, +16
 
 These come from `make trim` at b1c618e (merged extraction of the core, other leaves schematic), whose record is `doc/records/trim.md`; the first search at a8159c5, before the input pair moved to L 0.13 um, found the same codes. The worst of 8 rises from +47.94 to +54.87 dBm. Seed 2 stays the worst, because its two parts of the 20 MHz bin (f2 - f1 and 2f1 - 2LO) null at different codes and one real code cannot reach both. With the typical codes the worst of 8 reads +48.17 dBm at slow_cold and +51.39 dBm at fast_hot (same target), so a code found at typical does not yet hold over the corners.
 
-The trimmed distribution over the model's 1,000 seeds has not been run yet.
+The model trims each of its 1,000 seeds with the best code of the load balance, and, as a study, with an offset of s1's gate (0.25 mV a code, +-63 codes) alone and with both together (`doc/records/iip2.md`, `make iip2-records` at 021228b, merged extraction of the core, model estimate with injection at typical). Each lever's step comes from the model's own slopes.
+
+| Case (model, 1,000 seeds, IIP2 in dBm) | Median | 1 % | Below +60 dBm | Worst of 8, median | Worst of 8 below +60 dBm, of 125 groups |
+|---|---|---|---|---|---|
+| Untrimmed | +51.98 | +40.81 | 88.2 % | +44.75 | 100 % |
+| Load balance (the circuit) | +61.89 | +53.32 | 33.4 % | +56.22 | 94.4 % |
+| Gate offset of s1 (not in the circuit) | +53.40 | +41.76 | 77.6 % | +46.13 | 100 % |
+| Both (not in the circuit) | +68.14 | +57.50 | 6.5 % | +60.56 | 41.6 % |
+
+On signoff's 8 seeds the model picks load codes of the transistors' sign on every seed and within -6 to +4 codes of theirs (-10, +10, +5, -2, +11, -7, -8 and +10), and at those codes reads 0.44 dB below to 2.85 dB above the trimmed transistors, worst of 8 +56.29 dBm against +54.87 dBm, both on seed 2. The load balance alone therefore misses the +60 dBm aim on the model too, and both levers together reach it on the median group of 8 but not on 42 % of them.
 
 ## Rows not met
 
