@@ -78,7 +78,7 @@ trim-rows: $(PYTHON) merged
 	    "$$(git describe --always --dirty)" "$(CORNERS)" > $(TRIM_ROW_RUNS)/about
 	@{ for corner in $(CORNERS); do for bench in $(TRIM_ROW_BENCHES); do echo "$(CONFIG) $$bench $$corner"; done; done; \
 	    echo "$(CROSSINGS) twotone $(TRIM_ROW_CROSSING)"; } | xargs -P $(TRIM_JOBS) -L 1 sh -c \
-	    '$(SIGNOFF) sim $$0 $$1 --corner $$2 --at code=0,63,-63 -j 1 --out $(TRIM_ROW_RUNS)/$$1_$$2 \
+	    '$(SIGNOFF) sim $$0 $$1 --corner $$2 --samples 0 --at code=0,63,-63 -j 1 --out $(TRIM_ROW_RUNS)/$$1_$$2 \
 	    > $(TRIM_ROW_RUNS)/$$1_$$2.log 2>&1; echo $$? > $(TRIM_ROW_RUNS)/$$1_$$2.status'
 	$(PYTHON) bench/trim_rows_record.py $(TRIM_ROW_RUNS) --table doc/records/trim_rows.md
 

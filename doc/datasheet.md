@@ -166,22 +166,22 @@ Three attempts are recorded on the schematic (design notes, section Failures and
 
 ## IIP2 distribution on the model
 
-The model's IIP2 against mismatch takes the input stage's Norton currents into the quad, with and without the injected AC, and the quad's response to one slip of each switch's threshold, width and length and of the loads, from block runs at typical on the extracted core. The quad's and loads' draws of each seed are read from the whole mixer as the sign-off's two-tone bench draws them. The record is `doc/records/iip2.md` (`make iip2-records`, runs `build/sim/iip2_model` and `build/sim/iip2_draws` at commit 4358c60 against the sign-off run at c2dd4bc). These runs were made on Magic's finger netlist, before the sign-off moved to the merged extraction, and were not repeated; the transistor column below is that run's. The estimate adds the model's terms with their phases, and the bound adds them in phase.
+The model's IIP2 against mismatch takes the input stage's Norton currents into the quad, with and without the injected AC, and the quad's response to one slip of each switch's threshold, width and length and of the loads, from block runs at typical on the extracted core. The quad's and loads' draws of each seed are read from the whole mixer as the sign-off's two-tone bench draws them. The record is `doc/records/iip2.md` (`make iip2-records` at 021228b, merged extraction of the core with the symmetric quad, against the fresh-clone CI run at 479d7dc). The estimate adds the model's terms with their phases, and the bound adds them in phase.
 
-| Figure (model, typical, extracted core) | Estimate | Bound | Transistors |
+| Figure (model, typical, merged extraction) | Estimate | Bound | Transistors |
 |---|---|---|---|
-| IIP2 without mismatch (dBm) | +61.6 | | +61.4 |
-| Worst of the sign-off's 8 seeds (dBm) | +43.85 | +38.79 | +45.08 |
-| Seeds of those 8 on which the model reads better than the transistors | 1, 2, 3, 4 | none | |
-| Median over 1,000 seeds (dBm) | +52.0 | +43.9 | |
-| 1 % point over 1,000 seeds (dBm) | +41.3 | +37.9 | |
-| Seeds below +40 dBm | 0.4 % | 6.8 % | |
-| Worst of 8 below +40 dBm, 125 groups of 8 | 3.2 % | 43.2 % | |
-| Improvement from the injected AC, 10 to 90 % (dB) | -0.05 to +0.17 | | +0.01 to +0.07 on 8 seeds |
+| IIP2 without mismatch (dBm) | +91.5 | | +91.46 without the trim banks, +84.32 at code 0 |
+| Worst of the sign-off's 8 seeds (dBm) | +47.97 | +41.44 | +47.94 |
+| Seeds of those 8 on which the model reads better than the transistors | 1, 2, 6 | none | |
+| Median over 1,000 seeds (dBm) | +51.98 | +44.27 | |
+| 1 % point over 1,000 seeds (dBm) | +40.81 | +37.92 | |
+| Seeds below +40 dBm | 0.6 % | 6.6 % | |
+| Worst of 8 below +40 dBm, 125 groups of 8 | 4.8 % | 38.4 % | |
+| Improvement from the injected AC, 10 to 90 % (dB) | -0.05 to +0.15 | | |
 
 ![IIP2 over 1,000 seeds on the model, with the 8 transistor samples](iip2_distribution.png)
 
-The bound is the model that may not read better than the transistors, and it does not on any of the 8 seeds. The estimate tracks them within -2.9 to +4.7 dB, and its misses come from the block and not from the linear sum: the Norton drive leaves out the input pair's answer to the swing at DP (design notes, section Model). The injected AC moves IIP2 by at most +0.82 dB on any of the 1,000 seeds, so the improvement goal is out of reach on this quad's mismatch as well as on the sign-off's seeds.
+The bound is the model that may not read better than the transistors, and it does not on any of the 8 seeds. The estimate reads -8.95 to +1.33 dB against them. Its misses come from the block and not from the linear sum, since the Norton drive leaves out the input pair's answer to the swing at DP (design notes, section Model). The model's quad block carries no trim banks, so its nominal figure stands against the transistors without them. The injected AC moves IIP2 by at most +0.41 dB on any of the 1,000 seeds, so the improvement goal is out of reach on this quad's mismatch as well as on the sign-off's seeds. The trimmed distribution is in section Trim.
 
 ## Crossings
 
@@ -384,10 +384,14 @@ The model trims each of its 1,000 seeds with the best code of the load balance, 
 
 On signoff's 8 seeds the model picks load codes of the transistors' sign on every seed and within -6 to +4 codes of theirs (-10, +10, +5, -2, +11, -7, -8 and +10), and at those codes reads 0.44 dB below to 2.85 dB above the trimmed transistors, worst of 8 +56.29 dBm against +54.87 dBm, both on seed 2. The load balance alone therefore misses the +60 dBm aim on the model too, and both levers together reach it on the median group of 8 but not on 42 % of them.
 
+A gate offset between the two switch pairs was also measured on transistors with ideal sources (design notes, section IIP2 trim). Set with continuous values at typical, the load and the gate offset together reached +59.7 dBm worst of 8 at typical, and with the same settings +53.5 dBm at slow_cold and +52.8 dBm at fast_hot on 6 seeds each. That is short of the aims even before the quad is redrawn with four gate nets, so the circuit keeps the load balance alone. A trim found at typical should be expected to hold only partly over temperature and supply.
+
+Code 0 sets no IF offset (within 0.05 mV at every corner, row `if_offset_code0`), and the largest codes leave power-down within its stretch limit (1.92 uA at fast_hot, rows `powerdown_code63` and `powerdown_code_minus63`). `make trim-rows` runs every bench with a row at codes 0, +63 and -63 at the four CI corners and at ss_bcs_low_hot, and its record `doc/records/trim_rows.md` gives how far each row moves.
+
 ## Rows not met
 
 - The improvement goal `iip2_improvement_db` reads +0.01 dB against 6 dB (sign-off run, merged extraction). It is out of reach of the injection on this quad (section IIP2 and the IM2 injection) and stays pending with that analysis.
 - The stretch rows `margin_sink`, `margin_input` and `margin_vblo` miss 50 mV at slow_cold and slow_hot, and the sink and input pair margins miss it at typical too (sign-off run, merged extraction). Over the crossings the worst are -22, -47 and 12 mV, all at ss_bcs_low_hot (crossing run). At 1.08 V the sink's and the input pair's vdss and the switch's Vgs at the crossing add up to the VBLO limit of VDD - 0.1 V, so the margin was given to the switches, whose `margin_switch` holds everywhere, and the binding rows hold at every corner and crossing with the input pair inside its vdss.
 - IIP3 keeps 0.52 dB above its row at the crossing ff_wcs_low_hot at 2.4 and at 5 GHz, and the gain 0.93 dB at ss_bcs_low_hot with the LO at 5 GHz (`make band5` at 69f708f). On signoff's 8 mismatch seeds at slow_cold the worst IIP3 reads -2.95 dBm (design run at 0eb1b56). Three recorded attempts are in the design notes, section Margin at 1.08 V, and the aim of 1 dB stays on the pending list.
-- The trimmed IIP2 at typical reads +54.87 dBm worst of 8 against the project's own row of +60 dBm (section Trim). With the codes found at typical it reads +48.17 dBm at slow_cold and +51.39 dBm at fast_hot against +55 dBm (`make trim` at b1c618e, outside CI).
-- The model's phase-true IIP2 estimate reads better than the transistors on 4 of the sign-off's 8 seeds, by +0.4 to +4.7 dB, although its worst of 8 is 1.2 dB below theirs. Its in-phase bound is below the transistors on every seed and is the model that the IIP2 distribution above rests on (section IIP2 distribution on the model).
+- The trimmed IIP2 at typical reads +54.87 dBm worst of 8 against the project's own row of +60 dBm (section Trim). With the codes found at typical it reads +48.17 dBm at slow_cold and +51.39 dBm at fast_hot against +55 dBm (`make trim` at b1c618e, outside CI). Three recorded attempts (the load balance that is built, the gate offset by pair with and without it, and the DP and DN capacitance balance, the last two with ideal sources) are in the design notes, section IIP2 trim, and the rows stay pending.
+- The model's phase-true IIP2 estimate reads better than the transistors on 3 of the sign-off's 8 seeds, by +0.19 to +1.33 dB, and its worst of 8 is 0.03 dB above theirs (`make iip2-records` at 021228b). Its in-phase bound is below the transistors on every seed and is the model that the IIP2 distribution above rests on (section IIP2 distribution on the model).

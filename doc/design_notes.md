@@ -632,7 +632,7 @@ The fit is linear within 1.9 % of the largest part over codes -16 to +16 on ever
 
 **Search on the final core.** `make trim TRIM_JOBS=7` at b1c618e, after the input pair moved to L 0.13 um, found the same codes on every seed: worst of 8 +47.94 dBm at code 0 and +54.87 dBm trimmed (seed 2 at code 16), the other seven +61.52 dBm or more (`doc/records/trim.md`, `bench/trim_codes.txt`). The trimmed row at typical reads the same figures in `signoff run`.
 
-**Cost at code 0.** The trim banks lower the nominal IIP2 (no mismatch) from +91.46, +86.56, +88.75 and +92.21 dBm to +84.32, +82.18, +84.02 and +85.52 dBm at typical, slow_cold, slow_hot and fast_hot (sign-off runs at ba20fd2 and e0ad401, merged extraction), still above the row of +75 dBm. Every other row moved by under 0.03 dB, and power-down at fast_hot by 0.02 uA. Code 0 leaves the IFP bank's sign switch on and the IFN bank's off, so the two IF nodes see different junctions; this cause was not probed. A code 0 that leaves both sides alike would remove it.
+**Cost at code 0.** The trim banks lower the nominal IIP2 (no mismatch) from +91.46, +86.56, +88.75 and +92.21 dBm to +84.32, +82.18, +84.02 and +85.52 dBm at typical, slow_cold, slow_hot and fast_hot (sign-off runs at ba20fd2 and e0ad401, merged extraction), still above the row of +75 dBm. Every other row moved by under 0.03 dB, and power-down at fast_hot by 0.02 uA. Code 0 leaves the IFP bank's sign switch on and the IFN bank's off, so the two IF nodes see different junctions. This is not the cause: an edited copy of the leaf in which a NAND of bit and sign drives each bit switch, so that code 0 leaves every switch of both banks off, read the same +84.32 dBm at typical (`signoff sim signoff/jarmix.toml twotone --corner typical`, merged extraction, at 479d7dc with the edited leaf). The cost comes with the banks themselves, whose only asymmetry at code 0 is that sign switch, so we kept the leaf as it is. The cause is still open.
 
 **The codes at the other corners.** The same target ran the bench `trimmed` with the typical codes at slow_cold and fast_hot (`signoff sim signoff/jarmix.toml trimmed --corner C --samples 8`, merged extraction):
 
@@ -645,9 +645,23 @@ The fit is linear within 1.9 % of the largest part over codes -16 to +16 on ever
 
 The code 0 figures at slow_cold come from `signoff sim signoff/jarmix.toml twotone --corner slow_cold --samples 8` at 0eb1b56, the same circuit without the trim banks. The worst of 8 is +48.17 dBm at slow_cold and +51.39 dBm at fast_hot against the aim of +55 dBm. At slow_cold the typical codes move no seed by more than 5.7 dB, so a load balance that nulls a seed's IM2 at typical does not null it at slow_cold: the parts of the 20 MHz bin that the mismatch kinds make change their ratio with the corner, while the trim moves one of them. These rows run in `make trim` outside CI, as the CPU budget of CI asks (section Run time).
 
-**Attempts and what is left.** The first attempt is the load balance above. A second lever that moves the two parts in another ratio, such as the switches' gate bias by pair, would give a second real code and can null both parts. That lever is the next attempt, and the trimmed rows stay pending until three attempts are recorded. Not yet run: the model's trimmed distribution over 1,000 seeds, the check that the largest code moves no other row by more than 0.3 dB at every corner (the search's own records on seeds 1 to 3 moved gain by at most 0.022 dB and IIP3 by at most 0.075 dB over codes up to 16), and power-down at the largest code.
+**Second attempt: the switches' gate bias by pair.** An offset between the gates of the pair on DP and the pair on DN acts on the quad's own switching error, not on the IF offset. We measured it with ideal sources before drawing anything. An edited copy split the gate of switch 1 (LGP, DP to IFP) and of switch 3 (LGP, DN to IFN) from LGP through two DC sources, and ran the quad from its schematic (`signoff sim` of a probe bench, 8 seeds at typical and 6 seeds each at slow_cold and fast_hot, at 479d7dc, not committed). Each seed ran four pairs in one ngspice run: nothing, 1 mV on switch 1, 1 mV on switch 3, and load code 16. The seed numbers of this schematic quad draw other parts than the merged extraction's.
 
-**Fault.** `tests/faults/trim_bit_stuck.patch` ties the gate of bit 4's switch in the IFP bank to VSS, so that every code that selects that bank carries 16 steps more. It is meant to fail `spec:iip2_trimmed`. While that row misses on its own, a fault check cannot show that the row sees the fault, so the patch is not entered as a `[[fault]]` yet and stands in `signoff/pending`.
+- The two gate slopes are equal and opposite to within 4 % in both parts of the bin on every seed, so only the difference between the pairs counts, and the trim needs one gate code.
+- The gate slope varies by 5 to 1 between seeds at typical (0.29 to 1.56 uV/mV in the f2 - f1 part), and by corner (up to 2.5 uV/mV at slow_cold), against 0.50 to 1.07 uV a code for the load.
+- Fitted on the four pairs and set with continuous values, the worst of 8 at typical is +48.9 dBm with the gate alone, +56.0 dBm with the load alone and +59.7 dBm with both (seed 8).
+- With both settings found at typical, the worst of the 6 seeds is +53.5 dBm at slow_cold and +52.8 dBm at fast_hot, against +42.4 and +46.5 dBm with the load setting alone. A seed whose error is threshold-like holds over the corners (seed 4: +69.6 and +65.7 dBm), a seed dominated by its switches' length draws does not.
+- Scaling the gate offset with the corner does not reach both aims. The best scale is about 1.3 at slow_cold (+58.2 dBm) and 1.0 at fast_hot (+52.8 dBm, held there by one seed at any scale), while an offset fed from the core's current would scale by 0.72 and 1.32.
+
+Even ideal and continuous, the pair of levers misses the row at typical and both corner aims. The quad would also have to be redrawn with four gate nets. In the symmetric quad a riser joins the gates of two rows that belong to the same gate net but to different pairs, so four nets break both its pattern and one of its two mirror symmetries, on which the nominal IIP2 of +84 dBm depends. The lever is therefore not built. Its figures above are the best that the two levers can give on these seeds.
+
+**Third attempt: the DP and DN capacitance balance.** A capacitor on DP alone moves the 2LO part of the bin, which the load moves in a fixed ratio with the f2 - f1 part. The same probe bench with an ideal 20 fF from DP to VSS (3 seeds at typical before it was stopped) moved the 2f1 - 2LO part by 0.005 to 0.011 uV a femtofarad and the f2 - f1 part by under 0.005 uV. The nulls lie 0.3 to 1.1 pF away, while the 5 GHz gain loses about 0.6 dB per 100 fF at DP (section Margin at 1.08 V), so this lever is out of reach.
+
+**What the attempts leave.** The switches' length and width draws are the largest part of the bin (section IM2 injection target), and no lever here acts like them. The load and the gate offset can cancel them at one corner only, because their share of the bin changes with the switches' overdrive while the levers' do not. The trimmed rows therefore stay pending with the first attempt's figures, which are measured on the circuit that is built: +54.87 dBm at typical and, with the typical codes, +48.17 dBm at slow_cold and +51.39 dBm at fast_hot (`make trim` at b1c618e). A lever that follows a length draw would trim each switch's own width, which puts switched devices on DP, DN and the IF nodes inside the quad. It was not tried.
+
+**Code 0 and the largest codes.** Three rows of the project's own guard the trim. `if_offset_code0` holds the IF offset at code 0 with no mismatch within 0.05 mV at every corner, a third of the 0.15 mV a step that code 16 sets (`op` at code 16 read 2.378 mV). The op runs at 479d7dc read 0.00001, 0.00000, 0.00002 and 0.0012 mV at typical, slow_cold, slow_hot and fast_hot. `powerdown_code63` and `powerdown_code_minus63` hold the supply current with EN low at the largest codes under the 2 uA stretch limit. At fast_hot they read 1.920 and 1.921 uA against 1.887 uA at code 0 (`signoff sim signoff/jarmix.toml powerdown --at code=0,63,-63`, merged extraction, at 479d7dc). `make trim-rows` runs every bench with a row at codes 0, +63 and -63 at the four CI corners and the twotone bench at ss_bcs_low_hot, and writes `doc/records/trim_rows.md`; rows in dB must move by at most 0.3 dB. The largest code stands for every code here, because each row moves with the load balance that the code sets.
+
+**Fault.** `tests/faults/trim_bit_stuck.patch` ties the gate of bit 4's switch in the IFP bank to VSS. Every code that selects that bank then carries 16 steps more, code 0 among them, since TRIMS low selects the IFP bank. The fault check catches it on `if_offset_code0`, the shortest bench that sees it, with 2.12 to 2.38 mV of offset over the corners (`signoff run signoff/jarmix.toml --only faults` at 7014ce4). The trimmed row would see it too, but it misses on its own, so a fault check could not show that.
 
 ## Model
 
@@ -771,6 +785,6 @@ Each bench prints the CPU time of its ngspice run as `cpu_s`. In the sign-off ru
 - With the LO at 5 GHz the gain at ss_bcs_low_hot keeps 0.93 dB (make band5 at 69f708f).
 - The stack margins miss 50 mV at the 1.08 V corners (section Operating point). A switch with a lower Vgs at the crossing would free the room.
 - The constant-gm core's current rises 21 % over the supply range. The bleed loop keeps it from the quad, but the input pair still sees it.
-- The IIP2 trim reaches +54.87 dBm worst of 8 at typical against its aim of +60 dBm, because one real code cannot null both parts of the 20 MHz bin on seed 2, and the typical codes do not hold at slow_cold and fast_hot (section IIP2 trim).
+- The IIP2 trim reaches +54.87 dBm worst of 8 at typical against its aim of +60 dBm, because one real code cannot null both parts of the 20 MHz bin on seed 2, and the typical codes do not hold at slow_cold and fast_hot. A gate offset by pair with the load balance would reach about +59.7 dBm at typical and +53 dBm at the corners on ideal sources, and needs a quad with four gate nets (section IIP2 trim).
 - The IIP2 improvement from injection is out of reach of an injector into DP and DN on this quad (section "IM2 injection target"). The IIP2 row itself is met with 8.0 dB to spare on signoff's seeds (sign-off run at ba20fd2, merged extraction), and the improvement measured +0.01 dB.
 - Power-down keeps 0.13 uA to the 2 uA stretch limit at fast_hot with every source counted (sign-off run at ba20fd2), 0.11 uA less than before the input pair moved to L 0.13 um, whose off current is higher.
