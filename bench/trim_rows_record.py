@@ -19,7 +19,8 @@ DB_UNITS = ("dB", "dBm")
 LEFT_OUT = {"iip2": "IIP2 with mismatch; the trimmed rows judge it", "iip2_nominal": "IIP2 without mismatch",
             "iip2_no_injection": "IIP2 with mismatch, injection off; the trimmed rows judge it",
             "if_offset_code0": "the IF offset is what the trim sets"}
-WHERE = re.compile(r"^(\S+) code=(-?\d+(?:\.0+)?)$")
+WHERE = re.compile(r"^(\S+)((?: \w+=\S+)*)$")
+CODE = re.compile(r"^code=(-?\d+(?:\.0+)?)$")
 
 
 def read_values(path):
@@ -35,16 +36,20 @@ def read_values(path):
     found = {}
     for number, row in enumerate(rows, 2):
         match = WHERE.match(row["where"])
-        if not match:
+        settings = match.group(2).split() if match else []
+        codes = [CODE.match(item) for item in settings if item.startswith("code=")]
+        if not match or len(codes) != 1 or not codes[0]:
             raise ValueError(f"{path}:{number}: where {row['where']!r} names no code")
+        # other swept values, such as the LO of the 5 GHz rows, stay with the corner
+        place = " ".join([match.group(1)] + [item for item in settings if not item.startswith("code=")])
         try:
             value = float(row["value"])
         except ValueError:
             raise ValueError(f"{path}:{number}: value {row['value']!r}") from None
         if not math.isfinite(value):
             raise ValueError(f"{path}:{number}: value {row['value']!r}")
-        code = int(float(match.group(2)))
-        found.setdefault((row["row"], match.group(1)), {})[code] = (value, row["unit"])
+        code = int(float(codes[0].group(1)))
+        found.setdefault((row["row"], place), {})[code] = (value, row["unit"])
     return found
 
 
@@ -77,8 +82,12 @@ def gather(runs):
         raise ValueError(f"{runs}: no run")
     for status in statuses:
         name = status.name[:-len(".status")]
-        if status.read_text().strip() != "0":
-            log = status.with_suffix(".log")
+        # signoff sim also exits non-zero when a row misses at a code, which this record reports rather than judges,
+        # so only a failed simulation, named in its log, fails the record
+        log = status.with_suffix(".log")
+        code = status.read_text().strip()
+        if code != "0" and (not log.exists() or "runs failed" in log.read_text(errors="replace")
+                            or " missed" not in log.read_text(errors="replace")):
             raise ValueError(f"run {name} failed: {last_words(log)}")
         found = read_values(Path(runs) / name / "spec" / "values.csv")
         overlap = found.keys() & values.keys()

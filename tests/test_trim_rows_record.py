@@ -52,6 +52,19 @@ def test_a_move_over_the_limit_fails_either_code(tmp_path, gains):
     assert "1 rows move by more than 0.3 dB" in (tmp_path / "record.md").read_text()
 
 
+def test_other_swept_values_stay_with_the_corner(tmp_path):
+    text = lines() + "".join(f"cg_5g,typical code={code}.0 flo=5e9,{8.5 + code / 630},dB,extracted\n"
+                             for code in (0, 63, -63))
+    found = trim_rows_record.gather(runs(tmp_path, {"t": text}))
+    assert found[("cg_5g", "typical flo=5e9")][63][0] == pytest.approx(8.6)
+    assert ("cg", "typical") in found
+
+
+def test_a_where_without_code_fails(tmp_path):
+    with pytest.raises(ValueError, match="names no code"):
+        trim_rows_record.gather(runs(tmp_path, {"t": "cg,typical flo=5e9,9.0,dB,extracted\n"}))
+
+
 def test_record_names_the_run_and_the_worst_row(tmp_path):
     folder = runs(tmp_path, {"a": lines(cg=(9.0, 9.2, 9.0)), "b": lines("fast_hot", iip3=(-1.0, -1.25, -1.0))})
     assert trim_rows_record.main([str(folder), "--table", str(tmp_path / "record.md")]) == 0
@@ -64,8 +77,21 @@ def test_record_names_the_run_and_the_worst_row(tmp_path):
 
 def test_a_failed_run_fails(tmp_path):
     folder = runs(tmp_path, {"twotone_typical": lines()}, {"twotone_typical": "1"})
+    (folder / "twotone_typical.log").write_text("twotone typical: 1 of 3 runs failed: ngspice exited with 1\n")
     with pytest.raises(ValueError, match="failed"):
         trim_rows_record.gather(folder)
+
+
+def test_a_silent_non_zero_exit_fails(tmp_path):
+    folder = runs(tmp_path, {"twotone_typical": lines()}, {"twotone_typical": "2"})
+    with pytest.raises(ValueError, match="failed"):
+        trim_rows_record.gather(folder)
+
+
+def test_a_missed_row_is_recorded_not_failed(tmp_path):
+    folder = runs(tmp_path, {"twotone_typical": lines()}, {"twotone_typical": "1"})
+    (folder / "twotone_typical.log").write_text("row power, missed on the schematic: 14.7 mW (at most 11)\n")
+    assert ("power", "typical") in trim_rows_record.gather(folder)
 
 
 def test_a_missing_code_fails(tmp_path):
