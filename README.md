@@ -54,8 +54,10 @@ All figures below come from one `signoff run signoff/jarmix.toml` at commit e0ad
 | Model gain minus transistor gain (dB) | within 1 | -0.21 | -0.44 | -0.26 | -0.03 | met |
 | DSB noise figure, model estimate (dB) | at most 14 (stretch) | 9.14 | 8.44 | 9.17 | 9.41 | met |
 | Power-down current, every source (uA) | at most 2 (stretch) | 0.17 | 0.11 | 0.16 | 1.89 | met |
-| IIP2 trimmed, worst of 8 (dBm) | at least +60 (project's own) | +54.87 | | | | missed; also make trim at b1c618e; one real code cannot null both parts of the 20 MHz bin on every seed (design notes, section IIP2 trim) |
-| IIP2 trimmed with the typical codes, worst of 8 (dBm) | at least +55 (project's own) | | +48.17 | | +51.39 | missed; make trim at b1c618e, outside CI |
+| IIP2 trimmed, worst of 8 (dBm) | at least +60 (project's own) | +54.87 | | | | missed after three recorded attempts; also make trim at b1c618e; one real code cannot null both parts of the 20 MHz bin on every seed (design notes, section IIP2 trim) |
+| IIP2 trimmed with the typical codes, worst of 8 (dBm) | at least +55 (project's own) | | +48.17 | | +51.39 | missed after three recorded attempts; make trim at b1c618e, outside CI |
+| IF offset at TRIM code 0, no mismatch (mV) | within +-0.05 (project's own) | 0.00001 | 0.00000 | 0.00002 | 0.0012 | met; make trim-rows at 87f37fc, not in the run at e0ad401 |
+| Power-down current at TRIM code +63 / -63 (uA) | at most 2 (project's own, stretch) | 0.17 / 0.17 | 0.11 / 0.11 | | 1.92 / 1.92 | met; design run at 479d7dc (`signoff sim ... powerdown --at code=0,63,-63`), slow_hot not run there |
 | Bleed loop phase margin (deg) | at least 45 (project's own) | 92 | loop off | 105 | 71 | met |
 | Stack margins, sink / input pair / switch / VBLO (mV) | at least 50 (project's own, stretch) | 39 / 26 / 134 / 67 | 24 / -9 / 254 / 40 | -10 / -13 / 135 / 19 | 60 / 92 / 111 / 86 | missed at 1.08 V and typical (design notes) |
 
@@ -94,7 +96,7 @@ make test    # layout, pytest, then signoff run on every configuration in signof
 
 The two-tone conditions (LO, tone offsets, levels, settle time and window) are written once, in `bench/twotone_conditions.sp`, which the decks include and `jarmix.twotone` and the model read.
 
-`.ci/run` installs what these need (apt packages and a venv with the Python packages) and then calls `make test`. `make vth`, `make im2` and `make target` run the design benches (the Vth(L) sweep, the IM2 block bench, and the IM2 target diagnostic on signoff's 8 seeds with its fit), which no row uses. `make target FIT=--write` also moves the diagnostic's point to the fitted one. `make wakeup-records` runs the wake-up with EN toggled twice at each corner and writes its record (`make wakeup-crossings` the same at the crossings), `make iip2-records` the model's IIP2 against mismatch over 1,000 seeds against the transistor samples of a sign-off run, `make band` the model's band sweep from 0.8 to 5 GHz with its transistor points, `make band5` IIP2 on signoff's 8 seeds with the LO at 5 GHz and gain and IIP3 at every crossing at 2.4 and 5 GHz, with its record `doc/records/band5.md`, `make datasheet` the datasheet's generated tables and plots, `make toggle` the older toggle runs into their own folders, `make ramps` the start-up with 1 us and 100 us supply ramps at each corner and its record, and `make trim` the IIP2 trim search on signoff's 8 seeds at typical, which writes `bench/trim_codes.txt` and `doc/records/trim.md` and then runs the trimmed rows at typical, slow_cold and fast_hot, and `make crossings` every row of `crossings/jarmix_crossings.toml` on the merged extraction at the 16 crossings of the specification's ranges, outside CI.
+`.ci/run` installs what these need (apt packages and a venv with the Python packages) and then calls `make test`. `make vth`, `make im2` and `make target` run the design benches (the Vth(L) sweep, the IM2 block bench, and the IM2 target diagnostic on signoff's 8 seeds with its fit), which no row uses. `make target FIT=--write` also moves the diagnostic's point to the fitted one. `make wakeup-records` runs the wake-up with EN toggled twice at each corner and writes its record (`make wakeup-crossings` the same at the crossings), `make iip2-records` the model's IIP2 against mismatch over 1,000 seeds against the transistor samples of a sign-off run, `make band` the model's band sweep from 0.8 to 5 GHz with its transistor points, `make band5` IIP2 on signoff's 8 seeds with the LO at 5 GHz and gain and IIP3 at every crossing at 2.4 and 5 GHz, with its record `doc/records/band5.md`, `make datasheet` the datasheet's generated tables and plots, `make toggle` the older toggle runs into their own folders, `make ramps` the start-up with 1 us and 100 us supply ramps at each corner and its record, and `make trim` the IIP2 trim search on signoff's 8 seeds at typical, which writes `bench/trim_codes.txt` and `doc/records/trim.md` and then runs the trimmed rows at typical, slow_cold and fast_hot, `make trim-rows` every bench with a row at TRIM codes 0, +63 and -63 at the CI corners and at ss_bcs_low_hot, with its record `doc/records/trim_rows.md`, and `make crossings` every row of `crossings/jarmix_crossings.toml` on the merged extraction at the 16 crossings of the specification's ranges, outside CI.
 
 ## Repository
 
