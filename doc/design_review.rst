@@ -269,8 +269,8 @@ Before any design work the mixer's plan (jarmix architecture) was read by review
      - A trim DAC into the gate nets has no headroom at 1.08 V
      - At slow_hot the gate nets swing 66 mV above VDD about VBLO, so a PMOS source into a gate's bias resistor leaves saturation; an rppd-fed DAC leaves about 30 % of a threshold error at the corners.
      - medium
-     - The first cut of the trim avoids the gate nets. It trims the balance of the IF loads with binary-weighted rppd banks (leaf ``if_trim``), ratiometric with the loads, behind a header cut by PD, so it has no headroom limit at 1.08 V and draws nothing with EN low. The gate bias by pair stays the candidate second lever.
-     - Row ``iip2_trimmed`` (pending); power-down at the largest code and the 0.3 dB check of the largest code not run yet (pending ``iip2_trim``).
+     - The trim avoids the gate nets. It trims the balance of the IF loads with binary-weighted rppd banks (leaf ``if_trim``), ratiometric with the loads, behind a header cut by PD, so it has no headroom limit at 1.08 V and draws nothing with EN low. The gate bias by pair was measured with ideal sources as the second attempt: with the load balance it reached +59.7 dBm at typical and +53.5 and +52.8 dBm at slow_cold and fast_hot, and no scaling with the corner (an rppd-fed DAC scales by 0.72 and 1.32) met both aims, so no gate DAC was built (design notes, section IIP2 trim).
+     - Rows ``powerdown_code63`` and ``powerdown_code_minus63`` (1.92 uA at fast_hot); ``make trim-rows`` with its record, no row in dB moving by more than 0.23 dB at codes of +-63 at the CI corners and ss_bcs_low_hot; rows ``iip2_trimmed`` and the corner rows pending after three attempts.
    * - R43
      - Trimmed rows at other corners need the same mismatch draw
      - The codes found at typical are reused at slow_cold and fast_hot. The reading showed a seed draws the same switch and load mismatch at every corner.
@@ -281,7 +281,7 @@ Before any design work the mixer's plan (jarmix architecture) was read by review
      - Trimmed rows and rows at 5 GHz push CI toward its limit
      - A two-tone pair took 76 to 110 s of CPU under a whole run; trimmed rows at three corners and 5 GHz rows would add about 43 CPU-minutes to 66.
      - medium
-     - The 5 GHz rows add four two-tone pairs at the CI corners; the 5 GHz seeds and crossings run outside CI (``make band5``). The trim search and the trimmed rows at slow_cold and fast_hot run outside CI (``make trim``), and the typical trimmed row stays in CI.
+     - The 5 GHz rows add four two-tone pairs at the CI corners; the 5 GHz seeds and crossings run outside CI (``make band5``). The trim search and the trimmed rows at slow_cold and fast_hot run outside CI (``make trim``), and the typical trimmed row stays in CI. The trim's offset and power-down rows add only op and power-down runs, and the largest-code check runs outside CI (``make trim-rows``).
      - ``time bash .ci/run`` in a fresh clone, in the design notes, section Run time.
    * - R45
      - At 5 GHz the gain margin was gone at ss_bcs_low_hot
