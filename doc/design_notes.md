@@ -657,7 +657,7 @@ Even ideal and continuous, the pair of levers misses the row at typical and both
 
 **Third attempt: the DP and DN capacitance balance.** A capacitor on DP alone moves the 2LO part of the bin, which the load moves in a fixed ratio with the f2 - f1 part. The same probe bench with an ideal 20 fF from DP to VSS (3 seeds at typical before it was stopped) moved the 2f1 - 2LO part by 0.005 to 0.011 uV a femtofarad and the f2 - f1 part by under 0.005 uV. The nulls lie 0.3 to 1.1 pF away, while the 5 GHz gain loses about 0.6 dB per 100 fF at DP (section Margin at 1.08 V), so this lever is out of reach.
 
-**What the attempts leave.** The switches' length and width draws are the largest part of the bin (section IM2 injection target), and no lever here acts like them. The load and the gate offset can cancel them at one corner only, because their share of the bin changes with the switches' overdrive while the levers' do not. The trimmed rows therefore stay pending with the first attempt's figures, which are measured on the circuit that is built: +54.87 dBm at typical and, with the typical codes, +48.17 dBm at slow_cold and +51.39 dBm at fast_hot (`make trim` at b1c618e). A lever that follows a length draw would trim each switch's own width, which puts switched devices on DP, DN and the IF nodes inside the quad. It was not tried.
+**What the attempts leave.** Each seed's bin is a mix of threshold, length, width and load draws, and the share of each kind changes with the corner in its own way. On the old quad the length draws were the largest part (section IM2 injection target), while the model of the symmetric quad puts the loads first (section Model). A lever cancels the kind that it copies at every corner (the gate offset holds seed 4, whose error is threshold-like), and the rest at one corner only. No lever here copies a length or width draw, and the two levers together move the two parts of the bin along two fixed directions, so a code found at typical leaves a residue that grows at the other corners. The trimmed rows therefore stay pending with the first attempt's figures, which are measured on the circuit that is built: +54.87 dBm at typical and, with the typical codes, +48.17 dBm at slow_cold and +51.39 dBm at fast_hot (`make trim` at b1c618e). A lever that follows a length draw would trim each switch's own width, which puts switched devices on DP, DN and the IF nodes inside the quad. It was not tried.
 
 **Code 0 and the largest codes.** Three rows of the project's own guard the trim. `if_offset_code0` holds the IF offset at code 0 with no mismatch within 0.05 mV at every corner, a third of the 0.15 mV a step that code 16 sets (`op` at code 16 read 2.378 mV). At code 0 it reads 0.00001, 0.00000, 0.00002 and 0.0012 mV at typical, slow_cold, slow_hot and fast_hot (`make trim-rows` at 87f37fc, merged extraction). `powerdown_code63` and `powerdown_code_minus63` hold the supply current with EN low at the largest codes under the 2 uA stretch limit. At fast_hot they read 1.920 and 1.921 uA against 1.887 uA at code 0 (`signoff sim signoff/jarmix.toml powerdown --at code=0,63,-63`, merged extraction, at 479d7dc). `make trim-rows` runs every bench with a row at codes 0, +63 and -63 at the four CI corners and the twotone bench at ss_bcs_low_hot, and writes `doc/records/trim_rows.md`; rows in dB must move by at most 0.3 dB. The largest code stands for every code here, because each row moves with the load balance that the code sets. In `make trim-rows` at 87f37fc (merged extraction of the core, no mismatch) no row in dB moved by more than 0.23 dB. IIP3 moved most, up by 0.23 dB at typical and 0.20 dB at ss_bcs_low_hot at either sign; why it rises was not probed. The gain lost 0.06 to 0.10 dB at 2.4 and 5 GHz, and S11 moved by 0.001 dB. Of the rows in other units, wake-up moved by one 1 ns step of its measure, power by 0.004 mW and the switch margin by up to +10.7 mV at code +63, where the lower IFP load raises the IF node that the margin reads.
 
