@@ -7,17 +7,4 @@ xcn LGN LON cap_cmim w=45u l=45u
 * 2 kohm with 3 pF is a 6 ns bias time constant, inside the wake-up budget
 xrp VBLO LGP VSS rppd w=1u l=7.5u
 xrn VBLO LGN VSS rppd w=1u l=7.5u
-
-* BOTTOM-PLATE ESTIMATES
-* the kit's cap_rfcmim formulas at 45 x 45 um, until the leaf is drawn
-coxp LOP BPP 21.5f
-csubp BPP VSS 75f
-rsubp BPP VSS 518
-coxn LON BPN 21.5f
-csubn BPN VSS 75f
-rsubn BPN VSS 518
-
-* WIRE ESTIMATES
-cwp LGP VSS 20f
-cwn LGN VSS 20f
 .ends
