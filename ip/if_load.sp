@@ -10,17 +10,7 @@ xrlp VL IFP VSS rppd w=5u l=5.0u
 xrln VL IFN VSS rppd w=5u l=5.0u
 
 * IF CAPACITOR
-* 0.5 pF across the IF filters the 2LO ripple and leaves 50 MHz almost flat
+* 0.5 pF across the IF filters the 2LO ripple and leaves 50 MHz almost flat; its Metal5 bottom plate on IFN
+* takes about 6 fF to the substrate, which the extraction carries
 xcif IFP IFN cap_cmim w=18u l=18u
-
-* BOTTOM-PLATE ESTIMATE
-* the kit's cap_rfcmim formulas at 18 x 18 um, until the leaf is drawn; 5 fF against the 2 pF baseband load
-coxif IFN BPIF 5.9f
-csubif BPIF VSS 60f
-rsubif BPIF VSS 571
-
-* WIRE ESTIMATES
-cwp IFP VSS 15f
-cwn IFN VSS 15f
-cwl VL VSS 20f
 .ends
