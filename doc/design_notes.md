@@ -576,6 +576,61 @@ On edited copies of the merged netlists under `build/`, each pair averaged with 
 
 **Failure and fix.** The first quad drawing gave a nominal IIP2 of +61.7 dBm at typical on the merged extraction against +91.2 dBm on the schematic, and +56.7 dBm with the LO at 5 GHz. Cause: its wiring kept neither symmetry of the quad. DN coupled 0.97 fF more to LGN than DP did, LGP carried 0.64 fF more to VSS than LGN, and the tracks of DP and DN lay beside the gate channel in alternate rows; averaging the extracted capacitances under either swap restored about +91 dBm. Fix: the drawing above, whose mirror images fix every pair by construction except at the edge crossings.
 
+### if_load
+
+The IF load is drawn by `layout/if_load.py` in 42.46 x 28.87 um (1226 um2). The header is one 80-finger PMOS row (5 um fingers, 41.1 um long) under its ntap strip, with its sources rising on Metal1 to the strip and its drains dropping through Via1 to a Metal2 plate that is VL. The two 274 ohm rppd loads are mirror images about the cell's vertical axis, one on either side of the 18 x 18 um MIM, and each takes VL on a Metal2 strap from the plate. The MIM's top plate (IFP, the first terminal) is reached on TopMetal1 and its Metal5 bottom plate (IFN) on Metal5, each from its load's lower contact through a via stack. A ptap strip along the bottom ties the substrate to VSS.
+
+We kept cap_cmim. The kit's LVS matches it as drawn, and Magic's extraction carries the bottom plate's capacitance to the substrate, as it does for the injector's coupling capacitors, so cap_rfcmim and its substrate network are not needed. The schematic's bottom-plate estimate (5.9 fF into 60 fF and 571 ohm) and its wire loads are gone. The extraction (`signoff run signoff/if_load.toml` at abbfd75) gives 115 fF of wiring, most of it VL to VDD (67 fF) and PD to VDD and VL. IFN carries 5.97 fF to VSS against 3.85 fF on IFP, the difference being the bottom plate, and 1.5 fF of wiring lies between IFP and IFN. `make merged` folds the 80 extracted fingers back into the schematic's header, so the merged netlist holds the schematic's four devices.
+
+| Row (extracted, `signoff run signoff/if_load.toml`) | typical | slow_cold | slow_hot | fast_hot | Window |
+|---|---|---|---|---|---|
+| IFP to VDD at 1.2 mA a side, header on (ohm) | 283.53 | 310.22 | 316.24 | 257.06 | 244 to 332 |
+| Header drop (mV, printed beside it) | 12.2 | 15.3 | 17.4 | 9.3 | |
+
+The figures equal the schematic's to the printed digits, as a capacitance-only extraction of the same devices should, and the run ended SIGNOFF PASS.
+
+DRC traps met on the way:
+- The gate bar ran from the first gate's edge to the last one's, so the end contacts, centred on the gates, hung 15 nm past the poly (Cnt.g, Cnt.h, M1.c). Fix: the bar runs 0.15 um past the outer gate centres.
+- An NWell rectangle drawn narrower than the PCell's own well left a 90 nm step at the end of the row, which the deck reports as an nBuLay notch (NBL.b). Fix: the well covers the PCell's well and the ntap's.
+- The Via1 row on each load's upper contact was wider than the Metal2 strap over it (M2.c1). Fix: the vias follow the strap.
+
+### if_trim
+
+The trim is drawn by `layout/if_trim.py` in 75.65 x 76.90 um (5817 um2), most of it the two resistor banks. The IFP half (its bank, bus, bit lines, bit switches and sign switch) lies above the cell's horizontal axis and the IFN half is its mirror image below, so the two banks are drawn alike by construction:
+
+- Each bank holds its six rppd side by side in the order bit 5 to bit 0, bent by the PCell as the schematic's b asks, with 1 um between bodies. Each first contact drops on Metal1 to the IF bus (Metal2) beneath the bank, and the other end reaches its bit line through a Metal3 riser, from the lower contact or, for the even bend counts of bits 2 and 3, from the upper one over the body.
+- The six bit lines run on Metal2 between the IF bus and the switch rows, each from its switch's drain riser to its resistor.
+- The bit switches of the two halves face each other across a channel of eight Metal3 tracks (the six code lines, TRIMS and its complement). Each bit's two switches share one poly gate across the channel, contacted onto its own track, so both banks see one gate line.
+- The seven code inverters sit at the left, PMOS above the channel and NMOS below it on their own ptap strip, and the header sits in the IFP half beside its sign switch. These are the only parts that are not mirrored, and no IF net passes near them.
+
+Mirror pairs of the extraction (`python3 -m jarmix.couplings build/merged/if_trim.spice` at 1da94f7) match within 0.03 fF for the IF nets: IFP to VSS 5.52 fF against IFN's 5.54 fF, IFP to VDD 0.041 fF against 0.016 fF, and each IF net's coupling to its bit lines equal to the digit. The wiring totals 415 fF, 11.0 fF of it on each IF net, against about 50 fF of body capacitance that the rppd model itself puts on each IF node. Magic reports each bent rppd with the schematic's w, l, b and ps, so the extraction simulates the schematic's resistance, and `make merged` maps the 50 extracted devices onto the schematic's 41 with `jarmix/fingers.py` unchanged.
+
+| Row (extracted, `signoff run signoff/if_trim.toml` at 1da94f7) | typical | slow_cold | slow_hot | fast_hot | Window |
+|---|---|---|---|---|---|
+| Mean step of the IFP bank over code +63 (ppm of 274 ohm) | 482.71 | 440.07 | 428.76 | 534.18 | 407 to 561 |
+
+The IFN bank reads the same step at code -63, bit 0 alone reads 499.0 ppm at typical, and the figures equal the schematic's. The run ended SIGNOFF PASS.
+
+DRC traps met on the way:
+- The SalBlock of neighbouring rppd bodies lay 0.2 um apart, under the 0.42 um of Sal.b. Fix: 1 um between bodies.
+- The pSD of the narrow bit switches left gaps of 0.27 um between them (pSD.b). Fix: one pSD over the row.
+- The PCell puts the far lower contact of the 51-bend resistor 0.15 um lower than on the others, so a via placed for the others left it (V1.c1). Fix: the contact heights are tabulated by bit.
+
+**In the mixer.** Both leaves are simulated from their merged extraction once their `[[cell]]` entries name them. Against the values of the fresh-clone CI run at 479d7dc, which had them from their schematics (design runs of `signoff sim signoff/jarmix.toml twotone --corner typical -j 1`, merged extraction of the core and of these leaves):
+
+| Figure (typical) | 479d7dc | if_load drawn (abbfd75) | if_load and if_trim drawn (1da94f7) |
+|---|---|---|---|
+| Gain (dB) | 9.5373 | 9.5374 | 9.5371 |
+| IIP3 (dBm) | -0.3105 | -0.3113 | -0.3095 |
+| IIP2, worst of 8 (dBm) | +47.94 | +47.92 | +47.93 |
+| IIP2, no mismatch (dBm) | +84.32 | +85.42 | +86.23 |
+| Gain, LO at 5 GHz (dB) | 8.5701 | 8.5701 | 8.5699 |
+| IIP3, LO at 5 GHz (dBm) | -0.6904 | -0.6909 | -0.6899 |
+
+The eight mismatch samples moved by -0.11 to +0.15 dB each. The `op` bench (`signoff sim signoff/jarmix.toml op`, all four corners at 1da94f7) printed the stack margins, currents and node voltages of 479d7dc to the printed digits, and the IF offset at code 0 read 0.00001, 0.00000, 0.00002 and 0.0012 mV at typical, slow_cold, slow_hot and fast_hot.
+
+The nominal IIP2 is the one figure that moved by more than 0.2 dB. With no mismatch it is set by the small differences between the IFP and IFN sides, and at +84 dBm the IM2 part of the bin lies near -151 dBV, so femtofarads move it. The drawn load replaces the schematic's estimate of the bottom plate on IFN by the extracted plate (about 2 fF more on IFN than on IFP), and the drawn trim adds only mirror-symmetric wiring. The floor rose by 1.1 and then 0.8 dB, and still lies 5 dB under the +91.46 dBm read before the trim banks (section IIP2 trim).
+
 ## IIP2 trim
 
 With the symmetric quad the nominal IIP2 sits above +85 dBm at every CI corner, so the mismatch seeds set the row (worst of signoff's 8 at typical +47.99 dBm). The trim mode sets the balance of the two IF loads per part from a static code, so that the quad's IM2 of that part passes through a null.
@@ -661,7 +716,7 @@ Even ideal and continuous, the pair of levers misses the row at typical and both
 
 **Code 0 and the largest codes.** Three rows of the project's own guard the trim. `if_offset_code0` holds the IF offset at code 0 with no mismatch within 0.05 mV at every corner, a third of the 0.15 mV a step that code 16 sets (`op` at code 16 read 2.378 mV). The op runs at 479d7dc read 0.00001, 0.00000, 0.00002 and 0.0012 mV at typical, slow_cold, slow_hot and fast_hot. `powerdown_code63` and `powerdown_code_minus63` hold the supply current with EN low at the largest codes under the 2 uA stretch limit. At fast_hot they read 1.920 and 1.921 uA against 1.887 uA at code 0 (`signoff sim signoff/jarmix.toml powerdown --at code=0,63,-63`, merged extraction, at 479d7dc). `make trim-rows` runs every bench with a row at codes 0, +63 and -63 at the four CI corners and the twotone bench at ss_bcs_low_hot, and writes `doc/records/trim_rows.md`; rows in dB must move by at most 0.3 dB. The largest code stands for every code here, because each row moves with the load balance that the code sets.
 
-**Fault.** `tests/faults/trim_bit_stuck.patch` ties the gate of bit 4's switch in the IFP bank to VSS. Every code that selects that bank then carries 16 steps more, code 0 among them, since TRIMS low selects the IFP bank. The fault check catches it on `if_offset_code0`, the shortest bench that sees it, with 2.12 to 2.38 mV of offset over the corners (`signoff run signoff/jarmix.toml --only faults` at 7014ce4). The trimmed row would see it too, but it misses on its own, so a fault check could not show that.
+**Fault.** `tests/faults/trim_bit_stuck.patch` draws the drain strip of bit 4's switch in the IFP bank down onto the bank's common bar, in the layout script and in the schematic alike, which shorts that switch. Every code that selects that bank then carries 16 steps more, code 0 among them, since TRIMS low selects the IFP bank. Because the trim is simulated from its merged extraction, the fault's `build` key redraws the leaf and rebuilds `build/merged/if_trim.spice` in the copy. The fault check catches it on `if_offset_code0`, the shortest bench that sees it. On a patched copy at 1da94f7 the `op` bench read 2.44 mV of offset at typical (`signoff sim signoff/jarmix.toml op --corner typical` after `make build/merged/if_trim.spice`, merged extraction); the earlier schematic form of the slip, the gate tied to VSS, read 2.12 to 2.38 mV over the corners (`signoff run signoff/jarmix.toml --only faults` at 7014ce4). The trimmed row would see it too, but it misses on its own, so a fault check could not show that.
 
 ## Model
 
