@@ -1,6 +1,6 @@
 import sys
 
-from kit import Drawing, db, picture, snap
+from kit import Drawing, db, picture
 
 LAYERS = {
     "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0),
@@ -25,7 +25,7 @@ PTAP_Y = -22.0
 EDGE = 21.2
 
 drawing = Drawing("if_load", LAYERS, TEXT)
-layout, top = drawing.layout, drawing.top
+top = drawing.top
 rect, label, pcell, vias = drawing.rect, drawing.label, drawing.pcell, drawing.vias
 
 

@@ -3,8 +3,8 @@ import sys
 from kit import Drawing, db, picture, snap
 
 LAYERS = {
-    "Activ": (1, 0), "pSD": (14, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0), "Metal1": (8, 0), "Via1": (19, 0),
-    "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "Activ": (1, 0), "pSD": (14, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0), "Metal1": (8, 0),
+    "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
 }
 TEXT = {"Metal1": (8, 25)}
 
@@ -43,7 +43,7 @@ CHANNEL = {"TRIMS": 2.1, "G0": 1.5, "G1": 0.9, "G2": 0.3, "G3": -0.3, "G4": -0.9
 INVERTERS = ["0", "1", "2", "3", "4", "5", "S"]     # TRIM0 to TRIM5, then TRIMS
 
 drawing = Drawing("if_trim", LAYERS, TEXT)
-layout, top = drawing.layout, drawing.top
+top = drawing.top
 rect, label, pcell, vias = drawing.rect, drawing.label, drawing.pcell, drawing.vias
 
 METALS = ["Metal1", "Metal2", "Metal3"]
@@ -219,7 +219,7 @@ for sign, if_net, gate in ((1, "IFP", "TRIMS"), (-1, "IFN", "SB")):
     cursor = 0.0
     bus_right = 0.0
     for bit in BANK_ORDER:
-        width, length, bends = BITS[bit]
+        _, length, bends = BITS[bit]
         body_x = cursor + 0.2
         half.pcell("rppd", body_x, BANK_Y, w="0.5u", l=length, b=bends)
         body = RESISTOR_WIDTH[bit]
