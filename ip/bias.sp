@@ -116,9 +116,4 @@ xcba VBA VSS cap_cmim w=26u l=26u
 xcbb VBB VSS cap_cmim w=26u l=26u
 * the bleed loop's dominant pole; to VDD, so the bleed's Vsg holds against supply ripple
 xcbp VBP VDD cap_cmim w=36u l=36u
-
-* WIRE ESTIMATES
-cwpg PG VSS 20f
-cwng NG VSS 10f
-cwpd PD VSS 30f
 .ends

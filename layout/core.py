@@ -3,7 +3,7 @@ import runpy
 import sys
 
 # The drawn leaves of the core, each by its own script, which writes GDS and, with a second argument, a picture
-CELLS = ["cg_pair", "im2_injector", "quad"]
+CELLS = ["cg_pair", "im2_injector", "quad", "bias"]
 
 here = os.path.dirname(os.path.abspath(__file__))
 out = sys.argv[1] if len(sys.argv) > 1 else "build/gds"
