@@ -12,7 +12,7 @@ PORTS = ["EN", "PD", "VG", "VBN", "VBA", "VBB", "VBP", "VBLO", "VDD", "VSS"]
 
 # DEVICES
 # One row a kind, from the bottom. MOS: name, drain gate source, W, L, ng (bulk on VSS or VDD); rppd: name, ends,
-# W, L; cap_cmim: name, top plate and bottom plate, side. Mirrors whose ratio matters sit side by side, alike.
+# W, L. Mirrors whose ratio matters sit side by side, alike.
 ROWS = [
     ("nmos", [
         ("xpdn", "PD EN VSS", 2, 0.13, 1), ("xenn", "ENI PD VSS", 1, 0.13, 1),
@@ -50,13 +50,17 @@ ROWS = [
         ("xdbr", "BQ1 BQ1 VDD", 16, 0.5, 4), ("xmbr", "BQ BQ1 VDD", 16, 0.5, 4),
         ("xqbl", "DX VBP VDD", 1.335, 0.15, 1), ("xdbp", "VBP VBP VDD", 1.335, 0.3, 1),
     ]),
-    ("cmim", [("xcbn", "VBN VSS", 36), ("xcbp", "VBP VDD", 36), ("xcbb", "VBB VSS", 26)]),
-    ("cmim", [("xcvg", "VG VSS", 52), ("xcbl", "VBLO VSS", 26), ("xcba", "VBA VSS", 26)]),
+]
+CAPS = [
+    [("xcvg", "VG VSS", 52), ("xcbl", "VBLO VSS", 26), ("xcba", "VBA VSS", 26)],
+    [("xcbn", "VBN VSS", 36), ("xcbp", "VBP VDD", 36), ("xcbb", "VBB VSS", 26)],
 ]
 
 # GEOMETRY (um)
 GAP = 1.5           # between devices of a row
-CAP_GAP = 3.0       # keeps TopMetal1 plates 1.64 apart
+CAP_GAP = 3.5       # keeps TopMetal1 plates 1.64 apart
+CAP_CHANNEL = 2
+CAP_CLEAR = 1.5
 STRAP = 0.3         # Metal3 strap from a terminal to its track
 TRACK = 0.4         # Metal4 track
 POWER_TRACK = 0.8
@@ -160,19 +164,27 @@ def height(kind, devices):
 
 # ROWS AND CHANNELS
 # Every row has a channel of Metal4 tracks above it, one a net of that row. Nets in more than one channel, and
-# every port, also run on a Metal3 riser at the left edge.
+# every port, also run on a Metal3 riser at the left edge. The caps lie over the rows in two rows of their own,
+# under and over the channel CAP_CHANNEL, which also carries their nets.
+cap_pins, caps = [], []  # caps: (top net, bottom net, x, y, side, facing up)
+for facing_up, row in zip((True, False), CAPS):
+    x = 0.0
+    for name, nets, side in row:
+        top_net, bottom_net = nets.split()
+        x_top, x_bottom = (x + side - 2.2, x + 0.8) if facing_up else (x + side / 2, x + side / 2 + 3.0)
+        caps.append([top_net, bottom_net, x, None, side, facing_up, x_top, x_bottom])
+        cap_pins += [(top_net, x_top, None), (bottom_net, x_bottom, None)]
+        x += side + 1.2 + CAP_GAP
+
 channels = []    # (y of each net's track, pins)
-caps = []        # (top net, bottom net, x, top edge, side) of each cap_cmim
-x_start = 0.0
 y = 0.6
-widest = 0.0
-for kind, devices in ROWS:
+for index, (kind, devices) in enumerate(ROWS):
     pins = []
-    x = x_start
+    x = 0.0
     last_tie = None
     for device in devices:
         # a tie at least every TIE_PITCH along a row, for the latch-up rules
-        if kind != "cmim" and (last_tie is None or x + device_width(kind, device) > last_tie + TIE_PITCH):
+        if last_tie is None or x + device_width(kind, device) > last_tie + TIE_PITCH:
             x, found = tie("ntap1" if kind == "pmos" else "ptap1", x, y)
             last_tie = x
             pins += found
@@ -180,21 +192,15 @@ for kind, devices in ROWS:
         if kind in ("nmos", "pmos"):
             x, found = mos(kind, x + 0.6, y, *device)
             x += 0.6
-        elif kind == "rppd":
-            x, found = rppd(x, y, *device)
         else:
-            name, nets, side = device
-            place("cmim", x + 0.6, y + 0.6, w=f"{side}u", l=f"{side}u")
-            top_net, bottom_net = nets.split()
-            caps.append((top_net, bottom_net, x + 0.6, y + 0.6 + side, side))
-            found = [(top_net, x + 0.6 + side - 2.2, None), (bottom_net, x + 1.4, None)]
-            x += side + 1.2
+            x, found = rppd(x, y, *device)
         pins += found
-        x += GAP if kind != "cmim" else CAP_GAP
-    widest = max(widest, x)
-    row_top = y + height(kind, devices) + (1.2 if kind == "cmim" else 0.0)
+        x += GAP
+    row_top = y + height(kind, devices)
     if kind == "pmos":
-        rect("NWell", x_start - 0.3, y - 0.8, x, row_top + 0.3)
+        rect("NWell", -0.3, y - 0.8, x, row_top + 0.3)
+    if index == CAP_CHANNEL:
+        pins += cap_pins  # at x from 0 until the risers are known
 
     nets = sorted({net for net, _, _ in pins}, key=lambda net: (net not in POWER, net))
     tracks, level = {}, row_top + CLEAR
@@ -203,7 +209,11 @@ for kind, devices in ROWS:
         tracks[net] = (level, level + size)
         level += size + TRACK_SPACE
     channels.append((tracks, pins))
-    y = level - TRACK_SPACE + CLEAR + (1.0 if kind == "cmim" else 0.6)
+    if index == CAP_CHANNEL:
+        for cap in caps:
+            side = cap[4]
+            cap[3] = row_top + CLEAR - CAP_CLEAR - 0.6 - side if cap[5] else level - TRACK_SPACE + CAP_CLEAR + 0.6
+    y = level - TRACK_SPACE + CLEAR + 0.6
 
 # RISERS
 counts = {}
@@ -212,12 +222,11 @@ for tracks, _ in channels:
         counts[net] = counts.get(net, 0) + 1
 shared = sorted((net for net in counts if counts[net] > 1 or net in PORTS), key=lambda net: (net not in POWER, net))
 risers = {}
-x = x_start - 1.0
+x = -1.0
 for net in shared:
     size = 1.0 if net in POWER else STRAP
     risers[net] = (x - size, x)
     x -= size + RISER_SPACE
-left_edge = x - 0.6
 
 for net, (x1, x2) in risers.items():
     levels = [tracks[net] for tracks, _ in channels if net in tracks]
@@ -230,6 +239,15 @@ for net, (x1, x2) in risers.items():
     if net in PORTS:
         label("Metal3", net, (x1 + x2) / 2, low + 0.5)
 
+# The caps start at the left edge, over the risers
+shift = min(x1 for x1, _ in risers.values())
+for cap in caps:
+    cap[2] += shift
+    cap[6] += shift
+    cap[7] += shift
+tracks, pins = channels[CAP_CHANNEL]
+channels[CAP_CHANNEL] = (tracks, [(net, x + shift if y is None else x, y) for net, x, y in pins])
+
 # STRAPS AND TRACKS
 for tracks, pins in channels:
     reach = {}
@@ -240,36 +258,33 @@ for tracks, pins in channels:
             cut("Via2", x, y)
             rect("Metal3", x - STRAP / 2, y - 0.2, x + STRAP / 2, top_edge)
             cut("Via3", x, middle)
-            reach.setdefault(net, []).append(x)
+        reach.setdefault(net, []).append(x)
     for net, (bottom, top_edge) in tracks.items():
-        xs = reach.get(net, []) + [x for pin_net, x, y in pins if pin_net == net and y is None]
-        x1 = risers[net][0] if net in risers else min(xs) - 0.5
-        rect("Metal4", x1, bottom, max(xs) + 0.5, top_edge)
+        x1 = min([min(reach[net]) - 0.5] + ([risers[net][0]] if net in risers else []))
+        rect("Metal4", x1, bottom, max(reach[net]) + 0.5, top_edge)
 
-# CAP PLATES
-# The bottom plate (Metal5) rises to its track and lands on a Via4. The top plate rises on TopMetal1 to a stack of
-# TopVia1, a Metal5 pad and Via4 over its track, away from the bottom plate's Metal5.
-for tracks, pins in channels:
-    for top_net, bottom_net, x, edge, side in caps:
-        if top_net not in tracks or bottom_net not in tracks:
-            continue
-        if not any(net == top_net and y is None for net, _, y in pins):
-            continue
-        bottom, top_edge = tracks[bottom_net]
-        middle = (bottom + top_edge) / 2
-        x_bottom = x + 0.8
-        rect("Metal5", x_bottom - 0.35, edge, x_bottom + 0.35, top_edge)
-        for dx in (-0.21, 0.21):
-            cut("Via4", x_bottom + dx, middle)
+# CAPS
+# The bottom plate (Metal5) reaches its track and lands on Via4. The top plate reaches its track on TopMetal1 and
+# lands on a stack of TopVia1, a Metal5 pad and Via4, away from the bottom plate's Metal5.
+tracks = channels[CAP_CHANNEL][0]
+for top_net, bottom_net, x, y, side, facing_up, x_top, x_bottom in caps:
+    place("cmim", x, y, w=f"{side}u", l=f"{side}u")
+    edge = y + side if facing_up else y
 
-        bottom, top_edge = tracks[top_net]
-        middle = (bottom + top_edge) / 2
-        x_top = x + side - 2.2
-        rect("TopMetal1", x_top - 0.82, edge - 1.5, x_top + 0.82, middle + 0.82)
-        cut("TopVia1", x_top, middle, 0.42)
-        rect("Metal5", x_top - 0.4, middle - 0.4, x_top + 0.4, middle + 0.4)
-        for dx in (-0.21, 0.21):
-            cut("Via4", x_top + dx, middle)
+    bottom, top_edge = tracks[bottom_net]
+    middle = (bottom + top_edge) / 2
+    rect("Metal5", x_bottom - 0.35, edge, x_bottom + 0.35, top_edge if facing_up else bottom)
+    for dx in (-0.21, 0.21):
+        cut("Via4", x_bottom + dx, middle)
+
+    bottom, top_edge = tracks[top_net]
+    middle = (bottom + top_edge) / 2
+    reach = (edge - 1.5, middle + 0.82) if facing_up else (middle - 0.82, edge + 1.5)
+    rect("TopMetal1", x_top - 0.82, reach[0], x_top + 0.82, reach[1])
+    cut("TopVia1", x_top, middle, 0.42)
+    rect("Metal5", x_top - 0.4, middle - 0.4, x_top + 0.4, middle + 0.4)
+    for dx in (-0.21, 0.21):
+        cut("Via4", x_top + dx, middle)
 
 # origin at the lower-left corner
 box = top.dbbox()
