@@ -12,12 +12,14 @@ PORTS = ["EN", "PD", "VG", "VBN", "VBA", "VBB", "VBP", "VBLO", "VDD", "VSS"]
 
 # DEVICES
 # One row a kind, from the bottom. MOS: name, drain gate source, W, L, ng (bulk on VSS or VDD); rppd: name, ends,
-# W, L. Mirrors whose ratio matters sit side by side, alike.
+# W, L. Mirrors whose ratio matters sit side by side, alike. A ("pmos", device) entry in an NMOS row stands in an
+# NWell of its own with an ntap1 beside it; the start-up PMOS does, because its few uA charge SU, and the wiring of a
+# net that ran through two rows slowed the wake-up.
 ROWS = [
     ("nmos", [
         ("xpdn", "PD EN VSS", 2, 0.13, 1), ("xenn", "ENI PD VSS", 1, 0.13, 1),
-        ("xoffng", "NG PD VSS", 1, 0.13, 1), ("xoffsu", "SU PD VSS", 1, 0.13, 1),
-        ("xsun", "SU NG VSS", 2, 0.13, 1), ("xsu", "PG SU NG", 1, 0.13, 1),
+        ("xoffng", "NG PD VSS", 1, 0.13, 1), ("pmos", ("xsup", "SU PD VDD", 0.3, 8, 1)),
+        ("xoffsu", "SU PD VSS", 1, 0.13, 1), ("xsun", "SU NG VSS", 2, 0.13, 1), ("xsu", "PG SU NG", 1, 0.13, 1),
         ("xcn1", "NG NG VSS", 4, 0.18, 1),
         ("xcn2a", "PG NG NS", 4, 0.18, 1), ("xcn2b", "PG NG NS", 4, 0.18, 1),
         ("xcn2c", "PG NG NS", 4, 0.18, 1), ("xcn2d", "PG NG NS", 4, 0.18, 1),
@@ -44,7 +46,7 @@ ROWS = [
         ("xpblc", "VBLO PG VDD", 40, 0.5, 8), ("xpba", "VBA PG VDD", 40, 0.5, 8),
     ]),
     ("pmos", [
-        ("xpdp", "PD EN VDD", 4, 0.13, 1), ("xenp", "ENI PD VDD", 2, 0.13, 1), ("xsup", "SU PD VDD", 0.3, 8, 1),
+        ("xpdp", "PD EN VDD", 4, 0.13, 1), ("xenp", "ENI PD VDD", 2, 0.13, 1),
         ("xoffpg", "PG ENI VDD", 2, 0.13, 1), ("xoffbl", "VBLO ENI VDD", 2, 0.13, 1),
         ("xoffbp", "VBP ENI VDD", 2, 0.13, 1),
         ("xdbr", "BQ1 BQ1 VDD", 16, 0.5, 4), ("xmbr", "BQ BQ1 VDD", 16, 0.5, 4),
@@ -59,8 +61,8 @@ CAPS = [
 # GEOMETRY (um)
 GAP = 1.5           # between devices of a row
 CAP_GAP = 3.5       # keeps TopMetal1 plates 1.64 apart
-CAP_CHANNEL = 2
-CAP_CLEAR = 1.5
+CAP_CHANNEL = 2     # the channel over the resistors, near the middle of the caps' height
+CAP_CLEAR = 1.5     # a TopMetal1 landing to the other cap row's plates
 STRAP = 0.3         # Metal3 strap from a terminal to its track
 TRACK = 0.4         # Metal4 track
 POWER_TRACK = 0.8
@@ -69,6 +71,8 @@ RISER_SPACE = 0.4
 TIE_PITCH = 30.0
 CLEAR = 1.2         # row to channel and channel to row
 POWER = {"VDD", "VSS"}
+# SU is charged by the start-up PMOS's leakage alone, so its track lies between the supplies, away from PD
+ORDER = {"VSS": 0, "SU": 1, "VDD": 2}
 
 drawing = Drawing("bias", LAYERS, TEXT)
 top = drawing.top
@@ -143,13 +147,15 @@ def rppd(x0, base, name, nets, width, length):
 
 
 def tie(kind, x0, base):
-    """A one-by-two ptap1 or ntap1 at a row's left end, on the row's supply."""
+    """A one-by-two ptap1 or ntap1 on the row's supply."""
     place(kind, x0, base, w="1u", l="2u")
     pad(x0 + 0.5, base + 1.0)
     return x0 + 1.0, [("VSS" if kind == "ptap1" else "VDD", x0 + 0.5, base + 1.0)]
 
 
 def device_width(kind, device):
+    if device[0] == "pmos":
+        return 1.0 + GAP + device_width("pmos", device[1])
     if kind == "rppd":
         return device[3] + 0.9
     name, nets, width, length, fingers = device
@@ -158,6 +164,7 @@ def device_width(kind, device):
 
 def height(kind, devices):
     if kind in ("nmos", "pmos"):
+        devices = [device[1] if device[0] == "pmos" else device for device in devices]
         return max(width / fingers for _, _, width, _, fingers in devices) + 0.6
     return max(device[2] for device in devices)
 
@@ -166,7 +173,7 @@ def height(kind, devices):
 # Every row has a channel of Metal4 tracks above it, one a net of that row. Nets in more than one channel, and
 # every port, also run on a Metal3 riser at the left edge. The caps lie over the rows in two rows of their own,
 # under and over the channel CAP_CHANNEL, which also carries their nets.
-cap_pins, caps = [], []  # caps: (top net, bottom net, x, y, side, facing up)
+cap_pins, caps = [], []  # top net, bottom net, x, y, side, facing up, x of the top and bottom plate landings
 for facing_up, row in zip((True, False), CAPS):
     x = 0.0
     for name, nets, side in row:
@@ -189,7 +196,14 @@ for index, (kind, devices) in enumerate(ROWS):
             last_tie = x
             pins += found
             x += GAP
-        if kind in ("nmos", "pmos"):
+        if device[0] == "pmos":
+            island = x - 0.3
+            x, found = tie("ntap1", x, y)
+            pins += found
+            x, found = mos("pmos", x + GAP + 0.6, y, *device[1])
+            rect("NWell", island, y - 0.8, x + 0.3, y + 2.3)
+            x += 0.6
+        elif kind in ("nmos", "pmos"):
             x, found = mos(kind, x + 0.6, y, *device)
             x += 0.6
         else:
@@ -202,7 +216,7 @@ for index, (kind, devices) in enumerate(ROWS):
     if index == CAP_CHANNEL:
         pins += cap_pins  # at x from 0 until the risers are known
 
-    nets = sorted({net for net, _, _ in pins}, key=lambda net: (net not in POWER, net))
+    nets = sorted({net for net, _, _ in pins}, key=lambda net: (ORDER.get(net, len(ORDER)), net))
     tracks, level = {}, row_top + CLEAR
     for net in nets:
         size = POWER_TRACK if net in POWER else TRACK
@@ -294,4 +308,4 @@ print(f"bias: {box.width():.2f} x {box.height():.2f} um, {box.width() * box.heig
 
 # PICTURE
 if len(sys.argv) > 2:
-    picture(sys.argv[1], sys.argv[2], 700, 900)
+    picture(sys.argv[1], sys.argv[2], 760, 660)
