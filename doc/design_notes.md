@@ -576,6 +576,66 @@ On edited copies of the merged netlists under `build/`, each pair averaged with 
 
 **Failure and fix.** The first quad drawing gave a nominal IIP2 of +61.7 dBm at typical on the merged extraction against +91.2 dBm on the schematic, and +56.7 dBm with the LO at 5 GHz. Cause: its wiring kept neither symmetry of the quad. DN coupled 0.97 fF more to LGN than DP did, LGP carried 0.64 fF more to VSS than LGN, and the tracks of DP and DN lay beside the gate channel in alternate rows; averaging the extracted capacitances under either swap restored about +91 dBm. Fix: the drawing above, whose mirror images fix every pair by construction except at the edge crossings.
 
+### rf_dcblock
+
+The DC block is drawn by `layout/rf_dcblock.py` in 189.4 x 97.4 um (18,465 um2 by signoff's count). Each side is two cap_cmim units of 89 x 44.5 um stacked on one Metal5 bottom plate, with their TopMetal1 top plates joined across the 1.2 um gap. The N side is the mirror image of the P side. RFP and RFN leave on Metal5 tabs at the bottom edge, SP and SN on TopMetal1 tabs at the top edge, and a ptap ring on VSS closes the cell.
+
+- The kit's DRC allows at most 5625 um2 of MIM a device (MIM.g), so a single 89 x 89 um device fails, as a probe cell showed (`signoff run ... --only drc` on one 89 x 89 um cmim). The schematic therefore lists two 89 x 44.5 um units a side. The MIM area is unchanged, and the perimeter term of the model adds 7 fF to the 11.9 pF of a side. This is the only change to the circuit.
+- We use cap_cmim, not cap_rfcmim. The rfcmim model is valid for sides of 7 to 75 um only, and the cap_cmim model leaves the plate parasitics to the extraction. Magic's extraction gives each bottom plate 68.6 fF to VSS, each top plate 10.9 fF to VSS, 11.0 fF of extra coupling from RFP to SP, 2.7 fF from SP to SN and 1.6 fF from RFP to RFN. It replaces the estimate of 66 fF of oxide into a substrate node of 100 fF and 446 ohm, and 15 fF of wiring on SP. Magic extracts no resistance, so the bottom plate's load is now a lossless capacitor to VSS.
+- The cell passes DRC and LVS at the first try, and `jarmix/fingers.py` merges it unchanged (four devices, named as in the schematic).
+
+The cell's own row is the series reactance of one side at 2.41 GHz, from RFP to SP with the other pins held (`bench/rf_dcblock_series.sp`, `signoff run signoff/rf_dcblock.toml` at 44fab07, extraction, SIGNOFF PASS):
+
+| Corner | typical | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|
+| Series reactance at 2.41 GHz (ohm) | 5.54 | 5.04 | 5.04 | 6.16 |
+
+At typical the bench also gives 11.91 pF in series, 70.3 fF of load on RFP, 13.7 fF on SP and 16.7 ohm of reactance at 0.8 GHz. The same bench on the previous schematic with its estimates gave 5.55 ohm and 51.4 fF on RFP, because the estimate's substrate resistance hid part of the oxide capacitance. The bound of 7 ohm is the fast_hot figure with about 15 % margin, and a lost unit would double the reactance.
+
+### lo_bias
+
+The LO coupling is drawn by `layout/lo_bias.py` in 106.4 x 52.2 um (5,564 um2). The two 45 x 45 um cap_cmim are mirror images about the cell's axis, with the two 1 x 7.5 um rppd between them, also mirrored. The resistor heads share a Metal1 bar, which carries VBLO down the axis on Metal2 to the bottom edge. Each foot rises through a Metal1 to TopMetal1 stack and a TopMetal1 strap onto its top plate. LOP and LON leave on Metal5 tabs at the bottom edge and LGP and LGN on TopMetal1 tabs at the top edge, inside a ptap ring on VSS.
+
+- Every capacitance of the extraction is the same on the P and N sides to the printed digit. LOP has 21.2 fF to VSS from its bottom plate, LGP 7.5 fF to VSS and 3.2 fF of extra coupling to LOP, LGP to LGN 0.2 fF, and VBLO 3.0 fF to VSS. This replaces the estimate of 21.5 fF of oxide into 75 fF and 518 ohm, and 20 fF of wiring on LGP.
+- Magic gives each resistor body a floating net of its own (1.3 fF to VSS), as in the injector's extraction. These nets are kept in the merged netlist.
+- No trap was met. DRC and LVS passed at the first try, and `jarmix/fingers.py` merges the cell unchanged.
+
+The cell's own row is the loss of the differential LO swing from the pins to the quad's gates at 2.41 GHz, with the quad's schematic as the load and its nets held at their typical levels (`bench/lo_bias_loss.sp`, `signoff run signoff/lo_bias.toml` at 17895d9, extraction, SIGNOFF PASS):
+
+| Corner | typical | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|
+| LO loss to the gates (dB) | 0.47 | 0.40 | 0.40 | 0.55 |
+
+The previous schematic with its estimates gave 0.50 dB at typical and 0.59 dB at fast_hot on the same bench. The bound is 1 dB, which the plan allows the LO on its way to the gates.
+
+**The mixer with both leaves drawn.** Design runs of `signoff sim signoff/jarmix.toml twotone --corner typical -j 1` and the `op` bench the same way, at 6fd869f with the previous schematics (the same figures as the fresh-clone CI run at 479d7dc, whose values table gives S11 before), at 44fab07 with rf_dcblock from its merged extraction, and at 17895d9 with lo_bias too. The other drawn leaves are merged extractions and the rest schematic.
+
+| Figure at typical | Before | rf_dcblock drawn | Both drawn |
+|---|---|---|---|
+| Gain (dB) | 9.537 | 9.542 | 9.564 |
+| IIP3 (dBm) | -0.311 | -0.339 | -0.318 |
+| IIP2, no mismatch (dBm) | +84.32 | +84.44 | +84.55 |
+| Gain, LO at 5 GHz (dB) | 8.570 | 8.577 | 8.608 |
+| IIP3, LO at 5 GHz (dBm) | -0.690 | -0.696 | -0.715 |
+| LO amplitude at the gates (V) | 0.366 | 0.366 | 0.369 |
+| S11, 0.8 to 3 GHz / to 5 GHz (dB) | -10.55 / -8.76 | -10.50 / -8.41 | -10.50 / -8.41 |
+| IIP2, worst of 8 (dBm) | +47.94 | +39.70 | +39.80 |
+
+Gain and IIP3 move by under 0.04 dB at both LO frequencies. S11 at 5 GHz loses 0.35 dB at typical and 0.22 dB at fast_hot (-7.65 against -7.87 dB), all of it from the DC block (the same with lo_bias from its schematic). Its bench puts 70.3 fF on each RF pin against the estimate's 51.4 fF, because the extraction carries the bottom plate's 68.6 fF to VSS with no substrate resistance in series. The drawn LO coupling loads its gate net with 7.5 fF instead of the 20 fF estimate, so the LO at the gates rises by 0.6 % and the gain by 0.02 dB. The nominal IIP2, which the quad's residual asymmetry sets, rises by 0.12 dB with the DC block and 0.11 dB more with the LO coupling; we did not trace this further. The `op` bench gives the same operating point to nine digits (stack margins 39, 26, 134 and 67 mV).
+
+IIP2 worst of 8 misses the specification's +40 dBm, and the cause is the mismatch draw, not the drawing. The kit's cap_cmim draws its own mismatch, and the DC block is the first instance of the top, so its four units instead of two move every later draw: each of signoff's 8 seeds now draws other device deviations. On the same seeds the previous schematic with four units in place of two and its old estimates gives the same samples (design run on an edited copy under `build/`):
+
+| Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|
+| Before (dBm) | 47.94 | 48.30 | 62.70 | 63.11 | 48.55 | 50.07 | 55.36 | 52.10 |
+| Four units, estimates (dBm) | 54.84 | 56.21 | 40.75 | 56.47 | 51.49 | 47.07 | 39.73 | 47.33 |
+| rf_dcblock drawn (dBm) | 54.82 | 56.19 | 40.73 | 56.45 | 51.47 | 47.05 | 39.70 | 47.31 |
+| Both drawn (dBm) | 54.92 | 56.18 | 40.57 | 56.50 | 51.49 | 46.93 | 39.80 | 47.18 |
+
+The drawn leaves move each sample by at most 0.17 dB on the same draws. With the DC block moved behind the trim leaf in an edited copy of the top (design run under `build/`, both leaves drawn), no draw sits ahead of the MOS devices, so the seeds draw a third set: +66.58, +52.30, +52.43, +48.76, +56.61, +49.12, +50.86 and +60.22 dBm, worst +48.76 dBm. No order of the top gives back the previous draws, since those had exactly two capacitor draws ahead of the MOS devices.
+
+Of these 24 samples one lies under +40 dBm and one 0.7 dB above it, which is the tail of the IIP2 distribution that the design review found (1 to 6 dB above the row on 16 seeds). Which 8 of them the sign-off sees follows from the netlist's order of kit devices, not from the design. The codes of `bench/trim_codes.txt` are keyed by seed, so they are stale for any new set of draws and the trim search must run again.
+
 ## IIP2 trim
 
 With the symmetric quad the nominal IIP2 sits above +85 dBm at every CI corner, so the mismatch seeds set the row (worst of signoff's 8 at typical +47.99 dBm). The trim mode sets the balance of the two IF loads per part from a static code, so that the quad's IM2 of that part passes through a null.
