@@ -621,7 +621,7 @@ The previous schematic with its estimates gave 0.50 dB at typical and 0.59 dB at
 | S11, 0.8 to 3 GHz / to 5 GHz (dB) | -10.55 / -8.76 | -10.50 / -8.41 | -10.50 / -8.41 |
 | IIP2, worst of 8 (dBm) | +47.94 | +39.70 | +39.80 |
 
-Gain and IIP3 move by under 0.04 dB at both LO frequencies. S11 at 5 GHz loses 0.35 dB at typical and 0.22 dB at fast_hot (-7.65 against -7.87 dB), all of it from the DC block (the same with lo_bias from its schematic). Its bench puts 70.3 fF on each RF pin against the estimate's 51.4 fF, because the extraction carries the bottom plate's 68.6 fF to VSS with no substrate resistance in series. The drawn LO coupling loads its gate net with 7.5 fF instead of the 20 fF estimate, so the LO at the gates rises by 0.6 % and the gain by 0.02 dB. The nominal IIP2, which the quad's residual asymmetry sets, rises by 0.12 dB with the DC block and 0.11 dB more with the LO coupling; we did not trace this further. The `op` bench gives the same operating point to nine digits (stack margins 39, 26, 134 and 67 mV).
+Gain and IIP3 move by under 0.04 dB at both LO frequencies. S11 at 5 GHz loses 0.35 dB at typical and 0.22 dB at fast_hot (-7.65 against -7.87 dB), all of it from the DC block (the same with lo_bias from its schematic). Its bench puts 70.3 fF on each RF pin against the estimate's 51.4 fF, because the extraction carries the bottom plate's 68.6 fF to VSS with no substrate resistance in series. The drawn LO coupling loads its gate net with 7.5 fF instead of the 20 fF estimate, so the LO at the gates rises by 0.6 % and the gain by 0.02 dB. The nominal IIP2, which the quad's residual asymmetry sets, rises by 0.12 dB with the DC block and 0.11 dB more with the LO coupling; we did not trace this further. The `op` bench gives the same operating point to nine digits (stack margins 39, 26, 134 and 67 mV). The model bench at typical (`signoff sim signoff/jarmix.toml model --corner typical`, both drawn) gives a gain error of -0.22 dB against -0.21 dB before and a DSB noise figure of 9.10 dB against 9.13 dB.
 
 IIP2 worst of 8 misses the specification's +40 dBm, and the cause is the mismatch draw, not the drawing. The kit's cap_cmim draws its own mismatch, and the DC block is the first instance of the top, so its four units instead of two move every later draw: each of signoff's 8 seeds now draws other device deviations. On the same seeds the previous schematic with four units in place of two and its old estimates gives the same samples (design run on an edited copy under `build/`):
 
