@@ -576,6 +576,58 @@ On edited copies of the merged netlists under `build/`, each pair averaged with 
 
 **Failure and fix.** The first quad drawing gave a nominal IIP2 of +61.7 dBm at typical on the merged extraction against +91.2 dBm on the schematic, and +56.7 dBm with the LO at 5 GHz. Cause: its wiring kept neither symmetry of the quad. DN coupled 0.97 fF more to LGN than DP did, LGP carried 0.64 fF more to VSS than LGN, and the tracks of DP and DN lay beside the gate channel in alternate rows; averaging the extracted capacitances under either swap restored about +91 dBm. Fix: the drawing above, whose mirror images fix every pair by construction except at the edge crossings.
 
+### bias
+
+The bias is drawn by `layout/bias.py` from the kit's PCells as five device rows, one kind a row, with the six decoupling caps over them. Every device is one PCell instance with the schematic's W, L and ng, so Magic's 169 fingers merge back into the schematic's 62 devices. The script holds its own table of devices and nets, and the wiring is regular, with no router:
+
+- In every MOS the sources are joined by a Metal1 bar under the device, the drains by a Metal2 strip across the middle of the active, and the gates by a GatPoly bar contacted at every finger.
+- From each terminal a Metal3 strap rises to its net's Metal4 track in the channel over its row, one track a net of that row.
+- Nets in more than one channel, and every port, run on Metal3 risers at the left edge, where the ports are labelled.
+- A ptap1 or ntap1 starts each row and recurs every 30 um.
+- The caps lie in two rows under and over the channel above the resistors, which also carries their nets. A bottom plate reaches its VSS or VDD track on Metal5 and lands on Via4. A top plate reaches its track on TopMetal1 and lands through a TopVia1 and a Metal5 pad beside the bottom plate.
+
+| Rows from the bottom | Devices |
+|---|---|
+| NMOS | EN inverters, power-down switches of NG, SU, VG and VBA, start-up (with its PMOS in an NWell of its own), the core xcn1 beside its four xcn2 copies, the SR foot, the VG, VBLO and VBA replicas |
+| NMOS | the VBB and VBN diodes with the replica sink, steering tail and REF sink beside them at L 0.3 um, the bleed replica's input device and switch, the REF device, the steering pair side by side, the BQ mirror |
+| rppd | the five resistors laid along x |
+| PMOS | the nine sources on PG (the core's pair, VBN, VBB, VG, the three VBLO units and VBA) side by side in one orientation |
+| PMOS | EN inverters, power-down pull-ups, the BQ1 mirror side by side, the bleed replica beside its VBP diode |
+
+`signoff run signoff/bias.toml` at commit bce1da3 ended SIGNOFF PASS (DRC, LVS, extraction and the row). The row is the bias's own supply current with EN high, 10 us after a supply ramp from zero (`bench/bias_supply.sp`), so it also shows that the core starts.
+
+| Size (um) | Area (um2) | MIM (um2) | Wiring (fF) | Supply current, typical / slow_cold / slow_hot / fast_hot (mA, extracted) |
+|---|---|---|---|---|
+| 120.86 x 104.35 | 12612 | 7324 | 1065 | 1.288 / 0.784 / 1.061 / 1.954 |
+
+The schematic gives the same currents to four digits. The bound, 0.59 to 2.44 mA, is the schematic's range over the corners with 25 % margin.
+
+The caps stay cap_cmim. The kit's LVS matches the cmim PCell as cap_cmim with the top plate first, ngspice simulates it, and the extraction carries each plate's capacitance to the substrate and to the tracks beneath, so cap_rfcmim is not needed. The Metal4 tracks under the VSS plates add a little to nets that the caps decouple anyway. The schematic's three wire estimates are gone. The extraction puts 154 fF on PG against the 20 fF estimate, 63 fF on NG against 10 fF and 110 fF on PD against 30 fF.
+
+Mixer figures at typical with the bias from its merged extraction (`signoff sim signoff/jarmix.toml twotone --corner typical --samples 0 -j 1`, likewise `op` and `wakeup`, at bce1da3) against the same circuit with the bias from its schematic. The schematic's gain and IIP figures are those of the fresh-clone CI run at 479d7dc. Its `op` and `wakeup` figures were rerun at bce1da3 on a copy of the configuration without the bias's layout, and equal that CI run's:
+
+| Figure | Bias schematic | Bias extracted |
+|---|---|---|
+| Gain (dB) | 9.5373 | 9.5357 |
+| IIP3 (dBm) | -0.3105 | -0.3154 |
+| IIP2 with no mismatch (dBm) | +84.32 | +84.25 |
+| Gain, LO at 5 GHz (dB) | 8.5701 | 8.5685 |
+| IIP3, LO at 5 GHz (dBm) | -0.6904 | -0.6908 |
+| Stack margins, sink / input pair / switch / VBLO (mV) | 39.31 / 26.08 / 134.20 / 67.12 | 39.31 / 26.02 / 134.00 / 67.12 |
+| Wake-up (ns) | 80.95 | 91.95 |
+
+Every bias voltage of the `op` bench agrees to five digits. VBP sits 0.21 mV higher, which moves the IF common mode by 0.26 mV and the margins by at most 0.2 mV. Wake-up grows by 11 ns, all of it from the start-up node SU (below).
+
+**Traps met on the way.**
+
+- M2.d: the drain strip of a one-finger device, 0.30 by 0.44 um, was under the 0.144 um2 minimum of Metal2. It is now 0.5 um tall.
+- M1.d: the drain column of the 0.3 um finger of xsup, widened for its Via1, held 0.078 um2 of Metal1. It is extended 50 nm downward for narrow fingers.
+- LU.a and LU.b: one tie at each row start left devices more than 20 um from a tie. Ties now recur every 30 um.
+- V4.c1 and an open bottom plate in LVS: once the caps were moved over the risers, the landing of the leftmost cap lay beyond the end of its VSS track. Every track now reaches every landing on it.
+- Wake-up of 121.95 ns against 80.95 ns at typical with the first drawing (`wakeup`, typical). Cause: SU carried 51 fF of wiring, because the start-up PMOS sat in a PMOS row and SU ran through two channels and a riser, and SU is charged only by that PMOS's leakage of a few uA. On edited copies of the schematic, 51 fF on SU alone gave 112.95 ns, while the extracted PG and NG loads gave 81.95 ns, and the merged netlist without its junction areas gave 121.95 ns again. Fix: xsup stands in the NMOS row beside xoffsu, xsun and xsu in an NWell of its own with an ntap1, and the SU track lies between the VSS and VDD tracks, away from PD. SU now carries 13.5 fF and the wake-up is 91.95 ns. The rest cannot be drawn away while SU is charged by a leakage current.
+
+**Planted faults.** `steering_pair_swapped` and `core_resistor_halved` patched only `ip/bias.sp`, which no row simulates once the bias is drawn. Each patch now changes the schematic and the table of `layout/bias.py` alike, and its `[[fault]]` in `signoff/jarmix.toml` has a `build` that redraws the bias, extracts it and merges the extraction, so the rows `startup_quad` and `power` simulate the faulty drawing.
+
 ## IIP2 trim
 
 With the symmetric quad the nominal IIP2 sits above +85 dBm at every CI corner, so the mismatch seeds set the row (worst of signoff's 8 at typical +47.99 dBm). The trim mode sets the balance of the two IF loads per part from a static code, so that the quad's IM2 of that part passes through a null.
