@@ -5,9 +5,11 @@
 xhdr VL PD VDD VDD sg13_lv_pmos w=400u l=0.13u ng=80
 
 * LOADS
-* 274 ohm at 5 um width, 25 um2, for about 1 % matching worst of 8; the bias replica copies it at 24 times
-xrlp VL IFP VSS rppd w=5u l=5.0u
-xrln VL IFN VSS rppd w=5u l=5.0u
+* 274 ohm at 10 um width, 103 um2: the loads' mismatch is the largest term of the IIP2 tail, and four times the
+* area of 5 x 5 um halves it, which lifts the model's least IIP2 of 1,000 parts from +38.6 to +43.4 dBm; the bias
+* replica copies the load at 24 times
+xrlp VL IFP VSS rppd w=10u l=10.26u
+xrln VL IFN VSS rppd w=10u l=10.26u
 
 * IF CAPACITOR
 * 0.5 pF across the IF filters the 2LO ripple and leaves 50 MHz almost flat; its Metal5 bottom plate on IFN

@@ -18,11 +18,13 @@ ROW_WIDTH = FINGERS * PITCH + 0.3  # as the PCell draws it
 ROW_X = -ROW_WIDTH / 2
 TAP_Y = FINGER + 0.6
 LOAD_X = 11.6               # inner edge of each load's body
-LOAD_Y = -6.5
+LOAD_WIDTH = 10.0
+LOAD_LENGTH = 10.26
+LOAD_Y = -11.76             # the body's top clears the header's gate strap by 1.1 um
 CAP_Y = -19.6
-STACK_Y = -9.0
+STACK_Y = -14.26
 PTAP_Y = -22.0
-EDGE = 21.2
+EDGE = 22.2
 
 drawing = Drawing("if_load", LAYERS, TEXT)
 top = drawing.top
@@ -67,13 +69,13 @@ label("Metal1", "VDD", 0, TAP_Y + 0.5)
 # LOADS
 # Mirror images about x = 0, so both IF nets see the same body, contacts and VL strap
 for side in (-1, 1):
-    body_x = -LOAD_X - 5.0 if side < 0 else LOAD_X
-    pcell("rppd", body_x, LOAD_Y, w="5u", l="5u")
-    middle = body_x + 2.5
+    body_x = -LOAD_X - LOAD_WIDTH if side < 0 else LOAD_X
+    pcell("rppd", body_x, LOAD_Y, w=f"{LOAD_WIDTH:g}u", l=f"{LOAD_LENGTH:g}u")
+    middle = body_x + LOAD_WIDTH / 2
 
     # VL strap from the header's plate to the upper contact
-    rect("Metal2", middle - 1.5, LOAD_Y + 4.9, middle + 1.5, 1.0)
-    vias("Via1", middle - 1.4, LOAD_Y + 5.13 + 0.055, middle + 1.4, LOAD_Y + 5.43 - 0.055)
+    rect("Metal2", middle - 1.5, LOAD_Y + LOAD_LENGTH - 0.1, middle + 1.5, 1.0)
+    vias("Via1", middle - 1.4, LOAD_Y + LOAD_LENGTH + 0.13 + 0.055, middle + 1.4, LOAD_Y + LOAD_LENGTH + 0.43 - 0.055)
 
     # lower contact down to the IF stack
     rect("Metal1", middle - 1.0, STACK_Y - 0.5, middle + 1.0, LOAD_Y - 0.13)
@@ -81,10 +83,10 @@ for side in (-1, 1):
 # IF CAPACITOR
 # The top plate is the first terminal (IFP) on TopMetal1, the bottom plate IFN on Metal5
 pcell("cmim", -9.0, CAP_Y, w="18u", l="18u")
-left = -LOAD_X - 2.5
+left = -LOAD_X - LOAD_WIDTH / 2
 stack(left, STACK_Y, "TopMetal1", vn_columns=2, vn_rows=2, vt1_columns=1, vt1_rows=1)
 rect("TopMetal1", left - 0.82, STACK_Y - 0.82, -8.0, STACK_Y + 0.82)
-right = LOAD_X + 2.5
+right = LOAD_X + LOAD_WIDTH / 2
 stack(right, STACK_Y, "Metal5", vn_columns=2, vn_rows=2)
 rect("Metal5", 9.0, STACK_Y - 0.82, right + 0.35, STACK_Y + 0.82)
 
