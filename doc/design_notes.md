@@ -629,7 +629,9 @@ DRC traps met on the way:
 
 The eight mismatch samples moved by -0.11 to +0.15 dB each. The `op` bench (`signoff sim signoff/jarmix.toml op`, all four corners at 1da94f7) printed the stack margins, currents and node voltages of 479d7dc to the printed digits, and the IF offset at code 0 read 0.00001, 0.00000, 0.00002 and 0.0012 mV at typical, slow_cold, slow_hot and fast_hot.
 
-The nominal IIP2 is the one figure that moved by more than 0.2 dB. With no mismatch it is set by the small differences between the IFP and IFN sides, and at +84 dBm the IM2 part of the bin lies near -151 dBV, so femtofarads move it. The drawn load replaces the schematic's estimate of the bottom plate on IFN by the extracted plate (about 2 fF more on IFN than on IFP), and the drawn trim adds only mirror-symmetric wiring. The floor rose by 1.1 and then 0.8 dB, and still lies 5 dB under the +91.46 dBm read before the trim banks (section IIP2 trim).
+At the other corners, with both leaves drawn and no mismatch (`signoff sim signoff/jarmix.toml twotone --corner C --samples 0 -j 1` at 904d38b, merged extraction), gain and IIP3 moved by at most 0.001 dB from 479d7dc at 2.4 and 5 GHz, and the nominal IIP2 read +83.93, +85.34 and +88.31 dBm at slow_cold, slow_hot and fast_hot against +82.18, +84.02 and +85.52 dBm. The model bench at typical gave a gain error of -0.211 dB and a noise figure of 9.135 dB, each within 0.001 dB of 479d7dc, and power-down at fast_hot read 1.886 uA at code 0 and 1.921 uA at the largest codes, as before (`signoff sim` of `model` and of `powerdown --at code=0,63,-63`, at 904d38b).
+
+The nominal IIP2 is the one figure that moved by more than 0.2 dB. With no mismatch it is set by the small differences between the IFP and IFN sides, and at +84 dBm the IM2 part of the bin lies near -151 dBV, so femtofarads move it. The drawn load replaces the schematic's estimate of the bottom plate on IFN by the extracted plate (about 2 fF more on IFN than on IFP), and the drawn trim adds only mirror-symmetric wiring. At typical the floor rose by 1.1 and then 0.8 dB, 1.3 to 2.8 dB at the other corners, and it still lies 5 dB under the +91.46 dBm read before the trim banks (section IIP2 trim).
 
 ## IIP2 trim
 
