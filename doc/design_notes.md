@@ -718,7 +718,7 @@ Even ideal and continuous, the pair of levers misses the row at typical and both
 
 **Code 0 and the largest codes.** Three rows of the project's own guard the trim. `if_offset_code0` holds the IF offset at code 0 with no mismatch within 0.05 mV at every corner, a third of the 0.15 mV a step that code 16 sets (`op` at code 16 read 2.378 mV). The op runs at 479d7dc read 0.00001, 0.00000, 0.00002 and 0.0012 mV at typical, slow_cold, slow_hot and fast_hot. `powerdown_code63` and `powerdown_code_minus63` hold the supply current with EN low at the largest codes under the 2 uA stretch limit. At fast_hot they read 1.920 and 1.921 uA against 1.887 uA at code 0 (`signoff sim signoff/jarmix.toml powerdown --at code=0,63,-63`, merged extraction, at 479d7dc). `make trim-rows` runs every bench with a row at codes 0, +63 and -63 at the four CI corners and the twotone bench at ss_bcs_low_hot, and writes `doc/records/trim_rows.md`; rows in dB must move by at most 0.3 dB. The largest code stands for every code here, because each row moves with the load balance that the code sets.
 
-**Fault.** `tests/faults/trim_bit_stuck.patch` draws the drain strip of bit 4's switch in the IFP bank down onto the bank's common bar, in the layout script and in the schematic alike, which shorts that switch. Every code that selects that bank then carries 16 steps more, code 0 among them, since TRIMS low selects the IFP bank. Because the trim is simulated from its merged extraction, the fault's `build` key redraws the leaf and rebuilds `build/merged/if_trim.spice` in the copy. The fault check catches it on `if_offset_code0`, the shortest bench that sees it. On a patched copy at 1da94f7 the `op` bench read 2.44 mV of offset at typical (`signoff sim signoff/jarmix.toml op --corner typical` after `make build/merged/if_trim.spice`, merged extraction); the earlier schematic form of the slip, the gate tied to VSS, read 2.12 to 2.38 mV over the corners (`signoff run signoff/jarmix.toml --only faults` at 7014ce4). The trimmed row would see it too, but it misses on its own, so a fault check could not show that.
+**Fault.** `tests/faults/trim_bit_stuck.patch` draws the drain strip of bit 4's switch in the IFP bank down onto the bank's common bar, in the layout script and in the schematic alike, which shorts that switch. Every code that selects that bank then carries 16 steps more, code 0 among them, since TRIMS low selects the IFP bank. Because the trim is simulated from its merged extraction, the fault's `build` key redraws the leaf and rebuilds `build/merged/if_trim.spice` in the copy. The fault check catches it on `if_offset_code0`, the shortest bench that sees it. In `signoff run signoff/jarmix.toml --only faults -j 2` at 904d38b the patched copy was redrawn, extracted and merged by the `build` key, and its op runs read 2.44, 2.29, 2.18 and 2.19 mV of offset at typical, slow_cold, slow_hot and fast_hot, each outside the row. That check as a whole ended in an error, because its clean run of the whole specification, which it makes on one core when given two, passed signoff's 60-minute limit; it was not repeated with more cores. The earlier schematic form of the slip, the gate tied to VSS, read 2.12 to 2.38 mV over the corners (`signoff run signoff/jarmix.toml --only faults` at 7014ce4). The trimmed row would see it too, but it misses on its own, so a fault check could not show that.
 
 ## Model
 
