@@ -589,6 +589,16 @@ We kept cap_cmim. The kit's LVS matches it as drawn, and Magic's extraction carr
 
 The figures equal the schematic's to the printed digits, as a capacitance-only extraction of the same devices should, and the run ended SIGNOFF PASS.
 
+**Loads at four times the area.** With the DC block drawn, the seeds draw a new set of mismatch (section rf_dcblock), and on it seed 7 read +39.70 dBm worst of 8, under the IIP2 row. The model of the symmetric quad puts the loads' mismatch first among the terms of the bin (section Model), so we made each load four times larger at the same resistance. The model's 1,000 seeds, with the load deviations scaled as the kit scales them with the square root of the area, move as follows (`make iip2-records` runs at 021228b, the load term scaled in a design script, not kept):
+
+| Load rppd | Area (um2) | Median (dBm) | 1 % (dBm) | Least (dBm) | Worst of 8 below +40 dBm |
+|---|---|---|---|---|---|
+| 5 x 5 um (before) | 25 | +51.98 | +40.81 | +38.60 | 4.8 % |
+| 7.07 x 7.07 um | 50 | +54.18 | +43.36 | +41.09 | 0.0 % |
+| 10 x 10.26 um (now) | 103 | +55.75 | +45.82 | +43.41 | 0.0 % |
+
+Each load is now rppd 10 x 10.26 um, whose length keeps 274 ohm with the contact resistance of the wider body (283.59 ohm through the header at typical against 283.53 ohm before, 317.48 against 316.24 ohm at slow_hot, `signoff sim signoff/if_load.toml r --schematic`). The drawing keeps its plan, with the loads 5.26 um lower and the strip 1 um wider, 44.46 x 28.87 um (1284 um2), and `signoff run signoff/if_load.toml` ended SIGNOFF PASS with 283.59, 310.47, 317.48 and 256.87 ohm at typical, slow_cold, slow_hot and fast_hot. On the mixer with every leaf drawn, the worst of signoff's 8 seeds is +43.78 dBm (seed 7), and the others read +49.28 to +73.78 dBm (`signoff sim signoff/jarmix.toml twotone --corner typical --samples 8`, merged extraction of every leaf, at the commit of the larger loads). The trim's step is a share of the load's conductance, so it is unchanged, and the bias replica's copy of the load drop moves by 0.4 % at slow_hot with the other contact share.
+
 DRC traps met on the way:
 - The gate bar ran from the first gate's edge to the last one's, so the end contacts, centred on the gates, hung 15 nm past the poly (Cnt.g, Cnt.h, M1.c). Fix: the bar runs 0.15 um past the outer gate centres.
 - An NWell rectangle drawn narrower than the PCell's own well left a 90 nm step at the end of the row, which the deck reports as an nBuLay notch (NBL.b). Fix: the well covers the PCell's well and the ntap's.
