@@ -328,17 +328,23 @@ The corner figures come from the bench's logs of the sign-off run at c2dd4bc (Ma
 
 ## Layout
 
-The input pair, the injector and the quad are drawn from IHP's PCells by `layout/*.py` (`make layout`). Each passes DRC, LVS and capacitance extraction in its own analog configuration. The sign-off rows simulate Magic's extraction of each leaf with the fingers of each device merged back into the schematic's device (`make merged`), every wiring capacitor kept, so that mismatch is drawn once a device as in the schematic (design notes, section Layout). Sizes are the bounding boxes of the GDS that `make layout` builds at 9bc69ac, and wiring is the extracted capacitance of each leaf's nets (design notes, section Layout).
+Every leaf is drawn from IHP's PCells by `layout/*.py` (`make layout`) and passes DRC, LVS and capacitance extraction in its own analog configuration. The sign-off rows simulate Magic's extraction of each leaf with the fingers of each device merged back into the schematic's device (`make merged`), every wiring capacitor kept, so that mismatch is drawn once a device as in the schematic (design notes, section Layout). Sizes and wiring come from `signoff run signoff/LEAF.toml` at 167d3ee, each SIGNOFF PASS.
 
-| Leaf | Size (um) | Area (um2) | Wiring (fF) | Matching |
+| Leaf | Size (um) | Area (um2) | Wiring (fF) | Drawing |
 |---|---|---|---|---|
-| `cg_pair` | 39.06 x 26.55 | 1037 | 229 | input pair in eight islands ABBABAAB, sinks ABBA and BAAB beside a VSS tap strip, dummies |
+| `rf_dcblock` | 189.4 x 97.4 | 18465 | 186 | two 89 x 44.5 um MIM units a side, the sides mirrored, ptap ring |
+| `cg_pair` | 39.06 x 26.55 | 1037 | 233 | input pair in eight islands ABBABAAB, sinks ABBA and BAAB beside a VSS tap strip, dummies |
 | `im2_injector` | 46.20 x 36.73 | 1697 | 113 | aux pair ABBA, bleed sources in two mirrored rows, dummies |
-| `quad` | 18.01 x 31.30 | 564 | 120 | 4 x 4 units in a common centroid, dummies, ptap ring |
+| `quad` | 26.55 x 29.82 | 795 | 138 | 4 x 4 units in a common centroid, mirror images about both axes, dummies, ptap ring |
+| `lo_bias` | 106.4 x 52.2 | 5564 | 71 | LO coupling caps mirrored with the bias resistors between them |
+| `if_load` | 44.46 x 28.87 | 1284 | 133 | 80-finger header, the two 10 x 10.26 um loads mirrored about the IF capacitor |
+| `if_trim` | 75.65 x 76.90 | 5817 | 415 | the IFN half the mirror image of the IFP half |
+| `bias` | 120.86 x 104.35 | 12612 | 1065 | five device rows, one kind a row, decoupling caps over them |
 
 ![cg_pair](layout_cg_pair.png) ![im2_injector](layout_im2_injector.png) ![quad](layout_quad.png)
+![rf_dcblock](layout_rf_dcblock.png) ![lo_bias](layout_lo_bias.png) ![if_load](layout_if_load.png) ![if_trim](layout_if_trim.png) ![bias](layout_bias.png)
 
-The wiring puts 83 to 84 fF on DP and DN and 94 to 95 fF on SP and SN, summed over the three leaves. The inter-leaf wire estimates of `ip/jarmix.sp` stay until the top level is drawn, and the other four leaves are not drawn; the DC blocks, the LO coupling and the IF capacitor carry the kit's estimate of their bottom-plate load on the pin side.
+The leaves sum to 47,270 um2. The top level is not drawn yet, so the wiring between the leaves is the estimate of `ip/jarmix.sp` (30 fF on DP and DN, 20 fF on SP, SN, IFP and IFN, 10 fF on four bias lines), and the macro's size, picture and pin positions are not given here.
 
 ## Trim
 
