@@ -599,6 +599,8 @@ The figures equal the schematic's to the printed digits, as a capacitance-only e
 
 Each load is now rppd 10 x 10.26 um, whose length keeps 274 ohm with the contact resistance of the wider body (283.59 ohm through the header at typical against 283.53 ohm before, 317.48 against 316.24 ohm at slow_hot, `signoff sim signoff/if_load.toml r --schematic`). The drawing keeps its plan, with the loads 5.26 um lower and the strip 1 um wider, 44.46 x 28.87 um (1284 um2), and `signoff run signoff/if_load.toml` ended SIGNOFF PASS with 283.59, 310.47, 317.48 and 256.87 ohm at typical, slow_cold, slow_hot and fast_hot. On the mixer with every leaf drawn, the worst of signoff's 8 seeds is +43.78 dBm (seed 7), and the others read +49.28 to +73.78 dBm (`signoff sim signoff/jarmix.toml twotone --corner typical --samples 8`, merged extraction of every leaf, at the commit of the larger loads). The trim's step is a share of the load's conductance, so it is unchanged, and the bias replica's copy of the load drop moves by 0.4 % at slow_hot with the other contact share.
 
+The planted layout slip `tests/faults/if_load_wrong_plate.patch` straps the IFN load's lower contact to the IF capacitor's top plate on TopMetal1 instead of its Metal5 bottom plate. The `[[fault]]` of `signoff/if_load.toml` rebuilds the leaf with it, and LVS fails with IFP and IFN shorted (`signoff run signoff/if_load.toml`, SIGNOFF PASS with the fault caught, at the commit of this paragraph).
+
 DRC traps met on the way:
 - The gate bar ran from the first gate's edge to the last one's, so the end contacts, centred on the gates, hung 15 nm past the poly (Cnt.g, Cnt.h, M1.c). Fix: the bar runs 0.15 um past the outer gate centres.
 - An NWell rectangle drawn narrower than the PCell's own well left a 90 nm step at the end of the row, which the deck reports as an nBuLay notch (NBL.b). Fix: the well covers the PCell's well and the ntap's.
