@@ -251,7 +251,7 @@ Before any design work the mixer's plan (jarmix architecture) was read by review
      - The 12 pF DC blocks and the 3 pF LO coupling capacitors had their bottom plates on SP, SN, LGP and LGN with no estimate of their substrate load, and the undrawn leaves' wire estimates returned to node 0.
      - low
      - Each DC block and LO coupling capacitor has its bottom plate on its pin, with the kit's cap_rfcmim estimate of oxide, substrate capacitance and substrate resistance (66 fF, 100 fF and 446 ohm at 89 um square); the IF capacitor's bottom plate has its estimate too, and every wire estimate returns to VSS. S11 at fast_hot reads -8.88 dB and gain at slow_hot 7.92 dB on the merged extraction.
-     - Rows ``s11`` and ``cg`` in ``signoff run``. The whole mixer drawn and extracted is not built yet.
+     - Rows ``s11`` and ``cg`` in ``signoff run``. Every leaf is now drawn and simulated from its merged extraction, so the plates' parasitics come from Magic's extraction (68.6 fF on each RF pin's bottom plate, 21.2 fF on each LO pin's); each leaf's own configuration passes DRC, LVS and its row. The top level and its wiring are not drawn yet (pending ``top_drawn``).
 
    * - R40
      - The two-tone level came from the conditions file
