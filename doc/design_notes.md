@@ -626,7 +626,7 @@ Every bias voltage of the `op` bench agrees to five digits. VBP sits 0.21 mV hig
 - V4.c1 and an open bottom plate in LVS: once the caps were moved over the risers, the landing of the leftmost cap lay beyond the end of its VSS track. Every track now reaches every landing on it.
 - Wake-up of 121.95 ns against 80.95 ns at typical with the first drawing (`wakeup`, typical). Cause: SU carried 51 fF of wiring, because the start-up PMOS sat in a PMOS row and SU ran through two channels and a riser, and SU is charged only by that PMOS's leakage of a few uA. On edited copies of the schematic, 51 fF on SU alone gave 112.95 ns, while the extracted PG and NG loads gave 81.95 ns, and the merged netlist without its junction areas gave 121.95 ns again. Fix: xsup stands in the NMOS row beside xoffsu, xsun and xsu in an NWell of its own with an ntap1, and the SU track lies between the VSS and VDD tracks, away from PD. SU now carries 13.5 fF and the wake-up is 91.95 ns. The rest cannot be drawn away while SU is charged by a leakage current.
 
-**Planted faults.** `steering_pair_swapped` and `core_resistor_halved` patched only `ip/bias.sp`, which no row simulates once the bias is drawn. Each patch now changes the schematic and the table of `layout/bias.py` alike, and its `[[fault]]` in `signoff/jarmix.toml` has a `build` that redraws the bias, extracts it and merges the extraction, so the rows `startup_quad` and `power` simulate the faulty drawing.
+**Planted faults.** `steering_pair_swapped` and `core_resistor_halved` patched only `ip/bias.sp`, which no row simulates once the bias is drawn. Each patch now changes the schematic and the table of `layout/bias.py` alike, and its `[[fault]]` in `signoff/jarmix.toml` has a `build` that redraws the bias, extracts it and merges the extraction, so the rows `startup_quad` and `power` simulate the faulty drawing. In `signoff run signoff/jarmix.toml --only faults -j 2` at bce1da3 both builds passed LVS and merged, and the faulty runs failed their rows: the quad current after start-up read 2.4e-7 to 2.2e-4 mA at the four corners against at least 0.5 mA, and the power 19.42 mW at typical against at most 11 mW. The check itself ended in an error, because its clean run of the whole specification did not finish within its 60 minutes on 2 cores beside other work, so the verdict "caught" was not printed.
 
 ## IIP2 trim
 
