@@ -465,6 +465,8 @@ Wake-up was characterised with EN toggled, rising at 20 ns, falling at 320 ns an
 
 ## Layout
 
+Every leaf of the mixer is drawn: the three core leaves below, and rf_dcblock, lo_bias, if_load, if_trim and bias in the subsections after them. Each has its own configuration of kind analog with DRC, LVS, extraction and one row on the leaf alone, and `signoff/jarmix.toml` simulates every leaf from its merged extraction. The leaves sum to 47,270 um2 (`signoff run signoff/LEAF.toml` on each at 167d3ee, all SIGNOFF PASS). The top level is not drawn, so the inter-leaf wire estimates of `ip/jarmix.sp` stay, and the macro has no GDS or LEF yet (listed in `signoff/pending`).
+
 The three core leaves are drawn from IHP's PCells by one script a leaf, `layout/cg_pair.py`, `layout/im2_injector.py` and `layout/quad.py`, which `layout/core.py` runs in turn (`make layout`, with KLayout's Python). GDS is built under `build/gds` and never committed. Each leaf has its own configuration of kind analog (`signoff/cg_pair.toml`, `signoff/im2_injector.toml`, `signoff/quad.toml`) with DRC, LVS, capacitance extraction and one row on the leaf alone, and in `signoff/jarmix.toml` each carries its layout key, so every row simulates the extracted core. The three analog runs below were made at commit 1b61ed8 plus the removal of the injector's wire estimates, and each ended SIGNOFF PASS. The quad has since been redrawn, and its row and wiring come from `signoff run signoff/quad.toml` at commit d685a39, which ended SIGNOFF PASS.
 
 | Leaf | Size (um) | Area (um2) | Wiring (fF) | Matching | Row (worst corner, extracted) |
