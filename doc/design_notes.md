@@ -815,6 +815,18 @@ The fit is linear within 1.9 % of the largest part over codes -16 to +16 on ever
 
 **Search on the final core.** `make trim TRIM_JOBS=7` at b1c618e, after the input pair moved to L 0.13 um, found the same codes on every seed: worst of 8 +47.94 dBm at code 0 and +54.87 dBm trimmed (seed 2 at code 16), the other seven +61.52 dBm or more (`doc/records/trim.md`, `bench/trim_codes.txt`). The trimmed row at typical reads the same figures in `signoff run`.
 
+**Search on the drawn mixer.** With every leaf drawn the seeds draw a new set of mismatch (section rf_dcblock), and the IF loads are four times larger (section if_load), so the codes were found again. `make trim TRIM_JOBS=6` at b8c873d (merged extraction of every leaf) gave:
+
+| Seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|
+| Code | 7 | 1 | 4 | 6 | -4 | -10 | -16 | -8 |
+| typical, code 0 (dBm) | +53.78 | +73.78 | +52.74 | +56.78 | +56.68 | +49.28 | +43.78 | +53.22 |
+| typical, trimmed (dBm) | +55.84 | +78.55 | +53.91 | +59.65 | +73.52 | +61.61 | +57.19 | +62.10 |
+| slow_cold, trimmed (dBm) | +59.10 | +73.65 | +38.90 | +62.08 | +73.40 | +54.56 | +47.67 | +54.47 |
+| fast_hot, trimmed (dBm) | +49.47 | +77.96 | +53.46 | +55.46 | +67.39 | +53.53 | +54.54 | +54.90 |
+
+The worst of 8 is +53.91 dBm at typical, +38.90 dBm at slow_cold and +49.47 dBm at fast_hot. With the loads' mismatch halved, the load balance has less of the bin to cancel, and four seeds stay under +60 dBm at typical against one before. Seed 3 reads +38.86 dBm at slow_cold untrimmed (`signoff sim signoff/jarmix.toml twotone --corner slow_cold --samples 8` at 20baeaa), so one part of these 8 is under +40 dBm at slow_cold whatever its code. The IIP2 row of the specification is judged at typical only, where that part reads +52.74 dBm.
+
 **Cost at code 0.** The trim banks lower the nominal IIP2 (no mismatch) from +91.46, +86.56, +88.75 and +92.21 dBm to +84.32, +82.18, +84.02 and +85.52 dBm at typical, slow_cold, slow_hot and fast_hot (sign-off runs at ba20fd2 and e0ad401, merged extraction), still above the row of +75 dBm. Every other row moved by under 0.03 dB, and power-down at fast_hot by 0.02 uA. Code 0 leaves the IFP bank's sign switch on and the IFN bank's off, so the two IF nodes see different junctions. This is not the cause: an edited copy of the leaf in which a NAND of bit and sign drives each bit switch, so that code 0 leaves every switch of both banks off, read the same +84.32 dBm at typical (`signoff sim signoff/jarmix.toml twotone --corner typical`, merged extraction, at 479d7dc with the edited leaf). The cost comes with the banks themselves, whose only asymmetry at code 0 is that sign switch, so we kept the leaf as it is. The cause is still open.
 
 **The codes at the other corners.** The same target ran the bench `trimmed` with the typical codes at slow_cold and fast_hot (`signoff sim signoff/jarmix.toml trimmed --corner C --samples 8`, merged extraction):
@@ -970,6 +982,7 @@ Each bench prints the CPU time of its ngspice run as `cpu_s`. In the sign-off ru
 - With the LO at 5 GHz the gain at ss_bcs_low_hot keeps 0.93 dB (make band5 at 69f708f).
 - The stack margins miss 50 mV at the 1.08 V corners (section Operating point). A switch with a lower Vgs at the crossing would free the room.
 - The constant-gm core's current rises 21 % over the supply range. The bleed loop keeps it from the quad, but the input pair still sees it.
+- On the drawn mixer one of signoff's 8 seeds reads +38.86 dBm at slow_cold untrimmed, under +40 dBm, while the IIP2 row, judged at typical, holds with +43.78 dBm (section IIP2 trim). The untrimmed tail at the corners has no row of its own.
 - The IIP2 trim reaches +54.87 dBm worst of 8 at typical against its aim of +60 dBm, because one real code cannot null both parts of the 20 MHz bin on seed 2, and the typical codes do not hold at slow_cold and fast_hot. A gate offset by pair with the load balance would reach about +59.7 dBm at typical and +53 dBm at the corners on ideal sources, and needs a quad with four gate nets (section IIP2 trim).
 - The IIP2 improvement from injection is out of reach of an injector into DP and DN on this quad (section "IM2 injection target"). The IIP2 row itself is met with 8.0 dB to spare on signoff's seeds (sign-off run at ba20fd2, merged extraction), and the improvement measured +0.01 dB.
 - Power-down keeps 0.13 uA to the 2 uA stretch limit at fast_hot with every source counted (sign-off run at ba20fd2), 0.11 uA less than before the input pair moved to L 0.13 um, whose off current is higher.
