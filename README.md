@@ -54,8 +54,8 @@ All figures below come from one `signoff run signoff/jarmix.toml` at commit e0ad
 | Model gain minus transistor gain (dB) | within 1 | -0.21 | -0.44 | -0.26 | -0.03 | met |
 | DSB noise figure, model estimate (dB) | at most 14 (stretch) | 9.14 | 8.44 | 9.17 | 9.41 | met |
 | Power-down current, every source (uA) | at most 2 (stretch) | 0.17 | 0.11 | 0.16 | 1.89 | met |
-| IIP2 trimmed, worst of 8 (dBm) | at least +60 (project's own) | +54.87 | | | | missed after three recorded attempts; also make trim at b1c618e; one real code cannot null both parts of the 20 MHz bin on every seed (design notes, section IIP2 trim) |
-| IIP2 trimmed with the typical codes, worst of 8 (dBm) | at least +55 (project's own) | | +48.17 | | +51.39 | missed after three recorded attempts; make trim at b1c618e, outside CI |
+| IIP2 trimmed, worst of 8 (dBm) | at least +60 (project's own) | +53.91 | | | | missed after three recorded attempts; also make trim at b8c873d; one real code cannot null both parts of the 20 MHz bin on every seed (design notes, section IIP2 trim) |
+| IIP2 trimmed with the typical codes, worst of 8 (dBm) | at least +55 (project's own) | | +38.90 | | +49.47 | missed after three recorded attempts; make trim at b8c873d, outside CI; seed 3 reads +38.86 dBm at slow_cold untrimmed |
 | IF offset at TRIM code 0, no mismatch (mV) | within +-0.05 (project's own) | 0.00001 | 0.00000 | 0.00002 | 0.0012 | met; make trim-rows at 87f37fc, not in the run at e0ad401 |
 | Power-down current at TRIM code +63 / -63 (uA) | at most 2 (project's own, stretch) | 0.17 / 0.17 | 0.11 / 0.11 | | 1.92 / 1.92 | met; design run at 479d7dc (`signoff sim ... powerdown --at code=0,63,-63`), slow_hot not run there |
 | Bleed loop phase margin (deg) | at least 45 (project's own) | 92 | loop off | 105 | 71 | met |

@@ -364,20 +364,20 @@ The IIP2 trim sets the balance of the two IF loads per part. A static code on th
 
 Step and range come from `signoff sim signoff/jarmix.toml op --corner typical --at code=...` (merged extraction of the core, other leaves schematic, no mismatch).
 
-The code of each part is found by a search over the two-tone bench: codes 0, +16 and -16, a straight-line fit of both complex parts of the 20 MHz bin in the code, then the fitted code and its neighbours, at most seven two-tone pairs a part. On signoff's 8 seeds at typical the search gave:
+The code of each part is found by a search over the two-tone bench: codes 0, +16 and -16, a straight-line fit of both complex parts of the 20 MHz bin in the code, then the fitted code and its neighbours, at most seven two-tone pairs a part. On signoff's 8 seeds at typical the search gave (`make trim` at b8c873d, every leaf from its merged extraction, record `doc/records/trim.md`):
 
 | Seed | IIP2 at code 0 (dBm) | Fitted code | Fitted IIP2 (dBm) | Code | Trimmed IIP2 (dBm) | Pairs |
 |---|---|---|---|---|---|---|
-| 1 | +47.94 | -10 | +66.35 | -10 | +67.48 | 6 |
-| 2 | +48.30 | 15 | +54.95 | 16 | +54.87 | 5 |
-| 3 | +62.70 | 1 | +63.18 | 1 | +62.83 | 5 |
-| 4 | +63.11 | -3 | +65.80 | -4 | +65.54 | 6 |
-| 5 | +48.55 | 10 | +67.50 | 10 | +65.97 | 6 |
-| 6 | +50.07 | -6 | +63.81 | -7 | +65.05 | 6 |
-| 7 | +55.36 | -6 | +62.47 | -6 | +61.52 | 6 |
-| 8 | +52.10 | 7 | +62.87 | 8 | +62.11 | 6 |
+| 1 | +53.78 | 7 | +55.76 | 7 | +55.84 | 6 |
+| 2 | +73.78 | 1 | +80.85 | 1 | +78.55 | 5 |
+| 3 | +52.74 | 3 | +54.02 | 4 | +53.91 | 6 |
+| 4 | +56.78 | 5 | +59.56 | 6 | +59.65 | 6 |
+| 5 | +56.68 | -4 | +71.40 | -4 | +73.52 | 6 |
+| 6 | +49.28 | -10 | +62.35 | -10 | +61.61 | 6 |
+| 7 | +43.78 | -16 | +57.19 | -16 | +57.19 | 5 |
+| 8 | +53.22 | -9 | +62.54 | -8 | +62.10 | 6 |
 
-These come from `make trim` at b1c618e (merged extraction of the core, other leaves schematic), whose record is `doc/records/trim.md`; the first search at a8159c5, before the input pair moved to L 0.13 um, found the same codes. The worst of 8 rises from +47.94 to +54.87 dBm. Seed 2 stays the worst, because its two parts of the 20 MHz bin (f2 - f1 and 2f1 - 2LO) null at different codes and one real code cannot reach both. With the typical codes the worst of 8 reads +48.17 dBm at slow_cold and +51.39 dBm at fast_hot (same target), so a code found at typical does not yet hold over the corners.
+The worst of 8 rises from +43.78 to +53.91 dBm, and four seeds stay under +60 dBm, because one real code cannot null both parts of the 20 MHz bin (f2 - f1 and 2f1 - 2LO) where they null at different codes. With the typical codes the worst of 8 reads +38.90 dBm at slow_cold and +49.47 dBm at fast_hot (same target), so a code found at typical does not hold over the corners. Seed 3 reads +38.86 dBm at slow_cold with no trim at all. On the core-only netlist, with other draws and loads of a quarter of the area, the same search gave +54.87 dBm at typical, +48.17 dBm at slow_cold and +51.39 dBm at fast_hot (`make trim` at b1c618e).
 
 The model trims each of its 1,000 seeds with the best code of the load balance, and, as a study, with an offset of s1's gate (0.25 mV a code, +-63 codes) alone and with both together (`doc/records/iip2.md`, `make iip2-records` at 021228b, merged extraction of the core, model estimate with injection at typical). Each lever's step comes from the model's own slopes.
 
@@ -388,7 +388,7 @@ The model trims each of its 1,000 seeds with the best code of the load balance, 
 | Gate offset of s1 (not in the circuit) | +53.40 | +41.76 | 77.6 % | +46.13 | 100 % |
 | Both (not in the circuit) | +68.14 | +57.50 | 6.5 % | +60.56 | 41.6 % |
 
-On signoff's 8 seeds the model picks load codes of the transistors' sign on every seed and within -6 to +4 codes of theirs (-10, +10, +5, -2, +11, -7, -8 and +10), and at those codes reads 0.44 dB below to 2.85 dB above the trimmed transistors, worst of 8 +56.29 dBm against +54.87 dBm, both on seed 2. The load balance alone therefore misses the +60 dBm aim on the model too, and both levers together reach it on the median group of 8 but not on 42 % of them.
+On signoff's 8 seeds of the core-only netlist (the codes of `make trim` at b1c618e) the model picks load codes of the transistors' sign on every seed and within -6 to +4 codes of theirs (-10, +10, +5, -2, +11, -7, -8 and +10), and at those codes reads 0.44 dB below to 2.85 dB above the trimmed transistors, worst of 8 +56.29 dBm against +54.87 dBm, both on seed 2. The load balance alone therefore misses the +60 dBm aim on the model too, and both levers together reach it on the median group of 8 but not on 42 % of them.
 
 A gate offset between the two switch pairs was also measured on transistors with ideal sources (design notes, section IIP2 trim). Set with continuous values at typical, the load and the gate offset together reached +59.7 dBm worst of 8 at typical, and with the same settings +53.5 dBm at slow_cold and +52.8 dBm at fast_hot on 6 seeds each. That is short of the aims even before the quad is redrawn with four gate nets, so the circuit keeps the load balance alone. A trim found at typical should be expected to hold only partly over temperature and supply.
 
@@ -399,5 +399,5 @@ Code 0 sets no IF offset (within 0.05 mV at every corner, row `if_offset_code0`)
 - The improvement goal `iip2_improvement_db` reads +0.01 dB against 6 dB (sign-off run, merged extraction). It is out of reach of the injection on this quad (section IIP2 and the IM2 injection) and stays pending with that analysis.
 - The stretch rows `margin_sink`, `margin_input` and `margin_vblo` miss 50 mV at slow_cold and slow_hot, and the sink and input pair margins miss it at typical too (sign-off run, merged extraction). Over the crossings the worst are -22, -47 and 12 mV, all at ss_bcs_low_hot (crossing run). At 1.08 V the sink's and the input pair's vdss and the switch's Vgs at the crossing add up to the VBLO limit of VDD - 0.1 V, so the margin was given to the switches, whose `margin_switch` holds everywhere, and the binding rows hold at every corner and crossing with the input pair inside its vdss.
 - IIP3 keeps 0.52 dB above its row at the crossing ff_wcs_low_hot at 2.4 and at 5 GHz, and the gain 0.93 dB at ss_bcs_low_hot with the LO at 5 GHz (`make band5` at 69f708f). On signoff's 8 mismatch seeds at slow_cold the worst IIP3 reads -2.95 dBm (design run at 0eb1b56). Three recorded attempts are in the design notes, section Margin at 1.08 V, and the aim of 1 dB stays on the pending list.
-- The trimmed IIP2 at typical reads +54.87 dBm worst of 8 against the project's own row of +60 dBm (section Trim). With the codes found at typical it reads +48.17 dBm at slow_cold and +51.39 dBm at fast_hot against +55 dBm (`make trim` at b1c618e, outside CI). Three recorded attempts (the load balance that is built, the gate offset by pair with and without it, and the DP and DN capacitance balance, the last two with ideal sources) are in the design notes, section IIP2 trim, and the rows stay pending.
+- The trimmed IIP2 at typical reads +53.91 dBm worst of 8 against the project's own row of +60 dBm (section Trim). With the codes found at typical it reads +38.90 dBm at slow_cold and +49.47 dBm at fast_hot against +55 dBm (`make trim` at b8c873d, outside CI). Three recorded attempts (the load balance that is built, the gate offset by pair with and without it, and the DP and DN capacitance balance, the last two with ideal sources) are in the design notes, section IIP2 trim, and the rows stay pending.
 - The model's phase-true IIP2 estimate reads better than the transistors on 3 of the sign-off's 8 seeds, by +0.19 to +1.33 dB, and its worst of 8 is 0.03 dB above theirs (`make iip2-records` at 021228b). Its in-phase bound is below the transistors on every seed and is the model that the IIP2 distribution above rests on (section IIP2 distribution on the model).

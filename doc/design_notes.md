@@ -983,6 +983,6 @@ Each bench prints the CPU time of its ngspice run as `cpu_s`. In the sign-off ru
 - The stack margins miss 50 mV at the 1.08 V corners (section Operating point). A switch with a lower Vgs at the crossing would free the room.
 - The constant-gm core's current rises 21 % over the supply range. The bleed loop keeps it from the quad, but the input pair still sees it.
 - On the drawn mixer one of signoff's 8 seeds reads +38.86 dBm at slow_cold untrimmed, under +40 dBm, while the IIP2 row, judged at typical, holds with +43.78 dBm (section IIP2 trim). The untrimmed tail at the corners has no row of its own.
-- The IIP2 trim reaches +54.87 dBm worst of 8 at typical against its aim of +60 dBm, because one real code cannot null both parts of the 20 MHz bin on seed 2, and the typical codes do not hold at slow_cold and fast_hot. A gate offset by pair with the load balance would reach about +59.7 dBm at typical and +53 dBm at the corners on ideal sources, and needs a quad with four gate nets (section IIP2 trim).
+- The IIP2 trim reaches +53.91 dBm worst of 8 at typical on the drawn mixer against its aim of +60 dBm (+54.87 dBm on the core-only netlist), because one real code cannot null both parts of the 20 MHz bin on every seed, and the typical codes do not hold at slow_cold and fast_hot. A gate offset by pair with the load balance would reach about +59.7 dBm at typical and +53 dBm at the corners on ideal sources, and needs a quad with four gate nets (section IIP2 trim).
 - The IIP2 improvement from injection is out of reach of an injector into DP and DN on this quad (section "IM2 injection target"). The IIP2 row itself is met with 8.0 dB to spare on signoff's seeds (sign-off run at ba20fd2, merged extraction), and the improvement measured +0.01 dB.
 - Power-down keeps 0.13 uA to the 2 uA stretch limit at fast_hot with every source counted (sign-off run at ba20fd2), 0.11 uA less than before the input pair moved to L 0.13 um, whose off current is higher.
