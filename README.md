@@ -33,37 +33,37 @@ The top subcircuit is `jarmix VDD VSS EN RFP RFN LOP LON IFP IFN TRIM0 TRIM1 TRI
 
 ## Results
 
-All figures below come from one `signoff run signoff/jarmix.toml` at commit e0ad401, at the limits' corners typical (tt, 1.2 V, 27 C), slow_cold and slow_hot (ss, 1.08 V, -40 and 85 C) and fast_hot (ff, 1.32 V, 85 C). The input pair, the injector and the quad are simulated from their merged extraction: Magic's extraction of each drawn leaf (capacitance only) with the fingers of each device merged back into the schematic's device, so that mismatch is drawn once a device as in the schematic. The other four leaves and the top are simulated from their schematics with estimated wire loads; signoff's table labels these rows "on the schematic", because the top is not drawn. IIP2 is the worst of 8 fixed-seed mismatch samples at typical, and power is bounded at typical only. The rows at 5 GHz and the nominal IIP2 are the project's own.
+All figures below come from one `signoff run signoff/jarmix.toml` at commit 20baeaa, at the limits' corners typical (tt, 1.2 V, 27 C), slow_cold and slow_hot (ss, 1.08 V, -40 and 85 C) and fast_hot (ff, 1.32 V, 85 C). Every leaf is simulated from its merged extraction: Magic's extraction of each drawn leaf (capacitance only) with the fingers of each device merged back into the schematic's device, so that mismatch is drawn once a device as in the schematic. The wiring between the leaves is still the estimate of the undrawn top. IIP2 is the worst of 8 fixed-seed mismatch samples at typical, and power is bounded at typical only. Rows marked as the project's own are not in the specification.
 
 | Row | Limit | typical | slow_cold | slow_hot | fast_hot | Status |
 |---|---|---|---|---|---|---|
-| Conversion gain (dB) | at least 6 | 9.54 | 8.68 | 8.59 | 9.84 | met |
-| S11, 0.8 to 3 GHz (dB) | at most -6 | -10.55 | -11.80 | -11.42 | -8.29 | met |
-| IIP3 (dBm) | at least -3 | -0.31 | -1.72 | -0.93 | -0.85 | met |
-| IIP2, worst of 8 (dBm) | at least +40 | +47.94 | | | | met |
-| IIP2 without injected AC, worst of 8 (dBm) | reference | +47.93 | | | | |
-| IIP2 improvement (dB) | at least 6 | +0.01 | | | | missed; out of reach of the injection by the IM2 target diagnostic (design notes) |
-| IIP2 with no mismatch (dBm) | at least +75 (project's own) | +84.32 | +82.18 | +84.02 | +85.52 | met; +91.46, +86.56, +88.75 and +92.21 dBm before the trim banks (sign-off run at ba20fd2) |
-| Conversion gain, LO at 5 GHz (dB) | at least 6 (project's own) | 8.57 | 7.54 | 7.38 | 8.98 | met |
-| IIP3, LO at 5 GHz (dBm) | at least -3 (project's own) | -0.69 | -2.01 | -1.31 | -0.68 | met |
-| S11, 0.8 to 5 GHz (dB) | at most -6 (project's own) | -8.76 | -8.74 | -8.67 | -7.87 | met |
-| Wake-up (ns) | at most 300 | 81 | 111 | 105 | 53 | met |
+| Conversion gain (dB) | at least 6 | 9.56 | 8.70 | 8.63 | 9.87 | met |
+| S11, 0.8 to 3 GHz (dB) | at most -6 | -10.50 | -11.40 | -11.10 | -8.26 | met |
+| IIP3 (dBm) | at least -3 | -0.33 | -1.78 | -1.00 | -0.85 | met |
+| IIP2, worst of 8 (dBm) | at least +40 | +43.78 | | | | met |
+| IIP2 without injected AC, worst of 8 (dBm) | reference | +43.76 | | | | |
+| IIP2 improvement (dB) | at least 6 | +0.02 | | | | missed; out of reach of the injection by the IM2 target diagnostic (design notes) |
+| IIP2 with no mismatch (dBm) | at least +75 (project's own) | +86.45 | +83.86 | +85.25 | +88.61 | met |
+| Conversion gain, LO at 5 GHz (dB) | at least 6 (project's own) | 8.61 | 7.57 | 7.43 | 9.02 | met |
+| IIP3, LO at 5 GHz (dBm) | at least -3 (project's own) | -0.72 | -2.02 | -1.35 | -0.69 | met |
+| S11, 0.8 to 5 GHz (dB) | at most -6 (project's own) | -8.41 | -8.25 | -8.24 | -7.65 | met |
+| Wake-up (ns) | at most 300 | 92 | 130 | 130 | 63 | met |
 | Power, enabled (mW) | at most 11 | 8.31 | | | | met |
 | Start-up supply current (mA) | at least 1 | 6.91 | 3.87 | 5.59 | 11.12 | met |
 | Quad current after start-up, a side (mA) | at least 0.5 (project's own) | 1.60 | 1.25 | 1.29 | 1.55 | met |
-| Model gain minus transistor gain (dB) | within 1 | -0.21 | -0.44 | -0.26 | -0.03 | met |
-| DSB noise figure, model estimate (dB) | at most 14 (stretch) | 9.14 | 8.44 | 9.17 | 9.41 | met |
-| Power-down current, every source (uA) | at most 2 (stretch) | 0.17 | 0.11 | 0.16 | 1.89 | met |
-| IIP2 trimmed, worst of 8 (dBm) | at least +60 (project's own) | +53.91 | | | | missed after three recorded attempts; also make trim at b8c873d; one real code cannot null both parts of the 20 MHz bin on every seed (design notes, section IIP2 trim) |
+| Model gain minus transistor gain (dB) | within 1 | -0.22 | -0.45 | -0.27 | -0.04 | met |
+| DSB noise figure, model estimate (dB) | at most 14 (stretch) | 9.09 | 8.39 | 9.12 | 9.38 | met |
+| Power-down current, every source (uA) | at most 2 (stretch) | 0.16 | 0.10 | 0.15 | 1.88 | met |
+| Power-down current at TRIM code +63 / -63 (uA) | at most 2 (project's own, stretch) | 0.16 / 0.16 | 0.10 / 0.10 | 0.15 / 0.15 | 1.91 / 1.91 | met |
+| IF offset at TRIM code 0, no mismatch (mV) | within +-0.05 (project's own) | 0.0000 | 0.0000 | 0.0000 | 0.0012 | met |
+| IIP2 trimmed, worst of 8 (dBm) | at least +60 (project's own) | +53.91 | | | | missed after three recorded attempts; codes from make trim at b8c873d; one real code cannot null both parts of the 20 MHz bin on every seed (design notes, section IIP2 trim) |
 | IIP2 trimmed with the typical codes, worst of 8 (dBm) | at least +55 (project's own) | | +38.90 | | +49.47 | missed after three recorded attempts; make trim at b8c873d, outside CI; seed 3 reads +38.86 dBm at slow_cold untrimmed |
-| IF offset at TRIM code 0, no mismatch (mV) | within +-0.05 (project's own) | 0.00001 | 0.00000 | 0.00002 | 0.0012 | met; make trim-rows at 87f37fc, not in the run at e0ad401 |
-| Power-down current at TRIM code +63 / -63 (uA) | at most 2 (project's own, stretch) | 0.17 / 0.17 | 0.11 / 0.11 | | 1.92 / 1.92 | met; design run at 479d7dc (`signoff sim ... powerdown --at code=0,63,-63`), slow_hot not run there |
-| Bleed loop phase margin (deg) | at least 45 (project's own) | 92 | loop off | 105 | 71 | met |
-| Stack margins, sink / input pair / switch / VBLO (mV) | at least 50 (project's own, stretch) | 39 / 26 / 134 / 67 | 24 / -9 / 254 / 40 | -10 / -13 / 135 / 19 | 60 / 92 / 111 / 86 | missed at 1.08 V and typical (design notes) |
+| Bleed loop phase margin (deg) | at least 45 (project's own) | 84 | loop off | 100 | 59 | met |
+| Stack margins, sink / input pair / switch / VBLO (mV) | at least 50 (project's own, stretch) | 39 / 26 / 134 / 67 | 24 / -9 / 254 / 40 | -10 / -13 / 133 / 19 | 60 / 91 / 110 / 86 | missed at 1.08 V and typical (design notes) |
 
 The datasheet (`doc/datasheet.md`) holds every row at every corner and crossing, the band sweeps, the model's IIP2 distribution over 1,000 seeds and the wake-up characterisation, each figure with its run.
 
-The crossings of the specification's ranges, all 16 of them, are run outside CI on the merged extraction (`make crossings` at commits 8041a8c and 7459e5c): every row held at every crossing, gain at 7.10 dB and IIP3 at -2.19 dBm at worst. IIP3 keeps under 1 dB of margin at ff transistors, wcs passives, 1.08 V and 85 C, and on signoff's 8 mismatch seeds its worst seed reads -2.86 dBm at slow_cold and -2.85 dBm at that crossing; this is listed in `signoff/pending` (design notes, section Crossings on the extracted core).
+The crossings of the specification's ranges, all 16 of them, are run outside CI on the merged extraction (`make crossings` at commits 8041a8c and 7459e5c): every row held at every crossing, gain at 7.10 dB and IIP3 at -2.19 dBm at worst. IIP3 keeps under 1 dB of margin at ff transistors, wcs passives, 1.08 V and 85 C, and on signoff's 8 mismatch seeds its worst seed reads -2.86 dBm at slow_cold and -2.85 dBm at that crossing; this is listed in `signoff/pending` (design notes, section Crossings on the extracted core). The crossings were not rerun with the other five leaves drawn; the crossing configuration still lists only the core's three leaves with their layout (pending `whole_extracted_rows`).
 
 The planted injection fault (the aux sources tied to VSS in the drawn injector and its schematic) is caught by the injector's own 20 MHz injection row; the iip2 row does not see it (design notes, section Failures and fixes).
 
