@@ -49,7 +49,7 @@ The sign-off corners are typical (tt, 1.2 V, 27 C), slow_cold and slow_hot (ss w
 
 ## Results
 
-The figures come from two runs of the final circuit:
+The figures come from two runs:
 
 | Run | Command | Commit | Netlist |
 |---|---|---|---|
@@ -399,7 +399,7 @@ Code 0 sets no IF offset (within 0.05 mV at every corner, row `if_offset_code0`)
 
 ## Rows not met
 
-- The improvement goal `iip2_improvement_db` reads +0.01 dB against 6 dB (sign-off run, merged extraction). It is out of reach of the injection on this quad (section IIP2 and the IM2 injection) and stays pending with that analysis.
+- The improvement goal `iip2_improvement_db` reads +0.02 dB against 6 dB (sign-off run at 20baeaa). It is out of reach of the injection on this quad (section IIP2 and the IM2 injection) and stays pending with that analysis.
 - The stretch rows `margin_sink`, `margin_input` and `margin_vblo` miss 50 mV at slow_cold and slow_hot, and the sink and input pair margins miss it at typical too (sign-off run, merged extraction). Over the crossings the worst are -22, -47 and 12 mV, all at ss_bcs_low_hot (crossing run). At 1.08 V the sink's and the input pair's vdss and the switch's Vgs at the crossing add up to the VBLO limit of VDD - 0.1 V, so the margin was given to the switches, whose `margin_switch` holds everywhere, and the binding rows hold at every corner and crossing with the input pair inside its vdss.
 - IIP3 keeps 0.52 dB above its row at the crossing ff_wcs_low_hot at 2.4 and at 5 GHz, and the gain 0.93 dB at ss_bcs_low_hot with the LO at 5 GHz (`make band5` at 69f708f). On signoff's 8 mismatch seeds at slow_cold the worst IIP3 reads -2.95 dBm (design run at 0eb1b56). Three recorded attempts are in the design notes, section Margin at 1.08 V, and the aim of 1 dB stays on the pending list.
 - The trimmed IIP2 at typical reads +53.91 dBm worst of 8 against the project's own row of +60 dBm (section Trim). With the codes found at typical it reads +38.90 dBm at slow_cold and +49.47 dBm at fast_hot against +55 dBm (`make trim` at b8c873d, outside CI). Three recorded attempts (the load balance that is built, the gate offset by pair with and without it, and the DP and DN capacitance balance, the last two with ideal sources) are in the design notes, section IIP2 trim, and the rows stay pending.
