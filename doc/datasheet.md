@@ -169,22 +169,22 @@ Three attempts are recorded on the schematic (design notes, section Failures and
 
 ## IIP2 distribution on the model
 
-The model's IIP2 against mismatch takes the input stage's Norton currents into the quad, with and without the injected AC, and the quad's response to one slip of each switch's threshold, width and length and of the loads, from block runs at typical on the extracted core. The quad's and loads' draws of each seed are read from the whole mixer as the sign-off's two-tone bench draws them. The record is `doc/records/iip2.md` (`make iip2-records` at 021228b, merged extraction of the core with the symmetric quad, against the fresh-clone CI run at 479d7dc). The estimate adds the model's terms with their phases, and the bound adds them in phase.
+The model's IIP2 against mismatch takes the input stage's Norton currents into the quad, with and without the injected AC, and the quad's response to one slip of each switch's threshold, width and length and of the loads, from block runs at typical on the extracted mixer. The quad's and loads' draws of each seed are read from the whole mixer as the sign-off's two-tone bench draws them. The record is `doc/records/iip2.md` (`make iip2-records` at 10b7662, every leaf from its merged extraction, against the sign-off run at 20baeaa). The estimate adds the model's terms with their phases, and the bound adds them in phase.
 
 | Figure (model, typical, merged extraction) | Estimate | Bound | Transistors |
 |---|---|---|---|
-| IIP2 without mismatch (dBm) | +91.5 | | +91.46 without the trim banks, +84.32 at code 0 |
-| Worst of the sign-off's 8 seeds (dBm) | +47.97 | +41.44 | +47.94 |
-| Seeds of those 8 on which the model reads better than the transistors | 1, 2, 6 | none | |
-| Median over 1,000 seeds (dBm) | +51.98 | +44.27 | |
-| 1 % point over 1,000 seeds (dBm) | +40.81 | +37.92 | |
-| Seeds below +40 dBm | 0.6 % | 6.6 % | |
-| Worst of 8 below +40 dBm, 125 groups of 8 | 4.8 % | 38.4 % | |
-| Improvement from the injected AC, 10 to 90 % (dB) | -0.05 to +0.15 | | |
+| Worst of the sign-off's 8 seeds (dBm) | +44.44 | +41.35 | +43.78 |
+| Seeds of those 8 on which the model reads better than the transistors | 4, 5, 7 | none | |
+| Median over 1,000 seeds (dBm) | +55.68 | +46.13 | |
+| 1 % point over 1,000 seeds (dBm) | +45.27 | +41.07 | |
+| Least of 1,000 seeds (dBm) | +43.09 | +38.42 | |
+| Seeds below +40 dBm | 0.0 % | 0.3 % | |
+| Worst of 8 below +40 dBm, 125 groups of 8 | 0.0 % | 1.6 % | |
+| Improvement from the injected AC, 10 to 90 % (dB) | -0.05 to +0.12 | | |
 
 ![IIP2 over 1,000 seeds on the model, with the 8 transistor samples](iip2_distribution.png)
 
-The bound is the model that may not read better than the transistors, and it does not on any of the 8 seeds. The estimate reads -8.95 to +1.33 dB against them. Its misses come from the block and not from the linear sum, since the Norton drive leaves out the input pair's answer to the swing at DP (design notes, section Model). The model's quad block carries no trim banks, so its nominal figure stands against the transistors without them. The injected AC moves IIP2 by at most +0.41 dB on any of the 1,000 seeds, so the improvement goal is out of reach on this quad's mismatch as well as on the sign-off's seeds. The trimmed distribution is in section Trim.
+The bound is the model that may not read better than the transistors, and it does not on any of the 8 seeds. The estimate reads -10.25 to +1.12 dB against them. Its misses come from the block and not from the linear sum, since the Norton drive leaves out the input pair's answer to the swing at DP (design notes, section Model). The model's quad block carries no trim banks, so its nominal figure stands against the transistors without them. The injected AC moves IIP2 by at most +0.19 dB on any of the 1,000 seeds, so the improvement goal is out of reach on this quad's mismatch as well as on the sign-off's seeds. The trimmed distribution is in section Trim.
 
 ## Crossings
 
@@ -403,4 +403,4 @@ Code 0 sets no IF offset (within 0.05 mV at every corner, row `if_offset_code0`)
 - The stretch rows `margin_sink`, `margin_input` and `margin_vblo` miss 50 mV at slow_cold and slow_hot, and the sink and input pair margins miss it at typical too (sign-off run, merged extraction). Over the crossings the worst are -22, -47 and 12 mV, all at ss_bcs_low_hot (crossing run). At 1.08 V the sink's and the input pair's vdss and the switch's Vgs at the crossing add up to the VBLO limit of VDD - 0.1 V, so the margin was given to the switches, whose `margin_switch` holds everywhere, and the binding rows hold at every corner and crossing with the input pair inside its vdss.
 - IIP3 keeps 0.52 dB above its row at the crossing ff_wcs_low_hot at 2.4 and at 5 GHz, and the gain 0.93 dB at ss_bcs_low_hot with the LO at 5 GHz (`make band5` at 69f708f). On signoff's 8 mismatch seeds at slow_cold the worst IIP3 reads -2.95 dBm (design run at 0eb1b56). Three recorded attempts are in the design notes, section Margin at 1.08 V, and the aim of 1 dB stays on the pending list.
 - The trimmed IIP2 at typical reads +53.91 dBm worst of 8 against the project's own row of +60 dBm (section Trim). With the codes found at typical it reads +38.90 dBm at slow_cold and +49.47 dBm at fast_hot against +55 dBm (`make trim` at b8c873d, outside CI). Three recorded attempts (the load balance that is built, the gate offset by pair with and without it, and the DP and DN capacitance balance, the last two with ideal sources) are in the design notes, section IIP2 trim, and the rows stay pending.
-- The model's phase-true IIP2 estimate reads better than the transistors on 3 of the sign-off's 8 seeds, by +0.19 to +1.33 dB, and its worst of 8 is 0.03 dB above theirs (`make iip2-records` at 021228b). Its in-phase bound is below the transistors on every seed and is the model that the IIP2 distribution above rests on (section IIP2 distribution on the model).
+- The model's phase-true IIP2 estimate reads better than the transistors on 3 of the sign-off's 8 seeds, by +0.51 to +1.12 dB, and its worst of 8 is 0.66 dB above theirs (`make iip2-records` at 10b7662). Its in-phase bound is below the transistors on every seed and is the model that the IIP2 distribution above rests on (section IIP2 distribution on the model).

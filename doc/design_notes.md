@@ -599,7 +599,7 @@ The figures equal the schematic's to the printed digits, as a capacitance-only e
 | 7.07 x 7.07 um | 50 | +54.18 | +43.36 | +41.09 | 0.0 % |
 | 10 x 10.26 um (now) | 103 | +55.75 | +45.82 | +43.41 | 0.0 % |
 
-Each load is now rppd 10 x 10.26 um, whose length keeps 274 ohm with the contact resistance of the wider body (283.59 ohm through the header at typical against 283.53 ohm before, 317.48 against 316.24 ohm at slow_hot, `signoff sim signoff/if_load.toml r --schematic`). The drawing keeps its plan, with the loads 5.26 um lower and the strip 1 um wider, 44.46 x 28.87 um (1284 um2), and `signoff run signoff/if_load.toml` ended SIGNOFF PASS with 283.59, 310.47, 317.48 and 256.87 ohm at typical, slow_cold, slow_hot and fast_hot. On the mixer with every leaf drawn, the worst of signoff's 8 seeds is +43.78 dBm (seed 7), and the others read +49.28 to +73.78 dBm (`signoff sim signoff/jarmix.toml twotone --corner typical --samples 8`, merged extraction of every leaf, at the commit of the larger loads). The trim's step is a share of the load's conductance, so it is unchanged, and the bias replica's copy of the load drop moves by 0.4 % at slow_hot with the other contact share.
+Each load is now rppd 10 x 10.26 um, whose length keeps 274 ohm with the contact resistance of the wider body (283.59 ohm through the header at typical against 283.53 ohm before, 317.48 against 316.24 ohm at slow_hot, `signoff sim signoff/if_load.toml r --schematic`). The drawing keeps its plan, with the loads 5.26 um lower and the strip 1 um wider, 44.46 x 28.87 um (1284 um2), and `signoff run signoff/if_load.toml` ended SIGNOFF PASS with 283.59, 310.47, 317.48 and 256.87 ohm at typical, slow_cold, slow_hot and fast_hot. On the mixer with every leaf drawn, the worst of signoff's 8 seeds is +43.78 dBm (seed 7), and the others read +49.28 to +73.78 dBm (`signoff sim signoff/jarmix.toml twotone --corner typical --samples 8`, merged extraction of every leaf, at the commit of the larger loads). The rerun of the model on the drawn mixer confirms the table: the least of 1,000 seeds is +43.1 dBm (section Model). The trim's step is a share of the load's conductance, so it is unchanged, and the bias replica's copy of the load drop moves by 0.4 % at slow_hot with the other contact share.
 
 The planted layout slip `tests/faults/if_load_wrong_plate.patch` straps the IFN load's lower contact to the IF capacitor's top plate on TopMetal1 instead of its Metal5 bottom plate. The `[[fault]]` of `signoff/if_load.toml` rebuilds the leaf with it, and LVS fails with IFP and IFN shorted (`signoff run signoff/if_load.toml`, SIGNOFF PASS with the fault caught, at the commit of this paragraph).
 
@@ -887,6 +887,14 @@ On the schematic (runs of `signoff sim ... model` in the model's own work, befor
 - On the sign-off's 8 seeds the estimate reads -8.95 to +1.33 dB against the transistors, and it is better than them on seeds 1, 2 and 6. The bound reads 4.31 to 16.37 dB below them, so it is not better on any seed. Worst of 8: transistors +47.94 dBm, estimate +47.97 dBm, bound +41.44 dBm.
 - Over 1,000 seeds the estimate has a median of +52.0 dBm, 1 % at +40.8 dBm and 0.6 % below +40 dBm. The worst of 8 falls below +40 dBm in 4.8 % of 125 groups. The bound has a median of +44.3 dBm and 6.6 % below +40 dBm.
 - The injected AC moves the estimate by -0.05 to +0.15 dB (10 to 90 %), at most +0.41 dB, and no seed comes near the 6 dB goal.
+
+**Record on the drawn mixer.** With every leaf drawn, the seeds redrawn and the IF loads at four times the area, `make iip2-records` at 10b7662 (against the sign-off run at 20baeaa, every leaf from its merged extraction) gives:
+
+- On the sign-off's 8 seeds the estimate reads -10.25 to +1.12 dB against the transistors and is better than them on seeds 4, 5 and 7; the bound is better on none. Worst of 8: transistors +43.78 dBm, estimate +44.44 dBm, bound +41.35 dBm.
+- Over 1,000 seeds the estimate has a median of +55.7 dBm, 1 % at +45.3 dBm and a least of +43.1 dBm, none below +40 dBm, against +52.0, +40.8 and +38.6 dBm with the smaller loads. The bound has a median of +46.1 dBm and 0.3 % below +40 dBm, against 6.6 %.
+- Trimmed with the load lever the median is +62.0 dBm and 33.9 % of the seeds stay under +60 dBm; with both levers +69.1 dBm and 7.2 %, and the worst of 8 under +60 dBm in 46 % of the groups. On the sign-off's seeds the model's load codes lie -3 to +4 codes from the transistors' with their sign on all 8, and trimmed at its own codes the model reads -0.40 to +1.00 dB from the transistors.
+
+The paragraphs below give the record at 021228b, on the core-only netlist with the smaller loads, which the trim work used.
 
 The first record, at 4358c60 on Magic's finger netlist of the old quad against the sign-off run at c2dd4bc, gave +61.6 dBm nominal against +61.4 dBm, an estimate 2.9 dB below to 4.7 dB above the transistors (better on seeds 1 to 4), worst of 8 +45.08, +43.85 and +38.79 dBm for the transistors, the estimate and the bound, and a median of +52.0 dBm over 1,000 seeds.
 
