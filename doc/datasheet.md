@@ -382,16 +382,16 @@ The code of each part is found by a search over the two-tone bench: codes 0, +16
 
 The worst of 8 rises from +43.78 to +53.91 dBm, and four seeds stay under +60 dBm, because one real code cannot null both parts of the 20 MHz bin (f2 - f1 and 2f1 - 2LO) where they null at different codes. With the typical codes the worst of 8 reads +38.90 dBm at slow_cold and +49.47 dBm at fast_hot (same target), so a code found at typical does not hold over the corners. Seed 3 reads +38.86 dBm at slow_cold with no trim at all. On the core-only netlist, with other draws and loads of a quarter of the area, the same search gave +54.87 dBm at typical, +48.17 dBm at slow_cold and +51.39 dBm at fast_hot (`make trim` at b1c618e).
 
-The model trims each of its 1,000 seeds with the best code of the load balance, and, as a study, with an offset of s1's gate (0.25 mV a code, +-63 codes) alone and with both together (`doc/records/iip2.md`, `make iip2-records` at 021228b, merged extraction of the core, model estimate with injection at typical). Each lever's step comes from the model's own slopes.
+The model trims each of its 1,000 seeds with the best code of the load balance, and, as a study, with an offset of s1's gate (0.25 mV a code, +-63 codes) alone and with both together (`doc/records/iip2.md`, `make iip2-records` at 10b7662, every leaf from its merged extraction, model estimate with injection at typical). Each lever's step comes from the model's own slopes.
 
 | Case (model, 1,000 seeds, IIP2 in dBm) | Median | 1 % | Below +60 dBm | Worst of 8, median | Worst of 8 below +60 dBm, of 125 groups |
 |---|---|---|---|---|---|
-| Untrimmed | +51.98 | +40.81 | 88.2 % | +44.75 | 100 % |
-| Load balance (the circuit) | +61.89 | +53.32 | 33.4 % | +56.22 | 94.4 % |
-| Gate offset of s1 (not in the circuit) | +53.40 | +41.76 | 77.6 % | +46.13 | 100 % |
-| Both (not in the circuit) | +68.14 | +57.50 | 6.5 % | +60.56 | 41.6 % |
+| Untrimmed | +55.68 | +45.27 | 78.0 % | +49.02 | 100 % |
+| Load balance (the circuit) | +61.99 | +51.95 | 33.9 % | +55.96 | 95.2 % |
+| Gate offset of s1 (not in the circuit) | +57.76 | +46.29 | 62.9 % | +49.95 | 100 % |
+| Both (not in the circuit) | +69.14 | +57.31 | 7.2 % | +60.35 | 46.4 % |
 
-On signoff's 8 seeds of the core-only netlist (the codes of `make trim` at b1c618e) the model picks load codes of the transistors' sign on every seed and within -6 to +4 codes of theirs (-10, +10, +5, -2, +11, -7, -8 and +10), and at those codes reads 0.44 dB below to 2.85 dB above the trimmed transistors, worst of 8 +56.29 dBm against +54.87 dBm, both on seed 2. The load balance alone therefore misses the +60 dBm aim on the model too, and both levers together reach it on the median group of 8 but not on 42 % of them.
+On signoff's 8 seeds the model picks load codes of the transistors' sign on every seed and within -3 to +4 codes of theirs, and at those codes reads 0.40 dB below to 1.00 dB above the trimmed transistors, worst of 8 +54.36 dBm against +53.91 dBm, both on seed 3. The load balance alone therefore misses the +60 dBm aim on the model too, and both levers together reach it on the median group of 8 but not on 46 % of them.
 
 A gate offset between the two switch pairs was also measured on transistors with ideal sources (design notes, section IIP2 trim). Set with continuous values at typical, the load and the gate offset together reached +59.7 dBm worst of 8 at typical, and with the same settings +53.5 dBm at slow_cold and +52.8 dBm at fast_hot on 6 seeds each. That is short of the aims even before the quad is redrawn with four gate nets, so the circuit keeps the load balance alone. A trim found at typical should be expected to hold only partly over temperature and supply.
 
