@@ -61,6 +61,21 @@ class Drawing:
             for y in rows:
                 self.rect(name, x, y, x + size, y + size)
 
+    def ptap_ring(self, left, bottom, right, top, ring):
+        """A substrate ring of four ptap bars inside the box, with pSD and Metal1 joined over the corners."""
+        width, height = right - left, top - bottom
+        side = height - 2 * ring - 0.6
+        self.pcell("ptap1", left, bottom, w=f"{width:.3f}u", l=f"{ring}u")
+        self.pcell("ptap1", left, top - ring, w=f"{width:.3f}u", l=f"{ring}u")
+        self.pcell("ptap1", left, bottom + ring + 0.3, w=f"{ring}u", l=f"{side:.3f}u")
+        self.pcell("ptap1", right - ring, bottom + ring + 0.3, w=f"{ring}u", l=f"{side:.3f}u")
+        for metal in ("pSD", "Metal1"):
+            grow = 0.03 if metal == "pSD" else 0  # pSD joins the four bars at the corners (pSD.b)
+            self.rect(metal, left - grow, bottom - grow, right + grow, bottom + ring + grow)
+            self.rect(metal, left - grow, top - ring - grow, right + grow, top + grow)
+            self.rect(metal, left - grow, bottom - grow, left + ring + grow, top + grow)
+            self.rect(metal, right - ring - grow, bottom - grow, right + grow, top + grow)
+
     def write(self, path):
         os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
         self.layout.write(path)

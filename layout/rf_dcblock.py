@@ -64,17 +64,7 @@ for rf, sp, mirror in (("RFP", "SP", False), ("RFN", "SN", True)):
 # SUBSTRATE RING
 width = ring_right - ring_left
 height = ring_top - ring_bottom
-side = height - 2 * RING - 0.6
-pcell("ptap1", ring_left, ring_bottom, w=f"{width:.3f}u", l=f"{RING}u")
-pcell("ptap1", ring_left, ring_top - RING, w=f"{width:.3f}u", l=f"{RING}u")
-pcell("ptap1", ring_left, ring_bottom + RING + 0.3, w=f"{RING}u", l=f"{side:.3f}u")
-pcell("ptap1", ring_right - RING, ring_bottom + RING + 0.3, w=f"{RING}u", l=f"{side:.3f}u")
-for metal in ("pSD", "Metal1"):
-    grow = 0.03 if metal == "pSD" else 0  # pSD joins the four bars at the corners (pSD.b)
-    rect(metal, ring_left - grow, ring_bottom - grow, ring_right + grow, ring_bottom + RING + grow)
-    rect(metal, ring_left - grow, ring_top - RING - grow, ring_right + grow, ring_top + grow)
-    rect(metal, ring_left - grow, ring_bottom - grow, ring_left + RING + grow, ring_top + grow)
-    rect(metal, ring_right - RING - grow, ring_bottom - grow, ring_right + grow, ring_top + grow)
+drawing.ptap_ring(ring_left, ring_bottom, ring_right, ring_top, RING)
 
 label("Metal1", "VSS", ring_left + RING / 2, ring_bottom + RING / 2)
 
