@@ -976,6 +976,10 @@ The planted slip that moves a model figure is the core's rppd at half its length
 
 - IIP2 worst of 8 fell to +39.70 dBm, under its row, once the DC block was drawn (`signoff sim signoff/jarmix.toml twotone --corner typical --samples 8`, merged extraction). Cause: the kit's DRC allows at most 5625 um2 of MIM in one device, so each side of the DC block became two units, and the two extra capacitors ahead of the transistors in the netlist shifted every later mismatch draw. The new set of 8 seeds reached the tail of the untrimmed distribution that the model shows (0.6 % of parts under +40 dBm). Fix: the IF loads, the largest term of that tail, at four times the area, which put the worst of the same 8 seeds at +43.78 dBm (section if_load).
 
+- The first gate-offset probe put its DC sources into an edited copy of the quad's merged netlist, and signoff refused it as no extraction of the cell (ideal sources, nets not in the layout). Fix: the probe ran the quad from its schematic with the gate nets split at the top, which is why its seeds differ from the merged extraction's (section IIP2 trim). Two of its 8 seeds at slow_cold and fast_hot each ended killed (exit -9) on the loaded machine, so those corners have 6 seeds.
+- The first `make trim-rows` ran the two-tone bench with its 8 mismatch samples at each code, because `--at` alone keeps the rows' samples. Fix: the target passes `--samples 0`. Its record then failed every run whose rows missed at a code, because `signoff sim` exits non-zero for a missed row as well as for a failed simulation. Fix: the record fails a run only where its log names failed runs or no row missed, with tests for both cases.
+- The if_load of the drawn mixer keeps 2.1 fF more to VSS on IFN than on IFP (6.66 against 4.58 fF, merged extraction at 20baeaa), the IF capacitor's bottom plate. The nominal IIP2 row holds at +83.86 dBm at worst, so the single MIM stays; two MIMs crossed would balance it.
+
 ## Run time
 
 Each bench prints the CPU time of its ngspice run as `cpu_s`. In the sign-off run a two-tone pair (both tone-2 phases) took about 52 s at typical, the wake-up pair 92 to 96 s, and s11, power, power-down and start-up 0.4, 5.1, 9.9 and 1.8 s at typical. The IM2 block bench took 60 s with its three runs (`signoff sim`, typical). The IM2 target diagnostic took 185 to 195 s a seed for its four pairs, and `make target` about 3.5 minutes on 8 cores. The whole `signoff run signoff/jarmix.toml` took 3.7 minutes on 8 cores (26 CPU-minutes). One whole `.ci/run` in a fresh clone, with the shared folder beside it as CI has it, took 3 min 10 s on 8 cores (20 CPU-minutes), venv and packages included. That run was made on the circuit just before the last wake-up change of the bias, which added no bench time. With the IM2 target work and the unit quad, the whole sign-off run took 3.6 minutes (24 CPU-minutes), and one whole `.ci/run` in a fresh clone at commit 0d0d803 took 3 min 57 s (25 CPU-minutes), with 94 pytest tests passed and SIGNOFF OPEN. With the corner work and the planted fault, the sign-off run spends about 256 s on the rows and 74 to 89 s on the fault check, which reruns iip2 on its 8 seeds with the fault applied. One whole `.ci/run` in a fresh clone at commit b5d325f took 6 min 8 s on 8 cores, with 98 pytest tests passed and SIGNOFF OPEN. The design bench `wakeup_toggle` takes 180 to 200 s of CPU a corner, and the crossing run about 3.3 minutes for its rows plus 90 to 100 s a corner for the IM2 block bench. With the bleed loop, the whole sign-off run at c1295a8 took 9.8 minutes on 6 cores (42 CPU-minutes) while other simulations shared the machine; its fault check took 180 s. The `bleed_loop` bench takes under 1 s a corner.
