@@ -988,7 +988,7 @@ Each bench prints the CPU time of its ngspice run as `cpu_s`. In the sign-off ru
 
 **Symmetric quad, band to 5 GHz and trim.** The rows at 5 GHz add four two-tone pairs at the CI corners, the nominal IIP2 row reuses the corner runs, and the typical trimmed row adds 8 pairs. The trim search and the trimmed rows at slow_cold and fast_hot run in `make trim` outside CI, and the 5 GHz seeds and crossings in `make band5`. One whole `.ci/run` in a fresh clone at 2bbf94e, with a read-only copy of the shared folder beside it, an empty HOME and CI=true, exited 0 after 13 min 42 s on 8 cores and took 82.9 CPU-minutes (user 81 min 52 s, sys 59 s of `time bash .ci/run`), against the budget of 120 CPU-minutes: 400 pytest tests passed, jarmix ended SIGNOFF OPEN (the improvement goal and the trimmed row, both pending) and cg_pair, im2_injector and quad SIGNOFF PASS. No row, corner or seed was dropped.
 
-**Every leaf drawn.** With the five other leaves drawn and simulated from their merged extraction, their own analog configurations, the trim's offset and power-down rows and the if_load layout fault, one whole `.ci/run` in a fresh clone at 1f4e615, with a read-only copy of the shared folder beside it, an empty HOME and CI=true, exited 0 after 16 min 53 s on 8 cores and took 101.4 CPU-minutes (user 100 min 9 s, sys 1 min 13 s of `time bash .ci/run`), against the budget of 120 CPU-minutes and the review's aim of 110: 430 pytest tests passed, jarmix ended SIGNOFF OPEN (pending items only) and all eight leaf configurations SIGNOFF PASS. The whole `signoff run signoff/jarmix.toml` at 20baeaa took 84 CPU-minutes of it on 8 cores, against 70 before the leaves were drawn, mostly in the wake-up and two-tone runs of the larger netlist. No row, corner or seed was dropped. The same check at d100666 took 106.6 CPU-minutes (17 min 45 s), and at 0595ab8, whose bias faults rebuild through the Makefile, 112.7 CPU-minutes (18 min 12 s, user 111 min 16 s, sys 1 min 24 s), both exit 0 with the same verdicts on an otherwise idle machine. That is within 120 but over the review's aim of 110, so the next bench added to CI needs room made first. The same check then went over the budget on changes that touch no circuit, bench or test: 123.0 CPU-minutes at 0d798eb (20 min 12 s, user 121 min 31 s, sys 1 min 27 s) and 132.2 CPU-minutes at 11c8a12, a datasheet change (21 min 57 s, user 130 min 32 s, sys 1 min 43 s), both exit 0 with the same verdicts. Runs of the same netlist thus spread from 101.4 to 132.2 CPU-minutes, and CI is over its budget until it is made cheaper (`ci_budget` in `signoff/pending`).
+**Every leaf drawn.** With the five other leaves drawn and simulated from their merged extraction, their own analog configurations, the trim's offset and power-down rows and the if_load layout fault, one whole `.ci/run` in a fresh clone at 1f4e615, with a read-only copy of the shared folder beside it, an empty HOME and CI=true, exited 0 after 16 min 53 s on 8 cores and took 101.4 CPU-minutes (user 100 min 9 s, sys 1 min 13 s of `time bash .ci/run`), against the budget of 120 CPU-minutes and the review's aim of 110: 430 pytest tests passed, jarmix ended SIGNOFF OPEN (pending items only) and all eight leaf configurations SIGNOFF PASS. The whole `signoff run signoff/jarmix.toml` at 20baeaa took 84 CPU-minutes of it on 8 cores, against 70 before the leaves were drawn, mostly in the wake-up and two-tone runs of the larger netlist. No row, corner or seed was dropped. The same check at d100666 took 106.6 CPU-minutes (17 min 45 s), and at 0595ab8, whose bias faults rebuild through the Makefile, 112.7 CPU-minutes (18 min 12 s, user 111 min 16 s, sys 1 min 24 s), both exit 0 with the same verdicts on an otherwise idle machine. That is within 120 but over the review's aim of 110, so the next bench added to CI needs room made first. The same check then went over the budget on changes that touch no circuit, bench or test: 123.0 CPU-minutes at 0d798eb (20 min 12 s, user 121 min 31 s, sys 1 min 27 s) and 132.2 CPU-minutes at 11c8a12, a datasheet change (21 min 57 s, user 130 min 32 s, sys 1 min 43 s), both exit 0 with the same verdicts, and 126.4 CPU-minutes at 82934d5, a change to this section alone (20 min 54 s, user 124 min 42 s, sys 1 min 39 s, exit 0, the same verdicts). Runs of the same netlist thus spread from 101.4 to 132.2 CPU-minutes, and CI is over its budget until it is made cheaper (`ci_budget` in `signoff/pending`).
 
 ## Open design problems
 
